@@ -1,0 +1,57 @@
+PYTHON    ?= python3
+KIT       := $(PDK_ROOT)/ihp-sg13g2
+LIBERTY   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLSPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+JOBS      ?= $(shell nproc)
+CORNER    ?= tt
+
+LOGIC := build/logic
+RTL   := rtl/pearl_correct.sv
+
+.PHONY: all netlists update-netlists logic test sine bench signoff clean
+
+all: netlists logic
+
+# SIZING TOOL
+netlists:
+	$(PYTHON) -m pearl.sizing --tables build/tables --out build/netlists
+
+update-netlists: netlists
+	cp build/netlists/ota1.spice build/netlists/ota2.spice build/netlists/ota3.spice \
+	   build/netlists/mdac_units.spice circuit/
+
+# LOGIC
+logic: $(LOGIC)/pearl_correct_cosim.vvp $(LOGIC)/pearl_correct_gates.spice
+
+$(LOGIC)/pearl_correct_cosim.vvp: $(RTL) rtl/pearl_correct_cosim.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC)/pearl_correct_gates.v: $(RTL)
+	mkdir -p $(LOGIC)
+	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -p "read_liberty -lib $(LIBERTY); \
+	  read_slang $(RTL); synth -top pearl_correct -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  splitnets -ports -format __; opt_clean -purge; \
+	  write_verilog -noattr -noexpr $@"
+
+$(LOGIC)/pearl_correct_gates.spice: $(LOGIC)/pearl_correct_gates.v pearl/gates.py
+	$(PYTHON) -m pearl.gates $< $(CELLSPICE) $@
+
+# TESTS
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB: 64-conversion sine at one corner
+sine: logic
+	signoff sim signoff/pearl_adc.toml adc_sine --corner $(CORNER) --out build/sine
+
+bench: logic
+	signoff sim signoff/pearl_adc.toml $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)
+
+signoff: netlists logic
+	signoff run signoff/pearl_adc.toml -j $(JOBS)
+
+clean:
+	rm -rf build

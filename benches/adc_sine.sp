@@ -1,0 +1,39 @@
+adc_sine: pearl_adc on transistors, 64 conversions of a coherent sine at -1 dBFS, logic through d_cosim
+.include $ROOT/circuit/pearl_adc.spice
+
+.include $ROOT/benches/sources.inc
+
+* INPUT
+* 29 cycles in 64 conversions: 9.0625 MHz at 20 MS/s, 0.4456 V differential peak (-1 dBFS)
+Vinp inp_src 0 sin(0.6 0.22282 9.0625meg 0 0 0)
+Vinn inn_src 0 sin(0.6 0.22282 9.0625meg 0 0 180)
+Rinp inp_src vinp 50
+Rinn inn_src vinn 50
+
+* CLOCK AND POWER-DOWN
+Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
+Rclk clk_src clk 50
+Vpd pd_src 0 0
+Rpd pd_src pd 50
+
+* CONVERTER
+Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
++ s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
++ s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 f1 f2 f3 f4 f5 f6 f7
++ vdda 0 vddd 0 pearl_adc
+
+.include $ROOT/benches/logic_cosim.inc
+
+.options method=gear reltol=1e-3
+.tran 0.1n 3.605u
+
+.control
+save v(vdda) v(vddd) v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(valid) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sine.txt v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
+let ptotal = -(v(vdda)*i(vdda) + v(vddd)*i(vddd) + 0.85*i(vrefp) + 0.35*i(vrefn) + 0.6*i(vcm))
+wrdata power.txt ptotal
+.endc
+.end

@@ -1,0 +1,46 @@
+adc_wake: pearl_adc on transistors, wake-up from power-down with a DC input at 0.8 of full scale
+.include $ROOT/circuit/pearl_adc.spice
+
+.include $ROOT/benches/sources.inc
+
+* INPUT
+* 0.4 V differential, 0.8 of the 0.5 V full scale
+Vinp inp_src 0 0.8
+Vinn inn_src 0 0.4
+Rinp inp_src vinp 50
+Rinn inn_src vinn 50
+
+* CLOCK AND POWER-DOWN
+* pdon = 0 gives the settled reference run, pdon = 1 holds pd high until 200 ns.
+.param pdon = 0
+Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
+Rclk clk_src clk 50
+Vpd pd_src 0 pwl(0 {vdd*pdon} 200n {vdd*pdon} 200.2n 0)
+Rpd pd_src pd 50
+
+* CONVERTER
+Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
++ s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
++ s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 f1 f2 f3 f4 f5 f6 f7
++ vdda 0 vddd 0 pearl_adc
+
+.include $ROOT/benches/logic_cosim.inc
+
+.options method=gear reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
+
+* settled reference, checked against the ideal code by the post script
+tran 0.1n 0.805u
+wrdata settled.txt v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
+
+* release at 200 ns, then 1.6 us
+alterparam pdon = 1
+reset
+tran 0.1n 1.805u
+wrdata wake.txt v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
+.endc
+.end

@@ -1,0 +1,35 @@
+.subckt comparator inp inn refp refn clk frz q qb vdda vssa vddd vssd
+
+* STRONGARM
+XMtail tail clk vssa vssa sg13_lv_nmos w=4u l=0.13u      ; minimum L, only device across vdda in reset
+XMinp da inp tail vssa sg13_lv_nmos w=2.7u l=0.3u        ; 0.81 um^2 for offset, signal pair
+XMrefn da refn tail vssa sg13_lv_nmos w=2.7u l=0.3u      ; threshold pair equal to signal pair
+XMinn db inn tail vssa sg13_lv_nmos w=2.7u l=0.3u        ; 0.81 um^2 for offset, signal pair
+XMrefp db refp tail vssa sg13_lv_nmos w=2.7u l=0.3u      ; threshold pair equal to signal pair
+XMna outa outb da vssa sg13_lv_nmos w=1.5u l=0.25u       ; L above minimum for lower Vth at ss_cold
+XMnb outb outa db vssa sg13_lv_nmos w=1.5u l=0.25u       ; L above minimum for lower Vth at ss_cold
+XMpa outa outb vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
+XMpb outb outa vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
+
+* PRECHARGE
+XMra outa clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns of reset
+XMrb outb clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns of reset
+XMrda da clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u       ; clears the memory of the last decision
+XMrdb db clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u       ; clears the memory of the last decision
+
+* GATED SR LATCH
+* Each side is an OAI21 gate. Raising frz disables the set input but keeps the feedback path,
+* so the frozen state is held statically rather than on a floating node.
+XMqp1 q qb vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, leaks across vddd
+XMqp2 q outa hq vddd sg13_lv_pmos w=2.5u l=0.13u         ; set path, two in series
+XMqp3 hq frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u       ; set path, two in series
+XMqn1 q qb mq vssd sg13_lv_nmos w=1.5u l=0.13u           ; drives the 20 fF output load
+XMqn2 mq outa vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMqn1
+XMqn3 mq frz vssd vssd sg13_lv_nmos w=1.5u l=0.13u       ; series with XMqn1
+XMbp1 qb q vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, leaks across vddd
+XMbp2 qb outb hqb vddd sg13_lv_pmos w=2.5u l=0.13u       ; set path, two in series
+XMbp3 hqb frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u      ; set path, two in series
+XMbn1 qb q mqb vssd sg13_lv_nmos w=1.5u l=0.13u          ; drives the 20 fF output load
+XMbn2 mqb outb vssd vssd sg13_lv_nmos w=1.5u l=0.13u     ; series with XMbn1
+XMbn3 mqb frz vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMbn1
+.ends comparator

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of pearl_adc was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through the plan (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run), and each finding below was shown with a failing case.
+The plan was then fixed, and no limit was eased. A second reading of the plan added the cases R1 to R3.
+
+Each row names the test or run that covers it. A row whose cover is not built yet says so, and its
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A switched-capacitor CMFB on the whole folding current closes the common-mode loop with a sense gain
+       near 0.9 against a differential feedback factor near 0.22, crosses over four times higher and keeps
+       about 40 degrees.
+     - blocks the three pm_cm rows
+     - The CMFB steers a split part of the folding current, and the sizing tool applies equation 3 to the
+       common-mode loop.
+     - ``mdac1_loop`` to ``mdac3_loop`` (pm_cm_deg) at every corner, and the tool's known-answer test of the
+       common-mode crossover (``tests/test_sizing.py``).
+   * - D2
+     - At a 60 degree margin the two-pole loop rings (damping 0.61) and misses 2 mV at 20 ns at ss_cold.
+     - blocks mdac1_settling at ss_cold
+     - Crossover at least 60 MHz at ss_cold, margin at least 65 degrees at every corner, and the tool checks
+       the two-pole step error.
+     - ``mdac1_settle`` at every corner, and the tool's known-answer test of the step error.
+   * - D3
+     - A minimum-length transmission gate at 0.6 V barely conducts at ss_cold, where the two thresholds add
+       to more than the supply.
+     - blocks sndr_corners and mdac1_settling
+     - Split half capacitors make the DAC's middle level, the top-plate switches are NMOS at 0.3 V, MDAC1's
+       input is bootstrapped, and the other mid-rail switches are longer-channel gates sized from the tool's
+       switch table.
+     - The tool's switch table at ss_cold, ``adc_sine`` and ``mdac1_settle`` at ss_cold.
+   * - D4
+     - A late comparator decision gives the DAC one level and the logic another, a 64 LSB error in stage 1.
+     - degrades SNDR
+     - Each stage's decisions are frozen at the start of its amplification phase by the comparator's gated
+       SR latch, and both the DAC and pearl_correct read the frozen value.
+     - Covered in the next step of the work by a comparator bench with a few microvolts of input at
+       ss_cold. Not built yet.
+   * - D5
+     - A common-mode difference between the signal and threshold pairs scales the comparator threshold.
+     - degrades margin
+     - Every used ladder tap is decoupled by at least 1 pF, and the redundancy budget carries a 6 mV line.
+     - Covered in the next step of the work by a threshold bench at two common modes and the output
+       common mode printed by ``mdac1_settle``. Not built yet.
+   * - D6
+     - The rule that no two terminals are more than 1.32 V apart cannot hold for a bootstrapped switch.
+     - contradiction in the plan
+     - Gate to source and gate to drain stay within 1.32 V in every state, and junctions within breakdown.
+     - Covered in the next step of the work by a bootstrap bench at ff_hot with a +1 dBFS input. The design
+       bench ``bootstrap_track`` prints the worst voltages at tt today.
+   * - D7
+     - Timed from the start of a 10 us supply ramp, bias_start reads about 9 us; timed from its end, a
+       generator that tracks the supply reads negative.
+     - blocks bias_startup
+     - The ramp case is timed from the moment the supply reaches its final value, the figure is the larger
+       of zero and the last exit from the 2 % band, and a generator that never starts fails its measure.
+     - ``bias_start`` at every corner.
+   * - D8
+     - "Release to the last bad code" passes a code registered at 980 ns that stays on the output past 1 us.
+     - lenient by one period
+     - settle_ns is the time of the output update that starts the final run of good codes.
+     - ``adc_wake`` at every corner, and ``tests/test_measure.py`` on code lists with known answers.
+   * - D9
+     - pearl_correct through d_cosim draws nothing in ngspice, so its leakage is missing from adc_sleep.
+     - degrades margin
+     - adc_sleep instances pearl_correct as Yosys gates of the kit's library, simulated with the kit's cell
+       SPICE.
+     - ``adc_sleep`` at ff_hot.
+   * - D10
+     - Fed with stage 3 capacitors below the 20 fF floor, equation 3 sizes MDAC2's second stage 2.1 times
+       too small (about 39 degrees).
+     - blocks mdac2_pm_diff
+     - The floor sits inside equation 1, equation 3 takes the loads actually built and the full two-stage
+       pole, and gm1 is the larger of the noise and settling needs.
+     - The tool's known-answer tests, ``mdac2_loop`` and ``mdac3_loop`` at every corner.
+   * - D11
+     - At about 22 s a conversion, one sign-off run costs about 240 core-minutes, over the 120-minute CI limit
+       on 2 cores.
+     - blocks CI on a 2-core machine
+     - At most 15 s a conversion, adc_sine gets 60 minutes and starts settled, adc_wake stops 1.6 us after
+       release.
+     - The measured cost per conversion in the README, and the CI wall time.
+   * - D12
+     - About 390 um of single off devices across the supply leak 1.8 to 4.7 uA at ff_hot.
+     - blocks sleep_current
+     - At most 300 um of single off devices across the supply, the rest stacked or behind a gated header.
+     - Covered in the next step of the work by ``adc_sleep`` at ff_hot with the tool's leakage estimate
+       beside it.
+   * - R1
+     - An MDAC1 common-mode fault freezes the residue at zero, every code reads 448 instead of 460, and a
+       wake-up figure referred to the run's own last codes passes.
+     - hides a dead converter
+     - adc_wake takes its reference from a settled run at the same input and corner, refuses that reference
+       when it is more than 4 LSB from the ideal code, and times the wake-up codes against it.
+     - ``adc_wake`` at every corner, and ``tests/test_post.py`` with a stuck residue.
+   * - R2
+     - After a supply ramp with pd low, pearl_correct is never reset, and valid can power up high.
+     - wrong codes flagged valid
+     - pd must be held high for at least one clk period after the supplies are up, before code or valid
+       is used. The port table states it.
+     - The logic's reset test in Icarus covers reset by pd. A power-on reset was not added.
+   * - R3
+     - A 20 mV common-mode offset of the input pins moves sub-ADC1's thresholds by about 40 mV and
+       overruns the redundancy.
+     - degrades SNDR
+     - The pins' common mode must lie within 9 mV of the reference midpoint (vcm). The port table states it.
+     - A sub-ADC1 threshold check at both ends of that band is not built yet and stands in
+       ``signoff/pending``.

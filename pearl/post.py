@@ -1,0 +1,96 @@
+"""Figures of the whole-converter and MDAC1 benches, from the files their decks write."""
+
+import argparse
+import glob
+import math
+import os
+import sys
+
+import numpy as np
+
+from pearl import measure
+
+PERIOD = 50e-9
+CODE_BITS = [f"v(b{index})" for index in range(9)]
+BIT_LEVEL = 1.0             # dac_bridge high level of the code outputs
+CODE_SETTLE = 5e-9          # clk_dig edge to a stable code at the bridge outputs
+LSB_BAND = 4
+SIGNAL_BIN = 29
+RECORD = 64
+
+
+def codes_of(path, vdd):
+    data = measure.read_wrdata(path, ["v(clk_dig)"] + CODE_BITS)
+    return measure.code_updates(data["time"], data["v(clk_dig)"], [data[b] for b in CODE_BITS],
+                                vdd / 2, BIT_LEVEL, CODE_SETTLE)
+
+
+def adc_sine(folder, vdd):
+    edges, codes = codes_of(os.path.join(folder, "sine.txt"), vdd)
+    if codes.size < RECORD:
+        raise measure.MeasureError(f"only {codes.size} codes, {RECORD} needed")
+    sndr, sfdr = measure.sndr_sfdr(codes[-RECORD:], SIGNAL_BIN)
+    power = measure.read_wrdata(os.path.join(folder, "power.txt"), ["ptotal"])
+    start = edges[-RECORD] - PERIOD
+    watts = measure.average_over_cycles(power["time"], power["ptotal"], start, PERIOD, RECORD)
+    np.savetxt(os.path.join(folder, "codes.txt"), codes[-RECORD:], fmt="%.0f")
+    return {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": watts * 1e3}
+
+
+def adc_wake(folder, vdd, release, input_volts):
+    ideal = math.floor(256 + 512 * input_volts)
+    _, settled = codes_of(os.path.join(folder, "settled.txt"), vdd)
+    if settled.size < 8:
+        raise measure.MeasureError("settled run too short")
+    reference = measure.checked_reference(settled[-8:], ideal, LSB_BAND)
+    edges, codes = codes_of(os.path.join(folder, "wake.txt"), vdd)
+    settle = measure.wake_settle_time(edges, codes, release, reference, LSB_BAND)
+    return {"settle_ns": settle * 1e9, "reference_code": reference}
+
+
+def adc_sleep(folder, start, cycles):
+    data = measure.read_wrdata(os.path.join(folder, "sleep.txt"), ["itotal"])
+    current = measure.average_over_cycles(data["time"], data["itotal"], start, PERIOD, cycles)
+    return {"idd_ua": current * 1e6}
+
+
+def mdac1_settle(folder, vdd, early, final):
+    cases = []
+    paths = sorted(glob.glob(os.path.join(folder, "settle_*.txt")))
+    if not paths:
+        raise measure.MeasureError("no settle_*.txt records")
+    for path in paths:
+        data = measure.read_wrdata(path, ["phi2", "vres"])
+        edges = measure.rising_edges(data["time"], data["phi2"], vdd / 2)
+        if edges.size == 0:
+            raise measure.MeasureError(f"{path}: no amplification phase")
+        start = edges[-1]
+        cases.append((data["time"] - start, data["vres"]))
+    return {"error_mv": measure.settling_error(cases, early, final) * 1e3, "cases": len(cases)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pearl.post")
+    parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "adc_sine":
+            figures = adc_sine(args.dir, args.vdd)
+        elif args.bench == "adc_wake":
+            figures = adc_wake(args.dir, args.vdd, release=200e-9, input_volts=0.4)
+        elif args.bench == "adc_sleep":
+            figures = adc_sleep(args.dir, start=1e-6, cycles=20)
+        else:
+            figures = mdac1_settle(args.dir, args.vdd, early=20e-9, final=95e-9)
+    except measure.MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

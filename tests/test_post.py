@@ -1,0 +1,84 @@
+import math
+
+import numpy as np
+import pytest
+
+from pearl import post
+
+PERIOD = 50e-9
+STEP = 0.5e-9
+
+
+def write_codes(path, codes, vdd=1.2):
+    """A wrdata file of clk_dig and the nine code bits, one code per clock period."""
+    time = np.arange(0, len(codes) * PERIOD, STEP)
+    cycle = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
+    clock = np.where((time % PERIOD) >= 28e-9, vdd, 0.0)
+    # each code appears 1 ns after the rising edge that registers it
+    registered = np.where((time % PERIOD) >= 29e-9, cycle, np.maximum(cycle - 1, 0))
+    columns = [time, clock] + [((np.asarray(codes)[registered] >> k) & 1) * post.BIT_LEVEL
+                               for k in range(9)]
+    names = ["time", "v(clk_dig)"] + post.CODE_BITS
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def sine_codes(count, amplitude_dbfs=-1.0):
+    n = np.arange(count)
+    amplitude = 256 * 10 ** (amplitude_dbfs / 20)
+    return np.floor(256 + amplitude * np.sin(2 * np.pi * 29 * n / 64 + 0.4)).astype(int)
+
+
+def test_adc_sine_reads_an_ideal_converter(tmp_path):
+    write_codes(tmp_path / "sine.txt", sine_codes(72))
+    time = np.arange(0, 73 * PERIOD, STEP)
+    np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 2.5e-3)]),
+               header="time ptotal", comments="")
+    figures = post.adc_sine(str(tmp_path), 1.2)
+    assert 50 < figures["sndr_db"] < 60
+    assert figures["sfdr_db"] > figures["sndr_db"]
+    assert figures["power_mw"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
+    codes = sine_codes(72)
+    codes[40] += 64
+    write_codes(tmp_path / "sine.txt", codes)
+    time = np.arange(0, 73 * PERIOD, STEP)
+    np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
+               header="time ptotal", comments="")
+    assert post.adc_sine(str(tmp_path), 1.2)["sndr_db"] < 40
+
+
+def test_adc_sine_without_power_file_fails(tmp_path):
+    write_codes(tmp_path / "sine.txt", sine_codes(72))
+    assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
+
+
+def test_adc_wake_times_the_update_after_release(tmp_path):
+    ideal = math.floor(256 + 512 * 0.4)
+    write_codes(tmp_path / "settled.txt", [0, 0, 0] + [ideal] * 13)
+    # release at 200 ns; edges fall at 28 ns + k * 50 ns; the code settles from edge 9 (478 ns)
+    write_codes(tmp_path / "wake.txt", [0] * 9 + [ideal] * 27)
+    figures = post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
+    assert figures["settle_ns"] == pytest.approx(478 - 200, abs=0.6)
+
+
+def test_adc_wake_refuses_a_stuck_residue(tmp_path):
+    write_codes(tmp_path / "settled.txt", [448] * 16)
+    write_codes(tmp_path / "wake.txt", [448] * 36)
+    assert post.main(["adc_wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_mdac1_settle_takes_the_last_amplification_phase(tmp_path):
+    time = np.arange(0, 450e-9, 0.1e-9)
+    phi2 = np.where(((time > 30e-9) & (time < 40e-9)) | (time > 332e-9), 1.2, 0.0)
+    since = np.clip(time - 332e-9, 0, None)
+    residue = 0.4 * (1 - np.exp(-since / 4e-9))
+    np.savetxt(tmp_path / "settle_0.49.txt", np.column_stack([time, phi2, residue]),
+               header="time phi2 vres", comments="")
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
+    assert figures["error_mv"] == pytest.approx(400 * math.exp(-5), rel=0.03)
+
+
+def test_mdac1_settle_without_records_fails(tmp_path):
+    assert post.main(["mdac1_settle", "--dir", str(tmp_path)]) == 1

@@ -1,0 +1,81 @@
+# Stage scaling and amplifier sizing
+
+The three MDAC amplifiers are written by the sizing tool in `pearl/`. It sweeps the PDK devices in ngspice, solves the two scaling factors of Choi et al., "A 14b 150 MS/s 140 mW 2.0 mm2 0.13 um CMOS A/D converter for software-defined radio systems", section 3.2, and writes `circuit/ota1.spice` to `circuit/ota3.spice` and `circuit/mdac_units.spice`. One command rebuilds the tables and the netlists, and its output is byte-for-byte repeatable.
+
+```
+python3 -m pearl.sizing --out circuit
+```
+
+The tables go to `build/tables/` and the scratch decks to `build/sizing/`. `--reuse-tables` skips the sweeps, and `--bits` and `--stages` start a run for another resolution.
+
+## Amplifier
+
+Every amplifier has the same topology. A PMOS input pair at an input common mode of about 0.3 V folds into NMOS sinks, an NMOS common-source second stage drives the output, and Miller compensation uses a cap_cmim with an rppd nulling resistor. All currents are mirrored from the 10 uA that the bias block sinks from the diode on `ibias`.
+
+The switched-capacitor CMFB steers a small split current. Each side has its own PMOS source feeding a pair: one device (gate on the sense node) dumps its share to vssa and the other (gate on vssa) feeds the folding node. A higher output common mode raises the sense node, so more split current enters the folding node, the first-stage output rises and the output falls. We use steering because a sense node that drives an ordinary current source of either stage closes a positive loop through the inverting second stage. The sense capacitors stay on the outputs, and the refresh capacitors sit between vcm and vssa in the sampling phase and across the sense capacitors in the amplification phase.
+
+| Port | Use |
+|---|---|
+| inp, inn | inputs, common mode about 0.3 V from the MDAC top-plate switches |
+| outp, outn | outputs, 0.6 V plus or minus 0.25 V per side, outp rises with inp |
+| vcm | output common-mode reference, 0.6 V |
+| ibias | 10 uA sunk by the bias block from an internal diode |
+| pa, pab, ps, psb | amplification and sampling phases with their complements |
+| pd, pdb | power-down, every current cut by a minimum-length device |
+| vdda, vssa | supply |
+
+The subcircuit parameter `link` scales one always-on NMOS between the sense node and the steering gates. The loop testbenches set `link=1e-9` to open the common-mode loop at that point for the probe, and every other instance leaves it at 1.
+
+## Scaling results
+
+| Quantity | Value |
+|---|---|
+| alpha1 | 0.133 (20 fF / 150 fF) |
+| alpha1 from equation 1 without the floor | 0.147 |
+| alpha2 | 0.36 |
+| sampling noise, all stages | 2.47e-8 V^2 |
+| amplifier noise budget and use | 3.88e-8 V^2 |
+
+We give the sampling capacitors of all stages 1.65e-8 V^2 for stage 1 plus 1.0e-8 V^2 for stages 2 and 3, which is half of their share. Equation 1 then asks for alpha1 of 0.147, which would make the stage 3 unit 3.2 fF. With the 20 fF unit floor inside the sum, stage 3 counts at the 80 fF that is built, and the smallest alpha1 that meets the budget puts stage 2 on the floor as well. Both later MDACs therefore use 20 fF units.
+
+The amplifiers get what is left of 1.0e-7 V^2 after the margin, the sampling noise and the stage 1 feedback network, which we take as one more kT/C of 0.6 pF. Equation 2 is used as printed, because its noise density is already the differential one. For each alpha2 from 0.01 to 1 the tool sets gm1 of each stage to the larger of the noise need and the settling need (Cc at least 3 C1), then gm2 from equation 3 with the full pole gm2/(CL + C1 + C1 CL/Cc) and the load actually built. The total gm is smallest at alpha2 = 0.36, where stages 1 and 2 are noise-limited and stage 3 is settling-limited.
+
+| Stage | Cu (fF) | beta | gm1 (mS) | gm2 (mS) | Cc (fF) | CL (fF) | power at tt (mW) |
+|---|---|---|---|---|---|---|---|
+| 1 | 150 | 0.227 | 0.479 | 0.586 | 182 | 250 | 0.39 |
+| 2 | 20 | 0.197 | 0.172 | 0.375 | 68 | 143 | 0.24 |
+| 3 | 20 | 0.206 | 0.126 | 0.166 | 47 | 58 | 0.15 |
+
+Power is the simulated supply current of each amplifier in its loop testbench. Cc is the built value, after gm1 is rounded up to whole 5 uA mirror fingers.
+
+## Calibration constants
+
+Three numbers in `pearl/design.py` come from the loop testbenches rather than from equations.
+
+- The measured crossover is 0.70 of beta gm1/Cc, because the folding node keeps part of the signal current and the input pair runs below its table gm/ID. Cc is sized with this factor.
+- Equation 3 is solved for 76 degrees, which lands near 73 to 75 degrees in simulation once the folding and mirror poles are counted.
+- The common-mode loop is set to cross over at 0.45 of the differential one. At 0.8 the stage 1 common-mode margin was 66 degrees at tt.
+
+The sink width of every amplifier is trimmed by an operating-point run at tt, because mirror ratios at unequal drain voltages miss by a few percent and the small split current turns that into tens of millivolts of output common mode. After the trim the error is under 3 mV at tt.
+
+## Loop results
+
+The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` break both loops with Tian's method and print `pm_diff_deg` and `pm_cm_deg`. The MDAC1 network is built in the testbench from cap_cmim units and ota1.
+
+| Loop | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mdac1 differential PM (deg) / crossover (MHz) | 74.9 / 76.7 | 77.9 / 75.3 | 72.8 / 76.8 |
+| mdac1 common-mode PM / crossover | 71.7 / 21.0 | 72.2 / 21.4 | 69.9 / 20.1 |
+| mdac2 differential | 75.4 / 71.0 | 79.1 / 70.1 | 74.1 / 70.6 |
+| mdac2 common-mode | 76.7 / 28.2 | 77.6 / 27.7 | 75.0 / 28.2 |
+| mdac3 differential | 74.0 / 73.7 | 75.9 / 73.6 | 72.6 / 73.0 |
+| mdac3 common-mode | 79.7 / 24.5 | 79.1 / 24.7 | 79.4 / 23.9 |
+
+Power-down current of the three amplifiers together is 0.42 uA at ff_hot, from an operating point with pd high.
+
+## Known limits
+
+- The loop gain at 100 kHz is 48 to 53 dB, so the static gain error of stage 1 is about 0.25%. The NMOS devices of this PDK have an Early voltage near 2 V at 0.3 V drain bias, which limits the folding node impedance.
+- The output common mode moves by about +15 mV at ss_cold and -20 mV at ff_hot, because the trim is made at tt and the split current is small.
+- With the common-mode loop opened, the rest of the amplifier has a weak positive common-mode loop through the feedback capacitors, the input pair and its tail. The open-loop phase therefore rises by 180 degrees below 10 kHz before it falls. The closed loop is stable, and the margin is read at the crossover.
+- A single finger of sg13_lv_pmos wider than about 10 um carries less current than a narrower one in this model, so every device is split into fingers of at most 4 um.
