@@ -24,7 +24,8 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 
 .include $ROOT/benches/logic_cosim.inc
 
-.options method=gear reltol=1e-3
+* A 1 Tohm shunt on every node gives the floating plates and latches an operating point.
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .tran 0.1n 3.605u
 
 .control

@@ -37,7 +37,7 @@ Cload7 code7 0 10f
 Cload8 code8 0 10f
 Cloadv valid 0 10f
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3 rshunt=1e12
 
 .control
 save v(vdda) v(vddd) i(vdda) i(vddd)

@@ -26,7 +26,8 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 
 .include $ROOT/benches/logic_cosim.inc
 
-.options method=gear reltol=1e-3
+* A 1 Tohm shunt on every node gives the floating plates and latches an operating point.
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 
 .control
 set wr_singlescale

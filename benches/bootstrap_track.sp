@@ -1,6 +1,8 @@
 bootstrapped input switches, tracking time constant and device stress
 
-.options method=gear reltol=1e-4
+* The plates float while the switches are off, so every node gets a
+* teraohm shunt for the operating point.
+.options method=gear reltol=1e-4 rshunt=1e12
 .csparam supply_level={vdd}
 .param amplitude=0.2805
 
@@ -37,7 +39,7 @@ xmain6_p plate6_p vg_mdac_p inp 0 sg13_lv_nmos w=2u l=0.13u
 xcd6_p plate6_p vcmi cap_cmim w=7u l=7u
 
 * SUB-ADC1 HOLD, SIDE P
-xhold_p inp hold_p vg_hold_p phi1e phi1eb vdda 0 bootstrap_switch wmain=4.4u cboot_w=10u
+xhold_p inp hold_p vg_hold_p phi1e phi1eb vdda 0 bootstrap_switch wmain=4.5u cboot_w=12u
 xch_p hold_p 0 cap_cmim w=10u l=10u
 ccomparators_p hold_p 0 18f
 
@@ -58,12 +60,12 @@ xmain6_n plate6_n vg_mdac_n inn 0 sg13_lv_nmos w=2u l=0.13u
 xcd6_n plate6_n vcmi cap_cmim w=7u l=7u
 
 * SUB-ADC1 HOLD, SIDE N
-xhold_n inn hold_n vg_hold_n phi1e phi1eb vdda 0 bootstrap_switch wmain=4.4u cboot_w=10u
+xhold_n inn hold_n vg_hold_n phi1e phi1eb vdda 0 bootstrap_switch wmain=4.5u cboot_w=12u
 xch_n hold_n 0 cap_cmim w=10u l=10u
 ccomparators_n hold_n 0 18f
 
 .control
-save hold_n hold_p inn inp phi1 phi1b phi1e phi1eb plate1_n plate1_p plate2_n plate2_p plate3_n plate3_p plate4_n plate4_p plate5_n plate5_p plate6_n plate6_p plate_f_n plate_f_p vdda vg_hold_n vg_hold_p vg_mdac_n vg_mdac_p xhold_n.bottom xhold_n.gate_cascode xhold_n.pgate xhold_n.top xhold_p.bottom xhold_p.gate_cascode xhold_p.pgate xhold_p.top xmdac_n.bottom xmdac_n.gate_cascode xmdac_n.pgate xmdac_n.top xmdac_p.bottom xmdac_p.gate_cascode xmdac_p.pgate xmdac_p.top
+save hold_n hold_p inn inp phi1 phi1b phi1e phi1eb plate1_n plate1_p plate2_n plate2_p plate3_n plate3_p plate4_n plate4_p plate5_n plate5_p plate6_n plate6_p plate_f_n plate_f_p vdda vg_hold_n vg_hold_p vg_mdac_n vg_mdac_p xhold_n.bottom xhold_n.delay_starve xhold_n.gate_cascode xhold_n.pgate xhold_n.phi_delay xhold_n.phi_hold xhold_n.release xhold_n.release_starve xhold_n.top xhold_p.bottom xhold_p.delay_starve xhold_p.gate_cascode xhold_p.pgate xhold_p.phi_delay xhold_p.phi_hold xhold_p.release xhold_p.release_starve xhold_p.top xmdac_n.bottom xmdac_n.delay_starve xmdac_n.gate_cascode xmdac_n.pgate xmdac_n.phi_delay xmdac_n.phi_hold xmdac_n.release xmdac_n.release_starve xmdac_n.top xmdac_p.bottom xmdac_p.delay_starve xmdac_p.gate_cascode xmdac_p.pgate xmdac_p.phi_delay xmdac_p.phi_hold xmdac_p.release xmdac_p.release_starve xmdac_p.top
 tran 20p 500n
 
 * TRACKING LAG AT THE INPUT ZERO CROSSINGS
@@ -86,201 +88,329 @@ let match_pct = 100*abs(ron_c_hold_ns - ron_c_mdac_ns)/ron_c_mdac_ns
 print ron_c_mdac_ns ron_c_half_ns ron_c_hold_ns match_pct
 
 * WORST GATE VOLTAGES, TRACKING AND POWER-DOWN
-let vgs_max = max(abs(v(vg_mdac_p) - v(inp)))
-let vgd_max = max(abs(v(vg_mdac_p) - v(plate1_p)))
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let vgs_max = vecmax(abs(v(vg_mdac_p) - v(inp)))
+let vgd_max = vecmax(abs(v(vg_mdac_p) - v(plate1_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(plate2_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(plate2_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(plate3_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(plate3_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(plate4_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(plate4_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(plate5_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(plate5_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(plate6_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(plate6_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(plate_f_p)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(plate_f_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1b) - 0))
+let stress = vecmax(abs(v(xmdac_p.release) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1b) - v(xmdac_p.bottom)))
+let stress = vecmax(abs(v(xmdac_p.release) - v(xmdac_p.bottom)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(vdda)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(xmdac_p.top)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(xmdac_p.top)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vdda) - v(xmdac_p.gate_cascode)))
+let stress = vecmax(abs(v(vdda) - v(xmdac_p.gate_cascode)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vdda) - v(vg_mdac_p)))
+let stress = vecmax(abs(v(vdda) - v(vg_mdac_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1b) - 0))
+let stress = vecmax(abs(v(phi1b) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1b) - v(xmdac_p.gate_cascode)))
+let stress = vecmax(abs(v(phi1b) - v(xmdac_p.gate_cascode)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(xmdac_p.pgate) - v(xmdac_p.top)))
+let stress = vecmax(abs(v(xmdac_p.pgate) - v(xmdac_p.top)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(xmdac_p.pgate) - v(vg_mdac_p)))
+let stress = vecmax(abs(v(xmdac_p.pgate) - v(vg_mdac_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_p) - v(inp)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_p) - v(xmdac_p.bottom)))
+let stress = vecmax(abs(v(vg_mdac_p) - v(xmdac_p.bottom)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1) - v(xmdac_p.bottom)))
+let stress = vecmax(abs(v(xmdac_p.phi_hold) - v(xmdac_p.bottom)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1) - v(xmdac_p.pgate)))
+let stress = vecmax(abs(v(xmdac_p.phi_hold) - v(xmdac_p.pgate)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1) - v(vdda)))
+let stress = vecmax(abs(v(xmdac_p.phi_hold) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1) - v(xmdac_p.pgate)))
+let stress = vecmax(abs(v(xmdac_p.phi_hold) - v(xmdac_p.pgate)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_hold_p) - v(inp)))
+let stress = vecmax(abs(v(phi1) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_hold_p) - v(hold_p)))
+let stress = vecmax(abs(v(phi1) - v(xmdac_p.release)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1eb) - 0))
+let stress = vecmax(abs(v(phi1) - v(xmdac_p.release_starve)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1eb) - v(xhold_p.bottom)))
+let stress = vecmax(abs(v(phi1) - v(xmdac_p.release)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_hold_p) - v(vdda)))
+let stress = vecmax(abs(v(vdda) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_hold_p) - v(xhold_p.top)))
+let stress = vecmax(abs(v(vdda) - v(xmdac_p.release_starve)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vdda) - v(xhold_p.gate_cascode)))
+let stress = vecmax(abs(0 - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vdda) - v(vg_hold_p)))
+let stress = vecmax(abs(0 - v(xmdac_p.delay_starve)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1eb) - 0))
+let stress = vecmax(abs(v(phi1) - v(xmdac_p.delay_starve)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1eb) - v(xhold_p.gate_cascode)))
+let stress = vecmax(abs(v(phi1) - v(xmdac_p.phi_delay)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(xhold_p.pgate) - v(xhold_p.top)))
+let stress = vecmax(abs(v(phi1) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(xhold_p.pgate) - v(vg_hold_p)))
+let stress = vecmax(abs(v(phi1) - v(xmdac_p.phi_delay)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_hold_p) - v(inp)))
+let stress = vecmax(abs(v(xmdac_p.phi_delay) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_hold_p) - v(xhold_p.bottom)))
+let stress = vecmax(abs(v(xmdac_p.phi_delay) - v(xmdac_p.phi_hold)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1e) - v(xhold_p.bottom)))
+let stress = vecmax(abs(v(xmdac_p.phi_delay) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1e) - v(xhold_p.pgate)))
+let stress = vecmax(abs(v(xmdac_p.phi_delay) - v(xmdac_p.phi_hold)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1e) - v(vdda)))
+let stress = vecmax(abs(v(vg_hold_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1e) - v(xhold_p.pgate)))
+let stress = vecmax(abs(v(vg_hold_p) - v(hold_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(xhold_p.release) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate1_n)))
+let stress = vecmax(abs(v(xhold_p.release) - v(xhold_p.bottom)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(vg_hold_p) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate2_n)))
+let stress = vecmax(abs(v(vg_hold_p) - v(xhold_p.top)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(vdda) - v(xhold_p.gate_cascode)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate3_n)))
+let stress = vecmax(abs(v(vdda) - v(vg_hold_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(phi1eb) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate4_n)))
+let stress = vecmax(abs(v(phi1eb) - v(xhold_p.gate_cascode)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(xhold_p.pgate) - v(xhold_p.top)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate5_n)))
+let stress = vecmax(abs(v(xhold_p.pgate) - v(vg_hold_p)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(vg_hold_p) - v(inp)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate6_n)))
+let stress = vecmax(abs(v(vg_hold_p) - v(xhold_p.bottom)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(xhold_p.phi_hold) - v(xhold_p.bottom)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(plate_f_n)))
+let stress = vecmax(abs(v(xhold_p.phi_hold) - v(xhold_p.pgate)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1b) - 0))
+let stress = vecmax(abs(v(xhold_p.phi_hold) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1b) - v(xmdac_n.bottom)))
+let stress = vecmax(abs(v(xhold_p.phi_hold) - v(xhold_p.pgate)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(vdda)))
+let stress = vecmax(abs(v(phi1e) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(xmdac_n.top)))
+let stress = vecmax(abs(v(phi1e) - v(xhold_p.release)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vdda) - v(xmdac_n.gate_cascode)))
+let stress = vecmax(abs(v(phi1e) - v(xhold_p.release_starve)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vdda) - v(vg_mdac_n)))
+let stress = vecmax(abs(v(phi1e) - v(xhold_p.release)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1b) - 0))
+let stress = vecmax(abs(v(vdda) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1b) - v(xmdac_n.gate_cascode)))
+let stress = vecmax(abs(v(vdda) - v(xhold_p.release_starve)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(xmdac_n.pgate) - v(xmdac_n.top)))
+let stress = vecmax(abs(0 - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(xmdac_n.pgate) - v(vg_mdac_n)))
+let stress = vecmax(abs(0 - v(xhold_p.delay_starve)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_mdac_n) - v(inn)))
+let stress = vecmax(abs(v(phi1e) - v(xhold_p.delay_starve)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_mdac_n) - v(xmdac_n.bottom)))
+let stress = vecmax(abs(v(phi1e) - v(xhold_p.phi_delay)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1) - v(xmdac_n.bottom)))
+let stress = vecmax(abs(v(phi1e) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1) - v(xmdac_n.pgate)))
+let stress = vecmax(abs(v(phi1e) - v(xhold_p.phi_delay)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1) - v(vdda)))
+let stress = vecmax(abs(v(xhold_p.phi_delay) - v(vdda)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1) - v(xmdac_n.pgate)))
+let stress = vecmax(abs(v(xhold_p.phi_delay) - v(xhold_p.phi_hold)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_hold_n) - v(inn)))
+let stress = vecmax(abs(v(xhold_p.phi_delay) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_hold_n) - v(hold_n)))
+let stress = vecmax(abs(v(xhold_p.phi_delay) - v(xhold_p.phi_hold)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1eb) - 0))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1eb) - v(xhold_n.bottom)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate1_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_hold_n) - v(vdda)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_hold_n) - v(xhold_n.top)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate2_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vdda) - v(xhold_n.gate_cascode)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vdda) - v(vg_hold_n)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate3_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1eb) - 0))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1eb) - v(xhold_n.gate_cascode)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate4_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(xhold_n.pgate) - v(xhold_n.top)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(xhold_n.pgate) - v(vg_hold_n)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate5_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(vg_hold_n) - v(inn)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(vg_hold_n) - v(xhold_n.bottom)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate6_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1e) - v(xhold_n.bottom)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1e) - v(xhold_n.pgate)))
+let stress = vecmax(abs(v(vg_mdac_n) - v(plate_f_n)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
-let stress = max(abs(v(phi1e) - v(vdda)))
+let stress = vecmax(abs(v(xmdac_n.release) - 0))
 let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
-let stress = max(abs(v(phi1e) - v(xhold_n.pgate)))
+let stress = vecmax(abs(v(xmdac_n.release) - v(xmdac_n.bottom)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vg_mdac_n) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vg_mdac_n) - v(xmdac_n.top)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vdda) - v(xmdac_n.gate_cascode)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vdda) - v(vg_mdac_n)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1b) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1b) - v(xmdac_n.gate_cascode)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xmdac_n.pgate) - v(xmdac_n.top)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xmdac_n.pgate) - v(vg_mdac_n)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vg_mdac_n) - v(inn)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vg_mdac_n) - v(xmdac_n.bottom)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xmdac_n.phi_hold) - v(xmdac_n.bottom)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xmdac_n.phi_hold) - v(xmdac_n.pgate)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xmdac_n.phi_hold) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xmdac_n.phi_hold) - v(xmdac_n.pgate)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1) - v(xmdac_n.release)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1) - v(xmdac_n.release_starve)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1) - v(xmdac_n.release)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vdda) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vdda) - v(xmdac_n.release_starve)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(0 - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(0 - v(xmdac_n.delay_starve)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1) - v(xmdac_n.delay_starve)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1) - v(xmdac_n.phi_delay)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1) - v(xmdac_n.phi_delay)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xmdac_n.phi_delay) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xmdac_n.phi_delay) - v(xmdac_n.phi_hold)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xmdac_n.phi_delay) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xmdac_n.phi_delay) - v(xmdac_n.phi_hold)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vg_hold_n) - v(inn)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vg_hold_n) - v(hold_n)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xhold_n.release) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xhold_n.release) - v(xhold_n.bottom)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vg_hold_n) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vg_hold_n) - v(xhold_n.top)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vdda) - v(xhold_n.gate_cascode)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vdda) - v(vg_hold_n)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1eb) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1eb) - v(xhold_n.gate_cascode)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xhold_n.pgate) - v(xhold_n.top)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xhold_n.pgate) - v(vg_hold_n)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vg_hold_n) - v(inn)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vg_hold_n) - v(xhold_n.bottom)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xhold_n.phi_hold) - v(xhold_n.bottom)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xhold_n.phi_hold) - v(xhold_n.pgate)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xhold_n.phi_hold) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xhold_n.phi_hold) - v(xhold_n.pgate)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1e) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1e) - v(xhold_n.release)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1e) - v(xhold_n.release_starve)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1e) - v(xhold_n.release)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(vdda) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(vdda) - v(xhold_n.release_starve)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(0 - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(0 - v(xhold_n.delay_starve)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1e) - v(xhold_n.delay_starve)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1e) - v(xhold_n.phi_delay)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(phi1e) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(phi1e) - v(xhold_n.phi_delay)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xhold_n.phi_delay) - v(vdda)))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xhold_n.phi_delay) - v(xhold_n.phi_hold)))
+let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
+let stress = vecmax(abs(v(xhold_n.phi_delay) - 0))
+let vgs_max = vgs_max + (stress - vgs_max)*(stress gt vgs_max)
+let stress = vecmax(abs(v(xhold_n.phi_delay) - v(xhold_n.phi_hold)))
 let vgd_max = vgd_max + (stress - vgd_max)*(stress gt vgd_max)
 print vgs_max vgd_max
 
 * GATE LEFT IN POWER-DOWN
-meas tran vg_pd_mv max v(vg_mdac_p) from=450n to=500n
-let vg_pd_mv = vg_pd_mv*1e3
+meas tran vg_pd max v(vg_mdac_p) from=450n to=500n
+let vg_pd_mv = vg_pd*1e3
 print vg_pd_mv
 .endc
 

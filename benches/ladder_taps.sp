@@ -13,28 +13,28 @@ Rrefn refn_src refn_l 20
 Lrefn refn_l vrefn 1n
 
 * POWER-DOWN RELEASE
-Vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+Vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 Rpd pd_src pd 50
 
 Xdut vrefp vrefn pd t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdda vssa ladder
 
 .control
-save v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) i(vrefp) i(vdda)
-tran 0.1n 300n
+save v(pd) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) i(vrefp) i(vdda)
+tran 0.1n 400n
 
-meas tran tap2 avg v(t2) from=250n to=300n
-meas tran tap3 avg v(t3) from=250n to=300n
-meas tran tap4 avg v(t4) from=250n to=300n
-meas tran tap5 avg v(t5) from=250n to=300n
-meas tran tap6 avg v(t6) from=250n to=300n
-meas tran tap7 avg v(t7) from=250n to=300n
-meas tran tap8 avg v(t8) from=250n to=300n
-meas tran tap9 avg v(t9) from=250n to=300n
-meas tran tap10 avg v(t10) from=250n to=300n
-meas tran tap11 avg v(t11) from=250n to=300n
-meas tran tap12 avg v(t12) from=250n to=300n
-meas tran tap13 avg v(t13) from=250n to=300n
-meas tran tap14 avg v(t14) from=250n to=300n
+meas tran tap2 avg v(t2) from=350n to=400n
+meas tran tap3 avg v(t3) from=350n to=400n
+meas tran tap4 avg v(t4) from=350n to=400n
+meas tran tap5 avg v(t5) from=350n to=400n
+meas tran tap6 avg v(t6) from=350n to=400n
+meas tran tap7 avg v(t7) from=350n to=400n
+meas tran tap8 avg v(t8) from=350n to=400n
+meas tran tap9 avg v(t9) from=350n to=400n
+meas tran tap10 avg v(t10) from=350n to=400n
+meas tran tap11 avg v(t11) from=350n to=400n
+meas tran tap12 avg v(t12) from=350n to=400n
+meas tran tap13 avg v(t13) from=350n to=400n
+meas tran tap14 avg v(t14) from=350n to=400n
 let err2 = (tap2 - 0.41250) * 1e3
 let err3 = (tap3 - 0.44375) * 1e3
 let err4 = (tap4 - 0.47500) * 1e3
@@ -87,14 +87,19 @@ let thresholds[5] = err9 - err7
 let threshold_err_max_mv = vecmax(abs(thresholds))
 echo "threshold_err_max_mv = $&threshold_err_max_mv"
 
-meas tran iref avg i(vrefp) from=250n to=300n
+meas tran iref avg i(vrefp) from=350n to=400n
 let string_ua = -iref * 1e6
 echo "string_ua = $&string_ua"
 
 let near = tap13 + 1m
 meas tran t_settle when v(t13)=$&near cross=last
-let settle_ns = (t_settle - 20n) * 1e9
+let settle_ns = (t_settle - 100n) * 1e9
 echo "settle_ns = $&settle_ns"
+
+meas tran iref_pd avg i(vrefp) from=50n to=100n
+meas tran idda_pd avg i(vdda) from=50n to=100n
+let pd_current_na = -(iref_pd + idda_pd) * 1e9
+echo "pd_current_na = $&pd_current_na"
 .endc
 
 .end

@@ -27,7 +27,7 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 + s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 f1 f2 f3 f4 f5 f6 f7
 + vdda 0 vddd 0 pearl_adc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale

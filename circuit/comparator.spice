@@ -12,23 +12,26 @@ XMpa outa outb vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, rege
 XMpb outb outa vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
 
 * PRECHARGE
-XMra outa clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns of reset
-XMrb outb clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns of reset
+XMra outa clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns to precharge
+XMrb outb clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns to precharge
 XMrda da clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u       ; clears the memory of the last decision
 XMrdb db clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u       ; clears the memory of the last decision
 
 * GATED SR LATCH
 * Each side is an OAI21 gate. Raising frz disables the set input but keeps the feedback path,
 * so the frozen state is held statically rather than on a floating node.
-XMqp1 q qb vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, leaks across vddd
-XMqp2 q outa hq vddd sg13_lv_pmos w=2.5u l=0.13u         ; set path, two in series
-XMqp3 hq frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u       ; set path, two in series
+* XMqp2 and XMbp2 load the StrongARM outputs by an amount that depends on the held state, which
+* pulls the trip point toward the opposite of the last decision. Keep them narrow: at 1.5 um the
+* shift is about 2.5 mV, at 2.5 um about 4.5 mV.
+XMqp1 q qb vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, narrow for leakage
+XMqp2 q outa hq vddd sg13_lv_pmos w=1.5u l=0.13u         ; narrow, see above
+XMqp3 hq frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u       ; wide, in series with the narrow set device
 XMqn1 q qb mq vssd sg13_lv_nmos w=1.5u l=0.13u           ; drives the 20 fF output load
 XMqn2 mq outa vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMqn1
 XMqn3 mq frz vssd vssd sg13_lv_nmos w=1.5u l=0.13u       ; series with XMqn1
-XMbp1 qb q vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, leaks across vddd
-XMbp2 qb outb hqb vddd sg13_lv_pmos w=2.5u l=0.13u       ; set path, two in series
-XMbp3 hqb frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u      ; set path, two in series
+XMbp1 qb q vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, narrow for leakage
+XMbp2 qb outb hqb vddd sg13_lv_pmos w=1.5u l=0.13u       ; narrow, see above
+XMbp3 hqb frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u      ; wide, in series with the narrow set device
 XMbn1 qb q mqb vssd sg13_lv_nmos w=1.5u l=0.13u          ; drives the 20 fF output load
 XMbn2 mqb outb vssd vssd sg13_lv_nmos w=1.5u l=0.13u     ; series with XMbn1
 XMbn3 mqb frz vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMbn1

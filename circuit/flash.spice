@@ -1,6 +1,6 @@
 .subckt flash inp inn t2 t4 t6 t8 t10 t12 t14 clk frz f1 f2 f3 f4 f5 f6 f7 vdda vssa vddd vssd
 
-* THRESHOLDS -375 TO +375 MV
+* SEVEN COMPARATORS
 * Only q is used. Each qb stays inside the cell with no load.
 Xcomp1 inp inn t2 t14 clk frz f1 f1b vdda vssa vddd vssd comparator
 Xcomp2 inp inn t4 t12 clk frz f2 f2b vdda vssa vddd vssd comparator

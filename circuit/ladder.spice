@@ -2,14 +2,14 @@
 
 * POWER-DOWN SWITCH
 * Placed at the vrefn end, where an NMOS has 0.85 V of gate drive. A minimum-length PMOS at the
-* vrefp end showed about 230 ohm even at 40 um. In power-down the gate sits 0.35 V below the
-* source, so the width costs no leakage.
+* vrefp end would need about 300 um for the same resistance. In power-down the gate sits 0.35 V
+* below the source, so the width costs no leakage.
 XMpd t0 pdb vrefn vssa sg13_lv_nmos w=40u l=0.13u       ; minimum L cuts the string, about 30 ohm at tt
 XMinvp pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.13u     ; small, static in both states
 XMinvn pdb pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u     ; small, static in both states
 
 * RESISTOR STRING
-Xr16 vrefp t15 vssa rppd w=1u l=4u                         ; about 1 kohm a segment, 30 uA in the string
+Xr16 vrefp t15 vssa rppd w=1u l=4u                         ; about 1.1 kohm, 28 uA in the string at tt
 Xr15 t15 t14 vssa rppd w=1u l=4u
 Xr14 t14 t13 vssa rppd w=1u l=4u
 Xr13 t13 t12 vssa rppd w=1u l=4u

@@ -27,6 +27,8 @@ XM21 early2_stack request2_b vddd vddd sg13_lv_pmos w=4u l=0.13u  ; drives three
 XM22 early2 phi1_delayed early2_stack vddd sg13_lv_pmos w=4u l=0.13u  ; drives three chains
 
 * GAP DELAY 1
+* The gap and clk_dig delays are rppd and MIM ramps, so most of their
+* length does not depend on the supply.
 XM23 phi1_ramp_drive phi1 vssd vssd sg13_lv_nmos w=1u l=0.13u  ; small against the resistor
 XM24 phi1_ramp_drive phi1 vddd vddd sg13_lv_pmos w=2u l=0.13u  ; small against the resistor
 XR1 phi1_ramp_drive phi1_ramp vssd rppd w=0.5u l=17u  ; 34 squares, about 9 kohm
@@ -179,9 +181,9 @@ XM153 lat2 lat2_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
 XM154 lat2 lat2_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
 
 * LOGIC CLOCK
-XM155 clock_ramp_drive phi2 vssd vssd sg13_lv_nmos w=1u l=0.13u  ; small against the resistor
-XM156 clock_ramp_drive phi2 vddd vddd sg13_lv_pmos w=2u l=0.13u  ; small against the resistor
-XR3 clock_ramp_drive clock_ramp vssd rppd w=0.5u l=37u  ; 74 squares, about 19 kohm
+XM155 clock_ramp_drive phi2_a vssd vssd sg13_lv_nmos w=1u l=0.13u  ; small against the resistor
+XM156 clock_ramp_drive phi2_a vddd vddd sg13_lv_pmos w=2u l=0.13u  ; small against the resistor
+XR3 clock_ramp_drive clock_ramp vssd rppd w=0.5u l=38u  ; 76 squares, about 20 kohm
 XC3 clock_ramp vssd cap_cmim w=9u l=9u  ; about 125 fF, RC sets the 2.5 ns lag
 XM157 clk_dig_a clock_ramp vssd vssd sg13_lv_nmos w=2u l=0.13u  ; wide n, threshold near midrail
 XM158 clk_dig_a pd vssd vssd sg13_lv_nmos w=2u l=0.13u  ; wide n, threshold near midrail
@@ -193,6 +195,9 @@ XM163 clk_dig clk_dig_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 
 XM164 clk_dig clk_dig_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
 
 * DRIVER HEADER AND FOOTER
+* Every driver stage sits on a gated rail on the side whose device is off
+* in pd, so its leakage is stacked behind the header or footer while the
+* conducting side still holds the output at its safe level.
 XM165 vddd_gated pd vddd vddd sg13_lv_pmos w=800u l=0.13u  ; header, two 96 um edges at once
 XM166 vssd_gated pdb vssd vssd sg13_lv_nmos w=120u l=0.13u  ; footer, two 20 um edges at once
 XM167 vddd_gated_pre pd vddd vddd sg13_lv_pmos w=60u l=0.13u  ; predriver header

@@ -1,6 +1,6 @@
 .subckt sub_adc inp inn t3 t5 t7 t9 t11 t13 clk frz d1 d2 d3 d4 d5 d6 d1b d2b d3b d4b d5b d6b vdda vssa vddd vssd
 
-* THRESHOLDS -312.5 TO +312.5 MV
+* SIX COMPARATORS
 Xcomp1 inp inn t3 t13 clk frz d1 d1b vdda vssa vddd vssd comparator
 Xcomp2 inp inn t5 t11 clk frz d2 d2b vdda vssa vddd vssd comparator
 Xcomp3 inp inn t7 t9 clk frz d3 d3b vdda vssa vddd vssd comparator

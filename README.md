@@ -1,0 +1,102 @@
+# pearl_adc
+
+pearl_adc is a 9-bit, 20 MS/s pipelined ADC hard macro on IHP SG13G2 for the IF path of a software-defined
+radio receiver. It converts a 1.0 Vpp differential input from one 1.2 V supply (1.08 to 1.32 V) over -20 to
+85 C. The front end has no sample-and-hold amplifier: MDAC1 and sub-ADC1 sample through matched
+gate-bootstrapped switches, and three 2.5-bit MDACs feed a 3-bit flash. Redundancy of VR/8 in every MDAC
+absorbs comparator offset and the aperture mismatch of the first stage, so nothing is trimmed. A power-down
+pin cuts the macro to leakage, and a data-valid flag rises 20 clock cycles after wake-up.
+
+The stage scaling uses two independent factors (Choi et al., "A 14b 150 MS/s 140 mW 2.0 mm2 0.13 um CMOS
+A/D converter for software-defined radio systems", section 3.2): alpha1 scales the sampling capacitance
+against kT/C noise and alpha2 scales the first-stage gm of the amplifiers. The sizing tool in `pearl/`
+solves both from ngspice tables of the PDK devices and writes the amplifier netlists (see
+`doc/sizing.md`).
+
+```
+          clk    pd                                 vrefp vcm vrefn
+           |      |                                   |    |    |
+      +----v------v---+  phi1 phi1e phi2 phi2e     +--v----v----v--+
+      |   phase_gen   |--------------------------->| ladder (16 R) |--> threshold taps
+      +---+-------+---+  lat1 lat2                 +---------------+
+          |       +--------------------------------------------------+ clk_dig
+vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
+        | bootstrap x2   |    |         |    |         |    |         |
+        +->[ MDAC1 ]-----+--->[ MDAC2 ]----->[ MDAC3 ]----->[ flash ] |
+        |   Cu 150 fF    |    | Cu 20 fF|    | Cu 20 fF|    |  3 bit  |
+        +->[ hold + sub-ADC1 ] [sub-ADC2]    [sub-ADC3]     +----+----+
+                 |                 |              |              |
+                 +-----------------+--------------+--------------+
+                               25 frozen decisions
+                                       |
+          bias (start-up, pd)     +----v------------------+
+          feeds every amplifier   | pearl_correct (SV)    |--> code[8:0], valid
+                                  +-----------------------+
+```
+
+## Results
+
+Every figure names the run that made it and whether it comes from the schematic, an extracted layout or
+the model. Nothing is drawn or extracted yet, and the model is not built yet.
+
+RESULTS_TABLE
+
+Figures that miss a limit, and every part not built yet, stand in `signoff/pending` with their reason.
+Only the verdict `SIGNOFF PASS` on the last line of `signoff run` means signed off. The current verdict
+is `SIGNOFF OPEN` at best, because pending rows remain.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog 1.2 V |
+| vddd, vssd | supply | digital 1.2 V, the same voltage as vdda |
+| vinp, vinn | input | 1.0 Vpp differential. The common mode must lie within 9 mV of vcm, because sub-ADC1 compares it against ladder taps centred on vcm |
+| vrefp, vrefn | input | 0.85 V and 0.35 V, decoupled on chip |
+| vcm | input | 0.6 V, decoupled on chip |
+| clk | input | 20 MHz, 50 % duty, CMOS levels |
+| pd | input | power-down, active high, asynchronous. It resets pearl_correct, so it must be held high for at least one clk period after the supplies are up, before code or valid is used |
+| code[8:0] | output | corrected offset-binary code, about 2.5 cycles after sampling |
+| valid | output | low in power-down and for 20 clk_dig cycles after pd falls |
+
+## Tools
+
+The project needs, on the PATH: ngspice (with XSPICE d_cosim and the ivlng bridge), Icarus Verilog,
+Yosys with read_slang, Python 3 with NumPy and pytest, and the sign-off command `signoff`. The IHP SG13G2
+PDK is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's
+benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+## Use
+
+The main job, the 64-conversion sine on transistors at the typical corner, prints SNDR, SFDR and power:
+
+```
+make sine
+```
+
+The tests, which is what CI calls:
+
+```
+make test
+```
+
+`make netlists` rebuilds the device tables and the amplifier netlists into `build/netlists/`, and
+`make update-netlists` copies them into `circuit/`. CI rebuilds them and the sign-off run checks that the
+committed netlists equal the rebuilt ones. `make bench BENCH=mdac1_loop CORNER=ss_cold` runs one bench at
+one corner, and `make signoff` runs the whole sign-off.
+
+## CPU
+
+CPU_SECTION
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | one SPICE subcircuit a block, sizes with their reasons; ota1 to ota3 and mdac_units are generated |
+| rtl/ | pearl_correct and its single-vector wrapper for d_cosim |
+| benches/ | ngspice decks of the sign-off rows and the design benches |
+| pearl/ | sizing tool, measurements of the benches, gate-netlist converter |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the tool and the measurements |
+| doc/ | design review, design notes, sizing notes |

@@ -1,0 +1,105 @@
+# Design notes
+
+Each design failure met while building pearl_adc, with its cause and fix, and each attempt at a missed
+limit with what changed and the figure. Figures name the bench and corner that gave them, and come from
+schematic simulation unless a note says otherwise.
+
+## Amplifiers and sizing tool
+
+- **Starved tail.** A 32 um single-finger PMOS carried less current than a 4 um one, so the tail was
+  starved and the amplifier railed. The sg13_lv_pmos model saturates its width dependence above about
+  10 um a finger. Every device now uses fingers of at most 4 um.
+- **Positive common-mode loop.** A CMFB sense node driving a plain current source, of either polarity,
+  closed a positive loop through the inverting second stage. The CMFB now steers a split current with a
+  PMOS pair, so a higher output common mode moves current into the folding node and lowers the output.
+- **Conditional blocks in a cell.** An `.if` block inside the amplifier subcircuit failed with "device
+  already exists", because the sign-off flattening hoists `.if/.else/.endif` out of the subcircuit. The
+  loop break is now made outside the block (see the loop-break pins below).
+- **Zero multiplier.** `m=0` on a PSP device gave a singular matrix on its internal nodes.
+- **Sense-node operating point.** A 1 Gohm DC path for the floating CMFB sense node in the loop benches
+  was pulled off by switch leakage. The benches use 10 Mohm from a servo that holds the output common
+  mode at vcm.
+- **Gate capacitance from the operating point.** The PSP operating-point `cgg` of a 4/0.13 um NMOS read
+  1.1 fF where an AC current gives 6.0 fF, because it leaves out overlap. The tables take capacitance from
+  AC currents.
+- **Output common mode.** Mirror ratios at unequal drain voltages put the output common mode 30 to 90 mV
+  off, magnified by the small split current. The tool trims the sink width at tt by an operating-point run,
+  which leaves under 3 mV at tt and about +15 mV at ss_cold and -20 mV at ff_hot (loop benches, schematic).
+- **Right-half-plane open-loop poles.** With the common-mode loop opened, a weak positive loop through Cf,
+  the input pair and the tail lifts the open-loop phase by 180 degrees at low frequency. The closed loop is
+  stable, and the loop benches read the margin modulo 360 degrees at crossover.
+- **Loop gain.** The differential loop gain at 100 kHz is 50 to 52 dB (mdac1_loop to mdac3_loop, tt),
+  limited by the NMOS output resistance near 0.3 V of drain bias. The static gain error of stage 1, about
+  0.25 %, is 0.16 LSB referred to the input.
+- **Loop break in the product.** The first amplifier opened its common-mode loop for the probe through a
+  pass device whose multiplier the bench set, a test switch inside the block that an extracted netlist would
+  lose. The feedback return (vfbp, vfbn) and the CMFB link (cms, cmg) are now pins of each MDAC, joined in
+  the top, and the loop benches put Tian's probes between them around the real MDAC and its real next stage.
+
+## Comparator, sub-ADC, flash and ladder
+
+- **Slow decision at ss_cold.** The first comparator took 1.83 ns for 2 mV at ss_cold, because its output
+  common mode fell to about 0.53 V and output buffers added a stage. The cross-coupled devices were
+  lengthened (NMOS 0.25 um, PMOS 0.2 um), the buffers removed so the SR gates drive the load, and the tail
+  set to 4 um: 0.94 ns (comparator_decide, ss_cold).
+- **Reset leakage.** Keepers of 2.5 um and a 6 um tail, single off devices across the supply, leaked 37 nA
+  a cell at ff_hot. Keepers of 0.5 um and a 4 um tail leak 22.8 nA (comparator_decide, ff_hot), 0.57 uA for
+  all 25 cells against their 0.75 uA share.
+- **Kickback into a stiff source.** A +2 mV input decided the wrong way when the signal had a 100 ohm source
+  and the thresholds a 4 kohm and 1 pF tap, because kickback moved the two pairs' common modes differently.
+  The bench gives the signal a 1 pF hold capacitor as in the converter.
+- **State-dependent trip point.** The trip point leaned about 4.5 mV against the last decision, because the
+  gate load of the SR latch's set device depends on the held state. Narrowing it from 2.5 um to 1.5 um gives
+  about 2.5 mV and keeps 0.94 ns at ss_cold.
+- **Ladder switch.** A minimum-length PMOS at vrefp showed about 230 ohm even at 40 um and put taps 6 mV
+  off. The power-down switch is a 40 um NMOS at the vrefn end (about 30 ohm), and the taps are within
+  1.2 mV at tt (ladder_taps).
+- **Offset above its budget (open).** The offset sigma is 14.6 mV over 8 fixed-seed samples at tt
+  (comparator_offset), against 8 mV. Input devices and the rest of the latch give about 6.5 mV each. Inputs
+  of 1.6 um^2 gave 11.7 mV but doubled the kickback, so the 0.81 um^2 inputs were kept. Three sigma then
+  takes 44 mV of the 62.5 mV redundancy against the 24 mV line of the budget. This stands open for the
+  mismatch work, together with the kickback below.
+- **Kickback shift (open).** The outer thresholds move by 15 to 22 mV with a 1 pF hold capacitor behind
+  100 ohm, depending on the input sequence, against the 10 mV line for ladder and kickback. A 3 pF hold
+  capacitor removed every error at a 15 mV margin.
+
+## Phase generator, bootstrapped switch and bias
+
+- **Capped timestep.** The first phase_timing run took 7 minutes and its measures failed, because a 5 ps
+  tran step capped the timestep and `{vdd}` is not visible in `.control`. The bench uses `tran 50p` and
+  `.csparam supply_level`.
+- **Shadowed vector function.** `let x = max(...)` failed because the PDK defines a two-argument `.func max`
+  that hides the vector function. The decks use `vecmax`, and `gt` instead of `>` inside `let`.
+- **Slow phase edges.** Phase outputs rose in 0.35 ns, because one power-down header fed both the final
+  and the predriver stages. Separate predriver rails, an 800 um header and 96 um final PMOS give
+  0.19 ns at tt and 0.45 ns at ss_cold into 0.5 pF (phase_timing).
+- **Floating plates at the operating point.** The bootstrap_track operating point failed with every node
+  NaN, because MIM plates behind off switches float. The bench, and every whole-converter bench, sets
+  `rshunt=1e12`.
+- **Bootstrap gate stress.** Vgs of the main device reached 1.48 V at tt, because the bottom plate dipped
+  0.28 V below vssa when the top plate shared charge with vg at turn-on. XM2 is now released by a slow local
+  inverter. XM7 gate-drain reached 1.57 V at ff_hot, because XM6 opened at turn-off while the bottom plate
+  was still falling and stranded vg. XM8 and XM9 now switch on a local phase that falls about 0.4 ns after
+  phi. The worst values are now 1.39 V gate-source and 1.41 V gate-drain at ff_hot with a +1 dBFS input
+  (bootstrap_track), still above 1.32 V. This stands open with the bootstrap stress bench.
+- **Delay node overshoot.** Local delay nodes swung 0.5 V beyond the rails, because a long device at the
+  output coupled phi in through its gate. The long device now sits behind a minimum-length switch.
+- **Bias current off its target.** The first constant-gm core gave 20 uA and hardly depended on its
+  resistor, because a 4/2 um PMOS mirror needed 0.88 V of Vsg and pushed the cascode into triode. An
+  8/1 um PMOS mirror, K = 8 and about 21 kohm give 9.8 uA at tt (bias_start). The current spreads from
+  6.5 uA at ss_cold to 14.1 uA at ff_hot, as a constant-gm source does.
+- **clk_dig window.** clk_dig rose 4.0 ns after phi2 at ss_cold, because gate delays rather than the RC ramp
+  set that path. Driving the ramp from the phi2 predriver gives 3.57 ns at ss_cold and 1.85 ns at ff_hot.
+  The logic only needs the edge after phi2 rises and well before the next decision, so this costs no
+  margin, but it is outside the 2 to 3 ns aimed at.
+- **Start-up from leakage.** With the start-up device removed the core still starts from leakage (93 ns at
+  tt, 218 ns at ss_cold), so a planted start-up fault must also block the leakage path.
+
+## Whole converter
+
+- **Transient cost.** The first whole-converter run (1,221 MOS) took 65 s a conversion at tt, four times the
+  15 s budget. The cost is in device evaluation (86 % of the time, about 10 us a PSP evaluation) at 4.3
+  Newton iterations a timepoint. XSPICE lowers the truncation tolerance to 1 when d_cosim is present:
+  `xtrtol=7` restores the default and gave 43 s. The trapezoidal method instead of Gear gave about 32 %
+  fewer iterations. Looser abstol and vntol gave little, and a larger chgtol was refused because it
+  relaxes the charge accuracy that a switched-capacitor circuit depends on.
