@@ -41,7 +41,7 @@ Cloadv valid 0 10f
 
 .control
 save v(vdda) v(vddd) i(vdda) i(vddd)
-tran 0.2n 2.005u
+tran 2n 2.005u
 set wr_singlescale
 set wr_vecnames
 let itotal = -(i(vdda) + i(vddd))

@@ -26,7 +26,9 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 
 .include $ROOT/benches/logic_cosim.inc
 
-* A 1 Tohm shunt on every node gives the floating plates and latches an operating point.
+* A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The 0.1 ns
+* step limit stays: longer steps let ngspice reject a step after d_cosim has advanced, and the Icarus
+* shim stops on the time reversal.
 .options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 
 .control

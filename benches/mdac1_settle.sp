@@ -27,7 +27,7 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 + s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 f1 f2 f3 f4 f5 f6 f7
 + vdda 0 vddd 0 pearl_adc
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set wr_singlescale
@@ -36,7 +36,7 @@ save v(xadc.phi2) v(xadc.r1p) v(xadc.r1n)
 foreach input 0.49 -0.49 0.06 -0.06
   alterparam vind = $input
   reset
-  tran 0.05n 432n
+  tran 0.2n 432n
   let phi2 = v(xadc.phi2)
   let vres = v(xadc.r1p) - v(xadc.r1n)
   wrdata settle_{$input}.txt phi2 vres

@@ -2,14 +2,24 @@
 
 * STRONGARM
 XMtail tail clk vssa vssa sg13_lv_nmos w=4u l=0.13u      ; minimum L, only device across vdda in reset
-XMinp da inp tail vssa sg13_lv_nmos w=2.7u l=0.3u        ; 0.81 um^2 for offset, signal pair
-XMrefn da refn tail vssa sg13_lv_nmos w=2.7u l=0.3u      ; threshold pair equal to signal pair
-XMinn db inn tail vssa sg13_lv_nmos w=2.7u l=0.3u        ; 0.81 um^2 for offset, signal pair
-XMrefp db refp tail vssa sg13_lv_nmos w=2.7u l=0.3u      ; threshold pair equal to signal pair
+XMinp da inp tail vssa sg13_lv_nmos w=1.35u l=0.6u       ; 0.81 um^2 for offset, narrow for less kickback
+XMrefn da refn tail vssa sg13_lv_nmos w=1.35u l=0.6u     ; threshold pair equal to signal pair
+XMinn db inn tail vssa sg13_lv_nmos w=1.35u l=0.6u       ; 0.81 um^2 for offset, narrow for less kickback
+XMrefp db refp tail vssa sg13_lv_nmos w=1.35u l=0.6u     ; threshold pair equal to signal pair
 XMna outa outb da vssa sg13_lv_nmos w=1.5u l=0.25u       ; L above minimum for lower Vth at ss_cold
 XMnb outb outa db vssa sg13_lv_nmos w=1.5u l=0.25u       ; L above minimum for lower Vth at ss_cold
 XMpa outa outb vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
 XMpb outb outa vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
+
+* KICKBACK COMPENSATION
+* The integrating nodes fall by a supply at evaluation and pull every input gate down through Cgd.
+* The signal comes from an amplifier output of a few hundred fF while the thresholds sit on 1 pF taps,
+* so the two pairs would see different common-mode shifts and scale the threshold (about +50 mV at
+* +312.5 mV). Each input therefore gets the same charge back from the rising clock.
+XCkp inp clk cap_cmim w=1.25u l=1.25u       ; about 2.5 fF, cancels about 3 fC of kick
+XCkn inn clk cap_cmim w=1.25u l=1.25u
+XCkrp refp clk cap_cmim w=1.25u l=1.25u
+XCkrn refn clk cap_cmim w=1.25u l=1.25u
 
 * PRECHARGE
 XMra outa clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns to precharge

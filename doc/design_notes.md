@@ -103,3 +103,38 @@ schematic simulation unless a note says otherwise.
   `xtrtol=7` restores the default and gave 43 s. The trapezoidal method instead of Gear gave about 32 %
   fewer iterations. Looser abstol and vntol gave little, and a larger chgtol was refused because it
   relaxes the charge accuracy that a switched-capacitor circuit depends on.
+- **Operating point of the whole converter.** The first operating points needed source stepping, and the
+  mdac1_settle one failed outright, because the MIM plates behind open switches and the CMFB sense nodes
+  float at DC. `rshunt=1e12` gives every node a 1 Tohm path: the operating point then converged by dynamic
+  gmin stepping in 13 s.
+- **Step limit and d_cosim.** A 2 ns step limit cut the timepoints but ngspice then rejected steps after
+  the Icarus shim had advanced, and the shim stopped with "time reversal" errors (81 in one run). At
+  0.25 ns and 0.5 ns they still occurred. The whole-converter benches with d_cosim keep a 0.1 ns limit,
+  which gave none in 72 conversions. The other benches use a step limit of 0.2 ns or more.
+- **Slow common-mode start.** From the operating point the MDAC1 output common mode starts near 0.08 V and
+  reaches 0.6 V only after about 400 ns (diagnostic run at tt), because the CMFB sense node has no DC level
+  and the refresh capacitor moves it by a fifth of the error each cycle. adc_sine discards its first
+  8 conversions for this. A sense node held at its level through power-down is the known cure, and it is
+  also what the 300 ns wake-up stretch needs.
+
+## SNDR at tt (sndr_tt, at least 52 dB)
+
+- **Attempt 1: 36.3 dB** (adc_sine, tt, schematic; SFDR 42.4 dB, 1.07 mW). The code errors of up to 5 LSB
+  came from residues over their range. A diagnostic run at tt showed sub-ADC thresholds far off: sub-ADC1
+  read its 150 fF hold capacitor 11 % low, because six comparators kick it, and sub-ADC2 missed the
+  +312.5 mV threshold with 118 mV of overdrive. The comparators pull the MDAC output common mode down by
+  40 to 80 mV while they integrate, the ladder taps on 1 pF barely move, and the two-pair StrongARM then
+  scales its threshold (the mechanism of review finding D5, with a kickback instead of a CMFB error). MDAC1
+  itself was within 2.6 mV rms of its ideal residue once its sampling instant was taken 0.5 ns before the
+  phi1e crossing.
+- **Attempt 2** (not run as a whole conversion). The sub-ADC1 hold capacitors went to 1 pF, with the
+  bootstrap main device scaled to 27 um to keep R_on C equal to that of the MDAC1 plates. The comparator
+  input devices went from 2.7/0.3 um to 1.35/0.6 um, the same area, to halve Cgd. A diagnostic run at tt
+  showed sub-ADC1 decisions consistent with the hold voltages, but stage 2 still chose the lower level
+  beside several thresholds. A kickback bench (six comparators on 1.7 kohm and 300 fF, thresholds on 1 pF)
+  put the +312.5 mV threshold at +354 mV with 0.6/1.35 um inputs and +366 mV with 1.35/0.6 um.
+- **Attempt 3.** Each comparator input gets about 2.5 fF of cap_cmim to the comparator clock, which returns
+  the charge that the falling integrating nodes take through Cgd. On the kickback bench the +312.5 mV
+  threshold lands at +322 mV at tt, +307 mV at ss_cold and +327 mV at ff_hot. The decision time for 2 mV
+  at ss_cold went from 0.94 ns to 1.11 ns with the longer input devices (comparator_decide), above the
+  1 ns aimed at. The whole-converter figure of this attempt is in the README.

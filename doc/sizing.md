@@ -18,13 +18,14 @@ The switched-capacitor CMFB steers a small split current. Each side has its own 
 |---|---|
 | inp, inn | inputs, common mode about 0.3 V from the MDAC top-plate switches |
 | outp, outn | outputs, 0.6 V plus or minus 0.25 V per side, outp rises with inp |
+| cms, cmg | CMFB sense node and steering gates, joined outside the amplifier |
 | vcm | output common-mode reference, 0.6 V |
 | ibias | 10 uA sunk by the bias block from an internal diode |
 | pa, pab, ps, psb | amplification and sampling phases with their complements |
 | pd, pdb | power-down, every current cut by a minimum-length device |
 | vdda, vssa | supply |
 
-The subcircuit parameter `link` scales one always-on NMOS between the sense node and the steering gates. The loop testbenches set `link=1e-9` to open the common-mode loop at that point for the probe, and every other instance leaves it at 1.
+The CMFB sense node (cms) and the steering gates (cmg) are separate pins. Each MDAC brings them out beside its feedback return (vfbp, vfbn), and the top joins both pairs, so the loop testbenches can put Tian's probes in both loops of the real MDAC without a test device inside the block.
 
 ## Scaling results
 
@@ -60,16 +61,18 @@ The sink width of every amplifier is trimmed by an operating-point run at tt, be
 
 ## Loop results
 
-The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` break both loops with Tian's method and print `pm_diff_deg` and `pm_cm_deg`. The MDAC1 network is built in the testbench from cap_cmim units and ota1.
+The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` hold the real MDAC in its amplification phase (static phases, DAC halves at the references through their switches) with its real next stage: MDAC2 sampling and sub-ADC2 for MDAC1, MDAC3 and sub-ADC3 for MDAC2, and the flash for MDAC3. Tian's probes break the differential loop at the feedback return and the common-mode loop at the CMFB link, and the benches print `pm_diff_deg` and `pm_cm_deg`. The amplifier bias is an ideal 10 uA in these benches. Figures are from `signoff sim signoff/pearl_adc.toml mdacN_loop --corner C` on the schematic.
 
 | Loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mdac1 differential PM (deg) / crossover (MHz) | 74.9 / 76.7 | 77.9 / 75.3 | 72.8 / 76.8 |
-| mdac1 common-mode PM / crossover | 71.7 / 21.0 | 72.2 / 21.4 | 69.9 / 20.1 |
-| mdac2 differential | 75.4 / 71.0 | 79.1 / 70.1 | 74.1 / 70.6 |
-| mdac2 common-mode | 76.7 / 28.2 | 77.6 / 27.7 | 75.0 / 28.2 |
-| mdac3 differential | 74.0 / 73.7 | 75.9 / 73.6 | 72.6 / 73.0 |
-| mdac3 common-mode | 79.7 / 24.5 | 79.1 / 24.7 | 79.4 / 23.9 |
+| mdac1 differential PM (deg) / crossover (MHz) | 70.3 / 76.0 | 70.7 / 73.5 | 68.0 / 76.5 |
+| mdac1 common-mode PM / crossover | 70.3 / 20.8 | 71.0 / 21.2 | 68.4 / 20.0 |
+| mdac2 differential | 70.9 / 73.5 | 70.3 / 72.1 | 69.9 / 72.8 |
+| mdac2 common-mode | 75.1 / 28.1 | 76.0 / 27.6 | 73.2 / 28.0 |
+| mdac3 differential | 69.2 / 75.7 | 67.7 / 75.1 | 67.7 / 74.9 |
+| mdac3 common-mode | 78.2 / 24.4 | 77.8 / 24.6 | 77.7 / 23.8 |
+
+The differential loop gain at 100 kHz is 48 to 53 dB.
 
 Power-down current of the three amplifiers together is 0.42 uA at ff_hot, from an operating point with pd high.
 
