@@ -82,6 +82,25 @@ def code_updates(time, clock, bits, clock_threshold, bit_level, settle):
     return edges, codes
 
 
+def decision_levels(time, clock, groups, clock_threshold, bit_threshold, settle):
+    """Number of decisions high in each group after every rising clock edge.
+
+    groups is a list of lists of waveforms (one list per stage). Returns (edge times, array of
+    shape edges x groups); a row with any decision between 10 % and 90 % of twice the threshold is NaN.
+    """
+    edges = rising_edges(time, clock, clock_threshold)
+    edges = edges[edges + settle <= time[-1]]
+    if edges.size == 0:
+        raise MeasureError("no clock edge in the record")
+    levels = np.zeros((edges.size, len(groups)))
+    for column, group in enumerate(groups):
+        for bit in group:
+            level = sample_at(time, bit, edges + settle) / (2 * bit_threshold)
+            levels[:, column] += level > 0.5
+            levels[(level > 0.1) & (level < 0.9), column] = np.nan
+    return edges, levels
+
+
 # SPECTRUM
 
 def sndr_sfdr(codes, signal_bin):

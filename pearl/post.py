@@ -37,9 +37,22 @@ def adc_sine(folder, vdd):
     return {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": watts * 1e3}
 
 
+def settled_codes(path, vdd):
+    """Codes of the settled reference converter, from its raw decisions.
+
+    With a DC input every stage holds the same sample, so 64 L1 + 16 L2 + 4 L3 + F needs no alignment.
+    """
+    stages = [[f"v(r{stage}_{k})" for k in range(1, 7)] for stage in (1, 2, 3)] + [[f"v(rf{k})" for k in range(1, 8)]]
+    data = measure.read_wrdata(path, ["v(clk_dig_ref)"] + [name for stage in stages for name in stage])
+    _, levels = measure.decision_levels(data["time"], data["v(clk_dig_ref)"],
+                                        [[data[name] for name in stage] for stage in stages],
+                                        vdd / 2, vdd / 2, CODE_SETTLE)
+    return levels @ np.array([64, 16, 4, 1])
+
+
 def adc_wake(folder, vdd, release, input_volts):
     ideal = math.floor(256 + 512 * input_volts)
-    _, settled = codes_of(os.path.join(folder, "settled.txt"), vdd)
+    settled = settled_codes(os.path.join(folder, "settled.txt"), vdd)
     if settled.size < 8:
         raise measure.MeasureError("settled run too short")
     reference = measure.checked_reference(settled[-8:], ideal, LSB_BAND)

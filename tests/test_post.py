@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pearl import post
+from pearl import measure, post
 
 PERIOD = 50e-9
 STEP = 0.5e-9
@@ -54,9 +54,44 @@ def test_adc_sine_without_power_file_fails(tmp_path):
     assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 
+def write_decisions(path, levels, count, vdd=1.2):
+    """A wrdata file of the reference converter: clk_dig_ref and its 25 decisions, held constant."""
+    time = np.arange(0, count * PERIOD, STEP)
+    clock = np.where((time % PERIOD) >= 28e-9, vdd, 0.0)
+    names, columns = ["time", "v(clk_dig_ref)"], [time, clock]
+    for stage, ones in zip(("r1_", "r2_", "r3_", "rf"), levels):
+        width = 7 if stage == "rf" else 6
+        for k in range(1, width + 1):
+            names.append(f"v({stage}{k})")
+            columns.append(np.full(time.size, vdd if k <= ones else 0.0))
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def test_settled_codes_follow_the_correction(tmp_path):
+    # 64 * 5 + 16 * 5 + 4 * 3 + 5 = 417, and the stage counts in another order give 297
+    path = tmp_path / "settled.txt"
+    write_decisions(path, (5, 5, 3, 5), 12)
+    assert set(post.settled_codes(path, 1.2)) == {417}
+    write_decisions(path, (3, 5, 5, 5), 12)
+    assert set(post.settled_codes(path, 1.2)) == {297}
+
+
+def test_settled_codes_refuse_a_decision_between_levels(tmp_path):
+    path = tmp_path / "settled.txt"
+    write_decisions(path, (5, 5, 3, 5), 12)
+    text = path.read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[2] = "0.6"
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.checked_reference(post.settled_codes(path, 1.2)[-8:], 417, 4)
+
+
 def test_adc_wake_times_the_update_after_release(tmp_path):
     ideal = math.floor(256 + 512 * 0.4)
-    write_codes(tmp_path / "settled.txt", [0, 0, 0] + [ideal] * 13)
+    # 64 * 6 + 16 * 4 + 4 * 3 + 0 = 460
+    write_decisions(tmp_path / "settled.txt", (6, 4, 3, 0), 16)
     # release at 200 ns; edges fall at 28 ns + k * 50 ns; the code settles from edge 9 (478 ns)
     write_codes(tmp_path / "wake.txt", [0] * 9 + [ideal] * 27)
     figures = post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
@@ -64,7 +99,8 @@ def test_adc_wake_times_the_update_after_release(tmp_path):
 
 
 def test_adc_wake_refuses_a_stuck_residue(tmp_path):
-    write_codes(tmp_path / "settled.txt", [448] * 16)
+    # stage 1 decides +3 and the stuck residue leaves every later stage at zero: 448
+    write_decisions(tmp_path / "settled.txt", (6, 3, 3, 4), 16)
     write_codes(tmp_path / "wake.txt", [448] * 36)
     assert post.main(["adc_wake", "--dir", str(tmp_path)]) == 1
 
