@@ -91,7 +91,7 @@ part stands in ``signoff/pending``.
      - blocks CI on a 2-core machine
      - At most 15 s a conversion, adc_sine gets 60 minutes and starts settled, adc_wake stops 1.6 us after
        release.
-     - The measured cost per conversion in the README, and the CI wall time.
+     - The measured cost per conversion in the README (about 40 s, not met yet), and the CI wall time.
    * - D12
      - About 390 um of single off devices across the supply leak 1.8 to 4.7 uA at ff_hot.
      - blocks sleep_current
@@ -102,9 +102,10 @@ part stands in ``signoff/pending``.
      - An MDAC1 common-mode fault freezes the residue at zero, every code reads 448 instead of 460, and a
        wake-up figure referred to the run's own last codes passes.
      - hides a dead converter
-     - adc_wake takes its reference from a settled run at the same input and corner, refuses that reference
-       when it is more than 4 LSB from the ideal code, and times the wake-up codes against it.
-     - ``adc_wake`` at every corner, and ``tests/test_post.py`` with a stuck residue.
+     - adc_wake takes its reference from a second converter in the same transient, at the same input and
+       corner, that starts settled. The reference is refused when it is more than 4 LSB from the ideal
+       code, and the wake-up codes are timed against it.
+     - ``adc_wake`` at every corner, and ``tests/test_post.py`` with a stuck residue (code 448 against 460).
    * - R2
      - After a supply ramp with pd low, pearl_correct is never reset, and valid can power up high.
      - wrong codes flagged valid

@@ -36,10 +36,27 @@ vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic, an extracted layout or
-the model. Nothing is drawn or extracted yet, and the model is not built yet.
+All figures below come from one `signoff run signoff/pearl_adc.toml` of the schematic (transistor
+netlists with junction areas and estimated wire loads) in a clean clone, launched by `.ci/run`, except
+the adc_wake row, which comes from `signoff sim signoff/pearl_adc.toml adc_wake --corner C` on the same
+netlists after that bench was rebuilt. Noise is not in these figures: ngspice devices are silent in
+transient.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 53.8 dB | 52.9 dB | **49.3 dB** | schematic |
+| SFDR, same run | (65 dB is a model stretch row) | 61.3 dB | 58.6 dB | 56.5 dB | schematic |
+| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 54.0, 51.7, 51.8 dB | | | schematic |
+| Power while converting | 8 mW at tt | 1.08 mW | 0.67 mW | 1.67 mW | schematic |
+| Power-down current, clock running (adc_sleep) | 5 uA at ff_hot | | | 2.83 uA | schematic, logic as kit cells |
+| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | WAKE_TT | WAKE_SS | WAKE_FF | schematic |
+| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.028 mV | 0.053 mV | SETTLE_FF | schematic, not yet extracted |
+| MDAC1 phase margin, differential / common mode | 60 deg | 70.3 / 70.3 | 70.7 / 71.0 | 68.0 / 68.4 | schematic, not yet extracted |
+| MDAC2 phase margin, differential / common mode | 60 deg | 70.9 / 75.1 | 70.3 / 76.0 | 69.9 / 73.2 | schematic |
+| MDAC3 phase margin, differential / common mode | 60 deg | 69.2 / 78.2 | 67.7 / 77.8 | 67.7 / 77.7 | schematic |
+| Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns | schematic |
+
+The model rows, the logic bench, reset test and flow rows, and the MDAC1 layout are not built yet.
 
 Figures that miss a limit, and every part not built yet, stand in `signoff/pending` with their reason.
 Only the verdict `SIGNOFF PASS` on the last line of `signoff run` means signed off. The current verdict
@@ -87,7 +104,20 @@ one corner, and `make signoff` runs the whole sign-off.
 
 ## CPU
 
-CPU_SECTION
+The whole converter holds 1,221 MOS (25 comparators of 25, three MDACs of about 135 including their
+amplifiers, a phase generator of 168). A PSP evaluation costs about 10 us on this machine, and a
+conversion takes about 1,900 Newton iterations at the 0.1 ns step limit that d_cosim needs, so one
+conversion costs about 40 s on one core at tt (adc_sine at tt: 47.7 minutes for 72 conversions and the
+operating point, with three other simulations on the 8-core machine). That is 2.6 times the 15 s
+budget. We cut the simulator options first: `xtrtol=7` restores the truncation tolerance that XSPICE
+lowers when d_cosim is present, and the trapezoidal method took about 32 % fewer iterations than Gear.
+A longer step limit made the Icarus shim stop on time reversals, so it stays at 0.1 ns. The transient
+MOS count is not cut yet.
+
+One sign-off run holds 6 adc_sine runs of 72 conversions, 3 adc_wake runs of two converters over
+1.8 us, 3 mdac1_settle runs, one adc_sleep run and the short benches. On the 8-core machine the sign-off
+run of the table took CI_WALL (`-j 8`, wall time of `.ci/run`). On a 2-core machine it would not finish
+within 120 minutes, so the CPU budget of the plan is not met yet.
 
 ## Layout of the repository
 

@@ -117,6 +117,11 @@ schematic simulation unless a note says otherwise.
   8 conversions for this. A sense node held at its level through power-down is the known cure, and it is
   also what the 300 ns wake-up stretch needs.
 
+- **Second run after reset with d_cosim.** adc_wake first ran the settled reference and the wake-up as two
+  transients in one deck, with `alterparam` and `reset` between them. The second transient hung without
+  using CPU after its operating point: the Icarus shim does not restart. The settled reference is now a
+  second converter with its own sources in the same transient, and its code comes from its raw decisions.
+
 ## SNDR at tt (sndr_tt, at least 52 dB)
 
 - **Attempt 1: 36.3 dB** (adc_sine, tt, schematic; SFDR 42.4 dB, 1.07 mW). The code errors of up to 5 LSB
@@ -137,4 +142,14 @@ schematic simulation unless a note says otherwise.
   the charge that the falling integrating nodes take through Cgd. On the kickback bench the +312.5 mV
   threshold lands at +322 mV at tt, +307 mV at ss_cold and +327 mV at ff_hot. The decision time for 2 mV
   at ss_cold went from 0.94 ns to 1.11 ns with the longer input devices (comparator_decide), above the
-  1 ns aimed at. The whole-converter figure of this attempt is in the README.
+  1 ns aimed at. adc_sine then gave 53.8 dB at tt, 52.9 dB at ss_cold and 49.3 dB at ff_hot, and
+  54.0, 51.7 and 51.8 dB on the three mismatch samples at tt (one sign-off run, schematic). sndr_tt is met.
+
+## SNDR at ff_hot (sndr_corners, at least 51 dB)
+
+- **Attempt 3 above: 49.3 dB.** The 64 codes at ff_hot sit within 1.3 LSB of a fitted sine (0.55 LSB
+  rms, against 0.33 LSB at tt), so no stage overran its redundancy. The error is spread over every
+  code. The differential loop gain is lowest at ff_hot (48 to 51 dB in mdac1_loop to mdac3_loop), which
+  leaves about 0.4 % of interstage gain error, and the comparator thresholds move most there
+  (+327 mV for +312.5 mV on the kickback bench). Neither is confirmed as the cause yet, and no further
+  attempt was made. The row stands in `signoff/pending` with its figure.
