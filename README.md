@@ -49,8 +49,8 @@ transient.
 | SNDR, three fixed-seed mismatch samples at tt | 51 dB | 54.0, 51.7, 51.8 dB | | | schematic |
 | Power while converting | 8 mW at tt | 1.08 mW | 0.67 mW | 1.67 mW | schematic |
 | Power-down current, clock running (adc_sleep) | 5 uA at ff_hot | | | 2.83 uA | schematic, logic as kit cells |
-| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | WAKE_TT | WAKE_SS | WAKE_FF | schematic |
-| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.028 mV | 0.053 mV | SETTLE_FF | schematic, not yet extracted |
+| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 238 ns | 184 ns | schematic |
+| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.028 mV | 0.053 mV | 0.072 mV | schematic, not yet extracted |
 | MDAC1 phase margin, differential / common mode | 60 deg | 70.3 / 70.3 | 70.7 / 71.0 | 68.0 / 68.4 | schematic, not yet extracted |
 | MDAC2 phase margin, differential / common mode | 60 deg | 70.9 / 75.1 | 70.3 / 76.0 | 69.9 / 73.2 | schematic |
 | MDAC3 phase margin, differential / common mode | 60 deg | 69.2 / 78.2 | 67.7 / 77.8 | 67.7 / 77.7 | schematic |
@@ -106,18 +106,20 @@ one corner, and `make signoff` runs the whole sign-off.
 
 The whole converter holds 1,221 MOS (25 comparators of 25, three MDACs of about 135 including their
 amplifiers, a phase generator of 168). A PSP evaluation costs about 10 us on this machine, and a
-conversion takes about 1,900 Newton iterations at the 0.1 ns step limit that d_cosim needs, so one
-conversion costs about 40 s on one core at tt (adc_sine at tt: 47.7 minutes for 72 conversions and the
-operating point, with three other simulations on the 8-core machine). That is 2.6 times the 15 s
-budget. We cut the simulator options first: `xtrtol=7` restores the truncation tolerance that XSPICE
-lowers when d_cosim is present, and the trapezoidal method took about 32 % fewer iterations than Gear.
-A longer step limit made the Icarus shim stop on time reversals, so it stays at 0.1 ns. The transient
-MOS count is not cut yet.
+conversion takes about 1,300 Newton iterations with the trapezoidal method at the 0.1 ns step limit that
+d_cosim needs. In the sign-off run of the table, adc_sine at tt took about 58 minutes for 72 conversions
+and the operating point, with eight simulations on the eight cores, so one conversion costs about 45 s
+on one core. That is three times the 15 s budget. We cut the simulator options first: `xtrtol=7`
+restores the truncation tolerance that XSPICE lowers when d_cosim is present, and the trapezoidal
+method took about 32 % fewer iterations than Gear on a 155 ns run. A longer step limit made the Icarus
+shim stop on time reversals, so it stays at 0.1 ns. The transient MOS count is not cut yet.
 
 One sign-off run holds 6 adc_sine runs of 72 conversions, 3 adc_wake runs of two converters over
 1.8 us, 3 mdac1_settle runs, one adc_sleep run and the short benches. On the 8-core machine the sign-off
-run of the table took CI_WALL (`-j 8`, wall time of `.ci/run`). On a 2-core machine it would not finish
-within 120 minutes, so the CPU budget of the plan is not met yet.
+run of the table took 75 minutes of wall time and 397 core-minutes (`.ci/run` with `-j 8`). Its adc_wake
+runs used the earlier two-transient bench, which hung and was stopped, and each run of the present bench
+takes about 54 core-minutes more, so a whole run now needs about 90 minutes on the 8-core machine. On a
+2-core machine it would not finish within 120 minutes, so the CPU budget of the plan is not met yet.
 
 ## Layout of the repository
 
