@@ -120,8 +120,8 @@ run of the table took 75 minutes of wall time and 397 core-minutes (`.ci/run` wi
 runs used the earlier two-transient bench, which hung and was stopped, and each run of the present bench
 takes about 54 core-minutes more. `.ci/run` now starts one and a half times as many jobs as cores, so the
 nine long transients share the cores from the start, and a whole run should take about 80 minutes on the
-8-core machine. On a
-2-core machine it would not finish within 120 minutes, so the CPU budget of the plan is not met yet.
+8-core machine. On a 2-core machine it would not finish within 120 minutes, so the CPU budget of the plan
+is not met yet.
 
 ## Layout of the repository
 
