@@ -45,7 +45,7 @@ test: logic
 
 # MAIN JOB: 64-conversion sine at one corner
 sine: logic
-	signoff sim signoff/pearl_adc.toml adc_sine --corner $(CORNER) --out build/sine
+	signoff sim signoff/pearl_adc.toml adc_sine --corner $(CORNER) --samples 0 --out build/sine
 
 bench: logic
 	signoff sim signoff/pearl_adc.toml $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)

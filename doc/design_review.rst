@@ -58,8 +58,9 @@ part stands in ``signoff/pending``.
      - The rule that no two terminals are more than 1.32 V apart cannot hold for a bootstrapped switch.
      - contradiction in the plan
      - Gate to source and gate to drain stay within 1.32 V in every state, and junctions within breakdown.
-     - Covered in the next step of the work by a bootstrap bench at ff_hot with a +1 dBFS input. The design
-       bench ``bootstrap_track`` prints the worst voltages at tt today.
+     - Covered in the next step of the work by a bootstrap bench at ff_hot with a +1 dBFS input, in
+       tracking and in power-down. The design bench ``bootstrap_track`` gives 1.39 V gate-source and
+       1.41 V gate-drain at ff_hot today, over the 1.32 V rule, and this stands open.
    * - D7
      - Timed from the start of a 10 us supply ramp, bias_start reads about 9 us; timed from its end, a
        generator that tracks the supply reads negative.
