@@ -1,5 +1,5 @@
 * LOGIC
-* Bridge thresholds sit at 0.5 V for every corner; delays are those of a small gate.
+* Bridge thresholds sit at 0.5 V at every corner, and the delays are those of a small gate.
 .model tobit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p)
 .model toana dac_bridge(out_low=0 out_high=1.0 out_undef=0.5 t_rise=100p t_fall=100p)
 .model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pearl_correct_cosim.vvp"] delay=100p

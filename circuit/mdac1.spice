@@ -47,7 +47,7 @@ XMs5n b5n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
 XMs6n b6n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
 
 * TOP-PLATE SWITCHES
-* These open on pse and set the sampling instant; 0.9 V of drive at vcmi.
+* These open on pse and set the sampling instant. At vcmi an NMOS has 0.9 V of drive.
 XMtp sump pse vcmi vssa sg13_lv_nmos w=2u l=0.13u     ; 0.7 pF node in about 0.1 ns
 XMtn sumn pse vcmi vssa sg13_lv_nmos w=2u l=0.13u
 

@@ -46,7 +46,7 @@ Xs5n vinn b5n ps psb vdda vssa tgate wn=0.3u wp=0.6u l=0.3u
 Xs6n vinn b6n ps psb vdda vssa tgate wn=0.3u wp=0.6u l=0.3u
 
 * TOP-PLATE SWITCHES
-* These open on pse and set the sampling instant; 0.9 V of drive at vcmi.
+* These open on pse and set the sampling instant. At vcmi an NMOS has 0.9 V of drive.
 XMtp sump pse vcmi vssa sg13_lv_nmos w=0.5u l=0.13u   ; 80 fF node
 XMtn sumn pse vcmi vssa sg13_lv_nmos w=0.5u l=0.13u
 
