@@ -104,10 +104,10 @@ one corner, and `make signoff` runs the whole sign-off.
 
 ## CPU
 
-The whole converter holds 1,221 MOS (25 comparators of 25, three MDACs of about 135 including their
-amplifiers, a phase generator of 168). A PSP evaluation costs about 10 us on this machine, and a
+The whole converter holds 1,269 MOS (25 comparators of 25 MOS each, three MDACs of 133 to 151 MOS
+including their amplifiers, a phase generator of 168). A PSP evaluation costs about 10 us on this machine, and a
 conversion takes about 1,300 Newton iterations with the trapezoidal method at the 0.1 ns step limit that
-d_cosim needs. In the sign-off run of the table, adc_sine at tt took about 58 minutes for 72 conversions
+d_cosim needs. In the sign-off run of the table, adc_sine at tt took 54 minutes for 72 conversions
 and the operating point, with eight simulations on the eight cores, so one conversion costs about 45 s
 on one core. That is three times the 15 s budget. We cut the simulator options first: `xtrtol=7`
 restores the truncation tolerance that XSPICE lowers when d_cosim is present, and the trapezoidal

@@ -97,7 +97,7 @@ schematic simulation unless a note says otherwise.
 
 ## Whole converter
 
-- **Transient cost.** The first whole-converter run (1,221 MOS) took 65 s a conversion at tt, four times the
+- **Transient cost.** The first whole-converter run (1,221 MOS, before the bootstrap switch grew to 17) took 65 s a conversion at tt, four times the
   15 s budget. The cost is in device evaluation (86 % of the time, about 10 us a PSP evaluation) at 4.3
   Newton iterations a timepoint. XSPICE lowers the truncation tolerance to 1 when d_cosim is present:
   `xtrtol=7` restores the default and gave 43 s. The trapezoidal method instead of Gear gave about 32 %
