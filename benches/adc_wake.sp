@@ -49,11 +49,10 @@ Xref vinp_ref vinn_ref vrefp_ref vrefn_ref vcm_ref clk_ref pd_ref clk_dig_ref
 + r3_1 r3_2 r3_3 r3_4 r3_5 r3_6 rf1 rf2 rf3 rf4 rf5 rf6 rf7
 + vdda 0 vddd 0 pearl_adc
 
-* A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The 0.1 ns
-* step limit stays: longer steps let ngspice reject a step after d_cosim has advanced, and the Icarus
-* shim stops on the time reversal.
+* A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The step
+* limit of 2 ns stays below the logic's output delay (logic_cosim.inc), so d_cosim never cuts a step back.
 .options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
-.tran 0.1n 1.805u
+.tran 0.1n 1.805u 0 2n
 
 .control
 save v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(clk_dig_ref) v(r1_1) v(r1_2) v(r1_3) v(r1_4) v(r1_5) v(r1_6) v(r2_1) v(r2_2) v(r2_3) v(r2_4) v(r2_5) v(r2_6) v(r3_1) v(r3_2) v(r3_3) v(r3_4) v(r3_5) v(r3_6) v(rf1) v(rf2) v(rf3) v(rf4) v(rf5) v(rf6) v(rf7)
