@@ -1,18 +1,20 @@
 mdac1_loop: MDAC1 amplifier loops in the amplification-phase network, Tian probes
 .include $ROOT/circuit/mdac2.spice
 .include $ROOT/circuit/sub_adc.spice
+.include $ROOT/circuit/bias.spice
 .options method=gear reltol=1e-4
 
 .include $ROOT/benches/sources.inc
-Vcmi cmi_src 0 0.3
-Rcmi cmi_src vcmi 20
-Ib1 ibias1 0 10u
-Ib2 ibias2 0 10u
 
 * STATIC PHASES
 * MDAC1 amplifies in phi2 while MDAC2 samples it and sub-ADC2 sits in reset.
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+
+* BIAS
+* MDAC1 and its next stage draw ib1 and ib2, as in the converter, and ib3 sinks from vdda.
+Xbias lo hi ibias1 ibias2 vdda vcmi vdda 0 bias
+Xwcmi vcmi 0 cparasitic c=30f
 
 * INPUT, DECISIONS AND LADDER
 Vin in_src 0 0.6

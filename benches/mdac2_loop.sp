@@ -2,18 +2,20 @@ mdac2_loop: MDAC2 amplifier loops in the amplification-phase network, Tian probe
 .include $ROOT/circuit/mdac3.spice
 .include $ROOT/circuit/sub_adc.spice
 .include $ROOT/circuit/mdac2.spice
+.include $ROOT/circuit/bias.spice
 .options method=gear reltol=1e-4
 
 .include $ROOT/benches/sources.inc
-Vcmi cmi_src 0 0.3
-Rcmi cmi_src vcmi 20
-Ib1 ibias1 0 10u
-Ib2 ibias2 0 10u
 
 * STATIC PHASES
 * MDAC2 amplifies in phi1 while MDAC3 samples it and sub-ADC3 sits in reset.
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+
+* BIAS
+* MDAC2 and its next stage draw ib2 and ib3, as in the converter, and ib1 sinks from vdda.
+Xbias lo hi vdda ibias1 ibias2 vcmi vdda 0 bias
+Xwcmi vcmi 0 cparasitic c=30f
 
 * INPUT, DECISIONS AND LADDER
 Vin in_src 0 0.6

@@ -1,17 +1,20 @@
 mdac3_loop: MDAC3 amplifier loops in the amplification-phase network, Tian probes
 .include $ROOT/circuit/flash.spice
 .include $ROOT/circuit/mdac3.spice
+.include $ROOT/circuit/bias.spice
 .options method=gear reltol=1e-4
 
 .include $ROOT/benches/sources.inc
-Vcmi cmi_src 0 0.3
-Rcmi cmi_src vcmi 20
-Ib1 ibias1 0 10u
 
 * STATIC PHASES
 * MDAC3 amplifies in phi2 while the flash sits in reset.
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+
+* BIAS
+* MDAC3 draws ib3, as in the converter, and ib1 and ib2 sink from vdda.
+Xbias lo hi vdda vdda ibias1 vcmi vdda 0 bias
+Xwcmi vcmi 0 cparasitic c=30f
 
 * INPUT, DECISIONS AND LADDER
 Vin in_src 0 0.6
