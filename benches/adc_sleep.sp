@@ -46,5 +46,6 @@ set wr_singlescale
 set wr_vecnames
 let itotal = -(i(vdda) + i(vddd))
 wrdata sleep.txt itotal
+show all : w l m vds vgs vth ctype > devices.txt
 .endc
 .end

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from pearl import measure
+from pearl import leakage, measure, trace
 
 PERIOD = 50e-9
 CODE_BITS = [f"v(b{index})" for index in range(9)]
@@ -17,6 +17,8 @@ CODE_SETTLE = 5e-9          # clk_dig edge to a stable code at the bridge output
 LSB_BAND = 4
 SIGNAL_BIN = 29
 RECORD = 64
+OFF_TABLE = "build/tables/off_ff_hot.csv"
+LATENCY = 3                 # sampling to code, whole periods rounded up
 
 
 def codes_of(path, vdd):
@@ -34,7 +36,10 @@ def adc_sine(folder, vdd):
     start = edges[-RECORD] - PERIOD
     watts = measure.average_over_cycles(power["time"], power["ptotal"], start, PERIOD, RECORD)
     np.savetxt(os.path.join(folder, "codes.txt"), codes[-RECORD:], fmt="%.0f")
-    return {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": watts * 1e3}
+    figures = {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": watts * 1e3}
+    stages = trace.read_trace(os.path.join(folder, "trace.txt"))
+    figures.update(trace.pipeline_figures(stages, vdd, skip=start - LATENCY * PERIOD))
+    return figures
 
 
 def settled_codes(path, vdd):
@@ -61,10 +66,19 @@ def adc_wake(folder, vdd, release, input_volts):
     return {"settle_ns": settle * 1e9, "reference_code": reference}
 
 
-def adc_sleep(folder, start, cycles):
+def adc_sleep(folder, start, cycles, vdd, corner, off_table):
     data = measure.read_wrdata(os.path.join(folder, "sleep.txt"), ["itotal"])
     current = measure.average_over_cycles(data["time"], data["itotal"], start, PERIOD, cycles)
-    return {"idd_ua": current * 1e6}
+    figures = {"idd_ua": current * 1e6}
+
+    # The tool's off-current table is taken at ff_hot only, so the estimate is made there.
+    if corner == "ff_hot":
+        devices = leakage.read_show(os.path.join(folder, "devices.txt"))
+        slope = leakage.weak_inversion_slope(os.path.dirname(off_table), corner)
+        width, estimate = leakage.estimate(devices, leakage.load_off_table(off_table), vdd, slope)
+        figures["off_width_um"] = width
+        figures["leakage_estimate_ua"] = estimate * 1e6
+    return figures
 
 
 def mdac1_settle(folder, vdd, early, final):
@@ -87,6 +101,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     args = parser.parse_args(argv)
     try:
         if args.bench == "adc_sine":
@@ -94,7 +109,8 @@ def main(argv=None):
         elif args.bench == "adc_wake":
             figures = adc_wake(args.dir, args.vdd, release=200e-9, input_volts=0.4)
         elif args.bench == "adc_sleep":
-            figures = adc_sleep(args.dir, start=1e-6, cycles=20)
+            figures = adc_sleep(args.dir, start=1e-6, cycles=20, vdd=args.vdd, corner=args.corner,
+                                off_table=OFF_TABLE)
         else:
             figures = mdac1_settle(args.dir, args.vdd, early=20e-9, final=95e-9)
     except measure.MeasureError as error:

@@ -4,9 +4,11 @@ import numpy as np
 import pytest
 
 from pearl import measure, post
+from records import pipeline, write_trace
 
 PERIOD = 50e-9
 STEP = 0.5e-9
+TRACE_INPUTS = 0.45 * np.sin(2 * np.pi * 29 / 64 * np.arange(72) + 0.4)
 
 
 def write_codes(path, codes, vdd=1.2):
@@ -33,8 +35,10 @@ def test_adc_sine_reads_an_ideal_converter(tmp_path):
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 2.5e-3)]),
                header="time ptotal", comments="")
+    write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
     figures = post.adc_sine(str(tmp_path), 1.2)
     assert 50 < figures["sndr_db"] < 60
+    assert figures["stage1_overrange"] == 0
     assert figures["sfdr_db"] > figures["sndr_db"]
     assert figures["power_mw"] == pytest.approx(2.5, rel=1e-6)
 
@@ -46,11 +50,21 @@ def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
                header="time ptotal", comments="")
+    write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
     assert post.adc_sine(str(tmp_path), 1.2)["sndr_db"] < 40
 
 
 def test_adc_sine_without_power_file_fails(tmp_path):
     write_codes(tmp_path / "sine.txt", sine_codes(72))
+    write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
+    assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
+
+
+def test_adc_sine_without_trace_fails(tmp_path):
+    write_codes(tmp_path / "sine.txt", sine_codes(72))
+    time = np.arange(0, 73 * PERIOD, STEP)
+    np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
+               header="time ptotal", comments="")
     assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 
@@ -118,3 +132,51 @@ def test_mdac1_settle_takes_the_last_amplification_phase(tmp_path):
 
 def test_mdac1_settle_without_records_fails(tmp_path):
     assert post.main(["mdac1_settle", "--dir", str(tmp_path)]) == 1
+
+
+SLEEP_DEVICES = """ PSP103VA: A simulator independent device loaded with OSDI
+     device              n.xa.off               n.xb.on
+      model                 xa:nm                 xb:nm
+          w                 3e-06                 4e-06
+          l               1.3e-07               1.3e-07
+          m                     1                     1
+        vds                  1.32                 1e-06
+        vgs                     0                  1.32
+        vth                  0.37                  0.37
+      ctype                     1                     1
+"""
+
+
+def write_sleep(folder, current):
+    time = np.arange(0, 2.1e-6, 2e-9)
+    np.savetxt(folder / "sleep.txt", np.column_stack([time, np.full(time.size, current)]),
+               header="time itotal", comments="")
+    (folder / "devices.txt").write_text(SLEEP_DEVICES)
+    table = folder / "off_ff_hot.csv"
+    table.write_text("kind,l_um,ioff_per_um\nnmos,1.3000e-01,2.0000e-09\npmos,1.3000e-01,4.0000e-09\n")
+    for kind in ("nmos", "pmos"):
+        (folder / f"{kind}_ff_hot.csv").write_text(
+            "l_um,vgs,id_per_um,gm_id,gm_gds,cgg_per_um,cdd_per_um,ft_hz\n"
+            "1.3e-01,2.0e-01,1.0e-07,2.2e+01,1.2e+01,1.3e-15,9.5e-16,2.7e+08\n"
+            "1.3e-01,2.5e-01,3.0e-07,2.1e+01,1.1e+01,1.3e-15,9.5e-16,7.9e+08\n")
+    return str(table)
+
+
+def test_adc_sleep_gives_current_and_estimate_at_ff_hot(tmp_path):
+    table = write_sleep(tmp_path, 2.5e-6)
+    figures = post.adc_sleep(str(tmp_path), 1e-6, 20, 1.32, "ff_hot", table)
+    assert figures["idd_ua"] == pytest.approx(2.5)
+    assert figures["off_width_um"] == pytest.approx(3.0)
+    assert figures["leakage_estimate_ua"] == pytest.approx(6e-3)
+
+
+def test_adc_sleep_leaves_the_estimate_out_elsewhere(tmp_path):
+    table = write_sleep(tmp_path, 1e-6)
+    assert "leakage_estimate_ua" not in post.adc_sleep(str(tmp_path), 1e-6, 20, 1.2, "tt", table)
+
+
+def test_adc_sleep_without_device_state_fails(tmp_path):
+    table = write_sleep(tmp_path, 1e-6)
+    (tmp_path / "devices.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.adc_sleep(str(tmp_path), 1e-6, 20, 1.32, "ff_hot", table)

@@ -1,0 +1,66 @@
+import numpy as np
+
+from pearl import trace
+
+PERIOD = 50e-9
+STEP = 0.1e-9
+VDD = 1.2
+FULL = trace.FULL_SCALE
+
+
+def held(time, values, start):
+    """Values that change at start + k PERIOD and hold for a period (values[0] before the first)."""
+    index = np.floor((time - start) / PERIOD).astype(int)
+    return np.asarray(values, dtype=float)[np.clip(index, 0, len(values) - 1)]
+
+
+def phase(time, rise, fall):
+    offset = np.mod(time, PERIOD)
+    return np.where((offset >= rise) & (offset < fall), VDD, 0.0)
+
+
+def thermometer(volts, thresholds, shift):
+    return np.asarray(volts)[:, None] > (thresholds + shift)
+
+
+def pipeline(inputs, shift1=0.0, sign=1.0):
+    """A pipeline record with the converter's phase order, times in ns from the period start."""
+    count = len(inputs)
+    time = np.arange(0, (count + 4) * PERIOD, STEP)
+    ns = 1e-9
+    data = {"time": time,
+            "phi1": phase(time, 2 * ns, 25.5 * ns), "phi1e": phase(time, 2 * ns, 25.2 * ns),
+            "phi2": phase(time, 27 * ns, 49.5 * ns), "phi2e": phase(time, 27 * ns, 49.2 * ns),
+            "lat1": phase(time, 25.3 * ns, 50 * ns), "lat2": np.where(
+                (np.mod(time, PERIOD) >= 49.3 * ns) | (np.mod(time, PERIOD) < 27 * ns), VDD, 0.0)}
+
+    shifts = np.zeros(6)
+    shifts[5] = shift1
+    x1 = np.asarray(inputs, dtype=float)
+    d1 = thermometer(x1, trace.MDAC_THRESHOLDS, shifts)
+    r1 = sign * trace.ideal_residue(x1, d1.sum(axis=1))
+    d2 = thermometer(r1, trace.MDAC_THRESHOLDS, 0.0)
+    r2 = trace.ideal_residue(r1, d2.sum(axis=1))
+    d3 = thermometer(r2, trace.MDAC_THRESHOLDS, 0.0)
+    r3 = trace.ideal_residue(r2, d3.sum(axis=1))
+    f = thermometer(r3, trace.FLASH_THRESHOLDS, 0.0)
+
+    data["holdp"] = 0.6 + held(time, x1, 25.2 * ns) / 2
+    data["holdn"] = 0.6 - held(time, x1, 25.2 * ns) / 2
+    for name, values, start in (("r1", r1, 28 * ns), ("r2", r2, 53 * ns), ("r3", r3, 78 * ns)):
+        data[f"{name}p"] = 0.6 + held(time, values, start) / 2
+        data[f"{name}n"] = 0.6 - held(time, values, start) / 2
+    for stage, bits, start in (("s1", d1, 25.8 * ns), ("s2", d2, 49.8 * ns), ("s3", d3, 75.8 * ns)):
+        for k in range(6):
+            data[f"{stage}_{k + 1}"] = VDD * held(time, bits[:, k], start)
+    for k in range(7):
+        data[f"f{k + 1}"] = VDD * held(time, f[:, k], 99.8 * ns)
+    return data
+
+
+
+
+def write_trace(path, data):
+    """The record in the trace file's own columns."""
+    table = np.column_stack([data["time"]] + [data[name] for name in trace.NODE])
+    np.savetxt(path, table, header="time " + " ".join(trace.COLUMNS), comments="")
