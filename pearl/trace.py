@@ -79,8 +79,19 @@ def stage_record(time, latch, freeze, handover, volts, decisions, residue, vdd):
     return record
 
 
+def transfer_fit(volts, count, residue):
+    """Gain and DAC step of residue = gain volts - step (count - 3) + offset, by least squares."""
+    volts = np.asarray(volts, dtype=float)
+    count = np.asarray(count, dtype=float)
+    if np.unique(count).size < 2 or volts.size < 4:
+        raise measure.MeasureError("too few codes or conversions to fit gain and DAC step")
+    basis = np.column_stack([volts, -(count - 3), np.ones(volts.size)])
+    (gain, step, offset), *_ = np.linalg.lstsq(basis, np.asarray(residue, dtype=float), rcond=None)
+    return gain, step, offset
+
+
 def stage_figures(name, record, thresholds):
-    """Overrange count, worst residue and residue error, and worst implied threshold error."""
+    """Overrange count, worst residue, transfer errors, and worst implied threshold error."""
     count = record["decisions"].sum(axis=1)
     figures = {
         f"{name}_threshold_error_mv":
@@ -88,9 +99,13 @@ def stage_figures(name, record, thresholds):
     }
     if "residue" in record:
         residue = record["residue"]
+        gain, step, offset = transfer_fit(record["input"], count, residue)
         figures[f"{name}_residue_max_v"] = float(np.abs(residue).max())
         figures[f"{name}_residue_error_mv"] = \
             1e3 * float(np.abs(residue - ideal_residue(record["input"], count)).max())
+        figures[f"{name}_gain_error_pct"] = 100 * (gain / GAIN - 1)
+        figures[f"{name}_dac_step_error_pct"] = 100 * (step / FULL_SCALE - 1)
+        figures[f"{name}_offset_mv"] = 1e3 * offset
         figures[f"{name}_overrange"] = int(np.sum(np.abs(residue) > FULL_SCALE))
     return figures
 

@@ -65,3 +65,31 @@ def test_a_missing_column_fails(tmp_path):
     np.savetxt(tmp_path / "trace.txt", table, header="time " + " ".join(names), comments="")
     with pytest.raises(measure.MeasureError):
         trace.read_trace(str(tmp_path / "trace.txt"))
+
+
+def test_transfer_fit_finds_gain_step_and_offset():
+    volts = np.linspace(-0.45, 0.45, 40)
+    count = np.digitize(volts, trace.MDAC_THRESHOLDS)
+    residue = 3.96 * volts - 0.505 * (count - 3) + 0.002
+    gain, step, offset = trace.transfer_fit(volts, count, residue)
+    assert gain == pytest.approx(3.96)
+    assert step == pytest.approx(0.505)
+    assert offset == pytest.approx(0.002)
+
+
+def test_a_low_stage_gain_is_reported_negative():
+    data = pipeline(INPUTS)
+    figures = trace.pipeline_figures(data, VDD, skip=0)
+    assert abs(figures["stage1_gain_error_pct"]) < 1e-6
+    assert abs(figures["stage2_dac_step_error_pct"]) < 1e-6
+    # a residue 2 % short of its ideal at every conversion
+    for side in ("r1p", "r1n"):
+        data[side] = 0.6 + 0.98 * (data[side] - 0.6)
+    figures = trace.pipeline_figures(data, VDD, skip=0)
+    assert figures["stage1_gain_error_pct"] == pytest.approx(-2, abs=1e-6)
+    assert figures["stage1_dac_step_error_pct"] == pytest.approx(-2, abs=1e-6)
+
+
+def test_one_code_cannot_be_fitted():
+    with pytest.raises(measure.MeasureError):
+        trace.transfer_fit([0.1, 0.11, 0.12, 0.13], [4, 4, 4, 4], [0, 0.04, 0.08, 0.12])
