@@ -8,7 +8,7 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all netlists update-netlists logic test sine bench signoff clean
+.PHONY: all netlists update-netlists logic test sine bench transfer signoff clean
 
 all: netlists logic
 
@@ -49,6 +49,10 @@ sine: logic
 
 bench: logic
 	signoff sim signoff/pearl_adc.toml $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)
+
+# DESIGN BENCHES
+transfer: logic
+	signoff sim benches/design.toml mdac_transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/transfer
 
 signoff: netlists logic
 	signoff run signoff/pearl_adc.toml -j $(JOBS)

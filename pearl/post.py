@@ -18,6 +18,7 @@ LSB_BAND = 4
 SIGNAL_BIN = 29
 RECORD = 64
 OFF_TABLE = "build/tables/off_ff_hot.csv"
+TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight cycles
 LATENCY = 3                 # sampling to code, whole periods rounded up
 
 
@@ -81,6 +82,11 @@ def adc_sleep(folder, start, cycles, vdd, corner, off_table):
     return figures
 
 
+def mdac_transfer(folder, vdd, skip):
+    figures = trace.pipeline_figures(trace.read_trace(os.path.join(folder, "trace.txt")), vdd, skip)
+    return {name: value for name, value in figures.items() if not name.startswith("flash")}
+
+
 def mdac1_settle(folder, vdd, early, final):
     cases = []
     paths = sorted(glob.glob(os.path.join(folder, "settle_*.txt")))
@@ -98,7 +104,7 @@ def mdac1_settle(folder, vdd, early, final):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pearl.post")
-    parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle"])
+    parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle", "mdac_transfer"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -111,6 +117,8 @@ def main(argv=None):
         elif args.bench == "adc_sleep":
             figures = adc_sleep(args.dir, start=1e-6, cycles=20, vdd=args.vdd, corner=args.corner,
                                 off_table=OFF_TABLE)
+        elif args.bench == "mdac_transfer":
+            figures = mdac_transfer(args.dir, args.vdd, skip=TRANSFER_START)
         else:
             figures = mdac1_settle(args.dir, args.vdd, early=20e-9, final=95e-9)
     except measure.MeasureError as error:

@@ -180,3 +180,15 @@ def test_adc_sleep_without_device_state_fails(tmp_path):
     (tmp_path / "devices.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.adc_sleep(str(tmp_path), 1e-6, 20, 1.32, "ff_hot", table)
+
+
+def test_mdac_transfer_reads_an_ideal_pipeline(tmp_path):
+    write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
+    figures = post.mdac_transfer(str(tmp_path), 1.2, skip=0)
+    assert abs(figures["stage2_gain_error_pct"]) < 1e-6
+    assert figures["stage3_residue_error_mv"] < 1e-6
+    assert not any(name.startswith("flash") for name in figures)
+
+
+def test_mdac_transfer_without_trace_fails(tmp_path):
+    assert post.main(["mdac_transfer", "--dir", str(tmp_path)]) == 1
