@@ -6,7 +6,7 @@
 .include ladder.spice
 .include bias.spice
 .include phase_gen.spice
-.include bootstrap_switch.spice
+.include sample_hold.spice
 
 .subckt pearl_adc vinp vinn vrefp vrefn vcm clk pd clk_dig
 + s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
@@ -28,10 +28,7 @@ Xdecm vcm vssa cap_cmim w=40u l=40u       ; CMFB reference only
 * STAGE 1
 Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 phi1 phi1b phi1e phi1eb phi2 phi2b ib1 pd pdb vdda vssa vddd vssd mdac1
-Xholdp vinp holdp vghp phi1e phi1eb vdda vssa bootstrap_switch wmain=27u cboot_w=28u   ; 27 um on 1 pF, the width per fF of the MDAC1 Cf switch
-Xholdn vinn holdn vghn phi1e phi1eb vdda vssa bootstrap_switch wmain=27u cboot_w=28u
-Xchp holdp vssa cap_cmim w=26u l=26u          ; 1 pF: a 150 fF hold lost about 11 % to comparator kickback
-Xchn holdn vssa cap_cmim w=26u l=26u
+Xhold vinp vinn holdp holdn phi1e phi1eb vdda vssa sample_hold
 Xsub1 holdp holdn t3 t5 t7 t9 t11 t13 lat1 phi2 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 vdda vssa vddd vssd sub_adc
 
