@@ -84,6 +84,61 @@ schematic simulation unless a note says otherwise.
   (bootstrap_track), still above 1.32 V. This stands open with the bootstrap stress bench.
 - **Delay node overshoot.** Local delay nodes swung 0.5 V beyond the rails, because a long device at the
   output coupled phi in through its gate. The long device now sits behind a minimum-length switch.
+- **Bootstrap bench retyped the circuit.** bootstrap_track copied the switch into its own deck and still
+  held the old 4.5 um hold switch on 150 fF. It is replaced by bootstrap_stress, which instances mdac1,
+  the hold cell with sub-ADC1 as its load, MDAC2, phase_gen, bias and the ladder, and checks every device
+  of the four boosters and the six MDAC1 main devices on each booster in tracking, turn-on, turn-off, off
+  and power-down, with pd raised in the middle of a tracking phase. To instance the hold without copying
+  it, its two switches and capacitors moved into the sample_hold cell.
+- **Stress on the real instances.** The 17-device switch gave 1.55 V gate-source and 1.67 V gate-drain at
+  ff_hot (bootstrap_stress, first run, schematic). Inside the switch, XM7 saw 1.51 V gate-drain at the hold
+  turn-off: XM2 grounded the bottom plate in about 50 ps while the 2 um XM6 and the 2 um pull-down could
+  not bring the 27 um gate down as fast, so vg stayed 1.5 V above the plate. The starved delay nodes went
+  40 to 70 mV beyond the rails and put 1.38 to 1.40 V on XM12, XM14 and XM17.
+- **Attempts on the switch.** These ran on a reduced deck of phase_gen, one hold switch and one MDAC1
+  booster with its seven plates (ff_hot, schematic, not kept). Doubling XM2 and tripling the pull-down left
+  XM7 at 1.45 V. Releasing XM2 slowly at turn-off while XM6 stayed on dragged the floating bottom plate to
+  -0.4 V. Releasing XM2 at turn-on together with phi (no slow release) let the bottom plate dip to -0.38 V
+  and gave 1.67 V on XM8. What worked is the reverse order: XM6 opens as soon as phi falls (XM8 and XM9
+  on phi itself), a 6 um cascoded pull-down drops vg first, and a weak pull-up grounds the bottom plate
+  about 0.14 ns later. The slow release at turn-on is kept, starved by a 16 kohm rppd instead of a long
+  device, so no starving node can go beyond a rail. The local delay chain (XM13 to XM17) is gone, and the
+  switch holds 11 MOS instead of 17. Inside the cell, no gate then sees more than the phases themselves
+  carry (below).
+- **Phases beyond the rails.** phi1, phi1b, phi1e and phi1eb swing 44 mV beyond both rails on their edges
+  at ff_hot (phase_floor_v, bootstrap_stress), which puts 1.364 V on every device gated by a phase. When
+  pd rises while phi1 is high, phi1 and phi1e jump to 1.546 V before they fall (phase_peak_v, ff_hot;
+  1.45 V at tt and 1.35 V at ss_cold). These set vgs_max_v at every corner, and they need a change in
+  phase_gen.
+- **MDAC1 plates above the supply.** When phi2 falls, the MDAC1 summing nodes and bottom plates float,
+  and all of them jump by about 0.38 V together, so a plate that sat near 1.1 V reaches 1.5 V with the
+  booster's vg at 0 (1.51 V gate-drain on XM1 at ff_hot). In the first cycles, while the MDAC1 output
+  common mode is still far from vcm, a plate reaches 1.67 V (plate_peak_v, ff_hot). This sets vgd_max_v
+  at ff_hot. It belongs to MDAC1 and is not changed here.
+- **Hold still on when lat1 fires.** lat1 crosses half supply within 10 ps of phi1e falling at ff_hot and
+  56 ps after it at ss_cold, while the hold device falls below threshold 0.11 ns (ff_hot) to 0.25 ns
+  (ss_cold) after phi1e. vg cannot fall before phi1eb rises, so no switch can meet this alone. The faster
+  pull-down moved the margin from -0.25 ns to -0.14 ns on the reduced deck. Eight more 1/2 um pad inverters
+  in the lat1 path of a copy of phase_gen gave +0.09 ns at ss_cold but only +0.02 ns at ff_hot (reduced
+  deck), because the inverters scale with the corner. A fixed delay of about 0.3 ns, an rppd and MIM ramp
+  as in the gap delays, would leave about 0.1 ns at ss_cold and 0.18 ns at ff_hot.
+- **Tracking match across corners.** With the hold at 27 um on a 28 um capacitor, its boost was 1.22 V
+  against 1.07 V for the MDAC1 booster at ff_hot, because the MDAC1 booster feeds seven gates from a
+  smaller capacitor. The time constants then drifted apart with the corner (hold 2.6 % off the full plate
+  at ff_hot, 24 % at ss_cold, 19 um hold). A 15 um capacitor gives the hold nearly the MDAC1 boost, and
+  23 um sets the time constant between the full and half plates. The hold then tracks with 0.037, 0.044
+  and 0.065 ns at ff_hot, tt and ss_cold against 0.036, 0.045 and 0.070 ns for the slower MDAC1 plates,
+  at most 5.7, 3.7 and 6.7 % apart (tau_mismatch_pct, bootstrap_stress, schematic).
+- **Where the stress rows stand.** With the 11-device switch (bootstrap_stress, schematic), vgs_max_v and
+  vgd_max_v are 1.54 and 1.67 V at ff_hot, 1.44 V at tt and 1.35 V at ss_cold. At tt and ss_cold every
+  state but power-down stays within 1.29 V, and the power-down figure is the phase jump when pd rises.
+  At ff_hot the phase edges (1.364 V) and the MDAC1 plates (1.67 V) set the rest. The hold-off margin is
+  -0.12, -0.14 and -0.20 ns at ff_hot, tt and ss_cold. All three rows stay open until phase_gen and MDAC1
+  change.
+- **Operating point after the switch change.** Every small change to the switch made the bench's
+  operating point fail at ss_cold with NaN node voltages from the first Newton iteration. `noopiter`,
+  which starts from gmin stepping, fixes it in bootstrap_stress. The whole-converter benches were not
+  rerun with the new switch.
 - **Bias current off its target.** The first constant-gm core gave 20 uA and hardly depended on its
   resistor, because a 4/2 um PMOS mirror needed 0.88 V of Vsg and pushed the cascode into triode. An
   8/1 um PMOS mirror, K = 8 and about 21 kohm give 9.8 uA at tt (bias_start). The current spreads from
