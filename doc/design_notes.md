@@ -118,10 +118,12 @@ schematic simulation unless a note says otherwise.
 - **Hold still on when lat1 fires.** lat1 crosses half supply within 10 ps of phi1e falling at ff_hot and
   56 ps after it at ss_cold, while the hold device falls below threshold 0.11 ns (ff_hot) to 0.25 ns
   (ss_cold) after phi1e. vg cannot fall before phi1eb rises, so no switch can meet this alone. The faster
-  pull-down moved the margin from -0.25 ns to -0.14 ns on the reduced deck. Eight more 1/2 um pad inverters
-  in the lat1 path of a copy of phase_gen gave +0.09 ns at ss_cold but only +0.02 ns at ff_hot (reduced
-  deck), because the inverters scale with the corner. A fixed delay of about 0.3 ns, an rppd and MIM ramp
-  as in the gap delays, would leave about 0.1 ns at ss_cold and 0.18 ns at ff_hot.
+  pull-down moved the margin from -0.25 ns to -0.14 ns on the reduced deck. Two lat1 delays were tried in
+  a copy of phase_gen on the reduced deck. Eight more 1/2 um pad inverters gave +0.09 ns at ss_cold but
+  only +0.02 ns at ff_hot, because the inverters scale with the corner. An rppd of 0.5/4 um into an
+  8 um MIM square, followed by two 1/2 um inverters before lat1_b, gave +0.41 ns at ss_cold and +0.16 ns
+  at ff_hot, and lat1 still rose 2.14 ns before phi2 at ss_cold (2.79 ns without it), which leaves room
+  for the 1.11 ns decision.
 - **Tracking match across corners.** With the hold at 27 um on a 28 um capacitor, its boost was 1.22 V
   against 1.07 V for the MDAC1 booster at ff_hot, because the MDAC1 booster feeds seven gates from a
   smaller capacitor. The time constants then drifted apart with the corner (hold 2.6 % off the full plate
@@ -138,7 +140,8 @@ schematic simulation unless a note says otherwise.
 - **Operating point after the switch change.** Every small change to the switch made the bench's
   operating point fail at ss_cold with NaN node voltages from the first Newton iteration. `noopiter`,
   which starts from gmin stepping, fixes it in bootstrap_stress. The whole-converter benches were not
-  rerun with the new switch.
+  rerun with the new switch. Only the operating point of mdac1_settle at ss_cold was checked, and it
+  converged by source stepping.
 - **Bias current off its target.** The first constant-gm core gave 20 uA and hardly depended on its
   resistor, because a 4/2 um PMOS mirror needed 0.88 V of Vsg and pushed the cascode into triode. An
   8/1 um PMOS mirror, K = 8 and about 21 kohm give 9.8 uA at tt (bias_start). The current spreads from
