@@ -92,7 +92,7 @@ schematic simulation unless a note says otherwise.
   it, its two switches and capacitors moved into the sample_hold cell.
 - **Stress on the real instances.** The 17-device switch gave 1.55 V gate-source and 1.67 V gate-drain at
   ff_hot (bootstrap_stress, first run, schematic). Inside the switch, XM7 saw 1.51 V gate-drain at the hold
-  turn-off: XM2 grounded the bottom plate in about 50 ps while the 2 um XM6 and the 2 um pull-down could
+  turn-off: XM2 grounded the bottom plate in about 0.1 ns while the 2 um XM6 and the 2 um pull-down could
   not bring the 27 um gate down as fast, so vg stayed 1.5 V above the plate. The starved delay nodes went
   40 to 70 mV beyond the rails and put 1.38 to 1.40 V on XM12, XM14 and XM17.
 - **Attempts on the switch.** These ran on a reduced deck of phase_gen, one hold switch and one MDAC1
@@ -100,7 +100,7 @@ schematic simulation unless a note says otherwise.
   XM7 at 1.45 V. Releasing XM2 slowly at turn-off while XM6 stayed on dragged the floating bottom plate to
   -0.4 V. Releasing XM2 at turn-on together with phi (no slow release) let the bottom plate dip to -0.38 V
   and gave 1.67 V on XM8. What worked is the reverse order: XM6 opens as soon as phi falls (XM8 and XM9
-  on phi itself), a 6 um cascoded pull-down drops vg first, and a weak pull-up grounds the bottom plate
+  on phi itself), a 6 um cascoded pull-down drops vg first, and a weak pull-up on release turns XM2 on
   about 0.14 ns later. The slow release at turn-on is kept, starved by a 16 kohm rppd instead of a long
   device, so no starving node can go beyond a rail. The local delay chain (XM13 to XM17) is gone, and the
   switch holds 11 MOS instead of 17. Inside the cell, no gate then sees more than the phases themselves
@@ -118,7 +118,7 @@ schematic simulation unless a note says otherwise.
 - **Hold still on when lat1 fires.** lat1 crosses half supply within 10 ps of phi1e falling at ff_hot and
   56 ps after it at ss_cold, while the hold device falls below threshold 0.11 ns (ff_hot) to 0.25 ns
   (ss_cold) after phi1e. vg cannot fall before phi1eb rises, so no switch can meet this alone. The faster
-  pull-down moved the margin from -0.25 ns to -0.14 ns on the reduced deck. Two lat1 delays were tried in
+  pull-down moved the margin from -0.25 ns to -0.14 ns on the reduced deck at ff_hot. Two lat1 delays were tried in
   a copy of phase_gen on the reduced deck. Eight more 1/2 um pad inverters gave +0.09 ns at ss_cold but
   only +0.02 ns at ff_hot, because the inverters scale with the corner. An rppd of 0.5/4 um into an
   8 um MIM square, followed by two 1/2 um inverters before lat1_b, gave +0.41 ns at ss_cold and +0.16 ns
@@ -126,8 +126,8 @@ schematic simulation unless a note says otherwise.
   for the 1.11 ns decision.
 - **Tracking match across corners.** With the hold at 27 um on a 28 um capacitor, its boost was 1.22 V
   against 1.07 V for the MDAC1 booster at ff_hot, because the MDAC1 booster feeds seven gates from a
-  smaller capacitor. The time constants then drifted apart with the corner (hold 2.6 % off the full plate
-  at ff_hot, 24 % at ss_cold, 19 um hold). A 15 um capacitor gives the hold nearly the MDAC1 boost, and
+  smaller capacitor. The time constants then drifted apart with the corner (2.6 % apart at ff_hot and 24 % at
+  ss_cold, 19 um hold). A 15 um capacitor gives the hold nearly the MDAC1 boost, and
   23 um sets the time constant between the full and half plates. The hold then tracks with 0.037, 0.044
   and 0.065 ns at ff_hot, tt and ss_cold against 0.036, 0.045 and 0.070 ns for the slower MDAC1 plates,
   at most 5.7, 3.7 and 6.7 % apart (tau_mismatch_pct, bootstrap_stress, schematic).
