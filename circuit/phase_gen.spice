@@ -47,8 +47,8 @@ XM30 phi2_delayed phi2_ramp vddd vddd sg13_lv_pmos w=1u l=0.13u  ; logic size
 * EARLY OFFSET 1
 XM31 early1_ramp_drive early1 vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; small against the resistor
 XM32 early1_ramp_drive early1 vddd vddd sg13_lv_pmos w=1u l=0.13u  ; small against the resistor
-XR4 early1_ramp_drive early1_ramp vssd rppd w=0.5u l=2u  ; 4 squares, about 1.1 kohm
-XC6 early1_ramp vssd cap_cmim w=5.5u l=5.5u  ; about 45 fF, with the two inverters sets the 0.3 ns offset
+XR3 early1_ramp_drive early1_ramp vssd rppd w=0.5u l=2u  ; 4 squares, about 1.1 kohm
+XC3 early1_ramp vssd cap_cmim w=5.5u l=5.5u  ; about 45 fF, with the two inverters sets the 0.3 ns offset
 XM33 early1_delayed early1_ramp vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; logic size
 XM34 early1_delayed early1_ramp vddd vddd sg13_lv_pmos w=1u l=0.13u  ; logic size
 XM35 early1_b early1 vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; logic size
@@ -61,8 +61,8 @@ XM40 late1_b early1_delayed late1_b_stack vddd sg13_lv_pmos w=2u l=0.13u  ; logi
 * EARLY OFFSET 2
 XM41 early2_ramp_drive early2 vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; small against the resistor
 XM42 early2_ramp_drive early2 vddd vddd sg13_lv_pmos w=1u l=0.13u  ; small against the resistor
-XR5 early2_ramp_drive early2_ramp vssd rppd w=0.5u l=2u  ; 4 squares, about 1.1 kohm
-XC7 early2_ramp vssd cap_cmim w=5.5u l=5.5u  ; about 45 fF, with the two inverters sets the 0.3 ns offset
+XR4 early2_ramp_drive early2_ramp vssd rppd w=0.5u l=2u  ; 4 squares, about 1.1 kohm
+XC4 early2_ramp vssd cap_cmim w=5.5u l=5.5u  ; about 45 fF, with the two inverters sets the 0.3 ns offset
 XM43 early2_delayed early2_ramp vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; logic size
 XM44 early2_delayed early2_ramp vddd vddd sg13_lv_pmos w=1u l=0.13u  ; logic size
 XM45 early2_b early2 vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; logic size
@@ -99,14 +99,18 @@ XM73 phi1b phi1_c vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 
 XM74 phi1b phi1_c vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
 
 * COMPARATOR CLOCK 1
+* lat1 fires sub-ADC1 on its hold capacitors, so it waits for an RC ramp: the hold switch's gate
+* needs about 0.25 ns after phi1e to fall below threshold at ss_cold.
 XM75 lat1_a early1 vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM76 lat1_a pd vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM77 lat1_a_stack early1 vddd vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
 XM78 lat1_a pd lat1_a_stack vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
-XM79 lat1_pad1 lat1_a vssd vssd sg13_lv_nmos w=1u l=0.13u  ; delay pad
-XM80 lat1_pad1 lat1_a vddd vddd sg13_lv_pmos w=2u l=0.13u  ; delay pad
-XM81 lat1_pad2 lat1_pad1 vssd vssd sg13_lv_nmos w=1u l=0.13u  ; delay pad
-XM82 lat1_pad2 lat1_pad1 vddd vddd sg13_lv_pmos w=2u l=0.13u  ; delay pad
+XM79 lat1_pad1 lat1_a vssd vssd sg13_lv_nmos w=1u l=0.13u  ; small against the resistor
+XM80 lat1_pad1 lat1_a vddd vddd sg13_lv_pmos w=2u l=0.13u  ; small against the resistor
+XR5 lat1_pad1 lat1_ramp vssd rppd w=0.5u l=5u  ; 10 squares, about 2.7 kohm
+XC5 lat1_ramp vssd cap_cmim w=8u l=8u  ; about 100 fF, lat1 after the hold device is off
+XM81 lat1_pad2 lat1_ramp vssd vssd sg13_lv_nmos w=1u l=0.13u  ; logic size
+XM82 lat1_pad2 lat1_ramp vddd vddd sg13_lv_pmos w=2u l=0.13u  ; logic size
 XM83 lat1_b lat1_pad2 vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; fanout four into the final stage
 XM84 lat1_b lat1_pad2 vddd vddd sg13_lv_pmos w=20u l=0.13u  ; fanout four into the final stage
 XM85 lat1 lat1_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
@@ -155,8 +159,8 @@ XM122 lat2 lat2_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 
 * LOGIC CLOCK
 XM123 clock_ramp_drive phi2_a vssd vssd sg13_lv_nmos w=1u l=0.13u  ; small against the resistor
 XM124 clock_ramp_drive phi2_a vddd vddd sg13_lv_pmos w=2u l=0.13u  ; small against the resistor
-XR3 clock_ramp_drive clock_ramp vssd rppd w=0.5u l=38u  ; 76 squares, about 20 kohm
-XC3 clock_ramp vssd cap_cmim w=9u l=9u  ; about 125 fF, RC sets the 2.5 ns lag
+XR6 clock_ramp_drive clock_ramp vssd rppd w=0.5u l=38u  ; 76 squares, about 20 kohm
+XC6 clock_ramp vssd cap_cmim w=9u l=9u  ; about 125 fF, RC sets the 2.5 ns lag
 XM125 clk_dig_a clock_ramp vssd vssd sg13_lv_nmos w=2u l=0.13u  ; wide n, threshold near midrail
 XM126 clk_dig_a pd vssd vssd sg13_lv_nmos w=2u l=0.13u  ; wide n, threshold near midrail
 XM127 clk_dig_a_stack clock_ramp vddd vddd sg13_lv_pmos w=6u l=0.13u  ; wide n, threshold near midrail
@@ -170,10 +174,14 @@ XM132 clk_dig clk_dig_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in 
 * Every driver stage sits on a gated rail on the side whose device is off
 * in pd, so its leakage is stacked behind the header or footer while the
 * conducting side still holds the output at its safe level.
-XM133 vddd_gated pd vddd vddd sg13_lv_pmos w=800u l=0.13u  ; header, two 96 um edges at once
+* The headers turn off through a weak driver. A fast pd edge on 860 um of
+* gate would kick vddd_gated, and a phase that is high, 0.2 V above vddd.
+XM137 pd_slow pdb vssd vssd sg13_lv_nmos w=0.5u l=0.13u  ; header on in about 5 ns at wake-up
+XM138 pd_slow pdb vddd vddd sg13_lv_pmos w=0.5u l=0.13u  ; header off over about 10 ns
+XM133 vddd_gated pd_slow vddd vddd sg13_lv_pmos w=800u l=0.13u  ; header, two 96 um edges at once
 XM134 vssd_gated pdb vssd vssd sg13_lv_nmos w=120u l=0.13u  ; footer, two 20 um edges at once
-XM135 vddd_gated_pre pd vddd vddd sg13_lv_pmos w=60u l=0.13u  ; predriver header
+XM135 vddd_gated_pre pd_slow vddd vddd sg13_lv_pmos w=60u l=0.13u  ; predriver header
 XM136 vssd_gated_pre pdb vssd vssd sg13_lv_nmos w=40u l=0.13u  ; predriver footer
-XC4 vddd_gated vssd cap_cmim w=20u l=20u  ; rail reservoir for the rising edges
-XC5 vddd vssd_gated cap_cmim w=14u l=14u  ; rail reservoir for the falling edges
+XC7 vddd_gated vssd cap_cmim w=20u l=20u  ; rail reservoir for the rising edges
+XC8 vddd vssd_gated cap_cmim w=14u l=14u  ; rail reservoir for the falling edges
 .ends phase_gen
