@@ -1,4 +1,4 @@
-mdac1_settle: MDAC1 residue settling in one stretched amplification phase, inside the whole converter
+mdac1_settle: MDAC1 residue settling in one stretched amplification phase, with sub-ADC1 and its next stage
 .include $ROOT/circuit/pearl_adc.spice
 
 .include $ROOT/benches/sources.inc
@@ -11,34 +11,26 @@ Vinn inn_src 0 {0.6 - vind/2}
 Rinp inp_src vinp 50
 Rinn inn_src vinn 50
 
-* CLOCK
-* Six normal cycles, then phi2 held for about 103 ns from 332 ns.
-Vclk clk_src 0 pwl(0 0 5n 0 5.2n {vdd} 30n {vdd} 30.2n 0 55n 0 55.2n {vdd} 80n {vdd} 80.2n 0
-+ 105n 0 105.2n {vdd} 130n {vdd} 130.2n 0 155n 0 155.2n {vdd} 180n {vdd} 180.2n 0
-+ 205n 0 205.2n {vdd} 230n {vdd} 230.2n 0 255n 0 255.2n {vdd} 280n {vdd} 280.2n 0
-+ 305n 0 305.2n {vdd} 330n {vdd} 330.2n 0 435n 0 435.2n {vdd})
-Rclk clk_src clk 50
-Vpd pd_src 0 0
-Rpd pd_src pd 50
+.include $ROOT/benches/stage1_setting.inc
 
-* CONVERTER
-Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
-+ s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
-+ s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 f1 f2 f3 f4 f5 f6 f7
-+ vdda 0 vddd 0 pearl_adc
+* STAGE 1
+Xhold vinp vinn holdp holdn phi1e phi1eb vdda 0 sample_hold
+Xsub1 holdp holdn t3 t5 t7 t9 t11 t13 lat1 phi2 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
++ s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 vdda 0 vddd 0 sub_adc
+Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
++ s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 phi1 phi1b phi1e phi1eb phi2 phi2b ib1 pd pdb vdda 0 vddd 0 mdac1
 
 .options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xadc.phi2) v(xadc.r1p) v(xadc.r1n)
+save v(phi2) v(r1p) v(r1n)
 foreach input 0.49 -0.49 0.06 -0.06
   alterparam vind = $input
   reset
-  tran 0.2n 432n
-  let phi2 = v(xadc.phi2)
-  let vres = v(xadc.r1p) - v(xadc.r1n)
+  tran 0.2n 432n 0 1n
+  let vres = v(r1p) - v(r1n)
   wrdata settle_{$input}.txt phi2 vres
 end
 .endc
