@@ -13,3 +13,33 @@ Alogic [dpd dclk df7 df6 df5 df4 df3 df2 df1 ds3_6 ds3_5 ds3_4 ds3_3 ds3_2 ds3_1
 + [dvalid dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] correct
 Aout [dvalid dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [valid b8 b7 b6 b5 b4 b3 b2 b1 b0] toana
 
+* LOGIC INPUT PINS
+* The synthesised pearl_correct loads clk_dig with 27 flip-flop clock pins of 2.8 fF each (the kit's
+* Liberty), each decision with one or two gate inputs and pd with the reset inverter.
+Xpin_clk clk_dig 0 cparasitic c=75f
+Xpin_pd pd 0 cparasitic c=5f
+Xpin_s1_1 s1_1 0 cparasitic c=4f
+Xpin_s1_2 s1_2 0 cparasitic c=4f
+Xpin_s1_3 s1_3 0 cparasitic c=4f
+Xpin_s1_4 s1_4 0 cparasitic c=4f
+Xpin_s1_5 s1_5 0 cparasitic c=4f
+Xpin_s1_6 s1_6 0 cparasitic c=4f
+Xpin_s2_1 s2_1 0 cparasitic c=4f
+Xpin_s2_2 s2_2 0 cparasitic c=4f
+Xpin_s2_3 s2_3 0 cparasitic c=4f
+Xpin_s2_4 s2_4 0 cparasitic c=4f
+Xpin_s2_5 s2_5 0 cparasitic c=4f
+Xpin_s2_6 s2_6 0 cparasitic c=4f
+Xpin_s3_1 s3_1 0 cparasitic c=4f
+Xpin_s3_2 s3_2 0 cparasitic c=4f
+Xpin_s3_3 s3_3 0 cparasitic c=4f
+Xpin_s3_4 s3_4 0 cparasitic c=4f
+Xpin_s3_5 s3_5 0 cparasitic c=4f
+Xpin_s3_6 s3_6 0 cparasitic c=4f
+Xpin_f1 f1 0 cparasitic c=4f
+Xpin_f2 f2 0 cparasitic c=4f
+Xpin_f3 f3 0 cparasitic c=4f
+Xpin_f4 f4 0 cparasitic c=4f
+Xpin_f5 f5 0 cparasitic c=4f
+Xpin_f6 f6 0 cparasitic c=4f
+Xpin_f7 f7 0 cparasitic c=4f
