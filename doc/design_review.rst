@@ -58,9 +58,10 @@ part stands in ``signoff/pending``.
      - The rule that no two terminals are more than 1.32 V apart cannot hold for a bootstrapped switch.
      - contradiction in the plan
      - Gate to source and gate to drain stay within 1.32 V in every state, and junctions within breakdown.
-     - Covered in the next step of the work by a bootstrap bench at ff_hot with a +1 dBFS input, in
-       tracking and in power-down. The design bench ``bootstrap_track`` gives 1.39 V gate-source and
-       1.41 V gate-drain at ff_hot today, over the 1.32 V rule, and this stands open.
+     - ``bootstrap_stress`` at every corner, built from the converter's own MDAC1, hold cell, sub-ADC1,
+       MDAC2, phase generator, bias and ladder, with a +1 dBFS input and pd raised while tracking. It
+       meets the rule at ss_cold. At ff_hot the phases' edges (1.374 V) and the MDAC1 plates after phi2
+       falls (1.673 V) are still over it, and the rows stand in ``signoff/pending``.
    * - D7
      - Timed from the start of a 10 us supply ramp, bias_start reads about 9 us; timed from its end, a
        generator that tracks the supply reads negative.
@@ -91,14 +92,18 @@ part stands in ``signoff/pending``.
        on 2 cores.
      - blocks CI on a 2-core machine
      - At most 15 s a conversion, adc_sine gets 60 minutes and starts settled, adc_wake stops 1.6 us after
-       release.
-     - The measured cost per conversion in the README (about 40 s, not met yet), and the CI wall time.
+       release. The whole-converter benches step at up to 2 ns under a 3 ns logic delay, the phase
+       generator's early offsets are RC ramps, and mdac1_settle holds stage 1 and its load only.
+     - The measured cost per conversion and the core-minutes of each bench in the README, and the CI wall
+       time.
    * - D12
      - About 390 um of single off devices across the supply leak 1.8 to 4.7 uA at ff_hot.
      - blocks sleep_current
      - At most 300 um of single off devices across the supply, the rest stacked or behind a gated header.
-     - Covered in the next step of the work by ``adc_sleep`` at ff_hot with the tool's leakage estimate
-       beside it.
+     - ``adc_sleep`` at ff_hot, which prints the simulated current and, beside it, the sizing tool's
+       estimate from each device's state at the end of the run (``leakage_estimate_ua``, a row of the
+       project's own). The estimate counts the phase drivers behind the gated header as single devices,
+       because it reads no topology, so its width (``off_width_um``) is not the 300 um of the plan.
    * - R1
      - An MDAC1 common-mode fault freezes the residue at zero, every code reads 448 instead of 460, and a
        wake-up figure referred to the run's own last codes passes.
@@ -120,3 +125,32 @@ part stands in ``signoff/pending``.
      - The pins' common mode must lie within 9 mV of the reference midpoint (vcm). The port table states it.
      - A sub-ADC1 threshold check at both ends of that band is not built yet and stands in
        ``signoff/pending``.
+   * - R5
+     - The loop benches fed the amplifiers 10 uA and vcmi from ideal sources, while the bias block gives
+       6.5 uA and 0.262 V at ss_cold. MDAC1's differential margin there was 70.7 degrees on the ideal
+       source and is 66.9 on the real one.
+     - hides margin
+     - ``mdac1_loop`` to ``mdac3_loop`` hold the bias block, which feeds each amplifier and its next stage
+       as in the converter.
+     - ``mdac1_loop`` to ``mdac3_loop`` at every corner.
+   * - R6
+     - ``bootstrap_track`` retyped the switches and still modelled a 4.5 um hold switch on 150 fF, not the
+       converter's hold.
+     - stale evidence
+     - The bench is removed. ``bootstrap_stress`` instances the converter's own cells, and the hold switches
+       and capacitors are a cell of their own (``sample_hold``) so that nothing is copied.
+     - ``bootstrap_stress`` at every corner.
+   * - R7
+     - ``mdac1_settle`` prints its figure in mV, and a figure under about a thirtieth of the 2 mV limit is
+       read by signoff as printed in the wrong unit, so 0.047 mV made the row "not measured".
+     - check that cannot judge
+     - The bench's entry lists ``error_mv`` under ``as_printed``.
+     - ``mdac1_settle`` at every corner.
+   * - R8
+     - A 0.1 ns step limit, kept for d_cosim, made a conversion cost 32 to 35 s, and a 2 ns limit with the
+       logic delay at 2 ns stopped runs with "Timestep too small".
+     - blocks CI on a 2-core machine
+     - The logic's output delay (3 ns) is longer than the step limit (2 ns), so no output can land a
+       rounding error after a step.
+     - Every whole-converter run at every corner and mismatch sample in the sign-off run.
+

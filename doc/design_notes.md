@@ -137,6 +137,20 @@ schematic simulation unless a note says otherwise.
   At ff_hot the phase edges (1.364 V) and the MDAC1 plates (1.67 V) set the rest. The hold-off margin is
   -0.12, -0.14 and -0.20 ns at ff_hot, tt and ss_cold. All three rows stay open until phase_gen and MDAC1
   change.
+- **lat1 after an RC ramp.** lat1's two pad inverters now sit on either side of a 0.5/5 um rppd into an
+  8 um MIM square, the delay that the reduced-deck trials above favoured. The hold-off margin became
+  +0.23 ns at ff_hot and +0.56 ns at ss_cold (bootstrap_stress, schematic), and hold_off_before_latch is
+  met there. lat2 keeps its pads, because sub-ADC2 reads a residue that no switch holds.
+- **pd edge on the headers.** The 800 um driver header took pd straight from the pin, so its gate-drain
+  charge kicked vddd_gated, and any phase still high, up to 1.546 V at ff_hot. The headers now turn off
+  through a 0.5 um inverter from pdb, over about 10 ns. With it and the lat1 ramp, vgs_max_v fell to
+  1.374 V at ff_hot and 1.242 V at ss_cold, and vgd_max_v to 1.240 V at ss_cold, which meets both rows
+  there (bootstrap_stress, schematic). At ff_hot the phases still overshoot the rail by 36 to 57 mV at
+  each falling edge, through the Miller charge of the final drivers, and the MDAC1 plates still reach
+  1.674 V (vgd_max_v 1.673 V). A rail reservoir of 40 and 60 um MIM squares in place of 20 um was tried
+  on a phase-generator deck with pd rising in phi1 (ff_hot, schematic, not kept): vddd_gated peaked at
+  1.387 and 1.361 V against 1.434 V, but the phases still reached 1.356 V, so the reservoir was left
+  as it was. The two stress rows stay open at ff_hot with these figures.
 - **Operating point after the switch change.** Every small change to the switch made the bench's
   operating point fail at ss_cold with NaN node voltages from the first Newton iteration. `noopiter`,
   which starts from gmin stepping, fixes it in bootstrap_stress. The whole-converter benches were not
