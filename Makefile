@@ -8,7 +8,7 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all netlists update-netlists logic test sine bench signoff clean
+.PHONY: all netlists update-netlists logic layout test sine bench signoff clean
 
 all: netlists logic
 
@@ -38,6 +38,11 @@ $(LOGIC)/pearl_correct_gates.v: $(RTL)
 
 $(LOGIC)/pearl_correct_gates.spice: $(LOGIC)/pearl_correct_gates.v pearl/gates.py
 	$(PYTHON) -m pearl.gates $< $(CELLSPICE) $@
+
+# MDAC1 LAYOUT
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/mdac1.py build/layout/mdac1.gds
 
 # TESTS
 test: logic

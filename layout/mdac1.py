@@ -1,0 +1,500 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+NETLIST = ROOT / "circuit" / "mdac1.spice"
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1 = (125, 0), (126, 0)
+M4_PIN, M4_TEXT = (50, 2), (50, 25)
+
+# RULES AND PITCHES
+GRID = 0.005
+CUT = 0.19          # Via1 to Via4
+TOPCUT = 0.42       # TopVia1
+COLUMN = 0.7        # terminal columns and channel tracks
+WIRE = 0.28         # Metal3 columns and Metal4 tracks
+SLOT_GAP = 2.0      # above NW.b1 between wells of different nets
+CELL = 15.0         # capacitor array pitch
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))), (snap(max(x1, x2)), snap(max(y1, y2))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# NETLIST READER
+
+@dataclass
+class Subckt:
+    ports: list
+    defaults: dict
+    lines: list
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: list
+    params: dict = field(default_factory=dict)
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def logical_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckts(path, found=None):
+    found = {} if found is None else found
+    current = None
+    for line in logical_lines(path):
+        words = line.lower().split()
+        if words[0] == ".include":
+            read_subckts(path.parent / line.split()[1].strip("\"'"), found)
+        elif words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = found[words[1]] = Subckt(ports, defaults, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current.lines.append(words)
+    return found
+
+
+def flatten(subckts, name, nets, scope, prefix=""):
+    """Leaf devices of one subcircuit, with nets named from the top."""
+    cell = subckts[name]
+    params = dict(cell.defaults) | scope
+    local = dict(zip(cell.ports, nets))
+    devices = []
+    for words in cell.lines:
+        settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        model, pins = plain[-1], [local.get(net, prefix + net) for net in plain[:-1]]
+        values = {key: params[value[1:-1]] if value.startswith("{") else value for key, value in settings.items()}
+        if model in subckts:
+            devices += flatten(subckts, model, pins, values, f"{prefix}{words[0]}.")
+        else:
+            devices.append(Device(prefix + words[0], model, pins, {key: number(value) for key, value in values.items()}))
+    return devices
+
+
+# PCELLS
+
+def pcell_name(device):
+    size = lambda key: f"{device.params[key] * 1e6:.4g}".replace(".", "p")
+    if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        return f"{device.model[-4:]}_w{size('w')}_l{size('l')}_ng{int(device.params.get('ng', 1))}"
+    if device.model in ("rppd", "cap_cmim"):
+        return f"{device.model}_w{size('w')}_l{size('l')}"
+    raise ValueError(f"{device.name}: no layout for {device.model}")
+
+
+def pcell_spec(device):
+    text = lambda key: f"{device.params[key] * 1e6:.6g}u"
+    if device.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        return {"pcell": device.model[-4:], "params": {"w": text("w"), "l": text("l"), "ng": str(int(device.params.get("ng", 1)))}}
+    return {"pcell": {"rppd": "rppd", "cap_cmim": "cmim"}[device.model], "params": {"w": text("w"), "l": text("l")}}
+
+
+def make_pcells(devices):
+    specs = {pcell_name(device): pcell_spec(device) for device in devices}
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "pcells.json").write_text(json.dumps(specs, indent=1, sort_keys=True))
+    environment = dict(os.environ, KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py"), "-rd", f"specs={BUILD / 'pcells.json'}",
+                    "-rd", f"out={BUILD / 'devices.gds'}"], check=True, env=environment)
+    library = gdstk.read_gds(str(BUILD / "devices.gds"))
+    cells = {cell.name: cell for cell in library.cells}
+    missing = set(specs) - set(cells)
+    if missing:
+        raise SystemExit(f"KLayout wrote no cell for {sorted(missing)}")
+    return cells
+
+
+def rects(cell, layer):
+    found = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])}
+    return sorted(((x1, y1, x2, y2) for (x1, y1), (x2, y2) in found), key=lambda rect: (rect[0], rect[1]))
+
+
+# DEVICE SLOTS
+# Every device sits in a slot with its terminals brought out to Metal3 columns on its right. A terminal
+# is (pin index, x, y): the router runs a Metal3 column up from (x, y) to the net's track.
+
+@dataclass
+class Slot:
+    cell: gdstk.Cell
+    left: float
+    bottom: float
+    right: float
+    top: float
+    terminals: list
+
+
+def stack_m1_to_m3(cell, x, y):
+    square(cell, V1, x, y, CUT)
+    square(cell, M2, x, y, 0.40)
+    square(cell, V2, x, y, CUT)
+
+
+def tap(cell, x1, x2, y, well):
+    box(cell, ACTIV, x1, y - 0.2, x2, y + 0.2)
+    if not well:
+        box(cell, PSD, x1 - 0.1, y - 0.3, x2 + 0.1, y + 0.3)
+    count = max(1, int((x2 - x1 - 0.46) // 0.4) + 1)
+    for index in range(count):
+        square(cell, CONT, x1 + 0.15 + 0.08 + index * 0.4, y, 0.16)
+    return x1 + 0.10, x1 + 0.15 + 0.08 + (count - 1) * 0.4 + 0.13
+
+
+def mos_slot(name, device_cell, pmos):
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(device_cell))
+    active = max(rects(device_cell, ACTIV), key=lambda rect: (rect[2] - rect[0]) * (rect[3] - rect[1]))
+    width, height = active[2], active[3]
+    strips = [rect for rect in rects(device_cell, M1) if rect[3] - rect[1] > 0.2]
+    fingers = rects(device_cell, GATPOLY)
+    columns = [width + 0.6 + index * COLUMN for index in range(4)]
+
+    # gate: poly bar above the fingers, contacted, Metal1 out to column 0
+    for x1, _, x2, _ in fingers:
+        box(cell, GATPOLY, x1, height, x2, height + 0.66)
+    centres = [(x1 + x2) / 2 for x1, _, x2, _ in fingers]
+    box(cell, GATPOLY, min(fingers[0][0], centres[0] - 0.15), height + 0.30, max(fingers[-1][2], centres[-1] + 0.15), height + 0.66)
+    for centre in centres:
+        square(cell, CONT, centre, height + 0.48, 0.16)
+    box(cell, M1, centres[0] - 0.13, height + 0.35, columns[0] + 0.145, height + 0.61)
+    stack_m1_to_m3(cell, columns[0], height + 0.48)
+
+    # drain: odd strips on a Metal2 bar across the middle, out to column 1
+    middle = height / 2
+    drains = [((x1 + x2) / 2) for x1, _, x2, _ in strips[1::2]]
+    for centre in drains:
+        box(cell, M1, centre - 0.145, middle - 0.175, centre + 0.145, middle + 0.175)
+        square(cell, V1, centre, middle, CUT)
+    box(cell, M2, drains[0] - 0.145, middle - 0.145, columns[1] + 0.145, middle + 0.145)
+    square(cell, V2, columns[1], middle, CUT)
+
+    # source: even strips down to a Metal1 bar below the device, out to column 2
+    for x1, _, x2, _ in strips[0::2]:
+        box(cell, M1, x1, -0.65, x2, 0)
+    box(cell, M1, strips[0][0], -0.65, columns[2] + 0.145, -0.35)
+    stack_m1_to_m3(cell, columns[2], -0.5)
+
+    # bulk: tap under the source bar, out to column 3
+    left, right = tap(cell, 0, max(width, 0.6), -1.4, pmos)
+    box(cell, M1, left, -1.53, columns[3] + 0.145, -1.27)
+    stack_m1_to_m3(cell, columns[3], -1.4)
+    if pmos:
+        box(cell, NWELL, -0.31, -1.9, max(width, 0.6) + 0.31, height + 0.31)
+
+    # pins: d g s b
+    terminals = [(1, columns[0], height + 0.48), (0, columns[1], middle), (2, columns[2], -0.5), (3, columns[3], -1.4)]
+    return Slot(cell, -0.31, -1.9, columns[3] + 0.3, height + 0.7, terminals)
+
+
+def rppd_slot(name, device_cell):
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(device_cell))
+    ends = sorted(rects(device_cell, M1), key=lambda rect: rect[1])
+    low, high = ends[0], ends[-1]
+    columns = [low[2] + 0.7 + index * COLUMN for index in range(3)]
+    box(cell, M1, low[0], low[1], columns[0] + 0.145, low[3])
+    stack_m1_to_m3(cell, columns[0], (low[1] + low[3]) / 2)
+    box(cell, M1, high[0], high[1], columns[1] + 0.145, high[3])
+    stack_m1_to_m3(cell, columns[1], (high[1] + high[3]) / 2)
+    left, _ = tap(cell, low[0], low[2], -1.6, False)
+    box(cell, M1, left, -1.73, columns[2] + 0.145, -1.47)
+    stack_m1_to_m3(cell, columns[2], -1.6)
+    terminals = [(0, columns[0], (low[1] + low[3]) / 2), (1, columns[1], (high[1] + high[3]) / 2), (2, columns[2], -1.6)]
+    return Slot(cell, -0.3, -2.0, columns[2] + 0.3, high[3] + 0.3, terminals)
+
+
+def cmim_slot(name, device_cell):
+    """Top plate (pin 0) through TopVia1 to a Metal5 island, bottom plate (pin 1) through a Metal5 tab."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(device_cell))
+    _, _, side, _ = rects(device_cell, (36, 0))[0]
+    top_x, bottom_x = side + 2.2, side + 3.7
+    box(cell, TM1, -0.04, -0.04, side + 3.0, side + 0.04)
+    square(cell, TV1, top_x, 0.82, TOPCUT)
+    square(cell, M5, top_x, 0.82, 0.64)
+    box(cell, M5, side, 2.4, bottom_x + 0.2, 3.0)
+    for x, y in ((top_x, 0.82), (bottom_x, 2.7)):
+        square(cell, V4, x, y, CUT)
+        square(cell, M4, x, y, 0.40)
+        square(cell, V3, x, y, CUT)
+    return Slot(cell, -0.6, -0.6, bottom_x + 0.5, side + 0.6, [(0, top_x, 0.82), (1, bottom_x, 2.7)])
+
+
+def make_slot(device, pcells, slots):
+    name = pcell_name(device)
+    if name not in slots:
+        if device.model == "rppd":
+            slots[name] = rppd_slot("slot_" + name, pcells[name])
+        elif device.model == "cap_cmim":
+            slots[name] = cmim_slot("slot_" + name, pcells[name])
+        else:
+            slots[name] = mos_slot("slot_" + name, pcells[name], device.model.endswith("pmos"))
+    return slots[name]
+
+
+# FLOORPLAN
+# One row of devices, a channel of Metal4 tracks above it (one a net), and the capacitor array above
+# the channel. Each sub-block lists its own devices in row order.
+
+def bootstrap_order(devices, side):
+    prefix = f"xbs{side}."
+    order = ["xm1", "xm7", "xm2", "xm3", "xc1", "xm6", "xm8", "xm9", "xm4", "xm5",
+             "xm10", "xm11", "xm12", "xm13", "xm14", "xm15", "xm16", "xm17"]
+    return [prefix + name for name in order if prefix + name in devices]
+
+
+def sampling_order(devices, side):
+    names = [f"xms{index}{side}" for index in range(1, 7)] + [f"xf{side}.xmn", f"xf{side}.xmp", f"xmt{side}"]
+    return [name for name in names if name in devices]
+
+
+def dac_order(devices, slices):
+    return [name for index in slices for name in devices if name.startswith(f"xd{index}.")]
+
+
+def ota_order(devices):
+    names = [name for name in devices if name.startswith("xamp.")]
+    first = [name for name in names if name.endswith(("xminp", "xminn", "xmtail"))]
+    rest = [name for name in names if name not in first]
+    half = len(rest) // 2
+    return rest[:half] + first + rest[half:]
+
+
+def reset_order(devices):
+    return [name for name in devices if name.startswith("xrst.")]
+
+
+def floorplan(devices):
+    named = {device.name: device for device in devices}
+    order = (bootstrap_order(named, "p") + sampling_order(named, "p") + dac_order(named, (1, 2, 3))
+             + ota_order(named) + reset_order(named) + dac_order(named, (4, 5, 6))
+             + sampling_order(named, "n")[::-1] + bootstrap_order(named, "n")[::-1])
+    array = [name for name in named if re.fullmatch(r"xc[f1-6][pn]\.xc", name)]
+    left = set(named) - set(order) - set(array)
+    if left:
+        raise SystemExit(f"no place in the floorplan for {sorted(left)}")
+    return order, array
+
+
+# CAPACITOR ARRAY
+# Per side a 3 x 3 block with Cf in the centre and each pair of halves (one DAC slice) on opposite
+# sides of it, so every slice shares Cf's centroid. The n block mirrors the p block about the centre
+# line, and a ring of dummies tied to vssa surrounds both.
+
+BLOCK = {(1, 1): "c", (1, 2): "1", (1, 0): "2", (2, 1): "3", (0, 1): "4", (2, 2): "5", (0, 0): "6"}
+INNER_DUMMIES = [(0, 2), (2, 0)]
+
+
+def array_cells(mirror):
+    """Cells as {(column, row): role} in 8 x 5 array coordinates, for one side."""
+    cells = {}
+    for (column, row), role in BLOCK.items():
+        cells[(column + 1, row + 1)] = role
+    for column, row in INNER_DUMMIES:
+        cells[(column + 1, row + 1)] = "inner"
+    if mirror:
+        cells = {(7 - column, row): role for (column, row), role in cells.items()}
+    return cells
+
+
+def draw_array(top, pcells, named, origin):
+    """Draws the array and returns Metal5 drops [(net, x, y)] that the channel connects."""
+    x0, y0 = origin
+    centre = lambda column, row: (x0 + (column + 0.5) * CELL, y0 + (row + 0.5) * CELL)
+    unit = pcells[pcell_name(named["xcfp.xc"])]
+    half = pcells[pcell_name(named["xc1p.xc"])]
+    half_side = rects(half, (36, 0))[0][2]
+    drops = []
+    bottom_of_lines = y0 - 1.0
+
+    for side, mirror, summing in (("p", False, "sump"), ("n", True, "sumn")):
+        cells = array_cells(mirror)
+        sign = -1 if mirror else 1
+        for (column, row), role in cells.items():
+            cx, cy = centre(column, row)
+            device = unit if role == "c" else half
+            size = rects(device, (36, 0))[0][2]
+            top.add(gdstk.Reference(device, (snap(cx - size / 2), snap(cy - size / 2))))
+            if role == "inner":
+                continue
+            net = named[f"xc{'f' if role == 'c' else role}{side}.xc"].nets[1]
+            offset = {1: 3.0, 2: 0.0, 3: -3.0}[row] * sign
+            via_y = cy - size / 2 - 0.3
+            square(top, V4, cx + offset, via_y, CUT)
+            box(top, M4, cx + offset - WIRE / 2, via_y + 0.145, cx + offset + WIRE / 2, bottom_of_lines - 0.145)
+            drops.append((net, cx + offset, bottom_of_lines))
+
+        # top plates: Metal6 strips from the centre cell to its neighbours
+        links = [((1, 1), (1, 2)), ((1, 1), (1, 0)), ((1, 1), (2, 1)), ((1, 1), (0, 1)),
+                 ((1, 2), (2, 2)), ((1, 0), (0, 0)), ((1, 2), (0, 2)), ((1, 0), (2, 0))]
+        for first, second in links:
+            (ax, ay), (bx, by) = centre(*to_array(first, mirror)), centre(*to_array(second, mirror))
+            if ay == by:
+                box(top, TM1, ax, ay - 0.82, bx, ay + 0.82)
+            else:
+                box(top, TM1, ax - 0.82, ay, ax + 0.82, by)
+
+        # inner dummies: bottom plate onto the summing node through TopVia1 in the gap towards
+        # the block's centre column; the lower one also drops the summing node to the channel
+        for place in INNER_DUMMIES:
+            column, row = to_array(place, mirror)
+            cx, cy = centre(column, row)
+            towards = -sign if place[0] == 2 else sign
+            edge = cx + towards * (half_side / 2 + 0.6)
+            via_x = edge + towards * 1.5
+            box(top, M5, edge - towards * 0.1, cy - 0.5, edge + towards * 2.6, cy + 0.5)
+            square(top, TV1, via_x, cy, TOPCUT)
+            if place[1] == 0:
+                drop_x = edge + towards * 2.3
+                square(top, V4, drop_x, cy, CUT)
+                box(top, M4, drop_x - WIRE / 2, cy + 0.145, drop_x + WIRE / 2, bottom_of_lines - 0.145)
+                drops.append((summing, drop_x, bottom_of_lines))
+
+    # dummy ring: plates joined on Metal5, each top plate tied down on the bar to its next neighbour
+    ring = ([(column, 0) for column in range(8)] + [(7, row) for row in range(1, 5)]
+            + [(column, 4) for column in range(6, -1, -1)] + [(0, row) for row in range(3, 0, -1)])
+    for index, (column, row) in enumerate(ring):
+        cx, cy = centre(column, row)
+        top.add(gdstk.Reference(half, (snap(cx - half_side / 2), snap(cy - half_side / 2))))
+        nx, ny = centre(*ring[(index + 1) % len(ring)])
+        if ny == cy:
+            box(top, M5, cx, cy - 1.0, nx, cy + 1.0)
+            step = (1 if nx > cx else -1)
+            via_x = cx + step * (half_side / 2 + 0.6 + 1.4)
+            square(top, TV1, via_x, cy, TOPCUT)
+            box(top, TM1, cx, cy - 0.82, via_x + step * 0.65, cy + 0.82)
+        else:
+            box(top, M5, cx - 1.0, cy, cx + 1.0, ny)
+            step = (1 if ny > cy else -1)
+            via_y = cy + step * (half_side / 2 + 0.6 + 1.4)
+            square(top, TV1, cx, via_y, TOPCUT)
+            box(top, TM1, cx - 0.82, cy, cx + 0.82, via_y + step * 0.65)
+    for column in (0, 7):
+        cx, cy = centre(column, 0)
+        box(top, M5, cx - 0.3, cy, cx + 0.3, bottom_of_lines)
+        drops.append(("vssa", cx, None))
+    return drops, bottom_of_lines
+
+
+def to_array(place, mirror):
+    column, row = place[0] + 1, place[1] + 1
+    return (7 - column, row) if mirror else (column, row)
+
+
+# TOP
+
+def build(out_path):
+    subckts = read_subckts(NETLIST)
+    ports = subckts["mdac1"].ports
+    devices = flatten(subckts, "mdac1", ports, {})
+    named = {device.name: device for device in devices}
+    pcells = make_pcells(devices)
+    order, array = floorplan(devices)
+
+    library = gdstk.Library("mdac1_lib")
+    top = gdstk.Cell("mdac1")
+    slots, terminals = {}, []
+
+    # ROW
+    x = 0.0
+    for name in order:
+        device = named[name]
+        slot = make_slot(device, pcells, slots)
+        dx, dy = x - slot.left, -slot.bottom
+        top.add(gdstk.Reference(slot.cell, (snap(dx), snap(dy))))
+        for pin, px, py in slot.terminals:
+            terminals.append((device.nets[pin], snap(px + dx), snap(py + dy)))
+        x += slot.right - slot.left + SLOT_GAP
+    row_width = x - SLOT_GAP
+    row_top = max(slot.top - slot.bottom for slot in (make_slot(named[name], pcells, slots) for name in order))
+
+    # TRACKS
+    nets = sorted({net for net, _, _ in terminals} | {named[name].nets[1] for name in array} | set(ports)
+                  | {"sump", "sumn", "vssa"})
+    channel = row_top + 1.0
+    track_y = {net: snap(channel + 0.5 + index * COLUMN) for index, net in enumerate(nets)}
+    channel_top = channel + 1.0 + len(nets) * COLUMN
+
+    # ARRAY
+    array_width = 8 * CELL
+    origin = (snap(row_width / 2 - array_width / 2), snap(channel_top + 2.0))
+    drops, lines_end = draw_array(top, pcells, named, origin)
+
+    # COLUMNS: Metal3 up from the row, Metal5 down from the array
+    reach = {net: [] for net in nets}
+    for net, px, py in terminals:
+        y = track_y[net]
+        box(top, M3, px - WIRE / 2, py - 0.145, px + WIRE / 2, y + 0.145)
+        square(top, V3, px, y, CUT)
+        reach[net].append(px)
+    for net, px, py in drops:
+        y = track_y[net]
+        if py is not None:
+            square(top, V4, px, py, CUT)
+            box(top, M4, px - WIRE / 2, py - 0.145, px + WIRE / 2, py + 0.145)
+        box(top, M5, px - 0.2, y - 0.2, px + 0.2, lines_end if py is None else py + 0.2)
+        square(top, V4, px, y, CUT)
+        reach[net].append(px)
+
+    # TRACKS AND PORT LABELS
+    for net in nets:
+        xs = reach[net] or [0.0]
+        y = track_y[net]
+        box(top, M4, min(xs) - 0.3, y - WIRE / 2, max(max(xs) + 0.3, min(xs) + 1.0), y + WIRE / 2)
+        if net in ports:
+            box(top, M4_PIN, min(xs) - 0.3, y - WIRE / 2, min(xs) + 0.7, y + WIRE / 2)
+            top.add(gdstk.Label(net, (snap(min(xs) + 0.2), y), layer=M4_TEXT[0], texttype=M4_TEXT[1]))
+
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(out_path))
+    return top
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "mdac1.gds"
+    cell = build(target)
+    (x1, y1), (x2, y2) = cell.bounding_box()
+    print(f"{target}: {x2 - x1:.1f} x {y2 - y1:.1f} um")
