@@ -296,11 +296,14 @@ def dac_order(devices, slices):
 
 
 def ota_order(devices):
+    """The amplifier in two parts: bias, power-down cuts and CMFB switches go to the upper row."""
     names = [name for name in devices if name.startswith("xamp.")]
-    first = [name for name in names if name.endswith(("xminp", "xminn", "xmtail"))]
-    rest = [name for name in names if name not in first]
+    upper = [name for name in names if re.match(r"xamp\.x(s|mb|mpb|mpbu|mcpu|mbnd|mcnd|mxpd|mxnd)", name)]
+    lower = [name for name in names if name not in upper]
+    middle = [name for name in lower if name.endswith(("xminp", "xminn", "xmtail"))]
+    rest = [name for name in lower if name not in middle]
     half = len(rest) // 2
-    return rest[:half] + first + rest[half:]
+    return rest[:half] + middle + rest[half:], upper
 
 
 def reset_order(devices):
@@ -308,15 +311,40 @@ def reset_order(devices):
 
 
 def floorplan(devices):
+    """Device names of the lower row, the upper row and the capacitor array."""
     named = {device.name: device for device in devices}
-    order = (bootstrap_order(named, "p") + sampling_order(named, "p") + dac_order(named, (1, 2, 3))
-             + ota_order(named) + reset_order(named) + dac_order(named, (4, 5, 6))
-             + sampling_order(named, "n")[::-1] + bootstrap_order(named, "n")[::-1])
+    amplifier, amplifier_bias = ota_order(named)
+    lower = bootstrap_order(named, "p") + amplifier + bootstrap_order(named, "n")[::-1]
+    upper = (sampling_order(named, "p") + dac_order(named, (1, 2, 3)) + amplifier_bias + reset_order(named)
+             + dac_order(named, (4, 5, 6)) + sampling_order(named, "n")[::-1])
     array = [name for name in named if re.fullmatch(r"xc[f1-6][pn]\.xc", name)]
-    left = set(named) - set(order) - set(array)
+    left = set(named) - set(lower) - set(upper) - set(array)
     if left:
         raise SystemExit(f"no place in the floorplan for {sorted(left)}")
-    return order, array
+    return lower, upper, array
+
+
+def place_row(top, order, named, pcells, slots, base, centre, flipped, keepout=()):
+    """Places a row centred on centre, its lowest edge at base; returns terminals and the row's top.
+    A slot moves right until none of its columns lies within a column pitch of an x in keepout."""
+    chosen = [(named[name], make_slot(named[name], pcells, slots)) for name in order]
+    width = sum(slot.right - slot.left for _, slot in chosen) + SLOT_GAP * (len(chosen) - 1)
+    x, height, terminals = centre - width / 2, 0.0, []
+    for device, slot in chosen:
+        for _ in range(200):
+            if all(abs(x - slot.left + px - other) >= COLUMN for _, px, _ in slot.terminals for other in keepout):
+                break
+            x += 0.1
+        else:
+            raise SystemExit(f"{device.name}: no room between the array's drops")
+        dx = snap(x - slot.left)
+        dy = snap(base + slot.top if flipped else base - slot.bottom)
+        top.add(gdstk.Reference(slot.cell, (dx, dy), x_reflection=flipped))
+        for pin, px, py in slot.terminals:
+            terminals.append((device.nets[pin], snap(px + dx), snap(dy - py if flipped else py + dy)))
+        x += slot.right - slot.left + SLOT_GAP
+        height = max(height, slot.top - slot.bottom)
+    return terminals, base + height, width
 
 
 # CAPACITOR ARRAY
@@ -340,8 +368,19 @@ def array_cells(mirror):
     return cells
 
 
-def draw_array(top, pcells, named, origin):
-    """Draws the array and returns Metal5 drops [(net, x, y)] that the channel connects."""
+def free_x(nominal, avoid, low, high):
+    """The x nearest nominal within [low, high] that keeps a column's pitch from every x in avoid."""
+    for step in range(int((high - low) / GRID) + 1):
+        for x in (nominal + step * GRID, nominal - step * GRID):
+            if low <= x <= high and all(abs(x - other) >= COLUMN for other in avoid):
+                avoid.append(x)
+                return snap(x)
+    raise SystemExit(f"no free drop near x = {nominal:.2f}")
+
+
+def draw_array(top, pcells, named, origin, avoid):
+    """Draws the array and returns Metal5 drops [(net, x, y)] that the channel connects. Drops keep
+    clear of the x positions in avoid, where the upper row's own Metal5 columns run."""
     x0, y0 = origin
     centre = lambda column, row: (x0 + (column + 0.5) * CELL, y0 + (row + 0.5) * CELL)
     unit = pcells[pcell_name(named["xcfp.xc"])]
@@ -361,13 +400,13 @@ def draw_array(top, pcells, named, origin):
             if role == "inner":
                 continue
             net = named[f"xc{'f' if role == 'c' else role}{side}.xc"].nets[1]
-            offset = {1: 3.0, 2: 0.0, 3: -3.0}[row] * sign
+            x = free_x(cx + {1: 3.0, 2: 0.0, 3: -3.0}[row] * sign, avoid, cx - size / 2 + 0.3, cx + size / 2 - 0.3)
             via_y = cy - size / 2 - 0.3
-            square(top, V4, cx + offset, via_y, CUT)
-            box(top, M4, cx + offset - WIRE / 2, via_y + 0.145, cx + offset + WIRE / 2, bottom_of_lines - 0.145)
-            drops.append((net, cx + offset, bottom_of_lines))
+            square(top, V4, x, via_y, CUT)
+            box(top, M4, x - WIRE / 2, via_y + 0.145, x + WIRE / 2, bottom_of_lines - 0.145)
+            drops.append((net, x, bottom_of_lines))
 
-        # top plates: Metal6 strips from the centre cell to its neighbours
+        # top plates: TopMetal1 strips from the centre cell to its neighbours
         links = [((1, 1), (1, 2)), ((1, 1), (1, 0)), ((1, 1), (2, 1)), ((1, 1), (0, 1)),
                  ((1, 2), (2, 2)), ((1, 0), (0, 0)), ((1, 2), (0, 2)), ((1, 0), (2, 0))]
         for first, second in links:
@@ -385,10 +424,11 @@ def draw_array(top, pcells, named, origin):
             towards = -sign if place[0] == 2 else sign
             edge = cx + towards * (half_side / 2 + 0.6)
             via_x = edge + towards * 1.5
-            box(top, M5, edge - towards * 0.1, cy - 0.5, edge + towards * 2.6, cy + 0.5)
+            box(top, M5, edge - towards * 0.1, cy - 0.5, edge + towards * 3.6, cy + 0.5)
             square(top, TV1, via_x, cy, TOPCUT)
             if place[1] == 0:
-                drop_x = edge + towards * 2.3
+                low, high = sorted((edge + towards * 2.0, edge + towards * 3.3))
+                drop_x = free_x(edge + towards * 2.65, avoid, low, high)
                 square(top, V4, drop_x, cy, CUT)
                 box(top, M4, drop_x - WIRE / 2, cy + 0.145, drop_x + WIRE / 2, bottom_of_lines - 0.145)
                 drops.append((summing, drop_x, bottom_of_lines))
@@ -414,8 +454,9 @@ def draw_array(top, pcells, named, origin):
             box(top, TM1, cx - 0.82, cy, cx + 0.82, via_y + step * 0.65)
     for column in (0, 7):
         cx, cy = centre(column, 0)
-        box(top, M5, cx - 0.3, cy, cx + 0.3, bottom_of_lines)
-        drops.append(("vssa", cx, None))
+        x = free_x(cx, avoid, cx - 3.0, cx + 3.0)
+        box(top, M5, x - 0.3, cy, x + 0.3, bottom_of_lines)
+        drops.append(("vssa", x, None))
     return drops, bottom_of_lines
 
 
@@ -432,50 +473,57 @@ def build(out_path):
     devices = flatten(subckts, "mdac1", ports, {})
     named = {device.name: device for device in devices}
     pcells = make_pcells(devices)
-    order, array = floorplan(devices)
+    lower, upper, array = floorplan(devices)
 
     library = gdstk.Library("mdac1_lib")
     top = gdstk.Cell("mdac1")
-    slots, terminals = {}, []
+    slots = {}
 
-    # ROW
-    x = 0.0
-    for name in order:
-        device = named[name]
-        slot = make_slot(device, pcells, slots)
-        dx, dy = x - slot.left, -slot.bottom
-        top.add(gdstk.Reference(slot.cell, (snap(dx), snap(dy))))
-        for pin, px, py in slot.terminals:
-            terminals.append((device.nets[pin], snap(px + dx), snap(py + dy)))
-        x += slot.right - slot.left + SLOT_GAP
-    row_width = x - SLOT_GAP
-    row_top = max(slot.top - slot.bottom for slot in (make_slot(named[name], pcells, slots) for name in order))
-
-    # TRACKS
-    nets = sorted({net for net, _, _ in terminals} | {named[name].nets[1] for name in array} | set(ports)
-                  | {"sump", "sumn", "vssa"})
-    channel = row_top + 1.0
+    # LOWER ROW, CHANNEL, UPPER ROW (turned over, terminals facing the channel)
+    terminals, lower_top, lower_width = place_row(top, lower, named, pcells, slots, 0.0, 0.0, False)
+    nets = sorted({net for device in devices for net in device.nets} | set(ports))
+    channel = lower_top + 1.0
     track_y = {net: snap(channel + 0.5 + index * COLUMN) for index, net in enumerate(nets)}
     channel_top = channel + 1.0 + len(nets) * COLUMN
+    upper_height = max(make_slot(named[name], pcells, slots).top - make_slot(named[name], pcells, slots).bottom
+                       for name in upper)
 
     # ARRAY
-    array_width = 8 * CELL
-    origin = (snap(row_width / 2 - array_width / 2), snap(channel_top + 2.0))
-    drops, lines_end = draw_array(top, pcells, named, origin)
+    # Its Metal5 drops pass over the upper row, which therefore holds no capacitor.
+    if any(named[name].model == "cap_cmim" for name in upper):
+        raise SystemExit("the upper row must hold no capacitor")
+    origin = (snap(-4 * CELL), snap(channel_top + 1.0 + upper_height + 3.0))
+    drops, lines_end = draw_array(top, pcells, named, origin, [])
 
-    # COLUMNS: Metal3 up from the row, Metal5 down from the array
+    more, upper_top, upper_width = place_row(top, upper, named, pcells, slots, channel_top + 1.0, 0.0, True,
+                                             [x for _, x, _ in drops])
+    terminals = [(*terminal, False) for terminal in terminals] + [(*terminal, True) for terminal in more]
+
+    # COLUMNS
+    # Metal3 up from the lower row. The upper row comes down on Metal3 to the channel's edge and
+    # crosses the channel on Metal5, so that the two rows' columns never meet. The array's drops
+    # come down on Metal5 too.
     reach = {net: [] for net in nets}
-    for net, px, py in terminals:
+    edge = channel_top + 0.5
+    for net, px, py, upper in terminals:
         y = track_y[net]
-        box(top, M3, px - WIRE / 2, py - 0.145, px + WIRE / 2, y + 0.145)
-        square(top, V3, px, y, CUT)
+        if upper:
+            box(top, M3, px - WIRE / 2, edge - 0.145, px + WIRE / 2, py + 0.145)
+            square(top, V3, px, edge, CUT)
+            square(top, M4, px, edge, 0.40)
+            square(top, V4, px, edge, CUT)
+            box(top, M5, px - 0.18, y - 0.18, px + 0.18, edge + 0.18)
+            square(top, V4, px, y, CUT)
+        else:
+            box(top, M3, px - WIRE / 2, py - 0.145, px + WIRE / 2, y + 0.145)
+            square(top, V3, px, y, CUT)
         reach[net].append(px)
     for net, px, py in drops:
         y = track_y[net]
         if py is not None:
             square(top, V4, px, py, CUT)
             box(top, M4, px - WIRE / 2, py - 0.145, px + WIRE / 2, py + 0.145)
-        box(top, M5, px - 0.2, y - 0.2, px + 0.2, lines_end if py is None else py + 0.2)
+        box(top, M5, px - 0.18, y - 0.18, px + 0.18, lines_end if py is None else py + 0.18)
         square(top, V4, px, y, CUT)
         reach[net].append(px)
 
