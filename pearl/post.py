@@ -84,7 +84,7 @@ def mdac1_settle(folder, vdd, early, final):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pearl.post")
-    parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle"])
+    parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle", "mdac1_step"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     args = parser.parse_args(argv)
