@@ -287,7 +287,7 @@ def bootstrap_order(devices, side):
 
 
 def sampling_order(devices, side):
-    names = [f"xms{index}{side}" for index in range(1, 7)] + [f"xf{side}.xmn", f"xf{side}.xmp", f"xmt{side}"]
+    names = [f"xms{index}{side}" for index in range(1, 7)] + [f"xf{side}.xmn", f"xf{side}.xmp"]
     return [name for name in names if name in devices]
 
 
@@ -307,7 +307,8 @@ def ota_order(devices):
 
 
 def reset_order(devices):
-    return [name for name in devices if name.startswith("xrst.")]
+    """Top-plate switches either side of the output reset, in the middle, to keep the summing nodes short."""
+    return ["xmtp"] + [name for name in devices if name.startswith("xrst.")] + ["xmtn"]
 
 
 def floorplan(devices):
@@ -315,8 +316,9 @@ def floorplan(devices):
     named = {device.name: device for device in devices}
     amplifier, amplifier_bias = ota_order(named)
     lower = bootstrap_order(named, "p") + amplifier + bootstrap_order(named, "n")[::-1]
-    upper = (sampling_order(named, "p") + dac_order(named, (1, 2, 3)) + amplifier_bias + reset_order(named)
-             + dac_order(named, (4, 5, 6)) + sampling_order(named, "n")[::-1])
+    half = len(amplifier_bias) // 2
+    upper = (sampling_order(named, "p") + dac_order(named, (1, 2, 3)) + amplifier_bias[:half] + reset_order(named)
+             + amplifier_bias[half:] + dac_order(named, (4, 5, 6)) + sampling_order(named, "n")[::-1])
     array = [name for name in named if re.fullmatch(r"xc[f1-6][pn]\.xc", name)]
     left = set(named) - set(lower) - set(upper) - set(array)
     if left:
@@ -465,6 +467,28 @@ def to_array(place, mirror):
     return (7 - column, row) if mirror else (column, row)
 
 
+# CHANNEL
+# Nets of the lower row take the low tracks and nets of the upper row and the array the high ones, so
+# columns stay short. The summing nodes sit side by side between vssa shields.
+
+SHIELDS = ["shield_low", "shield_middle", "shield_high"]
+
+
+def track_order(nets, terminals, drops):
+    upper, total = {net: 0 for net in nets}, {net: 0 for net in nets}
+    for net, _, _, in_upper in terminals:
+        total[net] += 1
+        upper[net] += in_upper
+    for net, _, _ in drops:
+        total[net] += 1
+        upper[net] += 1
+    order = sorted(nets, key=lambda net: (upper[net] / total[net] if total[net] else 0.5, net))
+    place = order.index("sump")
+    rest = [net for net in order if net not in ("sump", "sumn")]
+    guarded = [SHIELDS[0], "sump", SHIELDS[1], "sumn", SHIELDS[2]]
+    return rest[:place] + guarded + rest[place:]
+
+
 # TOP
 
 def build(out_path):
@@ -483,8 +507,7 @@ def build(out_path):
     terminals, lower_top, lower_width = place_row(top, lower, named, pcells, slots, 0.0, 0.0, False)
     nets = sorted({net for device in devices for net in device.nets} | set(ports))
     channel = lower_top + 1.0
-    track_y = {net: snap(channel + 0.5 + index * COLUMN) for index, net in enumerate(nets)}
-    channel_top = channel + 1.0 + len(nets) * COLUMN
+    channel_top = channel + 1.0 + (len(nets) + len(SHIELDS)) * COLUMN
     upper_height = max(make_slot(named[name], pcells, slots).top - make_slot(named[name], pcells, slots).bottom
                        for name in upper)
 
@@ -498,6 +521,9 @@ def build(out_path):
     more, upper_top, upper_width = place_row(top, upper, named, pcells, slots, channel_top + 1.0, 0.0, True,
                                              [x for _, x, _ in drops])
     terminals = [(*terminal, False) for terminal in terminals] + [(*terminal, True) for terminal in more]
+
+    track_y = {net: snap(channel + 0.5 + index * COLUMN)
+               for index, net in enumerate(track_order(nets, terminals, drops))}
 
     # COLUMNS
     # Metal3 up from the lower row. The upper row comes down on Metal3 to the channel's edge and
@@ -526,6 +552,19 @@ def build(out_path):
         box(top, M5, px - 0.18, y - 0.18, px + 0.18, lines_end if py is None else py + 0.18)
         square(top, V4, px, y, CUT)
         reach[net].append(px)
+
+    # SHIELDS
+    # Strapped to vssa on Metal5 left of every column.
+    strap = min(min(xs) for xs in reach.values() if xs) - 2.0
+    guarded = reach["sump"] + reach["sumn"]
+    for shield in SHIELDS:
+        y = track_y[shield]
+        box(top, M4, strap - 0.3, y - WIRE / 2, max(guarded) + 1.0, y + WIRE / 2)
+        square(top, V4, strap, y, CUT)
+    square(top, V4, strap, track_y["vssa"], CUT)
+    reach["vssa"].append(strap)
+    ends = [track_y[shield] for shield in SHIELDS] + [track_y["vssa"]]
+    box(top, M5, strap - 0.18, min(ends) - 0.18, strap + 0.18, max(ends) + 0.18)
 
     # TRACKS AND PORT LABELS
     for net in nets:
