@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -192,7 +193,7 @@ def mos_slot(name, device_cell, pmos):
     fingers = rects(device_cell, GATPOLY)
     columns = [width + 0.6 + index * COLUMN for index in range(4)]
 
-    # gate: poly bar above the fingers, contacted, Metal1 out to column 0
+    # gate: contacted poly bar above the fingers
     for x1, _, x2, _ in fingers:
         box(cell, GATPOLY, x1, height, x2, height + 0.66)
     centres = [(x1 + x2) / 2 for x1, _, x2, _ in fingers]
@@ -202,7 +203,7 @@ def mos_slot(name, device_cell, pmos):
     box(cell, M1, centres[0] - 0.13, height + 0.35, columns[0] + 0.145, height + 0.61)
     stack_m1_to_m3(cell, columns[0], height + 0.48)
 
-    # drain: odd strips on a Metal2 bar across the middle, out to column 1
+    # drain: odd strips on a Metal2 bar
     middle = height / 2
     drains = [((x1 + x2) / 2) for x1, _, x2, _ in strips[1::2]]
     for centre in drains:
@@ -211,20 +212,20 @@ def mos_slot(name, device_cell, pmos):
     box(cell, M2, drains[0] - 0.145, middle - 0.145, columns[1] + 0.145, middle + 0.145)
     square(cell, V2, columns[1], middle, CUT)
 
-    # source: even strips down to a Metal1 bar below the device, out to column 2
+    # source: even strips on a Metal1 bar below
     for x1, _, x2, _ in strips[0::2]:
         box(cell, M1, x1, -0.65, x2, 0)
     box(cell, M1, strips[0][0], -0.65, columns[2] + 0.145, -0.35)
     stack_m1_to_m3(cell, columns[2], -0.5)
 
-    # bulk: tap under the source bar, out to column 3
+    # bulk tap
     left, right = tap(cell, 0, max(width, 0.6), -1.4, pmos)
     box(cell, M1, left, -1.53, columns[3] + 0.145, -1.27)
     stack_m1_to_m3(cell, columns[3], -1.4)
     if pmos:
         box(cell, NWELL, -0.31, -1.9, max(width, 0.6) + 0.31, height + 0.31)
 
-    # pins: d g s b
+    # pins d g s b
     terminals = [(1, columns[0], height + 0.48), (0, columns[1], middle), (2, columns[2], -0.5), (3, columns[3], -1.4)]
     return Slot(cell, -0.31, -1.9, columns[3] + 0.3, height + 0.7, terminals)
 
@@ -276,77 +277,114 @@ def make_slot(device, pcells, slots):
 
 
 # FLOORPLAN
-# One row of devices, a channel of Metal4 tracks above it (one a net), and the capacitor array above
-# the channel. Each sub-block lists its own devices in row order.
+# A lower row of devices, a channel of Metal4 tracks (one a net), an upper row turned over, and the
+# capacitor array on top. Each sub-block lists its own devices in row order.
 
-def bootstrap_order(devices, side):
-    prefix = f"xbs{side}."
-    order = ["xm1", "xm7", "xm2", "xm3", "xc1", "xm6", "xm8", "xm9", "xm4", "xm5",
-             "xm10", "xm11", "xm12", "xm13", "xm14", "xm15", "xm16", "xm17"]
-    return [prefix + name for name in order if prefix + name in devices]
+def twins(devices):
+    """Mirror pairs, both ways: names that differ by one p for an n, with the same drawn device."""
+    pairs = {}
+    for name in devices:
+        for at in (at for at, letter in enumerate(name) if letter == "p" and name not in pairs):
+            other = name[:at] + "n" + name[at + 1:]
+            if other in devices and other not in pairs and pcell_name(devices[other]) == pcell_name(devices[name]):
+                pairs[name], pairs[other] = other, name
+    return pairs
 
 
-def sampling_order(devices, side):
-    names = [f"xms{index}{side}" for index in range(1, 7)] + [f"xf{side}.xmn", f"xf{side}.xmp"]
+def bootstrap_order(devices):
+    """Main device and boost loop innermost; devices the list does not know go outermost."""
+    known = ["xm17", "xm16", "xm15", "xm14", "xm13", "xm12", "xm11", "xm10",
+             "xm5", "xm4", "xm9", "xm8", "xm6", "xc1", "xm3", "xm2", "xm7", "xm1"]
+    names = [name for name in devices if name.startswith("xbsp.")]
+    return sorted(names, key=lambda name: known.index(name[5:]) if name[5:] in known else -1)
+
+
+def ota_order(devices, pairs):
+    """The p half from the CMFB capacitors inwards to the input device, and the shared devices. The n
+    half mirrors the p half, so no internal net of one half runs beside its twin."""
+    names = [name for name in devices if name.startswith("xamp.")]
+    left = [name for name in names if name in pairs and names.index(pairs[name]) > names.index(name)]
+    middle = [name for name in names if name not in pairs]
+    switches = [name for name in left if name.startswith("xamp.xs")]
+    return [name for name in left[::-1] if name not in switches], middle, switches
+
+
+def sampling_order(devices):
+    names = [f"xms{index}p" for index in range(1, 7)] + ["xfp.xmn", "xfp.xmp"]
     return [name for name in names if name in devices]
 
 
-def dac_order(devices, slices):
-    return [name for index in slices for name in devices if name.startswith(f"xd{index}.")]
-
-
-def ota_order(devices):
-    """The amplifier in two parts: bias, power-down cuts and CMFB switches go to the upper row."""
-    names = [name for name in devices if name.startswith("xamp.")]
-    upper = [name for name in names if re.match(r"xamp\.x(s|mb|mpb|mpbu|mcpu|mbnd|mcnd|mxpd|mxnd)", name)]
-    lower = [name for name in names if name not in upper]
-    middle = [name for name in lower if name.endswith(("xminp", "xminn", "xmtail"))]
-    rest = [name for name in lower if name not in middle]
-    half = len(rest) // 2
-    return rest[:half] + middle + rest[half:], upper
+def dac_order(devices):
+    """The p-plate devices of every slice; the n-plate devices mirror them."""
+    return [name for name in devices if re.fullmatch(r"xd\d\.xmp[a-d]", name)]
 
 
 def reset_order(devices):
-    """Top-plate switches either side of the output reset, in the middle, to keep the summing nodes short."""
-    return ["xmtp"] + [name for name in devices if name.startswith("xrst.")] + ["xmtn"]
+    """Top-plate switch innermost, and the output reset shared in the middle."""
+    return ["xmtp"], [name for name in devices if name.startswith("xrst.")]
 
 
 def floorplan(devices):
-    """Device names of the lower row, the upper row and the capacitor array."""
+    """Left halves and middles of the lower and upper rows, the pairs, and the capacitor array."""
     named = {device.name: device for device in devices}
-    amplifier, amplifier_bias = ota_order(named)
-    lower = bootstrap_order(named, "p") + amplifier + bootstrap_order(named, "n")[::-1]
-    half = len(amplifier_bias) // 2
-    upper = (sampling_order(named, "p") + dac_order(named, (1, 2, 3)) + amplifier_bias[:half] + reset_order(named)
-             + amplifier_bias[half:] + dac_order(named, (4, 5, 6)) + sampling_order(named, "n")[::-1])
+    pairs = twins(named)
+    amplifier, shared, switches = ota_order(named, pairs)
+    top_plate, reset = reset_order(named)
+    lower = (bootstrap_order(named) + amplifier, shared)
+    upper = (sampling_order(named) + dac_order(named) + switches + top_plate, reset)
     array = [name for name in named if re.fullmatch(r"xc[f1-6][pn]\.xc", name)]
-    left = set(named) - set(lower) - set(upper) - set(array)
-    if left:
-        raise SystemExit(f"no place in the floorplan for {sorted(left)}")
-    return lower, upper, array
+    halves = lower[0] + upper[0]
+    placed = set(halves) | {pairs[name] for name in halves if name in pairs} | set(lower[1] + upper[1] + array)
+    if set(named) - placed or any(name not in pairs for name in halves):
+        raise SystemExit(f"no place in the floorplan for {sorted(set(named) - placed)}")
+    return lower, upper, pairs, array
 
 
-def place_row(top, order, named, pcells, slots, base, centre, flipped, keepout=()):
-    """Places a row centred on centre, its lowest edge at base; returns terminals and the row's top.
-    A slot moves right until none of its columns lies within a column pitch of an x in keepout."""
-    chosen = [(named[name], make_slot(named[name], pcells, slots)) for name in order]
-    width = sum(slot.right - slot.left for _, slot in chosen) + SLOT_GAP * (len(chosen) - 1)
-    x, height, terminals = centre - width / 2, 0.0, []
+def place_row(top, row, pairs, named, pcells, slots, base, flipped, keepout=()):
+    """Places the middle of a row centred on x = 0, the left half outwards from it and the twins as
+    its mirror image, lowest edge at base. A slot moves outwards until none of its columns lies within
+    a column pitch of an x in keepout. Returns the terminals and the row's top."""
+    left, middle = row
+    terminals, height = [], 0.0
+
+    def put(device, slot, dx, mirror):
+        dy = snap(base + slot.top if flipped else base - slot.bottom)
+        rotation = math.pi if mirror else 0
+        top.add(gdstk.Reference(slot.cell, (-dx if mirror else dx, dy), rotation=rotation,
+                                x_reflection=flipped != mirror))
+        for pin, px, py in slot.terminals:
+            x = -(px + dx) if mirror else px + dx
+            if any(abs(x - other) < COLUMN for other in keepout):
+                raise SystemExit(f"{device.name}: a column meets the array's drops")
+            terminals.append((device.nets[pin], snap(x), snap(dy - py if flipped else py + dy)))
+        return max(height, slot.top - slot.bottom)
+
+    def clear(slot, dx):
+        return all(abs(dx + px - other) >= COLUMN for _, px, _ in slot.terminals for other in keepout)
+
+    chosen = [(named[name], make_slot(named[name], pcells, slots)) for name in middle]
+    x = start = -(sum(slot.right - slot.left for _, slot in chosen) + SLOT_GAP * (len(chosen) - 1)) / 2
     for device, slot in chosen:
         for _ in range(200):
-            if all(abs(x - slot.left + px - other) >= COLUMN for _, px, _ in slot.terminals for other in keepout):
+            if clear(slot, x - slot.left):
                 break
             x += 0.1
-        else:
-            raise SystemExit(f"{device.name}: no room between the array's drops")
-        dx = snap(x - slot.left)
-        dy = snap(base + slot.top if flipped else base - slot.bottom)
-        top.add(gdstk.Reference(slot.cell, (dx, dy), x_reflection=flipped))
-        for pin, px, py in slot.terminals:
-            terminals.append((device.nets[pin], snap(px + dx), snap(dy - py if flipped else py + dy)))
+        height = put(device, slot, snap(x - slot.left), False)
         x += slot.right - slot.left + SLOT_GAP
-        height = max(height, slot.top - slot.bottom)
-    return terminals, base + height, width
+
+    edge = min(start, SLOT_GAP - x) if chosen else SLOT_GAP / 2
+    for name in reversed(left):
+        slot = make_slot(named[name], pcells, slots)
+        edge -= SLOT_GAP
+        for _ in range(200):
+            if clear(slot, edge - slot.right) and clear(slot, -(edge - slot.right)):
+                break
+            edge -= 0.1
+        dx = snap(edge - slot.right)
+        height = put(named[name], slot, dx, False)
+        height = put(named[pairs[name]], make_slot(named[pairs[name]], pcells, slots), dx, True)
+        edge = dx + slot.left
+    return terminals, base + height
 
 
 # CAPACITOR ARRAY
@@ -497,29 +535,30 @@ def build(out_path):
     devices = flatten(subckts, "mdac1", ports, {})
     named = {device.name: device for device in devices}
     pcells = make_pcells(devices)
-    lower, upper, array = floorplan(devices)
+    lower, upper, pairs, array = floorplan(devices)
 
     library = gdstk.Library("mdac1_lib")
     top = gdstk.Cell("mdac1")
     slots = {}
 
     # LOWER ROW, CHANNEL, UPPER ROW (turned over, terminals facing the channel)
-    terminals, lower_top, lower_width = place_row(top, lower, named, pcells, slots, 0.0, 0.0, False)
+    terminals, lower_top = place_row(top, lower, pairs, named, pcells, slots, 0.0, False)
     nets = sorted({net for device in devices for net in device.nets} | set(ports))
     channel = lower_top + 1.0
     channel_top = channel + 1.0 + (len(nets) + len(SHIELDS)) * COLUMN
+    upper_names = upper[0] + [pairs[name] for name in upper[0]] + upper[1]
     upper_height = max(make_slot(named[name], pcells, slots).top - make_slot(named[name], pcells, slots).bottom
-                       for name in upper)
+                       for name in upper_names)
 
     # ARRAY
     # Its Metal5 drops pass over the upper row, which therefore holds no capacitor.
-    if any(named[name].model == "cap_cmim" for name in upper):
+    if any(named[name].model == "cap_cmim" for name in upper_names):
         raise SystemExit("the upper row must hold no capacitor")
     origin = (snap(-4 * CELL), snap(channel_top + 1.0 + upper_height + 3.0))
     drops, lines_end = draw_array(top, pcells, named, origin, [])
 
-    more, upper_top, upper_width = place_row(top, upper, named, pcells, slots, channel_top + 1.0, 0.0, True,
-                                             [x for _, x, _ in drops])
+    more, upper_top = place_row(top, upper, pairs, named, pcells, slots, channel_top + 1.0, True,
+                                [x for _, x, _ in drops])
     terminals = [(*terminal, False) for terminal in terminals] + [(*terminal, True) for terminal in more]
 
     track_y = {net: snap(channel + 0.5 + index * COLUMN)
