@@ -300,13 +300,20 @@ def bootstrap_order(devices):
 
 
 def ota_order(devices, pairs):
-    """The p half from the CMFB capacitors inwards to the input device, and the shared devices. The n
-    half mirrors the p half, so no internal net of one half runs beside its twin."""
+    """The amplifier's p half, outer to inner, with the CMFB sense parts innermost so that the sense
+    node stays short. The n half mirrors it, so no internal net of one half runs beside its twin. The
+    devices on the tail and header share the middle; the other shared devices (bias, power-down cuts)
+    and the CMFB switches go to the upper row."""
+    inner = ["xcsp", "xmdp", "xminp", "xcrp", "xmfp", "xmstp", "xmsp", "xmcnp", "xmcpp", "xmtp",
+             "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
     names = [name for name in devices if name.startswith("xamp.")]
     left = [name for name in names if name in pairs and names.index(pairs[name]) > names.index(name)]
-    middle = [name for name in names if name not in pairs]
     switches = [name for name in left if name.startswith("xamp.xs")]
-    return [name for name in left[::-1] if name not in switches], middle, switches
+    rank = lambda name: -inner.index(name[5:]) if name[5:] in inner else -len(inner)
+    left = sorted((name for name in left if name not in switches), key=rank)
+    shared = [name for name in names if name not in pairs]
+    core = [name for name in shared if name in ("xamp.xmtail", "xamp.xmhead")]
+    return left, core, switches, [name for name in shared if name not in core]
 
 
 def sampling_order(devices):
@@ -328,10 +335,10 @@ def floorplan(devices):
     """Left halves and middles of the lower and upper rows, the pairs, and the capacitor array."""
     named = {device.name: device for device in devices}
     pairs = twins(named)
-    amplifier, shared, switches = ota_order(named, pairs)
+    amplifier, core, switches, bias = ota_order(named, pairs)
     top_plate, reset = reset_order(named)
-    lower = (bootstrap_order(named) + amplifier, shared)
-    upper = (sampling_order(named) + dac_order(named) + switches + top_plate, reset)
+    lower = (bootstrap_order(named) + amplifier, core)
+    upper = (sampling_order(named) + dac_order(named) + switches + top_plate, bias + reset)
     array = [name for name in named if re.fullmatch(r"xc[f1-6][pn]\.xc", name)]
     halves = lower[0] + upper[0]
     placed = set(halves) | {pairs[name] for name in halves if name in pairs} | set(lower[1] + upper[1] + array)
@@ -360,13 +367,14 @@ def place_row(top, row, pairs, named, pcells, slots, base, flipped, keepout=()):
         return max(height, slot.top - slot.bottom)
 
     def clear(slot, dx):
-        return all(abs(dx + px - other) >= COLUMN for _, px, _ in slot.terminals for other in keepout)
+        return all(abs(abs(dx + px) - abs(other)) >= COLUMN or (dx + px) * other < 0
+                   for _, px, _ in slot.terminals for other in keepout)
 
     chosen = [(named[name], make_slot(named[name], pcells, slots)) for name in middle]
     x = start = -(sum(slot.right - slot.left for _, slot in chosen) + SLOT_GAP * (len(chosen) - 1)) / 2
     for device, slot in chosen:
         for _ in range(200):
-            if clear(slot, x - slot.left):
+            if clear(slot, snap(x - slot.left)):
                 break
             x += 0.1
         height = put(device, slot, snap(x - slot.left), False)
@@ -377,7 +385,7 @@ def place_row(top, row, pairs, named, pcells, slots, base, flipped, keepout=()):
         slot = make_slot(named[name], pcells, slots)
         edge -= SLOT_GAP
         for _ in range(200):
-            if clear(slot, edge - slot.right) and clear(slot, -(edge - slot.right)):
+            if clear(slot, snap(edge - slot.right)):
                 break
             edge -= 0.1
         dx = snap(edge - slot.right)
