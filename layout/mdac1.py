@@ -191,7 +191,10 @@ def mos_slot(name, device_cell, pmos):
     width, height = active[2], active[3]
     strips = [rect for rect in rects(device_cell, M1) if rect[3] - rect[1] > 0.2]
     fingers = rects(device_cell, GATPOLY)
+    # Columns from the left: drain, source, bulk, gate. The bulk column keeps the gate's clock away
+    # from the drain and source columns beside it.
     columns = [width + 0.6 + index * COLUMN for index in range(4)]
+    drain_x, source_x, bulk_x, gate_x = columns
 
     # gate: contacted poly bar above the fingers
     for x1, _, x2, _ in fingers:
@@ -200,8 +203,8 @@ def mos_slot(name, device_cell, pmos):
     box(cell, GATPOLY, min(fingers[0][0], centres[0] - 0.15), height + 0.30, max(fingers[-1][2], centres[-1] + 0.15), height + 0.66)
     for centre in centres:
         square(cell, CONT, centre, height + 0.48, 0.16)
-    box(cell, M1, centres[0] - 0.13, height + 0.35, columns[0] + 0.145, height + 0.61)
-    stack_m1_to_m3(cell, columns[0], height + 0.48)
+    box(cell, M1, centres[0] - 0.13, height + 0.35, gate_x + 0.145, height + 0.61)
+    stack_m1_to_m3(cell, gate_x, height + 0.48)
 
     # drain: odd strips on a Metal2 bar
     middle = height / 2
@@ -209,24 +212,24 @@ def mos_slot(name, device_cell, pmos):
     for centre in drains:
         box(cell, M1, centre - 0.145, middle - 0.175, centre + 0.145, middle + 0.175)
         square(cell, V1, centre, middle, CUT)
-    box(cell, M2, drains[0] - 0.145, middle - 0.145, columns[1] + 0.145, middle + 0.145)
-    square(cell, V2, columns[1], middle, CUT)
+    box(cell, M2, drains[0] - 0.145, middle - 0.145, drain_x + 0.145, middle + 0.145)
+    square(cell, V2, drain_x, middle, CUT)
 
     # source: even strips on a Metal1 bar below
     for x1, _, x2, _ in strips[0::2]:
         box(cell, M1, x1, -0.65, x2, 0)
-    box(cell, M1, strips[0][0], -0.65, columns[2] + 0.145, -0.35)
-    stack_m1_to_m3(cell, columns[2], -0.5)
+    box(cell, M1, strips[0][0], -0.65, source_x + 0.145, -0.35)
+    stack_m1_to_m3(cell, source_x, -0.5)
 
     # bulk tap
     left, right = tap(cell, 0, max(width, 0.6), -1.4, pmos)
-    box(cell, M1, left, -1.53, columns[3] + 0.145, -1.27)
-    stack_m1_to_m3(cell, columns[3], -1.4)
+    box(cell, M1, left, -1.53, bulk_x + 0.145, -1.27)
+    stack_m1_to_m3(cell, bulk_x, -1.4)
     if pmos:
         box(cell, NWELL, -0.31, -1.9, max(width, 0.6) + 0.31, height + 0.31)
 
     # pins d g s b
-    terminals = [(1, columns[0], height + 0.48), (0, columns[1], middle), (2, columns[2], -0.5), (3, columns[3], -1.4)]
+    terminals = [(0, drain_x, middle), (1, gate_x, height + 0.48), (2, source_x, -0.5), (3, bulk_x, -1.4)]
     return Slot(cell, -0.31, -1.9, columns[3] + 0.3, height + 0.7, terminals)
 
 
@@ -515,9 +518,14 @@ def to_array(place, mirror):
 
 # CHANNEL
 # Nets of the lower row take the low tracks and nets of the upper row and the array the high ones, so
-# columns stay short. The summing nodes sit side by side between vssa shields.
+# columns stay short. The summing nodes, and the CMFB sense node with the refresh plates that switch
+# onto it, run between vssa shields: a clock beside them would shift the charge they hold.
 
-SHIELDS = ["shield_low", "shield_middle", "shield_high"]
+GUARDED = [("sump", "sumn"), ("cms", "xamp.ris", "xamp.rin")]
+
+
+def shields(group):
+    return [f"shield_{group[0]}_{index}" for index in range(len(group) + 1)]
 
 
 def track_order(nets, terminals, drops):
@@ -528,11 +536,25 @@ def track_order(nets, terminals, drops):
     for net, _, _ in drops:
         total[net] += 1
         upper[net] += 1
-    order = sorted(nets, key=lambda net: (upper[net] / total[net] if total[net] else 0.5, net))
-    place = order.index("sump")
-    rest = [net for net in order if net not in ("sump", "sumn")]
-    guarded = [SHIELDS[0], "sump", SHIELDS[1], "sumn", SHIELDS[2]]
-    return rest[:place] + guarded + rest[place:]
+    affinity = {net: upper[net] / total[net] if total[net] else 0.5 for net in nets}
+    partner = {}
+    for net in nets:
+        for at in (at for at, letter in enumerate(net) if letter == "p" and net not in partner):
+            other = net[:at] + "n" + net[at + 1:]
+            if other in nets and other not in partner:
+                partner[net], partner[other] = other, net
+
+    # twins side by side, each pair at the mean of its affinities, so both see the same neighbours
+    def key(net):
+        first = min(net, partner.get(net, net))
+        return ((affinity[net] + affinity[partner.get(net, net)]) / 2, first, net)
+    order = sorted(nets, key=key)
+    for group in GUARDED:
+        place = order.index(group[0])
+        order = [net for net in order if net not in group]
+        fenced = [track for pair in zip(shields(group), group) for track in pair] + shields(group)[-1:]
+        order = order[:place] + fenced + order[place:]
+    return order
 
 
 # TOP
@@ -553,7 +575,7 @@ def build(out_path):
     terminals, lower_top = place_row(top, lower, pairs, named, pcells, slots, 0.0, False)
     nets = sorted({net for device in devices for net in device.nets} | set(ports))
     channel = lower_top + 1.0
-    channel_top = channel + 1.0 + (len(nets) + len(SHIELDS)) * COLUMN
+    channel_top = channel + 1.0 + (len(nets) + sum(len(group) + 1 for group in GUARDED)) * COLUMN
     upper_names = upper[0] + [pairs[name] for name in upper[0]] + upper[1]
     upper_height = max(make_slot(named[name], pcells, slots).top - make_slot(named[name], pcells, slots).bottom
                        for name in upper_names)
@@ -603,14 +625,16 @@ def build(out_path):
     # SHIELDS
     # Strapped to vssa on Metal5 left of every column.
     strap = min(min(xs) for xs in reach.values() if xs) - 2.0
-    guarded = reach["sump"] + reach["sumn"]
-    for shield in SHIELDS:
-        y = track_y[shield]
-        box(top, M4, strap - 0.3, y - WIRE / 2, max(guarded) + 1.0, y + WIRE / 2)
-        square(top, V4, strap, y, CUT)
+    ends = [track_y["vssa"]]
+    for group in GUARDED:
+        span = [x for net in group for x in reach[net]]
+        for shield in shields(group):
+            y = track_y[shield]
+            box(top, M4, strap - 0.3, y - WIRE / 2, max(span) + 1.0, y + WIRE / 2)
+            square(top, V4, strap, y, CUT)
+            ends.append(y)
     square(top, V4, strap, track_y["vssa"], CUT)
     reach["vssa"].append(strap)
-    ends = [track_y[shield] for shield in SHIELDS] + [track_y["vssa"]]
     box(top, M5, strap - 0.18, min(ends) - 0.18, strap + 0.18, max(ends) + 0.18)
 
     # TRACKS AND PORT LABELS
