@@ -16,7 +16,7 @@ NETLIST = ROOT / "circuit" / "mdac1.spice"
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-TV1, TM1 = (125, 0), (126, 0)
+TV1, TM1, MIM = (125, 0), (126, 0), (36, 0)
 M4_PIN, M4_TEXT = (50, 2), (50, 25)
 
 # RULES AND PITCHES
@@ -222,7 +222,7 @@ def mos_slot(name, device_cell, pmos):
     stack_m1_to_m3(cell, source_x, -0.5)
 
     # bulk tap
-    left, right = tap(cell, 0, max(width, 0.6), -1.4, pmos)
+    left, _ = tap(cell, 0, max(width, 0.6), -1.4, pmos)
     box(cell, M1, left, -1.53, bulk_x + 0.145, -1.27)
     stack_m1_to_m3(cell, bulk_x, -1.4)
     if pmos:
@@ -254,7 +254,7 @@ def cmim_slot(name, device_cell):
     """Top plate (pin 0) through TopVia1 to a Metal5 island, bottom plate (pin 1) through a Metal5 tab."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(device_cell))
-    _, _, side, _ = rects(device_cell, (36, 0))[0]
+    _, _, side, _ = rects(device_cell, MIM)[0]
     top_x, bottom_x = side + 2.2, side + 3.7
     box(cell, TM1, -0.04, -0.04, side + 3.0, side + 0.04)
     square(cell, TV1, top_x, 0.82, TOPCUT)
@@ -430,13 +430,13 @@ def free_x(nominal, avoid, low, high):
 
 
 def draw_array(top, pcells, named, origin, avoid):
-    """Draws the array and returns Metal5 drops [(net, x, y)] that the channel connects. Drops keep
-    clear of the x positions in avoid, where the upper row's own Metal5 columns run."""
+    """Draws the array and returns the Metal5 drops [(net, x, y)] that the channel connects. Each drop
+    keeps a column's pitch from every x in avoid, to which it adds its own."""
     x0, y0 = origin
     centre = lambda column, row: (x0 + (column + 0.5) * CELL, y0 + (row + 0.5) * CELL)
     unit = pcells[pcell_name(named["xcfp.xc"])]
     half = pcells[pcell_name(named["xc1p.xc"])]
-    half_side = rects(half, (36, 0))[0][2]
+    half_side = rects(half, MIM)[0][2]
     drops = []
     bottom_of_lines = y0 - 1.0
 
@@ -446,7 +446,7 @@ def draw_array(top, pcells, named, origin, avoid):
         for (column, row), role in cells.items():
             cx, cy = centre(column, row)
             device = unit if role == "c" else half
-            size = rects(device, (36, 0))[0][2]
+            size = rects(device, MIM)[0][2]
             top.add(gdstk.Reference(device, (snap(cx - size / 2), snap(cy - size / 2))))
             if role == "inner":
                 continue
