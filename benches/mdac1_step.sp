@@ -78,7 +78,9 @@ Xsub2 r1p r1n t3 t5 t7 t9 t11 t13 lat2 phi1 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
 Xw1p r1p 0 cparasitic c=20f
 Xw1n r1n 0 cparasitic c=20f
 
-.options method=gear reltol=1e-3 rshunt=1e12
+* Every node gets 1 Gohm to ground: with 1 Tohm the operating point of the extracted netlist failed
+* at ss_cold in every stepping method.
+.options method=gear reltol=1e-3 rshunt=1e9
 
 .control
 set wr_singlescale

@@ -153,3 +153,70 @@ schematic simulation unless a note says otherwise.
   leaves about 0.4 % of interstage gain error, and the comparator thresholds move most there
   (+327 mV for +312.5 mV on the kickback bench). Neither is confirmed as the cause yet, and no further
   attempt was made. The row stands in `signoff/pending` with its figure.
+
+## MDAC1 layout
+
+`make layout` runs `layout/mdac1.py`, which reads the MDAC1 netlist with its includes at run time,
+flattens it, has KLayout draw each distinct device from the SG13_dev PCells (`layout/pcells.py`, one
+PCell at a time) and places and wires them with gdstk into `build/layout/mdac1.gds`. Every W, L and ng
+comes from the netlist, so a change in the amplifier or the bootstrap switch needs no edit unless it adds
+a device that the floorplan lists by name. `doc/mdac1_layout.png` is drawn from that GDS by
+`layout/render.py`.
+
+The floorplan has two rows of devices on either side of a channel of Metal4 tracks, one track a net, and
+the capacitor array on top:
+
+- The lower row holds the bootstrapped switches and the amplifier core with all its capacitors and
+  resistors. Its terminals rise to the tracks on Metal3.
+- The upper row is turned over and holds the sampling, DAC, CMFB and top-plate switches, the amplifier
+  bias and the output reset. Its terminals come down to the channel edge on Metal3 and cross the
+  channel on Metal5, so they never meet the lower row's columns. It holds no capacitor, because the
+  array's Metal5 drops pass over it, and its slots move sideways to stay clear of those drops.
+- Each row is mirror-symmetric. Devices pair up by name (one p for an n) and size, the p device goes
+  left, its twin is drawn as the mirror image on the right, and shared devices sit in the middle.
+  Within the amplifier the CMFB sense parts are innermost, so the sense node stays short.
+- Tracks are ordered by the share of a net's terminals in each row, twins side by side. The summing
+  nodes, and the CMFB sense node with both refresh plates, run between vssa shield tracks.
+- In each MOS slot the columns run drain, source, bulk, gate from the left, so the bulk column stands
+  between a switch's clock and its drain and source.
+
+The array is 8 by 5 cells at a 15 um pitch. Each side has a 3 by 3 block with Cf in the centre and the
+two halves of each DAC slice on opposite sides of it, so every slice has the centroid of Cf. The n block
+mirrors the p block about the centre line. The top plates of a block are joined on TopMetal1, and the two
+free corners of each block hold dummies with both plates on the summing node. A ring of 22 dummies,
+both plates on vssa, surrounds both blocks. Bottom plates leave on Metal4 under the array and drop to
+the channel on Metal5.
+
+Only vssa taps the substrate (one tap beside every NMOS and resistor). vddd and vssd are unused inside
+MDAC1, so each has a short labelled track of its own with nothing attached, which LVS matches to the
+unconnected ports of the schematic. Every port is labelled on its Metal4 track in the top cell.
+
+### Failures met
+
+- **Metal1 area (M1.d).** The drain via landings on the 0.3 um fingers of the bootstrap timing devices
+  were 0.29 by 0.29 um, 0.084 um^2 against 0.09. The landings are now 0.29 by 0.35 um.
+- **Metal3 spacing and merged vias (M3.b, M3.e, V3.a).** When the upper row also came down on Metal3,
+  its columns met those of the lower row inside the channel. The upper row now crosses on Metal5.
+- **No room for a drop.** Placing the array's drops between the upper row's columns failed where four
+  columns of one slot left no gap. The drops are now fixed first and the upper row keeps clear of them.
+- **Residue ringing and offset, first extraction.** With one 1,222 um row and tracks in name order,
+  mdac1_step gave 10.8 mV at tt (extracted). Twin nets ran side by side over the whole row (xp to xn
+  23 fF, voutp to voutn 27 fF), and the summing nodes coupled 15.8 and 20.7 fF to pse, which left a
+  -51 mV differential offset on the residue. Two rows, tracks ordered by row and shielded summing
+  nodes brought the summing nodes to 67 fF each, 3.9 fF of it to pse on both sides.
+- **Output common mode too low, second extraction.** The next layout gave 2.33 mV at tt, with the
+  full-scale residue 8 % low. A diagnostic run showed the output common mode at 0.23 V in the stretched
+  phase (0.50 V on the schematic), so r1n clipped at 15 mV. The CMFB sense node (cms with cmg) carried
+  180 fF of wiring against two 34 fF sense capacitors, because the sense capacitors sat at the two ends
+  of the amplifier, and the refresh plates coupled 8 to 14 fF to ps and pa against 17 fF refresh
+  capacitors. The common mode therefore converged more slowly, and to a lower level. Mirror-symmetric
+  amplifier halves with the sense parts innermost gave cms 82 fF and cmg 14 fF, and then 0.072 mV at
+  tt and 0.43 mV at ss_cold (extracted). Shields and the column order then took the refresh plates'
+  coupling to the clocks down to 1.8 fF.
+
+The CMFB of ota1 stays sensitive to wiring: its 34 fF sense and 17 fF refresh capacitors are of the
+order of the wiring on those nodes, and on the schematic the output common mode is still rising at the
+stretched phase (0.455 V at 295 ns, 0.498 V at 320 ns, diagnostic run at tt).
+
+### Figures
+
