@@ -202,8 +202,8 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
 - **Residue ringing and offset, first extraction.** With one 1,222 um row and tracks in name order,
   mdac1_step gave 10.8 mV at tt (extracted). Twin nets ran side by side over the whole row (xp to xn
   23 fF, voutp to voutn 27 fF), and the summing nodes coupled 15.8 and 20.7 fF to pse, which left a
-  -51 mV differential offset on the residue. Two rows, tracks ordered by row and shielded summing
-  nodes brought the summing nodes to 67 fF each, 3.9 fF of it to pse on both sides.
+  -51 mV differential offset on the residue. Two mirror-symmetric rows, tracks ordered by row and
+  shielded summing nodes brought each summing node to 67 fF, with 5.9 fF to pse on both sides.
 - **Output common mode too low, second extraction.** The next layout gave 2.33 mV at tt, with the
   full-scale residue 8 % low. A diagnostic run showed the output common mode at 0.23 V in the stretched
   phase (0.50 V on the schematic), so r1n clipped at 15 mV. The CMFB sense node (cms with cmg) carried
@@ -212,7 +212,12 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
   capacitors. The common mode therefore converged more slowly, and to a lower level. Mirror-symmetric
   amplifier halves with the sense parts innermost gave cms 82 fF and cmg 14 fF, and then 0.072 mV at
   tt and 0.43 mV at ss_cold (extracted). Shields and the column order then took the refresh plates'
-  coupling to the clocks down to 1.8 fF.
+  coupling to the clocks down to 1.8 fF each.
+- **Operating point at ss_cold.** On the final layout the operating point of mdac1_step failed at
+  ss_cold for the first input in every stepping method (dynamic and true gmin, source stepping, then
+  the transient fallback), while the later inputs converged. With `rshunt=1e9` instead of 1e12 it
+  converges by dynamic gmin stepping in 10 s. The summing nodes leak equally through the shunt, so the
+  error is common mode, and the loop benches already hold those nodes with 1 Gohm.
 
 The CMFB of ota1 stays sensitive to wiring: its 34 fF sense and 17 fF refresh capacitors are of the
 order of the wiring on those nodes, and on the schematic the output common mode is still rising at the
@@ -220,3 +225,24 @@ stretched phase (0.455 V at 295 ns, 0.498 V at 320 ns, diagnostic run at tt).
 
 ### Figures
 
+
+All from one `signoff run signoff/mdac1.toml -j 2` on the final layout, which passed DRC (KLayout
+deck, zero errors), LVS (Magic and netgen, unique match), the planted fault and the settling row.
+Settling comes from mdac1_step on the extracted netlist (capacitance only) with MDAC2, sub-ADC2, the
+bias block and the phase generator as schematics, and no mismatch.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling error at 20 ns, mdac1_step (limit 2 mV) | 0.375 mV | 0.659 mV | 0.212 mV |
+
+| Figure | Value |
+|---|---|
+| Size | 644.3 by 196.9 um (126,879 um^2) |
+| Wiring capacitance (wiring_fF) | 4,085 fF |
+| Summing nodes sump, sumn | 74.4, 77.4 fF |
+| CMFB sense node cms, link cmg | 99 fF, 14 fF |
+| Amplifier outputs voutp, voutn | 97, 107 fF |
+
+The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schematic`). The extracted
+figure is larger mostly through a slow common-mode tail of about 0.2 mV that is still present 40 ns into
+the phase.
