@@ -243,6 +243,6 @@ bias block and the phase generator as schematics, and no mismatch.
 | CMFB sense node cms, link cmg | 99 fF, 14 fF |
 | Amplifier outputs voutp, voutn | 97, 107 fF |
 
-The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schematic`). The extracted
-figure is larger mostly through a slow common-mode tail of about 0.2 mV that is still present 40 ns into
-the phase.
+The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schematic`, run with the
+earlier 1 Tohm shunt). The extracted residue has a slow tail of 0.1 to 0.4 mV between 25 and 40 ns into
+the phase that the schematic does not show, and that tail sets the extracted figures.
