@@ -1,0 +1,189 @@
+"""Comparator thresholds in the converter's own drive, from the comparator_threshold bench."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from pearl import measure
+
+# Comparators the bench watches: name, clock column, input pair, ideal threshold (V, differential).
+WATCHED = [
+    ("sub1_low", "lat1", ("holdp", "holdn"), -0.3125),
+    ("sub1_high", "lat1", ("holdp", "holdn"), 0.3125),
+    ("sub2_low", "lat2", ("r1p", "r1n"), -0.3125),
+    ("sub2_high", "lat2", ("r1p", "r1n"), 0.3125),
+    ("sub3_low", "lat1", ("r2p", "r2n"), -0.3125),
+    ("sub3_high", "lat1", ("r2p", "r2n"), 0.3125),
+    ("flash_low", "lat2", ("r3p", "r3n"), -0.375),
+    ("flash_high", "lat2", ("r3p", "r3n"), 0.375),
+    ("quiet_sub", "lat1", ("qp", "qn"), 0.3125),
+    ("quiet_flash", "lat1", ("qp", "qn"), 0.375),
+]
+FAMILIES = ["sub1", "sub2", "sub3", "flash"]
+
+WINDOW = 0.030              # events within this of the ideal threshold take part in the fit
+INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
+SETTLE_SPAN = 1e-9          # residue movement over this span before the latch counts as aperture
+MIDPOINT = 0.5              # imbalance is read where the integrating nodes' mean crosses this share of vdd
+BAND = 0.009                # common-mode band of the input pins
+BAND_TOLERANCE = 0.003
+VCM = 0.6
+
+
+def columns():
+    names = {"lat1", "lat2", "r1p", "r1n", "phi2", "pincm"}
+    for name, clock, pair, _ in WATCHED:
+        names |= {clock, pair[0], pair[1], f"{name}_da", f"{name}_db"}
+    return sorted(names)
+
+
+def imbalance_at(time, da, db, start, level):
+    """db - da where the mean of the two integrating nodes first falls through level after start."""
+    mean = (da + db) / 2
+    after = np.nonzero((time > start) & (mean < level))[0]
+    if after.size == 0:
+        raise measure.MeasureError(f"no evaluation after {start * 1e9:.2f} ns")
+    k = after[0]
+    if k == 0:
+        raise measure.MeasureError("evaluation at the first sample")
+    share = (mean[k - 1] - level) / (mean[k - 1] - mean[k])
+    return float((db[k - 1] - da[k - 1]) + share * ((db[k] - da[k]) - (db[k - 1] - da[k - 1])))
+
+
+def zero_crossing(points):
+    """Input at which a straight line through (input, imbalance) points has zero imbalance.
+
+    A larger input must give a larger imbalance, otherwise the points cannot be read.
+    """
+    if len(points) < 2:
+        raise measure.MeasureError(f"{len(points)} evaluation(s) near the threshold, 2 needed")
+    inputs = np.array([p[0] for p in points])
+    imbalances = np.array([p[1] for p in points])
+    if np.ptp(inputs) < 1e-3:
+        raise measure.MeasureError("evaluations too close together to fit")
+    slope, offset = np.polyfit(inputs, imbalances, 1)
+    if slope <= 0:
+        raise measure.MeasureError("imbalance does not rise with the input")
+    return float(-offset / slope)
+
+
+def evaluations(data, name, clock, pair, vdd):
+    """(input, common mode, residue movement, imbalance, pin common mode) at every clock edge."""
+    time = data["time"]
+    edges = measure.rising_edges(time, data[clock], vdd / 2)
+    if edges.size == 0:
+        raise measure.MeasureError(f"{name}: its clock never rises")
+    plus, minus = data[pair[0]], data[pair[1]]
+    difference = plus - minus
+    before = edges - INPUT_LEAD
+    inputs = measure.sample_at(time, difference, before)
+    modes = measure.sample_at(time, (plus + minus) / 2, before)
+    moved = inputs - measure.sample_at(time, difference, before - SETTLE_SPAN)
+    da, db = data[f"{name}_da"], data[f"{name}_db"]
+    imbalances = [imbalance_at(time, da, db, edge, MIDPOINT * vdd) for edge in edges]
+    pins = measure.sample_at(time, data["pincm"], before)
+    return list(zip(inputs, modes, moved, imbalances, pins))
+
+
+def near(rows, ideal, pins=None):
+    """Evaluations within the window of a threshold, optionally at one common mode of the pins."""
+    return [row for row in rows if abs(row[0] - ideal) < WINDOW
+            and (pins is None or abs(row[4] - pins) < BAND_TOLERANCE)]
+
+
+def threshold(rows, ideal, pins=None):
+    return zero_crossing([(row[0], row[3]) for row in near(rows, ideal, pins)])
+
+
+def aperture(data, vdd):
+    """Sub-ADC1 hold against MDAC1's own sample, from the ramp evaluation.
+
+    With every stage-1 decision at zero, MDAC1's residue at the end of its amplification phase is
+    four times what it sampled.
+    """
+    time = data["time"]
+    latches = measure.rising_edges(time, data["lat1"], vdd / 2)
+    falls = measure.rising_edges(time, -data["phi2"], -vdd / 2)
+    if latches.size == 0 or falls.size == 0:
+        raise measure.MeasureError("no stage-1 latch or amplification phase")
+    latch = latches[-1]
+    ends = falls[falls > latch]
+    if ends.size == 0:
+        raise measure.MeasureError("the last amplification phase does not end")
+    hold = measure.sample_at(time, data["holdp"] - data["holdn"], [latch - INPUT_LEAD])[0]
+    residue = measure.sample_at(time, data["r1p"] - data["r1n"], [ends[0] - 0.2e-9])[0]
+    return float(hold - residue / 4)
+
+
+def figures(data, vdd):
+    rows = {name: evaluations(data, name, clock, pair, vdd) for name, clock, pair, _ in WATCHED}
+    ideal = {name: value for name, _, _, value in WATCHED}
+    out = {}
+
+    # sub-ADC1 at both ends of the pins' common-mode band gives the slope against the hold's mode
+    target = ideal["sub1_high"]
+    low_end = threshold(rows["sub1_high"], target, VCM - BAND)
+    high_end = threshold(rows["sub1_high"], target, VCM + BAND)
+    out["sub1_band_low_mv"] = (low_end - target) * 1e3
+    out["sub1_band_high_mv"] = (high_end - target) * 1e3
+    low_mode = np.mean([row[1] for row in near(rows["sub1_high"], target, VCM - BAND)])
+    high_mode = np.mean([row[1] for row in near(rows["sub1_high"], target, VCM + BAND)])
+    if high_mode - low_mode < BAND:
+        raise measure.MeasureError("the hold's common mode does not follow the pins")
+    slope = (high_end - low_end) / (high_mode - low_mode) / target
+
+    offset = {"sub": threshold(rows["quiet_sub"], ideal["quiet_sub"]) - ideal["quiet_sub"],
+              "flash": threshold(rows["quiet_flash"], ideal["quiet_flash"]) - ideal["quiet_flash"]}
+
+    modes = {}
+    for family in FAMILIES:
+        worst = {"offset": 0.0, "cm": 0.0, "kick": 0.0, "aperture": 0.0, "error": 0.0}
+        modes[family] = 0.0
+        for side in ("low", "high"):
+            name = f"{family}_{side}"
+            target = ideal[name]
+            pins = VCM if family == "sub1" else None
+            found = threshold(rows[name], target, pins)
+            used = near(rows[name], target, pins)
+            common = float(np.mean([row[1] for row in used]))
+            own = offset["flash" if family == "flash" else "sub"] * np.sign(target)
+            shift = slope * target * (common - VCM)
+            terms = {"offset": own, "cm": shift, "kick": found - target - own - shift,
+                     "error": found - target}
+            if family != "sub1":
+                terms["aperture"] = max((row[2] for row in used), key=abs)
+            worst_mode = max((row[1] - VCM for row in used), key=abs)
+            if abs(worst_mode) > abs(modes[family]):
+                modes[family] = worst_mode
+            for key, value in terms.items():
+                if abs(value) > abs(worst[key]):
+                    worst[key] = value
+        if family == "sub1":
+            worst["aperture"] = aperture(data, vdd)
+        for key, value in worst.items():
+            out[f"{family}_{key}_mv"] = value * 1e3
+        out[f"{family}_mode_mv"] = modes[family] * 1e3
+    out["cm_slope_pct_per_mv"] = slope * 1e-3 * 100
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pearl.threshold")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    args = parser.parse_args(argv)
+    try:
+        data = measure.read_wrdata(os.path.join(args.dir, "threshold.txt"), columns())
+        result = figures(data, args.vdd)
+    except measure.MeasureError as error:
+        print(f"comparator_threshold: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

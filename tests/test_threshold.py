@@ -1,0 +1,183 @@
+import numpy as np
+import pytest
+
+from pearl import measure, threshold
+
+VDD = 1.2
+PERIOD = 50e-9
+STEP = 0.05e-9
+FALL = 2.4e9                 # V/s of the integrating nodes' mean after the clock rises
+
+
+def schedule():
+    """Per period: input of each watched comparator and the common modes, as in the deck."""
+    rows = []
+    for n in range(25):
+        row = {"hold": 0.0, "pincm": 0.6, "r1": 0.0, "r2": 0.0, "r3": 0.0, "quiet": 0.0}
+        if n in (4, 5):
+            row["r1"] = 0.3005 + 0.024 * (n - 4)
+            row["quiet"] = row["r1"]
+        if n in (6, 7):
+            row["r1"] = -0.3245 + 0.024 * (n - 6)
+        if n in (8, 9):
+            row["r2"] = 0.3005 + 0.024 * (n - 8)
+        if n in (10, 11):
+            row["r2"] = -0.3245 + 0.024 * (n - 10)
+        if n in (12, 13):
+            row["r3"] = 0.363 + 0.024 * (n - 12)
+            row["quiet"] = row["r3"]
+        if n in (14, 15):
+            row["r3"] = -0.387 + 0.024 * (n - 14)
+        if 16 <= n <= 21:
+            row["hold"] = 0.3005 + 0.024 * (n % 2)
+            row["pincm"] = {16: 0.6, 17: 0.6, 18: 0.591, 19: 0.591, 20: 0.609, 21: 0.609}[n]
+        if n in (22, 23):
+            row["hold"] = -0.3245 + 0.024 * (n - 22)
+        rows.append(row)
+    return rows
+
+
+def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None):
+    """A wrdata record of the threshold bench with known trip points.
+
+    trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
+    fractional trip shift per volt of the comparator's input common mode, and mode_offset moves every
+    MDAC output's common mode.
+    """
+    time = np.arange(0, 25 * PERIOD + 12e-9, STEP)
+    n = np.minimum((time // PERIOD).astype(int), 24)
+    phase = time % PERIOD
+    lat1 = np.where((phase >= 36e-9) & (phase < 46e-9), VDD, 0.0)
+    lat2 = np.where((phase >= 11e-9) & (phase < 21e-9), VDD, 0.0)
+    phi2 = np.where((phase >= 38e-9) | (phase < 11e-9), VDD, 0.0)
+    rows = schedule()
+    value = {key: np.array([rows[k][key] for k in n]) for key in rows[0]}
+    # stage 2 and later read the residue of the previous period after the half-period edge
+    shifted = {key: np.array([rows[max(k - (1 if phase_k < 36e-9 else 0), 0)][key]
+                              for k, phase_k in zip(n, phase)]) for key in ("r1", "r3")}
+    value["r1"], value["r3"] = shifted["r1"], shifted["r3"]
+    hold_mode = value["pincm"]
+    columns = {"time": time, "lat1": lat1, "lat2": lat2, "phi2": phi2, "pincm": value["pincm"],
+               "holdp": hold_mode + value["hold"] / 2, "holdn": hold_mode - value["hold"] / 2,
+               "qp": 0.6 + value["quiet"] / 2, "qn": 0.6 - value["quiet"] / 2}
+    for stage in ("r1", "r2", "r3"):
+        columns[f"{stage}p"] = 0.6 + mode_offset + value[stage] / 2
+        columns[f"{stage}n"] = 0.6 + mode_offset - value[stage] / 2
+    # the last period ramps the hold against a still MDAC1 residue
+    last = n == 24
+    columns["holdp"] = np.where(last, 0.6 + aperture / 2, columns["holdp"])
+    columns["holdn"] = np.where(last, 0.6 - aperture / 2, columns["holdn"])
+    sources = {"sub1": ("holdp", "holdn", lat1), "sub2": ("r1p", "r1n", lat2),
+               "sub3": ("r2p", "r2n", lat1), "flash": ("r3p", "r3n", lat2), "quiet": ("qp", "qn", lat1)}
+    for name, trip in trips.items():
+        plus, minus, clock = sources[name.split("_")[0]]
+        x = columns[plus] - columns[minus]
+        mode = (columns[plus] + columns[minus]) / 2
+        shifted_trip = trip * (1 + slope * (0.6 - mode))
+        rising = np.concatenate([[False], (clock[1:] > 0) & (clock[:-1] == 0)])
+        since = np.zeros_like(time)
+        started = -1.0
+        for k in range(time.size):
+            if rising[k]:
+                started = time[k]
+            since[k] = time[k] - started if started >= 0 and clock[k] > 0 else 0.0
+        gain = 1e9 * (x - shifted_trip)
+        columns[f"{name}_da"] = VDD - (FALL + gain) * since
+        columns[f"{name}_db"] = VDD - (FALL - gain) * since
+    names = [key for key in columns if key != "time" and (drop is None or key != drop)]
+    table = np.column_stack([columns["time"]] + [columns[key] for key in names])
+    np.savetxt(path, table, header=" ".join(["time"] + names), comments="")
+
+
+def ideal_trips(error=0.0, flash_error=0.0, quiet=0.0):
+    trips = {}
+    for name, _, _, ideal in threshold.WATCHED:
+        if name.startswith("quiet"):
+            trips[name] = ideal + quiet
+        elif name.startswith("flash"):
+            trips[name] = ideal + np.sign(ideal) * flash_error
+        else:
+            trips[name] = ideal + np.sign(ideal) * error
+    return trips
+
+
+def run(path):
+    data = measure.read_wrdata(str(path), threshold.columns())
+    return threshold.figures(data, VDD)
+
+
+def test_zero_crossing_of_a_line_in_either_order():
+    assert threshold.zero_crossing([(0.30, -2.0), (0.32, 2.0)]) == pytest.approx(0.31)
+    assert threshold.zero_crossing([(0.32, 3.0), (0.30, -1.0)]) == pytest.approx(0.305)
+
+
+def test_zero_crossing_refuses_a_falling_or_short_record():
+    with pytest.raises(measure.MeasureError):
+        threshold.zero_crossing([(0.30, 2.0), (0.32, -2.0)])
+    with pytest.raises(measure.MeasureError):
+        threshold.zero_crossing([(0.30, 2.0)])
+
+
+def test_imbalance_read_at_the_mean_crossing():
+    time = np.linspace(0, 2e-9, 401)
+    da = VDD - 1.0e9 * time
+    db = VDD - 0.5e9 * time
+    # mean falls at 0.75 V/ns and crosses 0.6 V at 0.8 ns, where db - da is 0.4 V
+    assert threshold.imbalance_at(time, da, db, 0.0, 0.6) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_exact_trip_points_give_zero_terms(tmp_path):
+    write_record(tmp_path / "threshold.txt", ideal_trips())
+    figures = run(tmp_path / "threshold.txt")
+    for family in threshold.FAMILIES:
+        for term in ("offset", "cm", "kick", "error"):
+            assert abs(figures[f"{family}_{term}_mv"]) < 0.05
+
+
+def test_kickback_is_told_from_the_cell_offset(tmp_path):
+    # the cells trip 2 mV out on quiet sources, and 9 mV out in the converter
+    write_record(tmp_path / "threshold.txt", ideal_trips(error=0.009, flash_error=0.009, quiet=0.002))
+    figures = run(tmp_path / "threshold.txt")
+    # both sides are equally far out, so the sign of the worst is that of either side
+    assert abs(figures["sub2_error_mv"]) == pytest.approx(9.0, abs=0.1)
+    assert abs(figures["sub2_offset_mv"]) == pytest.approx(2.0, abs=0.1)
+    assert abs(figures["sub2_kick_mv"]) == pytest.approx(7.0, abs=0.1)
+
+
+def test_common_mode_term_follows_the_mdac_output(tmp_path):
+    # 10 % a volt, outputs 20 mV low: 0.2 % of 312.5 mV is 0.625 mV more threshold
+    write_record(tmp_path / "threshold.txt", ideal_trips(), mode_offset=-0.020, slope=0.1)
+    figures = run(tmp_path / "threshold.txt")
+    assert figures["sub2_mode_mv"] == pytest.approx(-20.0, abs=0.1)
+    assert abs(figures["sub2_cm_mv"]) == pytest.approx(0.625, abs=0.05)
+    assert abs(figures["flash_cm_mv"]) == pytest.approx(0.75, abs=0.05)
+    assert abs(figures["sub2_kick_mv"]) < 0.05
+    assert figures["sub1_band_low_mv"] == pytest.approx(0.28, abs=0.02)
+    assert figures["sub1_band_high_mv"] == pytest.approx(-0.28, abs=0.02)
+
+
+def test_worst_of_two_sides_is_kept_in_either_order(tmp_path):
+    trips = ideal_trips()
+    trips["sub3_low"] = -0.3125 - 0.004
+    trips["sub3_high"] = 0.3125 + 0.011
+    write_record(tmp_path / "a.txt", trips)
+    trips["sub3_low"], trips["sub3_high"] = -0.3125 - 0.011, 0.3125 + 0.004
+    write_record(tmp_path / "b.txt", trips)
+    assert run(tmp_path / "a.txt")["sub3_error_mv"] == pytest.approx(11.0, abs=0.1)
+    assert run(tmp_path / "b.txt")["sub3_error_mv"] == pytest.approx(-11.0, abs=0.1)
+
+
+def test_aperture_of_stage_one(tmp_path):
+    write_record(tmp_path / "threshold.txt", ideal_trips(), aperture=0.006)
+    assert run(tmp_path / "threshold.txt")["sub1_aperture_mv"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_missing_column_fails(tmp_path):
+    write_record(tmp_path / "threshold.txt", ideal_trips(), drop="sub2_high_db")
+    with pytest.raises(measure.MeasureError):
+        run(tmp_path / "threshold.txt")
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "threshold.txt").write_text("time lat1\n0 zero\n")
+    assert threshold.main(["--dir", str(tmp_path)]) == 1
