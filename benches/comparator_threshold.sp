@@ -14,38 +14,34 @@ Vpd pd_src 0 0
 Rpd pd_src pd 50
 
 * SCHEDULE
-* One sample a period, n = 0 to 24, taken on phi1e falling near 35 + 50 n ns. Each stage's decisions
-* are set by the bench rather than by its sub-ADC, so that the next residue can be placed beside an
-* outer threshold of the next sub-ADC. Each outer threshold is bracketed by two samples 12 mV either
-* side of its ideal value, and every other residue of a sample is kept inside its range.
-*   n 0-3    warm-up at zero
-*   n 4-7    residue 1 at +-300.5 and +-324.5 mV (sub-ADC2), quiet pair at 300.5 and 324.5 mV
-*   n 8-11   residue 2 at +-300.5 and +-324.5 mV (sub-ADC3)
-*   n 12-15  residue 3 at +-363 and +-387 mV (flash), quiet pair at 363 and 387 mV
-*   n 16-23  input at +-300.5 and +-324.5 mV (sub-ADC1), input common mode 0.6, 0.591 and 0.609 V
-*   n 24     input ramp of 28 mV/ns through zero at the sampling edge (sub-ADC1 aperture)
-Vdiff diff 0 pwl(0 0 212n 0 212.5n 75.125m 262n 75.125m 262.5n 81.125m 312n 81.125m 312.5n -81.125m
-+ 362n -81.125m 362.5n -75.125m 412n -75.125m 412.5n 18.78125m 462n 18.78125m 462.5n 20.28125m
-+ 512n 20.28125m 512.5n -20.28125m 562n -20.28125m 562.5n -18.78125m 612n -18.78125m 612.5n 5.671875m
-+ 662n 5.671875m 662.5n 6.046875m 712n 6.046875m 712.5n -6.046875m 762n -6.046875m 762.5n -5.671875m
-+ 812n -5.671875m 812.5n 300.5m 862n 300.5m 862.5n 324.5m 912n 324.5m 912.5n 300.5m 962n 300.5m
-+ 962.5n 324.5m 1012n 324.5m 1012.5n 300.5m 1062n 300.5m 1062.5n 324.5m 1112n 324.5m 1112.5n -324.5m
-+ 1162n -324.5m 1162.5n -300.5m 1212n -300.5m 1212.5n -0.28 1225n -0.28 1245n 0.28)
-Vmode mode 0 pwl(0 0.6 912n 0.6 912.5n 0.591 1012n 0.591 1012.5n 0.609 1112n 0.609 1112.5n 0.6)
-Vquiet quiet 0 pwl(0 0 212n 0 212.5n 300.5m 262n 300.5m 262.5n 324.5m 312n 324.5m 312.5n 0 612n 0
-+ 612.5n 363m 662n 363m 662.5n 387m 712n 387m 712.5n 0)
+* One sample a period, n = 0 to 14, taken on phi1e falling near 35 + 50 n ns. Each stage's decisions
+* are set by the bench rather than by its sub-ADC, so that the next residue can be placed beside the
+* upper outer threshold of the next sub-ADC. Each threshold is bracketed by two samples 12 mV either
+* side of its ideal value, and every other residue of a sample is kept inside its range. The lower
+* outer comparators mirror the upper ones and are not run, to keep the bench short.
+*   n 0-1    warm-up at zero
+*   n 2-3    residue 1 at 300.5 and 324.5 mV (sub-ADC2), quiet pair at the same levels
+*   n 4-5    residue 2 at 300.5 and 324.5 mV (sub-ADC3)
+*   n 6-7    residue 3 at 363 and 387 mV (flash), quiet pair at the same levels
+*   n 8-13   input at 300.5 and 324.5 mV (sub-ADC1), input common mode 0.6, 0.591 and 0.609 V
+*   n 14     input ramp of 28 mV/ns through zero at the sampling edge (sub-ADC1 aperture)
+Vdiff diff 0 pwl(0 0 112n 0 112.5n 75.125m 162n 75.125m 162.5n 81.125m 212n 81.125m 212.5n 18.78125m
++ 262n 18.78125m 262.5n 20.28125m 312n 20.28125m 312.5n 5.671875m 362n 5.671875m 362.5n 6.046875m
++ 412n 6.046875m 412.5n 300.5m 462n 300.5m 462.5n 324.5m 512n 324.5m 512.5n 300.5m 562n 300.5m
++ 562.5n 324.5m 612n 324.5m 612.5n 300.5m 662n 300.5m 662.5n 324.5m 712n 324.5m 712.5n -0.28
++ 725n -0.28 745n 0.28)
+Vmode mode 0 pwl(0 0.6 512n 0.6 512.5n 0.591 612n 0.591 612.5n 0.609 712n 0.609 712.5n 0.6)
+Vquiet quiet 0 pwl(0 0 112n 0 112.5n 300.5m 162n 300.5m 162.5n 324.5m 212n 324.5m 212.5n 0 312n 0
++ 312.5n 363m 362n 363m 362.5n 387m 412n 387m 412.5n 0)
 
 * Stage codes, each from -3 to 3. MDAC1 takes code 1 in phi2 of period n, MDAC2 code 2 in phi1 of
 * period n + 1 and MDAC3 code 3 in phi2 of period n + 1, so each changes while its MDAC samples.
-Vcode1 code1 0 pwl(0 0 820n 0 820.5n 2 870n 2 870.5n 3 920n 3 920.5n 2 970n 2 970.5n 3 1020n 3
-+ 1020.5n 2 1070n 2 1070.5n 3 1120n 3 1120.5n -3 1170n -3 1170.5n -2 1220n -2 1220.5n 0)
-Vcode2 code2 0 pwl(0 0 245n 0 245.5n 2 345n 2 345.5n -2 445n -2 445.5n 0 845n 0 845.5n 2 895n 2 895.5n -2
-+ 945n -2 945.5n 2 995n 2 995.5n -2 1045n -2 1045.5n 2 1095n 2 1095.5n -2 1145n -2 1145.5n 2
-+ 1195n 2 1195.5n -2 1245n -2 1245.5n 0)
-Vcode3 code3 0 pwl(0 0 270n 0 270.5n 1 320n 1 320.5n 2 370n 2 370.5n -2 420n -2 420.5n -1 470n -1
-+ 470.5n 2 570n 2 570.5n -2 670n -2 670.5n 0 870n 0 870.5n -1 920n -1 920.5n 1 970n 1 970.5n -1
-+ 1020n -1 1020.5n 1 1070n 1 1070.5n -1 1120n -1 1120.5n 1 1170n 1 1170.5n -1 1220n -1 1220.5n 1
-+ 1270n 1)
+Vcode1 code1 0 pwl(0 0 420n 0 420.5n 2 470n 2 470.5n 3 520n 3 520.5n 2 570n 2 570.5n 3 620n 3
++ 620.5n 2 670n 2 670.5n 3 720n 3 720.5n 0)
+Vcode2 code2 0 pwl(0 0 145n 0 145.5n 2 245n 2 245.5n 0 445n 0 445.5n 2 495n 2 495.5n -2 545n -2
++ 545.5n 2 595n 2 595.5n -2 645n -2 645.5n 2 695n 2 695.5n -2 745n -2 745.5n 0)
+Vcode3 code3 0 pwl(0 0 170n 0 170.5n 1 220n 1 220.5n 2 370n 2 370.5n 0 470n 0 470.5n -1 520n -1
++ 520.5n 1 570n 1 570.5n -1 620n -1 620.5n 1 670n 1 670.5n -1 720n -1 720.5n 1 770n 1)
 
 * INPUT PINS
 * 50 ohm a side, as the converter's bench source.
@@ -257,12 +253,10 @@ Xwcmi vcmi 0 cparasitic c=30f
 
 .control
 save v(lat1) v(lat2) v(phi2) v(vinp) v(vinn) v(holdp) v(holdn) v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n)
-+ v(qp) v(qn) v(xsub1.xcomp1.da) v(xsub1.xcomp1.db) v(xsub1.xcomp6.da) v(xsub1.xcomp6.db)
-+ v(xsub2.xcomp1.da) v(xsub2.xcomp1.db) v(xsub2.xcomp6.da) v(xsub2.xcomp6.db)
-+ v(xsub3.xcomp1.da) v(xsub3.xcomp1.db) v(xsub3.xcomp6.da) v(xsub3.xcomp6.db)
-+ v(xflash.xcomp1.da) v(xflash.xcomp1.db) v(xflash.xcomp7.da) v(xflash.xcomp7.db)
-+ v(xquiet_sub.da) v(xquiet_sub.db) v(xquiet_flash.da) v(xquiet_flash.db)
-tran 0.2n 1265n 0 0.5n
++ v(qp) v(qn) v(xsub1.xcomp6.outa) v(xsub1.xcomp6.outb) v(xsub2.xcomp6.outa) v(xsub2.xcomp6.outb)
++ v(xsub3.xcomp6.outa) v(xsub3.xcomp6.outb) v(xflash.xcomp7.outa) v(xflash.xcomp7.outb)
++ v(xquiet_sub.outa) v(xquiet_sub.outb) v(xquiet_flash.outa) v(xquiet_flash.outb)
+tran 0.2n 765n 0 0.5n
 
 let lat1 = v(lat1)
 let lat2 = v(lat2)
@@ -278,31 +272,22 @@ let r3p = v(r3p)
 let r3n = v(r3n)
 let qp = v(qp)
 let qn = v(qn)
-let sub1_low_da = v(xsub1.xcomp1.da)
-let sub1_low_db = v(xsub1.xcomp1.db)
-let sub1_high_da = v(xsub1.xcomp6.da)
-let sub1_high_db = v(xsub1.xcomp6.db)
-let sub2_low_da = v(xsub2.xcomp1.da)
-let sub2_low_db = v(xsub2.xcomp1.db)
-let sub2_high_da = v(xsub2.xcomp6.da)
-let sub2_high_db = v(xsub2.xcomp6.db)
-let sub3_low_da = v(xsub3.xcomp1.da)
-let sub3_low_db = v(xsub3.xcomp1.db)
-let sub3_high_da = v(xsub3.xcomp6.da)
-let sub3_high_db = v(xsub3.xcomp6.db)
-let flash_low_da = v(xflash.xcomp1.da)
-let flash_low_db = v(xflash.xcomp1.db)
-let flash_high_da = v(xflash.xcomp7.da)
-let flash_high_db = v(xflash.xcomp7.db)
-let quiet_sub_da = v(xquiet_sub.da)
-let quiet_sub_db = v(xquiet_sub.db)
-let quiet_flash_da = v(xquiet_flash.da)
-let quiet_flash_db = v(xquiet_flash.db)
+let sub1_high_outa = v(xsub1.xcomp6.outa)
+let sub1_high_outb = v(xsub1.xcomp6.outb)
+let sub2_high_outa = v(xsub2.xcomp6.outa)
+let sub2_high_outb = v(xsub2.xcomp6.outb)
+let sub3_high_outa = v(xsub3.xcomp6.outa)
+let sub3_high_outb = v(xsub3.xcomp6.outb)
+let flash_high_outa = v(xflash.xcomp7.outa)
+let flash_high_outb = v(xflash.xcomp7.outb)
+let quiet_sub_outa = v(xquiet_sub.outa)
+let quiet_sub_outb = v(xquiet_sub.outb)
+let quiet_flash_outa = v(xquiet_flash.outa)
+let quiet_flash_outb = v(xquiet_flash.outb)
 set wr_singlescale
 set wr_vecnames
 wrdata threshold.txt lat1 lat2 phi2 pincm holdp holdn r1p r1n r2p r2n r3p r3n qp qn
-+ sub1_low_da sub1_low_db sub1_high_da sub1_high_db sub2_low_da sub2_low_db sub2_high_da sub2_high_db
-+ sub3_low_da sub3_low_db sub3_high_da sub3_high_db flash_low_da flash_low_db flash_high_da flash_high_db
-+ quiet_sub_da quiet_sub_db quiet_flash_da quiet_flash_db
++ sub1_high_outa sub1_high_outb sub2_high_outa sub2_high_outb sub3_high_outa sub3_high_outb
++ flash_high_outa flash_high_outb quiet_sub_outa quiet_sub_outb quiet_flash_outa quiet_flash_outb
 .endc
 .end

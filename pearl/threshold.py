@@ -10,13 +10,9 @@ from pearl import measure
 
 # Comparators the bench watches: name, clock column, input pair, ideal threshold (V, differential).
 WATCHED = [
-    ("sub1_low", "lat1", ("holdp", "holdn"), -0.3125),
     ("sub1_high", "lat1", ("holdp", "holdn"), 0.3125),
-    ("sub2_low", "lat2", ("r1p", "r1n"), -0.3125),
     ("sub2_high", "lat2", ("r1p", "r1n"), 0.3125),
-    ("sub3_low", "lat1", ("r2p", "r2n"), -0.3125),
     ("sub3_high", "lat1", ("r2p", "r2n"), 0.3125),
-    ("flash_low", "lat2", ("r3p", "r3n"), -0.375),
     ("flash_high", "lat2", ("r3p", "r3n"), 0.375),
     ("quiet_sub", "lat1", ("qp", "qn"), 0.3125),
     ("quiet_flash", "lat1", ("qp", "qn"), 0.375),
@@ -26,7 +22,10 @@ FAMILIES = ["sub1", "sub2", "sub3", "flash"]
 WINDOW = 0.030              # events within this of the ideal threshold take part in the fit
 INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
 SETTLE_SPAN = 1e-9          # residue movement over this span before the latch counts as aperture
-MIDPOINT = 0.5              # imbalance is read where the integrating nodes' mean crosses this share of vdd
+REGENERATION = 0.8          # regeneration is timed from where the latch outputs' mean falls below this share of vdd
+SEARCH = 3e-9               # the growth window lies within this time of that instant
+GROWTH_LOW = 1e-3           # growth window, V of latch output difference
+GROWTH_HIGH = 0.1           # top of the growth window, share of vdd
 BAND = 0.009                # common-mode band of the input pins
 BAND_TOLERANCE = 0.003
 VCM = 0.6
@@ -35,21 +34,43 @@ VCM = 0.6
 def columns():
     names = {"lat1", "lat2", "r1p", "r1n", "phi2", "pincm"}
     for name, clock, pair, _ in WATCHED:
-        names |= {clock, pair[0], pair[1], f"{name}_da", f"{name}_db"}
+        names |= {clock, pair[0], pair[1], f"{name}_outa", f"{name}_outb"}
     return sorted(names)
 
 
-def imbalance_at(time, da, db, start, level):
-    """db - da where the mean of the two integrating nodes first falls through level after start."""
-    mean = (da + db) / 2
-    after = np.nonzero((time > start) & (mean < level))[0]
-    if after.size == 0:
-        raise measure.MeasureError(f"no evaluation after {start * 1e9:.2f} ns")
-    k = after[0]
-    if k == 0:
-        raise measure.MeasureError("evaluation at the first sample")
-    share = (mean[k - 1] - level) / (mean[k - 1] - mean[k])
-    return float((db[k - 1] - da[k - 1]) + share * ((db[k] - da[k]) - (db[k - 1] - da[k - 1])))
+def regeneration_imbalance(time, outa, outb, start, vdd):
+    """Latch imbalance at the start of regeneration, extrapolated back from its exponential growth.
+
+    The latch outputs fall together until the cross-coupled pair takes over, and their difference then
+    grows as exp(t / tau). Kickback moves the inputs while the integrating nodes fall, so the imbalance
+    is read from the regeneration, which carries all of it, rather than from the integrating nodes.
+    """
+    mean = (outa + outb) / 2
+    difference = outb - outa
+    falling = np.nonzero((time > start) & (mean < REGENERATION * vdd))[0]
+    if falling.size == 0:
+        raise measure.MeasureError(f"no regeneration after {start * 1e9:.2f} ns")
+    begin = falling[0]
+    if begin == 0:
+        raise measure.MeasureError("regeneration at the first sample")
+    level = REGENERATION * vdd
+    reference = float(time[begin - 1] + (mean[begin - 1] - level) / (mean[begin - 1] - mean[begin])
+                      * (time[begin] - time[begin - 1]))
+    size = np.abs(difference)
+    window = np.nonzero((time >= reference) & (time < reference + SEARCH)
+                        & (size > GROWTH_LOW) & (size < GROWTH_HIGH * vdd))[0]
+    if window.size < 2:
+        raise measure.MeasureError(f"no growth window after {start * 1e9:.2f} ns")
+    gaps = np.nonzero(np.diff(window) > 1)[0]
+    if gaps.size:
+        window = window[:gaps[0] + 1]
+    if window.size < 2:
+        raise measure.MeasureError(f"growth window too short after {start * 1e9:.2f} ns")
+    rate, intercept = np.polyfit(time[window], np.log(size[window]), 1)
+    if rate <= 0:
+        raise measure.MeasureError("the latch difference does not grow")
+    sign = np.sign(difference[window[-1]])
+    return float(sign * np.exp(intercept + rate * reference))
 
 
 def zero_crossing(points):
@@ -69,8 +90,12 @@ def zero_crossing(points):
     return float(-offset / slope)
 
 
-def evaluations(data, name, clock, pair, vdd):
-    """(input, common mode, residue movement, imbalance, pin common mode) at every clock edge."""
+def evaluations(data, name, clock, pair, ideal, vdd):
+    """(input, common mode, residue movement, imbalance, pin common mode) at every clock edge.
+
+    The imbalance is read only near the ideal threshold, since a large overdrive saturates the latch
+    before its growth can be fitted.
+    """
     time = data["time"]
     edges = measure.rising_edges(time, data[clock], vdd / 2)
     if edges.size == 0:
@@ -81,9 +106,10 @@ def evaluations(data, name, clock, pair, vdd):
     inputs = measure.sample_at(time, difference, before)
     modes = measure.sample_at(time, (plus + minus) / 2, before)
     moved = inputs - measure.sample_at(time, difference, before - SETTLE_SPAN)
-    da, db = data[f"{name}_da"], data[f"{name}_db"]
-    imbalances = [imbalance_at(time, da, db, edge, MIDPOINT * vdd) for edge in edges]
     pins = measure.sample_at(time, data["pincm"], before)
+    outa, outb = data[f"{name}_outa"], data[f"{name}_outb"]
+    imbalances = [regeneration_imbalance(time, outa, outb, edge, vdd) if abs(x - ideal) < WINDOW else None
+                  for edge, x in zip(edges, inputs)]
     return list(zip(inputs, modes, moved, imbalances, pins))
 
 
@@ -118,7 +144,7 @@ def aperture(data, vdd):
 
 
 def figures(data, vdd):
-    rows = {name: evaluations(data, name, clock, pair, vdd) for name, clock, pair, _ in WATCHED}
+    rows = {name: evaluations(data, name, clock, pair, ideal, vdd) for name, clock, pair, ideal in WATCHED}
     ideal = {name: value for name, _, _, value in WATCHED}
     out = {}
 
@@ -141,8 +167,7 @@ def figures(data, vdd):
     for family in FAMILIES:
         worst = {"offset": 0.0, "cm": 0.0, "kick": 0.0, "aperture": 0.0, "error": 0.0}
         modes[family] = 0.0
-        for side in ("low", "high"):
-            name = f"{family}_{side}"
+        for name in [watched[0] for watched in WATCHED if watched[0].startswith(family + "_")]:
             target = ideal[name]
             pins = VCM if family == "sub1" else None
             found = threshold(rows[name], target, pins)

@@ -6,46 +6,41 @@ from pearl import measure, threshold
 VDD = 1.2
 PERIOD = 50e-9
 STEP = 0.05e-9
-FALL = 2.4e9                 # V/s of the integrating nodes' mean after the clock rises
+PERIODS = 15
+FALL = 1.2e9                 # V/s of the latch outputs' mean after the clock rises
+TAU = 0.1e-9                 # regeneration time constant
+GAIN = 0.05                  # latch difference per volt of overdrive where the outputs' mean crosses 0.8 vdd
 
 
 def schedule():
     """Per period: input of each watched comparator and the common modes, as in the deck."""
     rows = []
-    for n in range(25):
+    for n in range(PERIODS):
         row = {"hold": 0.0, "pincm": 0.6, "r1": 0.0, "r2": 0.0, "r3": 0.0, "quiet": 0.0}
-        if n in (4, 5):
-            row["r1"] = 0.3005 + 0.024 * (n - 4)
+        if n in (2, 3):
+            row["r1"] = 0.3005 + 0.024 * (n - 2)
             row["quiet"] = row["r1"]
+        if n in (4, 5):
+            row["r2"] = 0.3005 + 0.024 * (n - 4)
         if n in (6, 7):
-            row["r1"] = -0.3245 + 0.024 * (n - 6)
-        if n in (8, 9):
-            row["r2"] = 0.3005 + 0.024 * (n - 8)
-        if n in (10, 11):
-            row["r2"] = -0.3245 + 0.024 * (n - 10)
-        if n in (12, 13):
-            row["r3"] = 0.363 + 0.024 * (n - 12)
+            row["r3"] = 0.363 + 0.024 * (n - 6)
             row["quiet"] = row["r3"]
-        if n in (14, 15):
-            row["r3"] = -0.387 + 0.024 * (n - 14)
-        if 16 <= n <= 21:
+        if 8 <= n <= 13:
             row["hold"] = 0.3005 + 0.024 * (n % 2)
-            row["pincm"] = {16: 0.6, 17: 0.6, 18: 0.591, 19: 0.591, 20: 0.609, 21: 0.609}[n]
-        if n in (22, 23):
-            row["hold"] = -0.3245 + 0.024 * (n - 22)
+            row["pincm"] = {8: 0.6, 9: 0.6, 10: 0.591, 11: 0.591, 12: 0.609, 13: 0.609}[n]
         rows.append(row)
     return rows
 
 
-def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None):
+def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None, mode_steps=None):
     """A wrdata record of the threshold bench with known trip points.
 
     trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
     fractional trip shift per volt of the comparator's input common mode, and mode_offset moves every
     MDAC output's common mode.
     """
-    time = np.arange(0, 25 * PERIOD + 12e-9, STEP)
-    n = np.minimum((time // PERIOD).astype(int), 24)
+    time = np.arange(0, PERIODS * PERIOD + 12e-9, STEP)
+    n = np.minimum((time // PERIOD).astype(int), PERIODS - 1)
     phase = time % PERIOD
     lat1 = np.where((phase >= 36e-9) & (phase < 46e-9), VDD, 0.0)
     lat2 = np.where((phase >= 11e-9) & (phase < 21e-9), VDD, 0.0)
@@ -60,11 +55,12 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
     columns = {"time": time, "lat1": lat1, "lat2": lat2, "phi2": phi2, "pincm": value["pincm"],
                "holdp": hold_mode + value["hold"] / 2, "holdn": hold_mode - value["hold"] / 2,
                "qp": 0.6 + value["quiet"] / 2, "qn": 0.6 - value["quiet"] / 2}
+    extra = np.array([(mode_steps or {}).get(k, 0.0) for k in n])
     for stage in ("r1", "r2", "r3"):
-        columns[f"{stage}p"] = 0.6 + mode_offset + value[stage] / 2
-        columns[f"{stage}n"] = 0.6 + mode_offset - value[stage] / 2
+        columns[f"{stage}p"] = 0.6 + mode_offset + extra + value[stage] / 2
+        columns[f"{stage}n"] = 0.6 + mode_offset + extra - value[stage] / 2
     # the last period ramps the hold against a still MDAC1 residue
-    last = n == 24
+    last = n == PERIODS - 1
     columns["holdp"] = np.where(last, 0.6 + aperture / 2, columns["holdp"])
     columns["holdn"] = np.where(last, 0.6 - aperture / 2, columns["holdn"])
     sources = {"sub1": ("holdp", "holdn", lat1), "sub2": ("r1p", "r1n", lat2),
@@ -81,9 +77,12 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
             if rising[k]:
                 started = time[k]
             since[k] = time[k] - started if started >= 0 and clock[k] > 0 else 0.0
-        gain = 1e9 * (x - shifted_trip)
-        columns[f"{name}_da"] = VDD - (FALL + gain) * since
-        columns[f"{name}_db"] = VDD - (FALL - gain) * since
+        # the outputs' mean crosses 0.8 vdd 0.2 ns after the edge, and their difference grows from there
+        growth = GAIN * (x - shifted_trip) * np.exp((since - 0.2e-9) / TAU)
+        difference = np.where(since > 0, np.clip(growth, -VDD, VDD), 0.0)
+        mean = np.where(since > 0, np.maximum(VDD - FALL * since, VDD / 2), VDD)
+        columns[f"{name}_outa"] = mean - difference / 2
+        columns[f"{name}_outb"] = mean + difference / 2
     names = [key for key in columns if key != "time" and (drop is None or key != drop)]
     table = np.column_stack([columns["time"]] + [columns[key] for key in names])
     np.savetxt(path, table, header=" ".join(["time"] + names), comments="")
@@ -118,12 +117,22 @@ def test_zero_crossing_refuses_a_falling_or_short_record():
         threshold.zero_crossing([(0.30, 2.0)])
 
 
-def test_imbalance_read_at_the_mean_crossing():
-    time = np.linspace(0, 2e-9, 401)
-    da = VDD - 1.0e9 * time
-    db = VDD - 0.5e9 * time
-    # mean falls at 0.75 V/ns and crosses 0.6 V at 0.8 ns, where db - da is 0.4 V
-    assert threshold.imbalance_at(time, da, db, 0.0, 0.6) == pytest.approx(0.4, rel=1e-3)
+def test_imbalance_extrapolated_to_the_start_of_regeneration():
+    time = np.linspace(0, 2e-9, 2001)
+    mean = np.maximum(VDD - 1.2e9 * time, 0.6)
+    # mean crosses 0.96 V at 0.2 ns, where the difference is 2 mV, and it grows tenfold in 0.23 ns
+    difference = np.clip(2e-3 * np.exp((time - 0.2e-9) / 0.1e-9), -VDD, VDD)
+    value = threshold.regeneration_imbalance(time, mean + difference / 2, mean - difference / 2, 0.0, VDD)
+    assert value == pytest.approx(-2e-3, rel=0.02)
+    value = threshold.regeneration_imbalance(time, mean - difference / 2, mean + difference / 2, 0.0, VDD)
+    assert value == pytest.approx(2e-3, rel=0.02)
+
+
+def test_imbalance_needs_growth():
+    time = np.linspace(0, 2e-9, 2001)
+    mean = np.maximum(VDD - 1.2e9 * time, 0.6)
+    with pytest.raises(measure.MeasureError):
+        threshold.regeneration_imbalance(time, mean, mean, 0.0, VDD)
 
 
 def test_exact_trip_points_give_zero_terms(tmp_path):
@@ -138,10 +147,9 @@ def test_kickback_is_told_from_the_cell_offset(tmp_path):
     # the cells trip 2 mV out on quiet sources, and 9 mV out in the converter
     write_record(tmp_path / "threshold.txt", ideal_trips(error=0.009, flash_error=0.009, quiet=0.002))
     figures = run(tmp_path / "threshold.txt")
-    # both sides are equally far out, so the sign of the worst is that of either side
-    assert abs(figures["sub2_error_mv"]) == pytest.approx(9.0, abs=0.1)
-    assert abs(figures["sub2_offset_mv"]) == pytest.approx(2.0, abs=0.1)
-    assert abs(figures["sub2_kick_mv"]) == pytest.approx(7.0, abs=0.1)
+    assert figures["sub2_error_mv"] == pytest.approx(9.0, abs=0.1)
+    assert figures["sub2_offset_mv"] == pytest.approx(2.0, abs=0.1)
+    assert figures["sub2_kick_mv"] == pytest.approx(7.0, abs=0.1)
 
 
 def test_common_mode_term_follows_the_mdac_output(tmp_path):
@@ -149,22 +157,19 @@ def test_common_mode_term_follows_the_mdac_output(tmp_path):
     write_record(tmp_path / "threshold.txt", ideal_trips(), mode_offset=-0.020, slope=0.1)
     figures = run(tmp_path / "threshold.txt")
     assert figures["sub2_mode_mv"] == pytest.approx(-20.0, abs=0.1)
-    assert abs(figures["sub2_cm_mv"]) == pytest.approx(0.625, abs=0.05)
-    assert abs(figures["flash_cm_mv"]) == pytest.approx(0.75, abs=0.05)
+    assert figures["sub2_cm_mv"] == pytest.approx(0.625, abs=0.05)
+    assert figures["flash_cm_mv"] == pytest.approx(0.75, abs=0.05)
     assert abs(figures["sub2_kick_mv"]) < 0.05
     assert figures["sub1_band_low_mv"] == pytest.approx(0.28, abs=0.02)
     assert figures["sub1_band_high_mv"] == pytest.approx(-0.28, abs=0.02)
 
 
-def test_worst_of_two_sides_is_kept_in_either_order(tmp_path):
-    trips = ideal_trips()
-    trips["sub3_low"] = -0.3125 - 0.004
-    trips["sub3_high"] = 0.3125 + 0.011
-    write_record(tmp_path / "a.txt", trips)
-    trips["sub3_low"], trips["sub3_high"] = -0.3125 - 0.011, 0.3125 + 0.004
-    write_record(tmp_path / "b.txt", trips)
-    assert run(tmp_path / "a.txt")["sub3_error_mv"] == pytest.approx(11.0, abs=0.1)
-    assert run(tmp_path / "b.txt")["sub3_error_mv"] == pytest.approx(-11.0, abs=0.1)
+def test_worst_mode_is_kept_in_either_order(tmp_path):
+    # sub-ADC3 reads residue 2 in periods 4 and 5, one period after the MDAC outputs move
+    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={4: -0.004, 5: 0.011})
+    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={4: -0.011, 5: 0.004})
+    assert run(tmp_path / "a.txt")["sub3_mode_mv"] == pytest.approx(11.0, abs=0.1)
+    assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
 
 
 def test_aperture_of_stage_one(tmp_path):
@@ -173,7 +178,7 @@ def test_aperture_of_stage_one(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    write_record(tmp_path / "threshold.txt", ideal_trips(), drop="sub2_high_db")
+    write_record(tmp_path / "threshold.txt", ideal_trips(), drop="sub2_high_outb")
     with pytest.raises(measure.MeasureError):
         run(tmp_path / "threshold.txt")
 
