@@ -22,9 +22,9 @@ Rrefn tap_src refn 4k
 Crefn refn 0 1p
 
 * SIGNAL PAIR
-* The differential input rises by 2 mV a period from -60 mV, stepping during reset.
-Binp inp_src 0 v = 0.6 + 0.5 * (-60m + 2m * (floor((time + 25n) / 50n) - 1))
-Binn inn_src 0 v = 0.6 - 0.5 * (-60m + 2m * (floor((time + 25n) / 50n) - 1))
+* The differential input rises by 2 mV a period from -40 mV, stepping during reset.
+Binp inp_src 0 v = 0.6 + 0.5 * (-40m + 2m * (floor((time + 25n) / 50n) - 1))
+Binn inn_src 0 v = 0.6 - 0.5 * (-40m + 2m * (floor((time + 25n) / 50n) - 1))
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 Cinp inp 0 100f
@@ -37,18 +37,18 @@ Cqb qb 0 20f
 
 .control
 save v(vddd) v(q)
-tran 0.1n 3.1u
+tran 0.1n 2.1u
 
 * The offset is taken midway between the last low and the first high decision. A rising
 * staircase also carries the history effect of the latch, about -2 mV.
 let half = v(vddd)[0] / 2
 let step = 0
 let found = 0
-while step lt 61
+while step lt 41
   let tnow = (65 + 50 * step) * 1e-9
   meas tran level find v(q) at=$&tnow
   if (found eq 0) and (level gt half)
-    let offset_mv = -60 + 2 * step - 1
+    let offset_mv = -40 + 2 * step - 1
     let found = 1
   end
   let step = step + 1

@@ -21,6 +21,7 @@ FAMILIES = ["sub1", "sub2", "sub3", "flash"]
 
 WINDOW = 0.030              # events within this of the ideal threshold take part in the fit
 INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
+DECIDED = 2e-9              # the latch has settled this long after its clock edge
 SETTLE_SPAN = 1e-9          # residue movement over this span before the latch counts as aperture
 REGENERATION = 0.8          # regeneration is timed from where the latch outputs' mean falls below this share of vdd
 SEARCH = 3e-9               # the growth window lies within this time of that instant
@@ -91,13 +92,14 @@ def zero_crossing(points):
 
 
 def evaluations(data, name, clock, pair, ideal, vdd):
-    """(input, common mode, residue movement, imbalance, pin common mode) at every clock edge.
+    """(input, common mode, residue movement, imbalance, pin common mode, decision) at every clock edge.
 
     The imbalance is read only near the ideal threshold, since a large overdrive saturates the latch
     before its growth can be fitted.
     """
     time = data["time"]
     edges = measure.rising_edges(time, data[clock], vdd / 2)
+    edges = edges[edges + DECIDED <= time[-1]]
     if edges.size == 0:
         raise measure.MeasureError(f"{name}: its clock never rises")
     plus, minus = data[pair[0]], data[pair[1]]
@@ -110,7 +112,8 @@ def evaluations(data, name, clock, pair, ideal, vdd):
     outa, outb = data[f"{name}_outa"], data[f"{name}_outb"]
     imbalances = [regeneration_imbalance(time, outa, outb, edge, vdd) if abs(x - ideal) < WINDOW else None
                   for edge, x in zip(edges, inputs)]
-    return list(zip(inputs, modes, moved, imbalances, pins))
+    highs = measure.sample_at(time, outb - outa, edges + DECIDED) > vdd / 2
+    return list(zip(inputs, modes, moved, imbalances, pins, highs))
 
 
 def near(rows, ideal, pins=None):
@@ -120,7 +123,24 @@ def near(rows, ideal, pins=None):
 
 
 def threshold(rows, ideal, pins=None):
-    return zero_crossing([(row[0], row[3]) for row in near(rows, ideal, pins)])
+    """Trip point from the evaluations near a threshold.
+
+    When every evaluation decided the same way, the trip point lies beyond them, and the input of the
+    one nearest to it is returned as a bound.
+    """
+    used = near(rows, ideal, pins)
+    if not used:
+        raise measure.MeasureError("no evaluation near the threshold")
+    highs = [row[0] for row in used if row[5]]
+    lows = [row[0] for row in used if not row[5]]
+    if not highs:
+        return max(lows)
+    if not lows:
+        return min(highs)
+    if max(lows) > min(highs):
+        raise measure.MeasureError("decisions do not follow the input")
+    found = zero_crossing([(row[0], row[3]) for row in used])
+    return min(max(found, max(lows)), min(highs))
 
 
 def aperture(data, vdd):
@@ -150,10 +170,11 @@ def figures(data, vdd):
 
     # sub-ADC1 at both ends of the pins' common-mode band gives the slope against the hold's mode
     target = ideal["sub1_high"]
-    low_end = threshold(rows["sub1_high"], target, VCM - BAND)
-    high_end = threshold(rows["sub1_high"], target, VCM + BAND)
-    out["sub1_band_low_mv"] = (low_end - target) * 1e3
-    out["sub1_band_high_mv"] = (high_end - target) * 1e3
+    out["sub1_band_low_mv"] = (threshold(rows["sub1_high"], target, VCM - BAND) - target) * 1e3
+    out["sub1_band_high_mv"] = (threshold(rows["sub1_high"], target, VCM + BAND) - target) * 1e3
+    # the slope is fitted to the imbalance even where the decisions do not straddle the threshold
+    low_end, high_end = (zero_crossing([(row[0], row[3]) for row in near(rows["sub1_high"], target, pins)])
+                         for pins in (VCM - BAND, VCM + BAND))
     low_mode = np.mean([row[1] for row in near(rows["sub1_high"], target, VCM - BAND)])
     high_mode = np.mean([row[1] for row in near(rows["sub1_high"], target, VCM + BAND)])
     if high_mode - low_mode < BAND:

@@ -172,6 +172,17 @@ def test_worst_mode_is_kept_in_either_order(tmp_path):
     assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
 
 
+def test_trip_beyond_both_brackets_is_bounded(tmp_path):
+    # both sub-ADC2 evaluations decide low, so the figure is the upper bracket, not an extrapolation
+    trips = ideal_trips()
+    trips["sub2_high"] = 0.3125 + 0.030
+    write_record(tmp_path / "threshold.txt", trips)
+    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(12.0, abs=0.05)
+    trips["sub2_high"] = 0.3125 - 0.030
+    write_record(tmp_path / "threshold.txt", trips)
+    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(-12.0, abs=0.05)
+
+
 def test_aperture_of_stage_one(tmp_path):
     write_record(tmp_path / "threshold.txt", ideal_trips(), aperture=0.006)
     assert run(tmp_path / "threshold.txt")["sub1_aperture_mv"] == pytest.approx(6.0, abs=0.05)
