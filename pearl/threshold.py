@@ -27,6 +27,9 @@ REGENERATION = 0.8          # regeneration is timed from where the latch outputs
 SEARCH = 3e-9               # the growth window lies within this time of that instant
 GROWTH_LOW = 1e-3           # growth window, V of latch output difference
 GROWTH_HIGH = 0.1           # top of the growth window, share of vdd
+PERIOD = 50e-9
+CLOCK_START = 10e-9         # first rising clock edge of the deck
+RAMP_PERIOD = 8             # the deck's period with the input ramp
 BAND = 0.009                # common-mode band of the input pins
 BAND_TOLERANCE = 0.003
 VCM = 0.6
@@ -152,9 +155,11 @@ def aperture(data, vdd):
     time = data["time"]
     latches = measure.rising_edges(time, data["lat1"], vdd / 2)
     falls = measure.rising_edges(time, -data["phi2"], -vdd / 2)
+    start = CLOCK_START + RAMP_PERIOD * PERIOD
+    latches = latches[(latches > start) & (latches < start + PERIOD)]
     if latches.size == 0 or falls.size == 0:
-        raise measure.MeasureError("no stage-1 latch or amplification phase")
-    latch = latches[-1]
+        raise measure.MeasureError("no stage-1 latch or amplification phase in the ramp period")
+    latch = latches[0]
     ends = falls[falls > latch]
     if ends.size == 0:
         raise measure.MeasureError("the last amplification phase does not end")

@@ -6,7 +6,7 @@ from pearl import measure, threshold
 VDD = 1.2
 PERIOD = 50e-9
 STEP = 0.05e-9
-PERIODS = 15
+PERIODS = 17
 FALL = 1.2e9                 # V/s of the latch outputs' mean after the clock rises
 TAU = 0.1e-9                 # regeneration time constant
 GAIN = 0.05                  # latch difference per volt of overdrive where the outputs' mean crosses 0.8 vdd
@@ -17,17 +17,17 @@ def schedule():
     rows = []
     for n in range(PERIODS):
         row = {"hold": 0.0, "pincm": 0.6, "r1": 0.0, "r2": 0.0, "r3": 0.0, "quiet": 0.0}
-        if n in (2, 3):
-            row["r1"] = 0.3005 + 0.024 * (n - 2)
+        if 2 <= n <= 7:
+            row["hold"] = 0.3005 + 0.024 * (n % 2 == 1)
+            row["pincm"] = {2: 0.6, 3: 0.6, 4: 0.591, 5: 0.591, 6: 0.609, 7: 0.609}[n]
+        if n in (9, 10):
+            row["r1"] = 0.3005 + 0.024 * (n - 9)
             row["quiet"] = row["r1"]
-        if n in (4, 5):
-            row["r2"] = 0.3005 + 0.024 * (n - 4)
-        if n in (6, 7):
-            row["r3"] = 0.363 + 0.024 * (n - 6)
+        if n in (11, 12):
+            row["r2"] = 0.3005 + 0.024 * (n - 11)
+        if n in (13, 14):
+            row["r3"] = 0.363 + 0.024 * (n - 13)
             row["quiet"] = row["r3"]
-        if 8 <= n <= 13:
-            row["hold"] = 0.3005 + 0.024 * (n % 2)
-            row["pincm"] = {8: 0.6, 9: 0.6, 10: 0.591, 11: 0.591, 12: 0.609, 13: 0.609}[n]
         rows.append(row)
     return rows
 
@@ -59,8 +59,8 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
     for stage in ("r1", "r2", "r3"):
         columns[f"{stage}p"] = 0.6 + mode_offset + extra + value[stage] / 2
         columns[f"{stage}n"] = 0.6 + mode_offset + extra - value[stage] / 2
-    # the last period ramps the hold against a still MDAC1 residue
-    last = n == PERIODS - 1
+    # period 8 ramps the hold against a still MDAC1 residue
+    last = n == 8
     columns["holdp"] = np.where(last, 0.6 + aperture / 2, columns["holdp"])
     columns["holdn"] = np.where(last, 0.6 - aperture / 2, columns["holdn"])
     sources = {"sub1": ("holdp", "holdn", lat1), "sub2": ("r1p", "r1n", lat2),
@@ -165,9 +165,9 @@ def test_common_mode_term_follows_the_mdac_output(tmp_path):
 
 
 def test_worst_mode_is_kept_in_either_order(tmp_path):
-    # sub-ADC3 reads residue 2 in periods 4 and 5, one period after the MDAC outputs move
-    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={4: -0.004, 5: 0.011})
-    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={4: -0.011, 5: 0.004})
+    # sub-ADC3 reads residue 2 in periods 11 and 12
+    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={11: -0.004, 12: 0.011})
+    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={11: -0.011, 12: 0.004})
     assert run(tmp_path / "a.txt")["sub3_mode_mv"] == pytest.approx(11.0, abs=0.1)
     assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
 
