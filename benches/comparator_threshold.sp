@@ -16,33 +16,35 @@ Rpd pd_src pd 50
 * SCHEDULE
 * One sample a period, n = 0 to 14, taken on phi1e falling near 35 + 50 n ns. Each stage's decisions
 * are set by the bench rather than by its sub-ADC, so that the next residue can be placed beside the
-* upper outer threshold of the next sub-ADC. Each threshold is bracketed by two samples 12 mV either
-* side of its ideal value, and every other residue of a sample is kept inside its range. The lower
-* outer comparators mirror the upper ones and are not run, to keep the bench short. The MDAC tests
-* come last, because the output common mode needs about eight periods to settle from the operating point.
+* upper outer threshold of the next sub-ADC. Each threshold is bracketed by two samples, 8 mV below and
+* 32 mV above its ideal value, because kickback only raises it, and every other residue of a sample is
+* kept inside its range. The lower outer comparators mirror the upper ones and are not run, to keep the
+* bench short. The MDAC tests come last, because the output common mode needs about eight periods to
+* settle from the operating point.
 *   n 0-1    warm-up at zero
-*   n 2-7    input at 300.5 and 324.5 mV (sub-ADC1), input common mode 0.6, 0.591 and 0.609 V
+*   n 2-7    input at 304.5 and 344.5 mV (sub-ADC1), input common mode 0.6, 0.591 and 0.609 V
 *   n 8      input ramp of 28 mV/ns through zero at the sampling edge (sub-ADC1 aperture)
-*   n 9-10   residue 1 at 300.5 and 324.5 mV (sub-ADC2), quiet pair at the same levels
-*   n 11-12  residue 2 at 300.5 and 324.5 mV (sub-ADC3)
-*   n 13-14  residue 3 at 363 and 387 mV (flash), quiet pair at the same levels
-Vdiff diff 0 pwl(0 0 112n 0 112.5n 300.5m 162n 300.5m 162.5n 324.5m 212n 324.5m 212.5n 300.5m
-+ 262n 300.5m 262.5n 324.5m 312n 324.5m 312.5n 300.5m 362n 300.5m 362.5n 324.5m 412n 324.5m 412.5n -0.28
-+ 425n -0.28 445n 0.28 462n 0.28 462.5n 75.125m 512n 75.125m 512.5n 81.125m 562n 81.125m 562.5n 18.78125m
-+ 612n 18.78125m 612.5n 20.28125m 662n 20.28125m 662.5n 5.671875m 712n 5.671875m 712.5n 6.046875m
-+ 762n 6.046875m 762.5n 0)
+*   n 9-10   residue 1 at 304.5 and 344.5 mV (sub-ADC2), quiet pair at the same levels
+*   n 11-12  residue 2 at 304.5 and 344.5 mV (sub-ADC3)
+*   n 13-14  residue 3 at 367 and 407 mV (flash), quiet pair at the same levels
+Vdiff diff 0 pwl(0 0 112n 0 112.5n 304.5m 162n 304.5m 162.5n 344.5m 212n 344.5m 212.5n 304.5m
++ 262n 304.5m 262.5n 344.5m 312n 344.5m 312.5n 304.5m 362n 304.5m 362.5n 344.5m 412n 344.5m 412.5n -0.28
++ 425n -0.28 445n 0.28 462n 0.28 462.5n 76.125m 512n 76.125m 512.5n 86.125m 562n 86.125m 562.5n 19.03125m
++ 612n 19.03125m 612.5n 21.53125m 662n 21.53125m 662.5n 5.734375m 712n 5.734375m 712.5n 6.359375m
++ 762n 6.359375m 762.5n 0)
 Vmode mode 0 pwl(0 0.6 212n 0.6 212.5n 0.591 312n 0.591 312.5n 0.609 412n 0.609 412.5n 0.6)
-Vquiet quiet 0 pwl(0 0 462n 0 462.5n 300.5m 512n 300.5m 512.5n 324.5m 562n 324.5m 562.5n 0 662n 0
-+ 662.5n 363m 712n 363m 712.5n 387m 762n 387m 762.5n 0)
+Vquiet quiet 0 pwl(0 0 462n 0 462.5n 304.5m 512n 304.5m 512.5n 344.5m 562n 344.5m 562.5n 0 662n 0
++ 662.5n 367m 712n 367m 712.5n 407m 762n 407m 762.5n 0)
 
 * Stage codes, each from -3 to 3. MDAC1 takes code 1 in phi2 of period n, MDAC2 code 2 in phi1 of
 * period n + 1 and MDAC3 code 3 in phi2 of period n + 1, so each changes while its MDAC samples.
 Vcode1 code1 0 pwl(0 0 120n 0 120.5n 2 170n 2 170.5n 3 220n 3 220.5n 2 270n 2 270.5n 3 320n 3
 + 320.5n 2 370n 2 370.5n 3 420n 3 420.5n 0)
-Vcode2 code2 0 pwl(0 0 145n 0 145.5n 2 195n 2 195.5n -2 245n -2 245.5n 2 295n 2 295.5n -2 345n -2
-+ 345.5n 2 395n 2 395.5n -2 445n -2 445.5n 0 495n 0 495.5n 2 595n 2 595.5n 0)
-Vcode3 code3 0 pwl(0 0 170n 0 170.5n -1 220n -1 220.5n 1 270n 1 270.5n -1 320n -1 320.5n 1 370n 1
-+ 370.5n -1 420n -1 420.5n 1 470n 1 470.5n 0 520n 0 520.5n 1 570n 1 570.5n 2 720n 2 720.5n 0)
+Vcode2 code2 0 pwl(0 0 145n 0 145.5n 2 195n 2 195.5n -1 245n -1 245.5n 2 295n 2 295.5n -1 345n -1
++ 345.5n 2 395n 2 395.5n -1 445n -1 445.5n 0 495n 0 495.5n 2 545n 2 545.5n 3 595n 3 595.5n 0)
+Vcode3 code3 0 pwl(0 0 170n 0 170.5n -1 220n -1 220.5n 0 270n 0 270.5n -1 320n -1 320.5n 0 370n 0
++ 370.5n -1 420n -1 420.5n 0 470n 0 470.5n 0 520n 0 520.5n 2 570n 2 570.5n -1 620n -1 620.5n 2
++ 670n 2 670.5n 3 720n 3 720.5n 0)
 
 * INPUT PINS
 * 50 ohm a side, as the converter's bench source.

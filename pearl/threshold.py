@@ -19,7 +19,7 @@ WATCHED = [
 ]
 FAMILIES = ["sub1", "sub2", "sub3", "flash"]
 
-WINDOW = 0.030              # events within this of the ideal threshold take part in the fit
+WINDOW = 0.045              # events within this of the ideal threshold take part in the fit
 INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
 DECIDED = 2e-9              # the latch has settled this long after its clock edge
 SETTLE_SPAN = 1e-9          # residue movement over this span before the latch counts as aperture

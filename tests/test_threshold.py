@@ -18,15 +18,15 @@ def schedule():
     for n in range(PERIODS):
         row = {"hold": 0.0, "pincm": 0.6, "r1": 0.0, "r2": 0.0, "r3": 0.0, "quiet": 0.0}
         if 2 <= n <= 7:
-            row["hold"] = 0.3005 + 0.024 * (n % 2 == 1)
+            row["hold"] = 0.3045 + 0.040 * (n % 2 == 1)
             row["pincm"] = {2: 0.6, 3: 0.6, 4: 0.591, 5: 0.591, 6: 0.609, 7: 0.609}[n]
         if n in (9, 10):
-            row["r1"] = 0.3005 + 0.024 * (n - 9)
+            row["r1"] = 0.3045 + 0.040 * (n - 9)
             row["quiet"] = row["r1"]
         if n in (11, 12):
-            row["r2"] = 0.3005 + 0.024 * (n - 11)
+            row["r2"] = 0.3045 + 0.040 * (n - 11)
         if n in (13, 14):
-            row["r3"] = 0.363 + 0.024 * (n - 13)
+            row["r3"] = 0.367 + 0.040 * (n - 13)
             row["quiet"] = row["r3"]
         rows.append(row)
     return rows
@@ -175,12 +175,12 @@ def test_worst_mode_is_kept_in_either_order(tmp_path):
 def test_trip_beyond_both_brackets_is_bounded(tmp_path):
     # both sub-ADC2 evaluations decide low, so the figure is the upper bracket, not an extrapolation
     trips = ideal_trips()
-    trips["sub2_high"] = 0.3125 + 0.030
+    trips["sub2_high"] = 0.3125 + 0.040
     write_record(tmp_path / "threshold.txt", trips)
-    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(12.0, abs=0.05)
-    trips["sub2_high"] = 0.3125 - 0.030
+    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(32.0, abs=0.05)
+    trips["sub2_high"] = 0.3125 - 0.020
     write_record(tmp_path / "threshold.txt", trips)
-    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(-12.0, abs=0.05)
+    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(-8.0, abs=0.05)
 
 
 def test_aperture_of_stage_one(tmp_path):
