@@ -1,25 +1,25 @@
 .subckt comparator inp inn refp refn clk frz q qb vdda vssa vddd vssd
 
 * STRONGARM
-XMtail tail clk vssa vssa sg13_lv_nmos w=6u l=0.13u      ; minimum L, only device across vdda in reset, 32 nA at ff_hot
-XMinp da inp tail vssa sg13_lv_nmos w=2.7u l=0.8u      ; 2.2 um^2, the four inputs give about 5 mV of offset
-XMrefn da refn tail vssa sg13_lv_nmos w=2.7u l=0.8u     ; threshold pair equal to signal pair
-XMinn db inn tail vssa sg13_lv_nmos w=2.7u l=0.8u      ; matches XMinp
-XMrefp db refp tail vssa sg13_lv_nmos w=2.7u l=0.8u     ; threshold pair equal to signal pair
-XMna outa outb da vssa sg13_lv_nmos w=3u l=0.3u         ; 0.8 of its Vth mismatch reaches the input
-XMnb outb outa db vssa sg13_lv_nmos w=3u l=0.3u         ; matches XMna
-XMpa outa outb vdda vdda sg13_lv_pmos w=2u l=0.2u        ; slightly long L, regeneration near mid-rail
-XMpb outb outa vdda vdda sg13_lv_pmos w=2u l=0.2u        ; slightly long L, regeneration near mid-rail
+XMtail tail clk vssa vssa sg13_lv_nmos w=4u l=0.13u      ; minimum L, only device across vdda in reset
+XMinp da inp tail vssa sg13_lv_nmos w=1.35u l=0.6u       ; 0.81 um^2 for offset, narrow for less kickback
+XMrefn da refn tail vssa sg13_lv_nmos w=1.35u l=0.6u     ; threshold pair equal to signal pair
+XMinn db inn tail vssa sg13_lv_nmos w=1.35u l=0.6u       ; 0.81 um^2 for offset, narrow for less kickback
+XMrefp db refp tail vssa sg13_lv_nmos w=1.35u l=0.6u     ; threshold pair equal to signal pair
+XMna outa outb da vssa sg13_lv_nmos w=1.5u l=0.25u       ; L above minimum for lower Vth at ss_cold
+XMnb outb outa db vssa sg13_lv_nmos w=1.5u l=0.25u       ; L above minimum for lower Vth at ss_cold
+XMpa outa outb vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
+XMpb outb outa vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
 
 * KICKBACK COMPENSATION
 * The integrating nodes fall by a supply at evaluation and pull every input gate down through Cgd.
 * The signal comes from an amplifier output of a few hundred fF while the thresholds sit on 1 pF taps,
 * so the two pairs would see different common-mode shifts and scale the threshold (about +50 mV at
 * +312.5 mV). Each input therefore gets the same charge back from the rising clock.
-XCkp inp clk cap_cmim w=1.77u l=1.77u       ; about 4.7 fF, in proportion to the input width
-XCkn inn clk cap_cmim w=1.77u l=1.77u
-XCkrp refp clk cap_cmim w=1.77u l=1.77u
-XCkrn refn clk cap_cmim w=1.77u l=1.77u
+XCkp inp clk cap_cmim w=1.25u l=1.25u       ; about 2.5 fF, cancels about 3 fC of kick
+XCkn inn clk cap_cmim w=1.25u l=1.25u
+XCkrp refp clk cap_cmim w=1.25u l=1.25u
+XCkrn refn clk cap_cmim w=1.25u l=1.25u
 
 * PRECHARGE
 XMra outa clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns to precharge
@@ -35,14 +35,14 @@ XMrdb db clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u       ; clears the memory of 
 * shift is about 2.5 mV, at 2.5 um about 4.5 mV.
 XMqp1 q qb vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, narrow for leakage
 XMqp2 q outa hq vddd sg13_lv_pmos w=1.5u l=0.13u         ; narrow, see above
-XMqp3 hq frz vddd vddd sg13_lv_pmos w=5u l=0.13u        ; wide, in series with the narrow set device
-XMqn1 q qb mq vssd sg13_lv_nmos w=3u l=0.13u            ; qb falls only after q rises, so this path is wide
+XMqp3 hq frz vddd vddd sg13_lv_pmos w=5u l=0.13u         ; wide, in series with the narrow set device
+XMqn1 q qb mq vssd sg13_lv_nmos w=3u l=0.13u             ; q falls only after qb rises, so this path is wide
 XMqn2 mq outa vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMqn1
-XMqn3 mq frz vssd vssd sg13_lv_nmos w=3u l=0.13u        ; series with XMqn1
+XMqn3 mq frz vssd vssd sg13_lv_nmos w=3u l=0.13u         ; series with XMqn1
 XMbp1 qb q vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, narrow for leakage
 XMbp2 qb outb hqb vddd sg13_lv_pmos w=1.5u l=0.13u       ; narrow, see above
-XMbp3 hqb frz vddd vddd sg13_lv_pmos w=5u l=0.13u       ; wide, in series with the narrow set device
-XMbn1 qb q mqb vssd sg13_lv_nmos w=3u l=0.13u           ; q falls only after qb rises, so this path is wide
+XMbp3 hqb frz vddd vddd sg13_lv_pmos w=5u l=0.13u        ; wide, in series with the narrow set device
+XMbn1 qb q mqb vssd sg13_lv_nmos w=3u l=0.13u            ; qb falls only after q rises, so this path is wide
 XMbn2 mqb outb vssd vssd sg13_lv_nmos w=1.5u l=0.13u     ; series with XMbn1
-XMbn3 mqb frz vssd vssd sg13_lv_nmos w=3u l=0.13u       ; series with XMbn1
+XMbn3 mqb frz vssd vssd sg13_lv_nmos w=3u l=0.13u        ; series with XMbn1
 .ends comparator
