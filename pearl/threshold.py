@@ -61,14 +61,18 @@ def regeneration_imbalance(time, outa, outb, start, vdd):
     reference = float(time[begin - 1] + (mean[begin - 1] - level) / (mean[begin - 1] - mean[begin])
                       * (time[begin] - time[begin - 1]))
     size = np.abs(difference)
-    window = np.nonzero((time >= reference) & (time < reference + SEARCH)
-                        & (size > GROWTH_LOW) & (size < GROWTH_HIGH * vdd))[0]
-    if window.size < 2:
+    # the growth window ends where the difference leaves the small-signal range and reaches back over
+    # the points of the same sign above the floor, past any early glitch of the clock edge
+    beyond = np.nonzero((time >= reference) & (time < reference + SEARCH) & (size >= GROWTH_HIGH * vdd))[0]
+    if beyond.size == 0:
         raise measure.MeasureError(f"no growth window after {start * 1e9:.2f} ns")
-    gaps = np.nonzero(np.diff(window) > 1)[0]
-    if gaps.size:
-        window = window[:gaps[0] + 1]
-    if window.size < 2:
+    last = beyond[0] - 1
+    first = last
+    while (first - 1 >= 0 and time[first - 1] >= reference and size[first - 1] > GROWTH_LOW
+           and np.sign(difference[first - 1]) == np.sign(difference[last])):
+        first -= 1
+    window = np.arange(first, last + 1)
+    if window.size < 2 or size[last] <= GROWTH_LOW:
         raise measure.MeasureError(f"growth window too short after {start * 1e9:.2f} ns")
     rate, intercept = np.polyfit(time[window], np.log(size[window]), 1)
     if rate <= 0:
