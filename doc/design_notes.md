@@ -31,6 +31,47 @@ schematic simulation unless a note says otherwise.
 - **Loop gain.** The differential loop gain at 100 kHz is 50 to 52 dB (mdac1_loop to mdac3_loop, tt),
   limited by the NMOS output resistance near 0.3 V of drain bias. The static gain error of stage 1, about
   0.25 %, is 0.16 LSB referred to the input.
+- **Output common mode across corners.** The sink trim at tt left the CM loop to supply the corner-dependent
+  difference between the folding node's sources and sinks, about 1 to 2 uA, which the 49 uS of A_s gm_cm
+  in ota1 turns into 20 to 40 mV. The trim deck of the tool, run at every corner with the input pair at vdd/4, gave
+  +13 to +15 mV at ss_cold and -6 to -11 mV at ff_hot for ota1 to ota3. The sink gate now comes from a
+  replica of one half of the folding node: half the tail through an input device, a top source under its
+  cascode and half the split through a steering device, each at its own drain voltage, into a diode of one
+  sink's width. Attempts, same deck (tt / ss_cold / ff_hot, worst of ota1 to ota3):
+  - replica input device gated by vcp: +1.3 / +8.8 / -2.7 mV. vcp moves from 0.32 V to 0.61 V across
+    corners, so the replica tail saw a different drain voltage from the real one, and the trim at tt
+    absorbed the difference.
+  - gated by vbn: -2.6 / -20.3 / +5.8 mV. At ss_cold the tail sits close to triode, and a drain 64 mV
+    off moved the output by 14 mV.
+  - gated by a quarter of vdh from an rppd divider (vcmi is a quarter of vdda): -2.3 / -5.5 / +4.4 mV.
+  - the same with the sink width on a 0.01 um grid, where a 0.05 um step of a 24 um sink was about
+    3 mV: -0.6 / -3.9 / +4.4 mV (ota1 -0.1 / -2.1 / +3.1). The rest comes from drain voltages that the
+    replica does not copy exactly (top source 7 mV, sink 11 mV at ss_cold).
+  The replica adds five MOS and the divider to each amplifier and 80 uA to ota1, and the headers grew to
+  76, 40 and 32 um. The tool now takes 5 fF for each comparator input (AC run of the cell in reset),
+  where it had 3 fF. Margins with the amplifiers and comparator as committed (mdac1_loop to mdac3_loop,
+  differential / common mode, tt, ss_cold, ff_hot):
+
+  | Loop | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | MDAC1 | 69.5 / 78.7 | 70.1 / 77.3 | 67.2 / 78.7 |
+  | MDAC2 | 70.0 / 78.3 | 69.1 / 77.8 | 69.0 / 77.7 |
+  | MDAC3 | 74.4 / 80.0 | 72.0 / 79.6 | 72.9 / 79.4 |
+
+- **Output common mode in switched operation (open).** The threshold bench showed the MDAC2 and MDAC3
+  outputs 18 and 31 mV below vcm at their comparators' latch instants at tt, with MDAC1 near vcm. Each
+  output rose by 35 to 116 mV in its sampling phase, and the CM loop pulled it back with overshoot while
+  amplifying. A bench of MDAC2 alone with its real next stage, bias block and phase generator (tt) gave
+  0.637 V at the end of sampling and 0.591 V at the end of amplification. The charge of the 1 um
+  sense-side CMFB switches lands on refresh capacitors of 5 to 17 fF. Narrowed to 0.3 um they give 0.610 V
+  and 0.598 V at tt, 0.595 V and 0.589 V at ss_cold, 0.623 V and 0.604 V at ff_hot (same bench, amplifiers
+  sized for the 2.2 um^2 comparator). At the latch instants in the threshold bench (tt, committed cell)
+  MDAC1 to MDAC3 sat 4.2, 10.6 and 9.5 mV below vcm. The 3 mV aimed at is not met: the rest is the static
+  replica error above and the part of the sampling-phase excursion that the CM loop, crossing over at 22
+  to 35 MHz, has not removed 23 ns later.
+- **CMFB charge in power-down.** The outputs are now tied to vcm and the sense node to vssa while pd is
+  high, by minimum transmission gates and one NMOS in each amplifier, so the sense capacitors keep their
+  working charge and the output common mode starts at its level.
 - **Loop break in the product.** The first amplifier opened its common-mode loop for the probe through a
   pass device whose multiplier the bench set, a test switch inside the block that an extracted netlist would
   lose. The feedback return (vfbp, vfbn) and the CMFB link (cms, cmg) are now pins of each MDAC, joined in
@@ -54,14 +95,62 @@ schematic simulation unless a note says otherwise.
 - **Ladder switch.** A minimum-length PMOS at vrefp showed about 230 ohm even at 40 um and put taps 6 mV
   off. The power-down switch is a 40 um NMOS at the vrefn end (about 30 ohm), and the taps are within
   1.2 mV at tt (ladder_taps).
-- **Offset above its budget (open).** The offset sigma is 14.6 mV over 8 fixed-seed samples at tt
-  (comparator_offset), against 8 mV. Input devices and the rest of the latch give about 6.5 mV each. Inputs
-  of 1.6 um^2 gave 11.7 mV but doubled the kickback, so the 0.81 um^2 inputs were kept. Three sigma then
-  takes 44 mV of the 62.5 mV redundancy against the 24 mV line of the budget. This stands open for the
-  mismatch work, together with the kickback below.
-- **Kickback shift (open).** The outer thresholds move by 15 to 22 mV with a 1 pF hold capacitor behind
-  100 ohm, depending on the input sequence, against the 10 mV line for ladder and kickback. A 3 pF hold
-  capacitor removed every error at a 15 mV margin.
+- **Offset above its budget (open).** The offset sigma is 10.1 mV over 30 fixed-seed samples at tt
+  (comparator_offset, 0.81 um^2 inputs), against 8 mV. A 10 mV shift on one gate moved the trip point by
+  7.5 mV for an input device, 6.0 mV for a latch NMOS, 2.5 mV for a latch PMOS and under 0.5 mV for the
+  precharge and SR devices (0.5 mV steps, tt), so a latch NMOS counts 0.8 of an input device, but the
+  four input devices dominate. Attempts:
+  - inputs 2/0.8 um, latch NMOS 2/0.3 um, PMOS 2/0.2 um, tail 5 um: 9.5 mV over 10 samples, 1.12 ns for
+    2 mV at ss_cold (comparator_decide).
+  - inputs 4/0.8 um, latch NMOS 3/0.5 um: 1.56 ns at ss_cold, dropped.
+  - inputs 4/0.6 um, tail 8 um: the decide bench's 2 mV steps no longer flipped it at ss_cold, because
+    the kickback and its compensation no longer balanced, and the tail leaked 39 nA at ff_hot. Dropped.
+  - inputs 2.7/0.6 um, latch NMOS 3/0.3 um, tail 6 um: 1.05 ns, and the same 9.4 mV over the same 10
+    draws as the first attempt, whose inputs had the same area.
+  - inputs 2.7/0.8 um (2.2 um^2), the rest as before: **6.97 mV over 30 samples** at tt, 1.07 ns at
+    ss_cold, 32 nA in reset at ff_hot, compensation capacitors of 4.7 fF. Each input presents 10.4 fF in
+    reset against 5.0 fF (AC run of the cell). The threshold bench then put every outer threshold more
+    than 32 mV high at tt, against 20 to 39 mV with 0.81 um^2 inputs (see the kickback note below), so
+    this cell was not kept.
+  The offset and the kickback pull the input area in opposite directions while sub-ADC1 reads 1 pF and
+  the later sub-ADCs read a residue whose sampling capacitors have just been switched off.
+- **Decision time (open).** Wider devices in the SR latch's set paths, where the second output waits for
+  the first, gave 1.09 ns for 2 mV at ss_cold against 1.11 ns, and 26.5 nA in reset at ff_hot against
+  22.8 nA (comparator_decide). This is the cell now, still above 1 ns.
+- **Freeze with a few microvolts of input (review D4).** comparator_freeze searches the input at ss_cold
+  by bisection over 14 runs down to a 4.9 uV window around the trip point of a sub-ADC1 comparator,
+  clocked by the phase generator, driving an MDAC1 DAC slice and a kit flip-flop on clk_dig. Every run
+  gave the same level at the DAC plates at the end of phi2 and at the flip-flop: freeze_mismatches = 0
+  (first resized cell, inputs 2/0.8 um). Even 4.9 uV from the trip point the decision ends before phi2
+  rises 2.8 ns after the latch edge, so the held state never reaches the DAC.
+- **Threshold bench.** comparator_threshold runs the three MDACs, sub-ADC1 behind its bootstrapped 1 pF
+  holds, sub-ADC2, sub-ADC3, the flash, the ladder, the bias block and the phase generator as in the top
+  level, with each stage's DAC code from the bench so that a residue can be placed beside an outer
+  threshold. The first version read the imbalance of the integrating nodes at mid-supply and gave +152 mV
+  on the flash at tt, an extrapolation from evaluations that had all decided low. The trip point now
+  comes from the latch outputs' regeneration, extrapolated back to its start, between two evaluations that
+  decided differently. Where both decided the same way the figure is the bracket (a bound).
+- **Kickback by the input channel charge (open).** In the converter every outer comparator decided low
+  at 12 mV above its threshold at tt. A sub-ADC1 hold lost 9 % of its differential value and 68 mV of
+  common mode within 0.5 ns of the latch edge, and residue 3 lost up to 20 %. The input devices draw their
+  channel charge from the input when the tail turns on, and that charge follows the gate voltage, so a
+  capacitor to the clock cancels only its common part. A single cell on floating 1 pF inputs loses 1.9 %
+  of a 325 mV input (2.2 um^2 inputs), and six cells lose six times as much. Thresholds at tt (bench
+  brackets 8 mV below and 32 mV above):
+
+  | Cell | sub-ADC1 | sub-ADC2 | sub-ADC3 | flash |
+  |---|---|---|---|---|
+  | 0.81 um^2 inputs, as committed | +20.5 mV | +23.6 mV | above +34.9 mV | above +38.8 mV |
+  | 2.2 um^2 inputs | above +32 mV | above +32.3 mV | above +35.2 mV | above +39.3 mV |
+
+  With the committed cell the two comparators on quiet 100 ohm sources in the same bench trip 6.4 mV
+  (sub-ADC taps) and 3.9 mV (flash taps) low, so the taps lose part of their difference too, but less
+  than the hold and the residues. sub-ADC1's threshold moves by 1.3 mV for each mV of input common mode:
+  +32 mV or more at 9 mV below vcm and +8.0 mV at 9 mV above (review R3), because the kick also takes the
+  hold's common mode down (68 mV with the 2.2 um^2 cell), where the signal pair has little overdrive left. Sub-ADC1's
+  aperture term is 10.8 mV at 28 mV/ns.
+  Compensation capacitors sized to null the common-mode kick of one cell (7.3 fF with 2.2 um^2 inputs)
+  left sub-ADC1 to the flash above +12 mV at tt.
 
 ## Phase generator, bootstrapped switch and bias
 
