@@ -10,7 +10,9 @@ Comparator thresholds of every sub-ADC and the flash, driven and loaded as in th
 * CLOCK AND POWER-DOWN
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
 Rclk clk_src clk 50
-Vpd pd_src 0 0
+* The converter starts in power-down, where every CMFB holds its sense capacitors at their working
+* charge, so that the output common modes start near vcm.
+Vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 Rpd pd_src pd 50
 
 * SCHEDULE
@@ -19,8 +21,8 @@ Rpd pd_src pd 50
 * upper outer threshold of the next sub-ADC. Each threshold is bracketed by two samples, 8 mV below and
 * 32 mV above its ideal value, because kickback only raises it, and every other residue of a sample is
 * kept inside its range. The lower outer comparators mirror the upper ones and are not run, to keep the
-* bench short. The MDAC tests come last, because the output common mode needs about eight periods to
-* settle from the operating point.
+* bench short. The MDAC tests come last, because the bias and the refresh capacitors of the CMFB need a
+* few periods after power-down.
 *   n 0-1    warm-up at zero
 *   n 2-7    input at 304.5 and 344.5 mV (sub-ADC1), input common mode 0.6, 0.591 and 0.609 V
 *   n 8      input ramp of 28 mV/ns through zero at the sampling edge (sub-ADC1 aperture)
@@ -246,11 +248,6 @@ Xwphi2e phi2e 0 cparasitic c=30f
 Xwlat1 lat1 0 cparasitic c=30f
 Xwlat2 lat2 0 cparasitic c=30f
 Xwcmi vcmi 0 cparasitic c=30f
-
-* COMMON-MODE START
-* The CMFB sense nodes have no DC level, and from the operating point the output common mode would
-* take about 400 ns to arrive. Every MDAC output and sense link starts at its working level instead.
-.ic v(r1p)=0.6 v(r1n)=0.6 v(cm1)=0 v(r2p)=0.6 v(r2n)=0.6 v(cm2)=0 v(r3p)=0.6 v(r3n)=0.6 v(cm3)=0
 
 .options method=gear reltol=1e-3 rshunt=1e12
 

@@ -62,13 +62,13 @@ def regeneration_imbalance(time, outa, outb, start, vdd):
                       * (time[begin] - time[begin - 1]))
     size = np.abs(difference)
     # the growth window ends where the difference leaves the small-signal range and reaches back over
-    # the points of the same sign above the floor, past any early glitch of the clock edge
+    # the points of the same sign above the floor, which at ss_cold may begin before the reference
     beyond = np.nonzero((time >= reference) & (time < reference + SEARCH) & (size >= GROWTH_HIGH * vdd))[0]
     if beyond.size == 0:
         raise measure.MeasureError(f"no growth window after {start * 1e9:.2f} ns")
     last = beyond[0] - 1
     first = last
-    while (first - 1 >= 0 and time[first - 1] >= reference and size[first - 1] > GROWTH_LOW
+    while (first - 1 >= 0 and time[first - 1] > start and size[first - 1] > GROWTH_LOW
            and np.sign(difference[first - 1]) == np.sign(difference[last])):
         first -= 1
     window = np.arange(first, last + 1)

@@ -140,15 +140,30 @@ schematic simulation unless a note says otherwise.
 
   | Cell | sub-ADC1 | sub-ADC2 | sub-ADC3 | flash |
   |---|---|---|---|---|
-  | 0.81 um^2 inputs, as committed | +20.5 mV | +23.6 mV | above +34.9 mV | above +38.8 mV |
+  | 0.81 um^2 inputs, as committed | +21.6 mV | +21.0 mV | above +34.9 mV | above +38.8 mV |
   | 2.2 um^2 inputs | above +32 mV | above +32.3 mV | above +35.2 mV | above +39.3 mV |
 
-  With the committed cell the two comparators on quiet 100 ohm sources in the same bench trip 6.4 mV
-  (sub-ADC taps) and 3.9 mV (flash taps) low, so the taps lose part of their difference too, but less
-  than the hold and the residues. sub-ADC1's threshold moves by 1.3 mV for each mV of input common mode:
-  +32 mV or more at 9 mV below vcm and +8.0 mV at 9 mV above (review R3), because the kick also takes the
-  hold's common mode down (68 mV with the 2.2 um^2 cell), where the signal pair has little overdrive left. Sub-ADC1's
-  aperture term is 10.8 mV at 28 mV/ns.
+  With the committed cell the two comparators on quiet 100 ohm sources in the same bench trip 4.7 mV
+  (sub-ADC taps) low and 1.3 mV (flash taps) high, so the taps lose part of their difference too, but
+  less than the hold and the residues. sub-ADC1's threshold moves by 1.2 mV for each mV of input common
+  mode at tt (review R3), because the kick also takes the hold's common mode down (68 mV with the
+  2.2 um^2 cell), where the signal pair has little overdrive left. The committed cell at every corner
+  (comparator_threshold, upper outer thresholds; "above" marks a bound set by the upper bracket):
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | sub-ADC1 threshold, pins at vcm | +21.6 mV | above +32 mV | +4.7 mV |
+  | sub-ADC1 threshold, pins 9 mV below / above vcm | above +32 / +10.8 mV | above +32 / +29.8 mV | +17.3 / +3.7 mV |
+  | sub-ADC1 aperture at 28 mV/ns | 10.8 mV | 22.2 mV | 6.8 mV |
+  | sub-ADC2 threshold | +21.0 mV | above +32.9 mV | +17.8 mV |
+  | sub-ADC3 threshold | above +34.9 mV | above +33.1 mV | above +35.3 mV |
+  | flash threshold | above +38.8 mV | above +35.8 mV | above +39.0 mV |
+  | MDAC1 / MDAC2 / MDAC3 output common mode at the latch | -4.2 / -10.6 / -9.5 mV | -2.4 / +17.5 / +29.5 mV | +6.2 / -2.0 / -2.7 mV |
+
+  The tt and ff_hot runs started from an operating point with the MDAC outputs and sense links set by
+  .ic. At ss_cold that start stopped with "timestep too small" on the reference inductor 1.6 ns in, so the
+  bench now starts in power-down, where the CMFB holds its working charge, and the ss_cold column comes
+  from that version. The bench takes about 12 CPU minutes a corner, more than the few minutes aimed at.
   Compensation capacitors sized to null the common-mode kick of one cell (7.3 fF with 2.2 um^2 inputs)
   left sub-ADC1 to the flash above +12 mV at tt.
 
