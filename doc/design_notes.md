@@ -120,8 +120,8 @@ schematic simulation unless a note says otherwise.
 - **Freeze with a few microvolts of input (review D4).** comparator_freeze searches the input at ss_cold
   by bisection over 14 runs down to a 4.9 uV window around the trip point of a sub-ADC1 comparator,
   clocked by the phase generator, driving an MDAC1 DAC slice and a kit flip-flop on clk_dig. Every run
-  gave the same level at the DAC plates at the end of phi2 and at the flip-flop: freeze_mismatches = 0
-  (first resized cell, inputs 2/0.8 um). Even 4.9 uV from the trip point the decision ends before phi2
+  gave the same level at the DAC plates at the end of phi2 and at the flip-flop: freeze_mismatches = 0,
+  with the first resized cell (inputs 2/0.8 um) and with the committed cell. Even 4.9 uV from the trip point the decision ends before phi2
   rises 2.8 ns after the latch edge, so the held state never reaches the DAC.
 - **Threshold bench.** comparator_threshold runs the three MDACs, sub-ADC1 behind its bootstrapped 1 pF
   holds, sub-ADC2, sub-ADC3, the flash, the ladder, the bias block and the phase generator as in the top
@@ -145,7 +145,7 @@ schematic simulation unless a note says otherwise.
 
   With the committed cell the two comparators on quiet 100 ohm sources in the same bench trip 4.7 mV
   (sub-ADC taps) low and 1.3 mV (flash taps) high, so the taps lose part of their difference too, but
-  less than the hold and the residues. sub-ADC1's threshold moves by 1.2 mV for each mV of input common
+  less than the hold and the residues. sub-ADC1's threshold moves by 1.3 mV for each mV of input common
   mode at tt (review R3), because the kick also takes the hold's common mode down (68 mV with the
   2.2 um^2 cell), where the signal pair has little overdrive left. The committed cell at every corner
   (comparator_threshold, upper outer thresholds; "above" marks a bound set by the upper bracket):
