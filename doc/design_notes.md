@@ -117,12 +117,12 @@ schematic simulation unless a note says otherwise.
 - **Decision time (open).** Wider devices in the SR latch's set paths, where the second output waits for
   the first, gave 1.09 ns for 2 mV at ss_cold against 1.11 ns, and 26.5 nA in reset at ff_hot against
   22.8 nA (comparator_decide). This is the cell now, still above 1 ns.
-- **Freeze with a few microvolts of input (review D4).** comparator_freeze searches the input at ss_cold
-  by bisection over 14 runs down to a 4.9 uV window around the trip point of a sub-ADC1 comparator,
-  clocked by the phase generator, driving an MDAC1 DAC slice and a kit flip-flop on clk_dig. Every run
-  gave the same level at the DAC plates at the end of phi2 and at the flip-flop: freeze_mismatches = 0,
-  with the first resized cell (inputs 2/0.8 um) and with the committed cell. Even 4.9 uV from the trip point the decision ends before phi2
-  rises 2.8 ns after the latch edge, so the held state never reaches the DAC.
+- **Freeze with a few microvolts of input (review D4).** comparator_freeze searches the input at ss_cold by
+  bisection over 14 runs down to a 4.9 uV window around the trip point of a sub-ADC1 comparator, clocked by
+  the phase generator, driving an MDAC1 DAC slice and a kit flip-flop on clk_dig. Every run gave the same
+  level at the DAC plates at the end of phi2 and at the flip-flop: freeze_mismatches = 0, with the first
+  resized cell (inputs 2/0.8 um) and with the committed cell. Even 4.9 uV from the trip point the decision
+  ends before phi2 rises 2.8 ns after the latch edge, so the held state never reaches the DAC.
 - **Threshold bench.** comparator_threshold runs the three MDACs, sub-ADC1 behind its bootstrapped 1 pF
   holds, sub-ADC2, sub-ADC3, the flash, the ladder, the bias block and the phase generator as in the top
   level, with each stage's DAC code from the bench so that a residue can be placed beside an outer
