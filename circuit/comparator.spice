@@ -35,14 +35,14 @@ XMrdb db clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u       ; clears the memory of 
 * shift is about 2.5 mV, at 2.5 um about 4.5 mV.
 XMqp1 q qb vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, narrow for leakage
 XMqp2 q outa hq vddd sg13_lv_pmos w=1.5u l=0.13u         ; narrow, see above
-XMqp3 hq frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u       ; wide, in series with the narrow set device
-XMqn1 q qb mq vssd sg13_lv_nmos w=1.5u l=0.13u           ; drives the 20 fF output load
+XMqp3 hq frz vddd vddd sg13_lv_pmos w=5u l=0.13u         ; wide, in series with the narrow set device
+XMqn1 q qb mq vssd sg13_lv_nmos w=3u l=0.13u             ; q falls only after qb rises, so this path is wide
 XMqn2 mq outa vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMqn1
-XMqn3 mq frz vssd vssd sg13_lv_nmos w=1.5u l=0.13u       ; series with XMqn1
+XMqn3 mq frz vssd vssd sg13_lv_nmos w=3u l=0.13u         ; series with XMqn1
 XMbp1 qb q vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper only, narrow for leakage
 XMbp2 qb outb hqb vddd sg13_lv_pmos w=1.5u l=0.13u       ; narrow, see above
-XMbp3 hqb frz vddd vddd sg13_lv_pmos w=2.5u l=0.13u      ; wide, in series with the narrow set device
-XMbn1 qb q mqb vssd sg13_lv_nmos w=1.5u l=0.13u          ; drives the 20 fF output load
+XMbp3 hqb frz vddd vddd sg13_lv_pmos w=5u l=0.13u        ; wide, in series with the narrow set device
+XMbn1 qb q mqb vssd sg13_lv_nmos w=3u l=0.13u            ; qb falls only after q rises, so this path is wide
 XMbn2 mqb outb vssd vssd sg13_lv_nmos w=1.5u l=0.13u     ; series with XMbn1
-XMbn3 mqb frz vssd vssd sg13_lv_nmos w=1.5u l=0.13u      ; series with XMbn1
+XMbn3 mqb frz vssd vssd sg13_lv_nmos w=3u l=0.13u        ; series with XMbn1
 .ends comparator
