@@ -26,7 +26,9 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 
 * A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The step
 * limit of 2 ns stays below the logic's output delay (logic_cosim.inc), so d_cosim never cuts a step back.
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+* KLU, because with Sparse 1.3 and the bridges present, a step from a clock edge sometimes failed to
+* converge at every size down to the minimum ("Timestep too small").
+.options klu method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .tran 0.1n 3.605u 0 2n
 
 .control
