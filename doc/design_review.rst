@@ -4,7 +4,8 @@ Design review
 The plan of pearl_adc was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the CPU time of the longest run), and each finding below was shown with a failing case.
-The plan was then fixed, and no limit was eased. A second reading of the plan added the cases R1 to R3.
+The plan was then fixed, and no limit was eased. A second reading of the plan added the cases R1 to R3, and
+a review of the first converter that landed added R4 to R8.
 
 Each row names the test or run that covers it. A row whose cover is not built yet says so, and its
 part stands in ``signoff/pending``.
@@ -46,14 +47,18 @@ part stands in ``signoff/pending``.
      - degrades SNDR
      - Each stage's decisions are frozen at the start of its amplification phase by the comparator's gated
        SR latch, and both the DAC and pearl_correct read the frozen value.
-     - Covered in the next step of the work by a comparator bench with a few microvolts of input at
-       ss_cold. Not built yet.
+     - ``comparator_freeze`` at ss_cold: the real phase generator, a DAC slice and a kit flip-flop on
+       clk_dig, with the input searched to within 4.9 uV of the trip point. The DAC and the flip-flop
+       read the same level in every run.
    * - D5
      - A common-mode difference between the signal and threshold pairs scales the comparator threshold.
      - degrades margin
-     - Every used ladder tap is decoupled by at least 1 pF, and the redundancy budget carries a 6 mV line.
-     - Covered in the next step of the work by a threshold bench at two common modes and the output
-       common mode printed by ``mdac1_settle``. Not built yet.
+     - Every used ladder tap is decoupled by at least 1 pF, the redundancy budget carries a 6 mV line, and
+       the amplifiers' output common mode is held at vcm at every corner (R4).
+     - ``comparator_threshold`` at every corner, which names the common-mode term of each family's outer
+       threshold (``sub2_cm_mv`` and the like) and the MDAC output common mode at the latch
+       (``sub2_mode_mv``). The outer thresholds are still outside the redundancy, mainly through the input
+       devices' channel charge, and these rows stand in ``signoff/pending``.
    * - D6
      - The rule that no two terminals are more than 1.32 V apart cannot hold for a bootstrapped switch.
      - contradiction in the plan
@@ -123,8 +128,20 @@ part stands in ``signoff/pending``.
        overruns the redundancy.
      - degrades SNDR
      - The pins' common mode must lie within 9 mV of the reference midpoint (vcm). The port table states it.
-     - A sub-ADC1 threshold check at both ends of that band is not built yet and stands in
-       ``signoff/pending``.
+     - ``comparator_threshold`` at every corner gives sub-ADC1's +312.5 mV threshold with the pins' common
+       mode 9 mV below and above vcm (``sub1_band_low_mv``, ``sub1_band_high_mv``). The threshold moves
+       about 1.3 mV for each mV at tt, and the rows stand in ``signoff/pending``.
+   * - R4
+     - With the bias block, the MDAC1 output common mode sat 19 to 40 mV from vcm at ss_cold and ff_hot,
+       because the common-mode loop had to supply the folding mirrors' corner-dependent imbalance through a
+       49 uS steering pair. The two-pair comparators then moved the +312.5 mV threshold by up to 12 mV.
+     - degrades margin
+     - The folding sinks take their bias from a replica of half the folding node, the CMFB switches beside
+       the sense node are narrower, and in power-down the outputs are tied to vcm and the sense node to
+       vssa. The static output common mode is within 4.4 mV of vcm at every corner.
+     - The sizing tool's trim deck at every corner, and ``comparator_threshold`` (``sub2_mode_mv``,
+       ``sub3_mode_mv``, ``flash_mode_mv``). In switched operation MDAC2 and MDAC3 still sit up to 30 mV
+       from vcm at the latch at ss_cold, and those rows stand in ``signoff/pending``.
    * - R5
      - The loop benches fed the amplifiers 10 uA and vcmi from ideal sources, while the bias block gives
        6.5 uA and 0.262 V at ss_cold. MDAC1's differential margin there was 70.7 degrees on the ideal

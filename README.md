@@ -79,13 +79,16 @@ is `SIGNOFF OPEN` at best, because pending rows remain.
 ## Tools
 
 The project needs, on the PATH: ngspice (with XSPICE d_cosim and the ivlng bridge), Icarus Verilog,
-Yosys with read_slang, Python 3 with NumPy and pytest, and the sign-off command `signoff`. The IHP SG13G2
-PDK is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's
-benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+Yosys with read_slang, KLayout (with the kit's SG13_dev PCells), Python 3 with NumPy, gdstk and pytest,
+and the sign-off command `signoff`, which runs KLayout's DRC deck and Magic and netgen for LVS and
+extraction. The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the
+specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off.
 
 ## Use
 
-The main job, the 64-conversion sine on transistors at the typical corner, prints SNDR, SFDR and power:
+The main job, the 64-conversion sine on transistors at the typical corner, prints SNDR, SFDR and power,
+and each stage's residue and threshold figures:
 
 ```
 make sine
@@ -99,8 +102,10 @@ make test
 
 `make netlists` rebuilds the device tables and the amplifier netlists into `build/netlists/`, and
 `make update-netlists` copies them into `circuit/`. CI rebuilds them and the sign-off run checks that the
-committed netlists equal the rebuilt ones. `make bench BENCH=mdac1_loop CORNER=ss_cold` runs one bench at
-one corner, and `make signoff` runs the whole sign-off.
+committed netlists equal the rebuilt ones. `make layout` draws MDAC1 into `build/layout/mdac1.gds`
+(`doc/mdac1_layout.png` shows it), and `signoff run signoff/mdac1.toml` signs the drawn block off.
+`make bench BENCH=mdac1_loop CORNER=ss_cold` runs one bench at one corner, `make transfer` runs the
+static transfer of each MDAC at the three corners, and `make signoff` runs the whole sign-off.
 
 ## CPU
 
@@ -128,9 +133,10 @@ is not met yet.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, sizes with their reasons; ota1 to ota3 and mdac_units are generated |
+| layout/ | the MDAC1 layout script and its KLayout helpers |
 | rtl/ | pearl_correct and its single-vector wrapper for d_cosim |
-| benches/ | ngspice decks of the sign-off rows and the design benches |
+| benches/ | ngspice decks of the sign-off rows and the design benches (`benches/design.toml`) |
 | pearl/ | sizing tool, measurements of the benches, gate-netlist converter |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the tool and the measurements |
-| doc/ | design review, design notes, sizing notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests of the tool and the measurements, planted faults |
+| doc/ | design review, design notes, sizing notes, layout picture |

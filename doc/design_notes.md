@@ -283,10 +283,29 @@ schematic simulation unless a note says otherwise.
   mdac1_settle one failed outright, because the MIM plates behind open switches and the CMFB sense nodes
   float at DC. `rshunt=1e12` gives every node a 1 Tohm path: the operating point then converged by dynamic
   gmin stepping in 13 s.
-- **Step limit and d_cosim.** A 2 ns step limit cut the timepoints but ngspice then rejected steps after
-  the Icarus shim had advanced, and the shim stopped with "time reversal" errors (81 in one run). At
-  0.25 ns and 0.5 ns they still occurred. The whole-converter benches with d_cosim keep a 0.1 ns limit,
-  which gave none in 72 conversions. The other benches use a step limit of 0.2 ns or more.
+- **Step limit and d_cosim.** A 2 ns step limit cut the timepoints, but ngspice rejected steps after the
+  Icarus shim had advanced, and the shim stopped with "time reversal" errors, so the first cut kept a
+  0.1 ns limit (32 to 35 s a conversion). With the limit at 2 ns and the logic's output delay also at
+  2 ns, a run stopped with "Timestep too small" 2.07 ns after a clock edge (KLU, tt, at 357 ns, repeatable).
+  d_cosim schedules an output at its input time plus the delay, so an input at the start of a full 2 ns
+  step put the output a rounding error after the step's end. The same deck with a 2.5 ns delay passed that
+  instant. The logic's output delay is now 3 ns against the 2 ns limit.
+- **Timestep too small with Sparse 1.3.** With the delay fixed, runs on the default solver still stopped
+  at or near a clock edge (tt: 2.705 us, 3.055 us and, with `xmu=0.45`, 1.907 us, each repeatable), with
+  every step size down to the minimum failing to converge in 100 iterations. The same deck without any
+  XSPICE element passed 2.715 us, and the bridges alone, without the logic, stopped at 907.5 ns in a
+  shortened deck. Neither the bridge delay (1 or 50 ps) nor the d_cosim queue (128 or 4,096 events)
+  changed that stop, while KLU passed it. Loading the bridged nodes with the logic's pin capacitance moved
+  the stop but did not remove it. The d_cosim benches now use KLU, which completed every full run we made
+  (72 conversions at tt, twice).
+- **Cost a conversion.** With the 2 ns limit, the RC early offsets in the phase generator and KLU, 72
+  conversions and the operating point at tt took 1,342 s of CPU (83,422 Newton iterations, 14,340
+  accepted and 4,442 rejected timepoints), about 18.6 s a conversion and 1,160 iterations, against the
+  first cut's 45 s and 1,942 iterations. That figure was taken on the 8-core machine with six other
+  simulations running. About 150 of the 175 accepted timepoints a conversion fall in the 5 to 10 ns
+  after each clock edge.
+  Gear instead of trap took 1.5 times the CPU on 24 conversions (618 s against 416 s). mdac1_settle now
+  holds stage 1 and its next stage only, at a 1 ns limit.
 - **Slow common-mode start.** From the operating point the MDAC1 output common mode starts near 0.08 V and
   reaches 0.6 V only after about 400 ns (diagnostic run at tt), because the CMFB sense node has no DC level
   and the refresh capacitor moves it by a fifth of the error each cycle. adc_sine discards its first
