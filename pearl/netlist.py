@@ -93,8 +93,9 @@ class Sizes:
         self.c_refresh = self.c_sense / 2
 
     def sink_width(self):
-        # A 0.05 um step of a 24 um sink is 3 mV of output common mode in the smaller amplifiers.
-        return grid(FINGER_UM * self.sink_fingers * self.sink_scale, 0.01)
+        # A 0.05 um step of a 24 um sink is 3 mV of output common mode in the smaller amplifiers. Each
+        # finger stays on the 10 nm grid, which the kit's PCell draws its contacts to.
+        return self.sink_fingers * grid(FINGER_UM * self.sink_scale, 0.01)
 
     def supply_current(self):
         return (UNIT_CURRENT * 3 + 3 * self.id1 + 2 * self.i_split + self.i_split / 2 + 3 * self.i_top
