@@ -28,7 +28,7 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 * limit of 2 ns stays below the logic's output delay (logic_cosim.inc), so d_cosim never cuts a step back.
 * KLU, because with Sparse 1.3 and the bridges present, a step from a clock edge sometimes failed to
 * converge at every size down to the minimum ("Timestep too small").
-.options klu method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+.options klu method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 cshunt=1e-16
 .tran 0.1n 3.605u 0 2n
 
 .control

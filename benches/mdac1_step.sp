@@ -49,7 +49,7 @@ Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm d1 d2 d3 d4 d5 d6
 
 * Every node gets 1 Gohm to ground: with 1 Tohm the operating point of the extracted netlist failed
 * at ss_cold in every stepping method.
-.options method=gear reltol=1e-3 rshunt=1e9
+.options method=gear reltol=1e-3 rshunt=1e9 cshunt=1e-16
 
 .control
 set wr_singlescale
@@ -58,7 +58,7 @@ save v(phi2) v(r1p) v(r1n)
 foreach input 0.49 -0.49 0.06 -0.06
   alterparam vind = $input
   reset
-  tran 0.2n 432n 0 1n
+  tran 0.2n 432n
   let vres = v(r1p) - v(r1n)
   wrdata settle_{$input}.txt phi2 vres
 end
