@@ -51,8 +51,9 @@ Xref vinp_ref vinn_ref vrefp_ref vrefn_ref vcm_ref clk_ref pd_ref clk_dig_ref
 
 * A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The step
 * limit of 2 ns stays below the logic's output delay (logic_cosim.inc), so d_cosim never cuts a step back.
-* KLU, because with Sparse 1.3 and the bridges present, a step from a clock edge sometimes failed to
-* converge at every size down to the minimum ("Timestep too small").
+* With the bridges present, a step from a clock edge sometimes failed to converge at every size down
+* to the minimum ("Timestep too small"), with either solver. 0.1 fF from every node to ground, less than
+* any wire, took the runs past each such edge, and KLU is the faster solver here.
 .options klu method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 cshunt=1e-16
 .tran 0.1n 1.805u 0 2n
 

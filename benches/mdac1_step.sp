@@ -48,7 +48,8 @@ Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm d1 d2 d3 d4 d5 d6
 + db1 db2 db3 db4 db5 db6 phi1 phi1b phi1e phi1eb phi2 phi2b ib1 pd pdb vdda 0 vddd 0 mdac1
 
 * Every node gets 1 Gohm to ground: with 1 Tohm the operating point of the extracted netlist failed
-* at ss_cold in every stepping method.
+* at ss_cold in every stepping method. The 0.1 fF to ground on every node and the 0.2 ns step limit
+* keep the reference inductors' inner nodes from stopping the run with "Timestep too small".
 .options method=gear reltol=1e-3 rshunt=1e9 cshunt=1e-16
 
 .control

@@ -296,8 +296,11 @@ schematic simulation unless a note says otherwise.
   XSPICE element passed 2.715 us, and the bridges alone, without the logic, stopped at 907.5 ns in a
   shortened deck. Neither the bridge delay (1 or 50 ps) nor the d_cosim queue (128 or 4,096 events)
   changed that stop, while KLU passed it. Loading the bridged nodes with the logic's pin capacitance moved
-  the stop but did not remove it. The d_cosim benches now use KLU, which completed every full run we made
-  (72 conversions at tt, twice).
+  the stop but did not remove it. After the comparator, amplifier and bootstrap changes, KLU stopped the
+  same way (tt at 1.807 us, ff_hot at 1.355 us), and so did Gear (ff_hot, 1.155 us) and a 10 aF node
+  shunt (ff_hot, 1.205 us). With `cshunt=1e-16`, 0.1 fF from every node to ground, both of those decks
+  passed the instants where they had stopped. The cause inside the simulator was not found: ngspice names
+  no node ("cause unrecorded"). The d_cosim benches use KLU and the 0.1 fF shunt.
 - **Cost a conversion.** With the 2 ns limit, the RC early offsets in the phase generator and KLU, 72
   conversions and the operating point at tt took 1,342 s of CPU (83,422 Newton iterations, 14,340
   accepted and 4,442 rejected timepoints), about 18.6 s a conversion and 1,160 iterations, against the
