@@ -25,12 +25,10 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 .include $ROOT/benches/logic_cosim.inc
 
 * A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The step
-* limit of 2 ns stays below the logic's output delay (logic_cosim.inc), so d_cosim never cuts a step back.
-* With the bridges present, a step from a clock edge sometimes failed to converge at every size down
-* to the minimum ("Timestep too small"), with either solver. 0.1 fF from every node to ground, less than
-* any wire, took the runs past each such edge, and KLU is the faster solver here.
-.options klu method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 cshunt=1e-16
-.tran 0.1n 3.605u 0 2n
+* limit stays at 0.1 ns, well under the logic's output delay (logic_cosim.inc). With a 2 ns limit a run
+* sometimes stopped at a clock edge with "Timestep too small", see the design notes.
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+.tran 0.1n 3.605u
 
 .control
 save v(vdda) v(vddd) v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(valid) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)

@@ -50,12 +50,10 @@ Xref vinp_ref vinn_ref vrefp_ref vrefn_ref vcm_ref clk_ref pd_ref clk_dig_ref
 + vdda 0 vddd 0 pearl_adc
 
 * A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The step
-* limit of 2 ns stays below the logic's output delay (logic_cosim.inc), so d_cosim never cuts a step back.
-* With the bridges present, a step from a clock edge sometimes failed to converge at every size down
-* to the minimum ("Timestep too small"), with either solver. 0.1 fF from every node to ground, less than
-* any wire, took the runs past each such edge, and KLU is the faster solver here.
-.options klu method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 cshunt=1e-16
-.tran 0.1n 1.805u 0 2n
+* limit stays at 0.1 ns, well under the logic's output delay (logic_cosim.inc). With a 2 ns limit a run
+* sometimes stopped at a clock edge with "Timestep too small", see the design notes.
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+.tran 0.1n 1.805u
 
 .control
 save v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(clk_dig_ref) v(r1_1) v(r1_2) v(r1_3) v(r1_4) v(r1_5) v(r1_6) v(r2_1) v(r2_2) v(r2_3) v(r2_4) v(r2_5) v(r2_6) v(r3_1) v(r3_2) v(r3_3) v(r3_4) v(r3_5) v(r3_6) v(rf1) v(rf2) v(rf3) v(rf4) v(rf5) v(rf6) v(rf7)

@@ -97,8 +97,8 @@ part stands in ``signoff/pending``.
        on 2 cores.
      - blocks CI on a 2-core machine
      - At most 15 s a conversion, adc_sine gets 60 minutes and starts settled, adc_wake stops 1.6 us after
-       release. The whole-converter benches step at up to 2 ns under a 3 ns logic delay, the phase
-       generator's early offsets are RC ramps, and mdac1_settle holds stage 1 and its load only.
+       release. The phase generator's early offsets are RC ramps and mdac1_settle holds stage 1 and its
+       load only. A 2 ns step limit was tried and not kept (R8), so the target is not met.
      - The measured cost per conversion and the core-minutes of each bench in the README, and the CI wall
        time.
    * - D12
@@ -164,10 +164,11 @@ part stands in ``signoff/pending``.
      - The bench's entry lists ``error_mv`` under ``as_printed``.
      - ``mdac1_settle`` at every corner.
    * - R8
-     - A 0.1 ns step limit, kept for d_cosim, made a conversion cost 32 to 35 s, and a 2 ns limit with the
+     - A 0.1 ns step limit, kept for d_cosim, makes a conversion cost 32 to 35 s, and a 2 ns limit with the
        logic delay at 2 ns stopped runs with "Timestep too small".
      - blocks CI on a 2-core machine
-     - The logic's output delay (3 ns) is longer than the step limit (2 ns), so no output can land a
-       rounding error after a step.
-     - Every whole-converter run at every corner and mismatch sample in the sign-off run.
-
+     - The logic's output delay (3 ns) is longer than any step. A 2 ns limit under it halved the Newton
+       iterations but still stopped some runs at a clock edge with either solver, so the whole-converter
+       benches keep 0.1 ns, and the cost target stays open.
+     - Every whole-converter run at every corner and mismatch sample in the sign-off run, and the cost
+       figures in the README.

@@ -299,16 +299,18 @@ schematic simulation unless a note says otherwise.
   the stop but did not remove it. After the comparator, amplifier and bootstrap changes, KLU stopped the
   same way (tt at 1.807 us, ff_hot at 1.355 us), and so did Gear (ff_hot, 1.155 us) and a 10 aF node
   shunt (ff_hot, 1.205 us). With `cshunt=1e-16`, 0.1 fF from every node to ground, both of those decks
-  passed the instants where they had stopped. The cause inside the simulator was not found: ngspice names
-  no node ("cause unrecorded"). The d_cosim benches use KLU and the 0.1 fF shunt.
+  passed the instants where they had stopped, but the full ff_hot run with it stopped at 2.355 us. The
+  cause inside the simulator was not found: ngspice names no node ("cause unrecorded"). The d_cosim
+  benches therefore keep the 0.1 ns limit, Sparse 1.3 and trap, with which no run of the first cut
+  stopped, and the cost target of 15 s a conversion stands unmet.
 - **Cost a conversion.** With the 2 ns limit, the RC early offsets in the phase generator and KLU, 72
   conversions and the operating point at tt took 1,342 s of CPU (83,422 Newton iterations, 14,340
   accepted and 4,442 rejected timepoints), about 18.6 s a conversion and 1,160 iterations, against the
   first cut's 45 s and 1,942 iterations. That figure was taken on the 8-core machine with six other
   simulations running. About 150 of the 175 accepted timepoints a conversion fall in the 5 to 10 ns
-  after each clock edge.
-  Gear instead of trap took 1.5 times the CPU on 24 conversions (618 s against 416 s). mdac1_settle now
-  holds stage 1 and its next stage only, at a 1 ns limit.
+  after each clock edge. Gear instead of trap took 1.5 times the CPU on 24 conversions (618 s against
+  416 s). These figures are for the 2 ns limit, which the d_cosim benches do not use (above).
+  mdac1_settle now holds stage 1 and its next stage only, at a 1 ns limit.
 - **Slow common-mode start.** From the operating point the MDAC1 output common mode starts near 0.08 V and
   reaches 0.6 V only after about 400 ns (diagnostic run at tt), because the CMFB sense node has no DC level
   and the refresh capacitor moves it by a fifth of the error each cycle. adc_sine discards its first
