@@ -57,20 +57,22 @@ Three numbers in `pearl/design.py` come from the loop testbenches rather than fr
 - Equation 3 is solved for 76 degrees, which lands near 73 to 75 degrees in simulation once the folding and mirror poles are counted.
 - The common-mode loop is set to cross over at 0.45 of the differential one. At 0.8 the stage 1 common-mode margin was 66 degrees at tt.
 
-The sink width of every amplifier is trimmed by an operating-point run at tt, because mirror ratios at unequal drain voltages miss by a few percent and the small split current turns that into tens of millivolts of output common mode. After the trim the error is under 3 mV at tt.
+The folding sinks take their gate voltage from a replica of half the folding node (top source with its cascode, half the tail through an input device at the input common mode, and half the split as steered at balance), so the sinks follow the sources at every corner. The sink width is then trimmed by an operating-point run at tt, in whole 10 nm steps of each finger because the layout's PCells draw contacts on that grid. The trimmed output common mode is within 4.3 mV of vcm at tt and within 4.4 mV at the other corners.
 
 ## Loop results
 
-The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` hold the real MDAC in its amplification phase (static phases, DAC halves at the references through their switches) with its real next stage: MDAC2 sampling and sub-ADC2 for MDAC1, MDAC3 and sub-ADC3 for MDAC2, and the flash for MDAC3. Tian's probes break the differential loop at the feedback return and the common-mode loop at the CMFB link, and the benches print `pm_diff_deg` and `pm_cm_deg`. The amplifier bias is an ideal 10 uA in these benches. Figures are from `signoff sim signoff/pearl_adc.toml mdacN_loop --corner C` on the schematic.
+The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` hold the real MDAC in its amplification phase (static phases, DAC halves at the references through their switches) with its real next stage: MDAC2 sampling and sub-ADC2 for MDAC1, MDAC3 and sub-ADC3 for MDAC2, and the flash for MDAC3. Tian's probes break the differential loop at the feedback return and the common-mode loop at the CMFB link, and the benches print `pm_diff_deg` and `pm_cm_deg`. The bias block feeds each amplifier and its next stage, with its own vcmi, as in the converter. Figures are from `signoff sim signoff/pearl_adc.toml mdacN_loop --corner C` on the schematic.
 
 | Loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mdac1 differential PM (deg) / crossover (MHz) | 70.3 / 76.0 | 70.7 / 73.5 | 68.0 / 76.5 |
-| mdac1 common-mode PM / crossover | 70.3 / 20.8 | 71.0 / 21.2 | 68.4 / 20.0 |
-| mdac2 differential | 70.9 / 73.5 | 70.3 / 72.1 | 69.9 / 72.8 |
-| mdac2 common-mode | 75.1 / 28.1 | 76.0 / 27.6 | 73.2 / 28.0 |
-| mdac3 differential | 69.2 / 75.7 | 67.7 / 75.1 | 67.7 / 74.9 |
-| mdac3 common-mode | 78.2 / 24.4 | 77.8 / 24.6 | 77.7 / 23.8 |
+| mdac1 differential PM (deg) / crossover (MHz) | 69.4 / 74.9 | 66.5 / 56.2 | 69.8 / 95.2 |
+| mdac1 common-mode PM / crossover | 78.7 / 20.0 | 77.3 / 16.7 | 79.2 / 23.2 |
+| mdac2 differential | 69.9 / 72.6 | 67.0 / 55.5 | 70.4 / 90.4 |
+| mdac2 common-mode | 78.3 / 27.8 | 77.5 / 22.4 | 78.4 / 33.4 |
+| mdac3 differential | 74.3 / 76.7 | 70.0 / 59.0 | 74.8 / 95.7 |
+| mdac3 common-mode | 80.0 / 29.2 | 78.9 / 24.0 | 80.3 / 34.3 |
+
+With the bias block the crossover follows the bias current, which spreads from 6.5 uA at ss_cold to 14.1 uA at ff_hot, so the differential crossover at ss_cold (56 to 59 MHz) is below the 60 MHz that the plan asks. mdac1_settle still meets its row there.
 
 The differential loop gain at 100 kHz is 48 to 53 dB.
 
@@ -79,6 +81,6 @@ Power-down current of the three amplifiers together is 0.42 uA at ff_hot, from a
 ## Known limits
 
 - The loop gain at 100 kHz is 48 to 53 dB, so the static gain error of stage 1 is about 0.25%. The NMOS devices of this PDK have an Early voltage near 2 V at 0.3 V drain bias, which limits the folding node impedance.
-- The output common mode moves by about +15 mV at ss_cold and -20 mV at ff_hot, because the trim is made at tt and the split current is small.
+- In switched operation the MDAC2 and MDAC3 outputs sit up to 30 mV from vcm at their comparators' latch instant at ss_cold (comparator_threshold), because the common mode rises during sampling and the loop has not pulled it back 23 ns later.
 - With the common-mode loop opened, the rest of the amplifier has a weak positive common-mode loop through the feedback capacitors, the input pair and its tail. The open-loop phase therefore rises by 180 degrees below 10 kHz before it falls. The closed loop is stable, and the margin is read at the crossover.
 - A single finger of sg13_lv_pmos wider than about 10 um carries less current than a narrower one in this model, so every device is split into fingers of at most 4 um.
