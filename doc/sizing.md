@@ -57,7 +57,7 @@ Three numbers in `pearl/design.py` come from the loop testbenches rather than fr
 - Equation 3 is solved for 76 degrees, which lands near 73 to 75 degrees in simulation once the folding and mirror poles are counted.
 - The common-mode loop is set to cross over at 0.45 of the differential one. At 0.8 the stage 1 common-mode margin was 66 degrees at tt.
 
-The folding sinks take their gate voltage from a replica of half the folding node (top source with its cascode, half the tail through an input device at the input common mode, and half the split as steered at balance), so the sinks follow the sources at every corner. The sink width is then trimmed by an operating-point run at tt, in whole 10 nm steps of each finger because the layout's PCells draw contacts on that grid. The trimmed output common mode is within 4.3 mV of vcm at tt and within 4.4 mV at the other corners.
+The folding sinks take their gate voltage from a replica of half the folding node (top source with its cascode, half the tail through an input device at the input common mode, and half the split as steered at balance), so the sinks follow the sources at every corner. The sink width is then trimmed by an operating-point run at tt, in whole 10 nm steps of each finger because the layout's PCells draw contacts on that grid. The trimmed output common mode is within 4.3 mV of vcm at tt (the tool's trim run). With a finer trim, before the 10 nm steps, the same decks gave at most 4.4 mV at every corner.
 
 ## Loop results
 
