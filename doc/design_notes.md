@@ -322,14 +322,6 @@ schematic simulation unless a note says otherwise.
   using CPU after its operating point: the Icarus shim does not restart. The settled reference is now a
   second converter with its own sources in the same transient, and its code comes from its raw decisions.
 
-- **Drawn settling at ss_cold (open).** After the amplifiers gained their replica bias, the layout grew
-  from 644 to 737 um and mdac1_step gave 2.76 mV at ss_cold against 2 mV (0.19 mV at tt, 0.06 mV at
-  ff_hot, extracted, sign-off run of the last CI). The first sink trim after that change put 3.998 um on
-  each finger, which the PCell drew with merged Via1 and Via2 (V1.a, V2.a, M3.c1); the sizing tool now
-  keeps each finger on the 10 nm grid. With the bias block, the differential crossover at ss_cold is
-  56 MHz on the schematic, below the 60 MHz that the settling budget assumes, and the wiring of the
-  drawn block lowers it further. No attempt at this row has been made yet.
-
 ## SNDR at tt (sndr_tt, at least 52 dB)
 
 - **Attempt 1: 36.3 dB** (adc_sine, tt, schematic; SFDR 42.4 dB, 1.07 mW). The code errors of up to 5 LSB
@@ -454,3 +446,10 @@ bias block and the phase generator as schematics, and no mismatch.
 The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schematic`, run with the
 earlier 1 Tohm shunt). The extracted residue has a slow tail of 0.1 to 0.4 mV between 25 and 40 ns into
 the phase that the schematic does not show, and that tail sets the extracted figures.
+- **Drawn settling at ss_cold (open).** After the amplifiers gained their replica bias, the layout grew
+  from 644 to 737 um and mdac1_step gave 2.76 mV at ss_cold against 2 mV (0.19 mV at tt, 0.06 mV at
+  ff_hot, extracted, sign-off run of the last CI). The first sink trim after that change put 3.998 um on
+  each finger, which the PCell drew with merged Via1 and Via2 (V1.a, V2.a, M3.c1); the sizing tool now
+  keeps each finger on the 10 nm grid. With the bias block, the differential crossover at ss_cold is
+  56 MHz on the schematic, below the 60 MHz that the settling budget assumes, and the wiring of the
+  drawn block lowers it further. No attempt at this row has been made yet.
