@@ -426,8 +426,9 @@ stretched phase (0.455 V at 295 ns, 0.498 V at 320 ns, diagnostic run at tt).
 ### Figures
 
 
-All from one `signoff run signoff/mdac1.toml -j 2` on the final layout, which passed DRC (KLayout
-deck, zero errors), LVS (Magic and netgen, unique match), the planted fault and the settling row.
+The first complete layout (644.3 by 196.9 um, before the amplifiers' replica bias) passed DRC (KLayout
+deck, zero errors), LVS (Magic and netgen, unique match), the planted fault and the settling row in one
+`signoff run signoff/mdac1.toml -j 2`.
 Settling comes from mdac1_step on the extracted netlist (capacitance only) with MDAC2, sub-ADC2, the
 bias block and the phase generator as schematics, and no mismatch.
 
@@ -446,6 +447,10 @@ bias block and the phase generator as schematics, and no mismatch.
 The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schematic`, run with the
 earlier 1 Tohm shunt). The extracted residue has a slow tail of 0.1 to 0.4 mV between 25 and 40 ns into
 the phase that the schematic does not show, and that tail sets the extracted figures.
+
+The present layout is 736.9 by 240.6 um (177,290 um^2). It passes DRC, LVS and the planted fault in the
+sign-off run of the last CI, and misses the settling row at ss_cold:
+
 - **Drawn settling at ss_cold (open).** After the amplifiers gained their replica bias, the layout grew
   from 644 to 737 um and mdac1_step gave 2.76 mV at ss_cold against 2 mV (0.19 mV at tt, 0.06 mV at
   ff_hot, extracted, sign-off run of the last CI). The first sink trim after that change put 3.998 um on
