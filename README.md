@@ -36,27 +36,37 @@ vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
 
 ## Results
 
-All figures below come from one `signoff run signoff/pearl_adc.toml` of the schematic (transistor
-netlists with junction areas and estimated wire loads) in a clean clone, launched by `.ci/run`, except
-the adc_wake row, which comes from `signoff sim signoff/pearl_adc.toml adc_wake --corner C` on the same
-netlists after that bench was rebuilt. Noise is not in these figures: ngspice devices are silent in
-transient.
+The figures below are schematic (transistor netlists with junction areas and estimated wire loads),
+except the drawn MDAC1's, which are extracted. The whole-converter rows come from the sign-off run that
+`.ci/run` started in a clean clone at the end of this work (named "CI" below); the block rows come from
+`signoff sim signoff/pearl_adc.toml BENCH --corner C` on the same circuit before the last change to the
+amplifiers' sink width, which moved each sink by under 0.1 % (named "sim"). Noise is not in these
+figures, because ngspice devices are silent in transient.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 53.8 dB | 52.9 dB | **49.3 dB** | schematic |
-| SFDR, same run | (65 dB is a model stretch row) | 61.3 dB | 58.6 dB | 56.5 dB | schematic |
-| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 54.0, 51.7, 51.8 dB | | | schematic |
-| Power while converting | 8 mW at tt | 1.08 mW | 0.67 mW | 1.67 mW | schematic |
-| Power-down current, clock running (adc_sleep) | 5 uA at ff_hot | | | 2.83 uA | schematic, logic as kit cells |
-| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 238 ns | 184 ns | schematic |
-| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.028 mV | 0.053 mV | 0.072 mV | schematic, not yet extracted |
-| MDAC1 phase margin, differential / common mode | 60 deg | 70.3 / 70.3 | 70.7 / 71.0 | 68.0 / 68.4 | schematic, not yet extracted |
-| MDAC2 phase margin, differential / common mode | 60 deg | 70.9 / 75.1 | 70.3 / 76.0 | 69.9 / 73.2 | schematic |
-| MDAC3 phase margin, differential / common mode | 60 deg | 69.2 / 78.2 | 67.7 / 77.8 | 67.7 / 77.7 | schematic |
-| Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns | schematic |
+| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 53.6 dB | 53.9 dB | 53.7 dB | CI |
+| SFDR, same run | (65 dB is a model stretch row) | 62.1 dB | 57.8 dB | 60.4 dB | CI |
+| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 51.4, 52.1, **50.1 dB** | | | CI |
+| Power while converting | 8 mW at tt | 1.28 mW | 0.80 mW | 1.97 mW | CI |
+| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | | | CI |
+| Power-down current, clock running (adc_sleep) | 5 uA at ff_hot | | | 3.38 uA | sim, logic as kit cells |
+| Leakage estimate of the sizing tool beside it | 5 uA at ff_hot (own row) | | | 3.98 uA | sim |
+| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.056 mV | 0.027 mV | 0.021 mV | sim |
+| MDAC1 settling error, drawn block (mdac1_step) | 2 mV | 0.189 mV | **2.762 mV** | 0.061 mV | CI, extracted |
+| MDAC1 phase margin, differential / common mode | 60 deg | 69.4 / 78.7 | 66.5 / 77.3 | 69.8 / 79.2 | sim |
+| MDAC2 phase margin, differential / common mode | 60 deg | 69.9 / 78.3 | 67.0 / 77.5 | 70.4 / 78.4 | sim |
+| MDAC3 phase margin, differential / common mode | 60 deg | 74.3 / 80.0 | 70.0 / 78.9 | 74.8 / 80.3 | sim |
+| Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns | sim |
+| Bootstrap gate-source / gate-drain, worst device and state (own rows) | 1.32 V | 1.294 / 1.294 V | 1.242 / 1.240 V | **1.374 / 1.675 V** | sim |
+| Comparator offset sigma, 30 samples (own row) | 8 mV | **10.3 mV** | | | sim |
+| Comparator decision for 2 mV (own row) | 1 ns | 0.669 ns | **1.087 ns** | 0.511 ns | sim |
 
-The model rows, the logic bench, reset test and flow rows, and the MDAC1 layout are not built yet.
+The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
+and its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic,
+because the extracted block misses the loop margins (see `signoff/pending`). The comparator threshold
+rows of the project's own configuration (`comparator_threshold`) are all listed there with their worst
+figures. The model rows, the logic bench, reset test and flow rows are not built yet.
 
 Figures that miss a limit, and every part not built yet, stand in `signoff/pending` with their reason.
 Only the verdict `SIGNOFF PASS` on the last line of `signoff run` means signed off. The current verdict
@@ -109,24 +119,43 @@ static transfer of each MDAC at the three corners, and `make signoff` runs the w
 
 ## CPU
 
-The whole converter holds 1,269 MOS (25 comparators of 25 MOS each, three MDACs of 133 to 151 MOS
-including their amplifiers, a phase generator of 168). A PSP evaluation costs about 10 us on this machine, and a
-conversion takes about 1,300 Newton iterations with the trapezoidal method at the 0.1 ns step limit that
-d_cosim needs. In the sign-off run of the table, adc_sine at tt took 54 minutes for 72 conversions
-and the operating point, with eight simulations on the eight cores, so one conversion costs about 45 s
-on one core. That is three times the 15 s budget. We cut the simulator options first: `xtrtol=7`
-restores the truncation tolerance that XSPICE lowers when d_cosim is present, and the trapezoidal
-method took about 32 % fewer iterations than Gear on a 155 ns run. A longer step limit made the Icarus
-shim stop on time reversals, so it stays at 0.1 ns. The transient MOS count is not cut yet.
+The whole converter holds 1,245 MOS: 25 comparators of 25 MOS each, three MDACs of 143 to 149 MOS with
+their amplifiers, a phase generator of 138, the sample-and-hold cell of 22 and the bias block of 20. A
+PSP evaluation costs about 10 us, and 85 % of the time goes into device evaluation.
 
-One sign-off run holds 6 adc_sine runs of 72 conversions, 3 adc_wake runs of two converters over
-1.8 us, 3 mdac1_settle runs, one adc_sleep run and the short benches. On the 8-core machine the sign-off
-run of the table took 75 minutes of wall time and 397 core-minutes (`.ci/run` with `-j 8`). Its adc_wake
-runs used the earlier two-transient bench, which hung and was stopped, and each run of the present bench
-takes about 54 core-minutes more. `.ci/run` now starts one and a half times as many jobs as cores, so the
-nine long transients share the cores from the start, and a whole run should take about 80 minutes on the
-8-core machine. On a 2-core machine it would not finish within 120 minutes, so the CPU budget of the plan
-is not met yet.
+| Run | Step limit | Newton iterations a conversion | CPU a conversion |
+|---|---|---|---|
+| first cut, adc_sine at tt | 0.1 ns | 1,942 | 32 to 35 s on an idle core, about 45 s in CI |
+| adc_sine at tt, 72 conversions, KLU | 2 ns | 1,160 | 18.6 s, six other simulations running |
+| adc_sine at tt, sign-off run of CI | 0.1 ns | not counted | about 43 s: 51.5 minutes for 72 conversions with eight simulations on eight cores |
+
+The 2 ns limit halves the iterations, but with it some whole-converter runs stopped at a clock edge with
+"Timestep too small" (see `doc/design_notes.md`), so adc_sine and adc_wake keep the 0.1 ns limit, and the
+target of 15 s a conversion is not met. mdac1_settle now holds stage 1 and its next stage instead of the
+whole converter, at a 1 ns limit.
+
+The runs of the sign-off started by `.ci/run` took these times, each on a core of its own (minutes of
+wall time from the deck's start to its last output, summed over corners and samples). The runs marked
+as estimated had not finished when these notes were written; their figure comes from earlier runs of the
+same bench in this work.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| adc_sine (three corners and three mismatch samples) | 6 | 293 |
+| adc_wake (two converters each) | 3 | about 160, estimated from 51 at tt |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 48 |
+| comparator_threshold | 3 | about 40, estimated |
+| mdac1_settle | 3 | 17 |
+| bootstrap_stress | 3 | about 17, estimated |
+| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | about 20, estimated |
+| adc_sleep | 1 | 6 |
+| loop benches, bias_start, planted faults | 13 | about 3 |
+
+A whole sign-off run therefore costs about 600 core-minutes against the 200 of the plan, which a
+2-core machine could not finish within CI's 120 minutes. `.ci/run` runs the two configurations side by
+side and starts half again as many jobs as cores, so that the nine long transients share the cores from
+the start. The last whole CI run that finished is the one that landed the first cut (64 minutes of wall
+time). The run started at the end of this work had not finished when these notes were written.
 
 ## Layout of the repository
 

@@ -352,7 +352,19 @@ schematic simulation unless a note says otherwise.
   code. The differential loop gain is lowest at ff_hot (48 to 51 dB in mdac1_loop to mdac3_loop), which
   leaves about 0.4 % of interstage gain error, and the comparator thresholds move most there
   (+327 mV for +312.5 mV on the kickback bench). Neither is confirmed as the cause yet, and no further
-  attempt was made. The row stands in `signoff/pending` with its figure.
+  attempt was made. The row stood in `signoff/pending` with that figure.
+- **After the threshold, amplifier and bootstrap changes: 53.7 dB** (adc_sine, ff_hot, schematic,
+  sign-off run of the last CI; 53.6 dB at tt and 53.9 dB at ss_cold). The run now logs each stage's
+  input, decisions and residue, and no stage overran its redundancy at any corner (stageN_overrange = 0).
+  The worst implied threshold errors at ff_hot were 16.6 mV in stage 1 and 10.6 mV in stage 3, against
+  the 62.5 mV redundancy. No such log was taken of the circuit before the changes, so which stage
+  overran at 49.3 dB is not recorded. sndr_corners is met. The residue errors that the log prints
+  (55 to 105 mV in stage 1) take the input from the sub-ADC1 hold after its comparators have kicked it,
+  so they overstate MDAC1's own error; `make transfer` gives each MDAC's transfer from held inputs.
+- **Mismatch samples: 51.4, 52.1 and 50.1 dB** (adc_sine, tt, three fixed-seed samples, same run). On the
+  third sample stage 3 overran once, with an implied threshold error of 114 mV, which is the offset and
+  kickback of the outer comparators (comparator_threshold) meeting the sample's own offsets.
+  sndr_mismatch stands open with this figure, and its attempts count from here.
 
 ## MDAC1 layout
 
