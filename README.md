@@ -49,7 +49,7 @@ figures, because ngspice devices are silent in transient.
 | SFDR, same run | (65 dB is a model stretch row) | 62.1 dB | 57.8 dB | 60.4 dB | CI |
 | SNDR, three fixed-seed mismatch samples at tt | 51 dB | 51.4, 52.1, **50.1 dB** | | | CI |
 | Power while converting | 8 mW at tt | 1.28 mW | 0.80 mW | 1.97 mW | CI |
-| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 188 ns | | CI |
+| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 188 ns | 134 ns | CI |
 | Power-down current, clock running (adc_sleep) | 5 uA at ff_hot | | | 3.38 uA | sim, logic as kit cells |
 | Leakage estimate of the sizing tool beside it | 5 uA at ff_hot (own row) | | | 3.98 uA | sim |
 | MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.056 mV | 0.027 mV | 0.021 mV | sim |
