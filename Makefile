@@ -8,7 +8,7 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all netlists update-netlists logic layout test sine bench transfer signoff clean
+.PHONY: all netlists update-netlists logic layout test sine bench transfer crossed signoff clean
 
 all: netlists logic
 
@@ -58,6 +58,12 @@ bench: logic
 # DESIGN BENCHES
 transfer: logic
 	signoff sim benches/design.toml mdac_transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/transfer
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_hot
+crossed: logic
+	signoff sim benches/crossed.toml bias_start mdac1_loop mdac2_loop mdac3_loop comparator_decide \
+	  mdac1_settle bootstrap_stress --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 signoff: netlists logic
 	signoff run signoff/pearl_adc.toml -j $(JOBS)

@@ -24,43 +24,19 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 
 .include $ROOT/benches/logic_cosim.inc
 
-* SETTLED REFERENCE
-* A second converter with its own sources converts the same input with pd low from the start. Its
-* steady-state code is taken from its decisions, which for a DC input need no alignment, because a
-* second Icarus instance or a second run after reset cannot be held in one ngspice process.
-Vrefp_ref refp_src_ref 0 0.85
-Rrefp_ref refp_src_ref refp_l_ref 20
-Lrefp_ref refp_l_ref vrefp_ref 1n
-Vrefn_ref refn_src_ref 0 0.35
-Rrefn_ref refn_src_ref refn_l_ref 20
-Lrefn_ref refn_l_ref vrefn_ref 1n
-Vcm_ref cm_src_ref 0 0.6
-Rcm_ref cm_src_ref vcm_ref 20
-Vinp_ref inp_src_ref 0 0.8
-Vinn_ref inn_src_ref 0 0.4
-Rinp_ref inp_src_ref vinp_ref 50
-Rinn_ref inn_src_ref vinn_ref 50
-Vclk_ref clk_src_ref 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
-Rclk_ref clk_src_ref clk_ref 50
-Vpd_ref pd_src_ref 0 0
-Rpd_ref pd_src_ref pd_ref 50
-Xref vinp_ref vinn_ref vrefp_ref vrefn_ref vcm_ref clk_ref pd_ref clk_dig_ref
-+ r1_1 r1_2 r1_3 r1_4 r1_5 r1_6 r2_1 r2_2 r2_3 r2_4 r2_5 r2_6
-+ r3_1 r3_2 r3_3 r3_4 r3_5 r3_6 rf1 rf2 rf3 rf4 rf5 rf6 rf7
-+ vdda 0 vddd 0 pearl_adc
-
-* A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The step
-* limit stays at 0.1 ns, well under the logic's output delay (logic_cosim.inc). With a 2 ns limit a run
-* sometimes stopped at a clock edge with "Timestep too small", see the design notes.
+* A 1 Tohm shunt on every node gives the floating plates and latches an operating point. The 0.5 ns
+* step limit costs a tenth more CPU than 2 ns and less than half of 0.1 ns, and stays well under the
+* logic's output delay (logic_cosim.inc).
 .options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
-.tran 0.1n 1.805u
+* The last eight codes, 0.8 to 1.2 us after release, stand for the steady state.
+.tran 0.1n 1.405u 0 0.5n
 
 .control
-save v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(clk_dig_ref) v(r1_1) v(r1_2) v(r1_3) v(r1_4) v(r1_5) v(r1_6) v(r2_1) v(r2_2) v(r2_3) v(r2_4) v(r2_5) v(r2_6) v(r3_1) v(r3_2) v(r3_3) v(r3_4) v(r3_5) v(r3_6) v(rf1) v(rf2) v(rf3) v(rf4) v(rf5) v(rf6) v(rf7)
+save v(clk_dig)
 run
+rusage totiter traniter tranpoints accept rejected time
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(clk_dig) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
-wrdata settled.txt v(clk_dig_ref) v(r1_1) v(r1_2) v(r1_3) v(r1_4) v(r1_5) v(r1_6) v(r2_1) v(r2_2) v(r2_3) v(r2_4) v(r2_5) v(r2_6) v(r3_1) v(r3_2) v(r3_3) v(r3_4) v(r3_5) v(r3_6) v(rf1) v(rf2) v(rf3) v(rf4) v(rf5) v(rf6) v(rf7)
+eprvcd dclk dvalid dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 > wake.vcd
 .endc
 .end

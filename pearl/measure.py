@@ -1,12 +1,16 @@
 """Figures computed from simulator output: spectra, settling, wake-up and supply current."""
 
 import math
+import re
 
 import numpy as np
 
 
 class MeasureError(RuntimeError):
     """A waveform or code record that cannot give the figure asked for."""
+
+
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 
 # WAVEFORM FILES
@@ -63,42 +67,82 @@ def sample_at(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def code_updates(time, clock, bits, clock_threshold, bit_level, settle):
-    """Output code after each rising clock edge.
+def read_vcd(path, names):
+    """One-bit signals of a value change dump, as ngspice's eprvcd writes them.
 
-    bits is a list of waveforms, least significant first, at logic levels 0 and bit_level.
-    Returns (edge times, codes); a code with any bit between the levels (an unknown
-    from the logic) is NaN, and each figure refuses a NaN that it would use.
+    Returns a dict of (change times, values) keyed by name, with x and z as NaN.
     """
-    edges = rising_edges(time, clock, clock_threshold)
-    edges = edges[edges + settle <= time[-1]]
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    scale, codes, position = None, {}, 0
+    while position < len(words) and words[position] != "$enddefinitions":
+        word = words[position]
+        end = words.index("$end", position) if "$end" in words[position:] else len(words)
+        body = words[position + 1:end]
+        if word == "$timescale":
+            match = re.fullmatch(r"(1|10|100)\s*(s|ms|us|ns|ps|fs)", "".join(body))
+            if not match:
+                raise MeasureError(f"{path}: unreadable timescale {' '.join(body)}")
+            scale = int(match.group(1)) * TIME_UNITS[match.group(2)]
+        elif word == "$var":
+            if len(body) < 4 or body[1] != "1":
+                raise MeasureError(f"{path}: unreadable variable {' '.join(body)}")
+            codes[body[2]] = body[3]
+        position = end + 1
+    if scale is None or position >= len(words):
+        raise MeasureError(f"{path}: no timescale or no definitions")
+
+    changes = {name: ([], []) for name in codes.values()}
+    now = None
+    for word in words[position + 2:]:
+        if word in ("$dumpvars", "$end"):
+            continue
+        if word.startswith("#"):
+            try:
+                now = int(word[1:]) * scale
+            except ValueError as error:
+                raise MeasureError(f"{path}: unreadable time {word}") from error
+            continue
+        value, code = word[0].lower(), word[1:]
+        if value not in "01xz" or code not in codes:
+            raise MeasureError(f"{path}: unreadable change {word}")
+        times, values = changes[codes[code]]
+        times.append(0.0 if now is None else now)
+        values.append(float(value) if value in "01" else math.nan)
+
+    out = {}
+    for name in names:
+        if name not in changes or not changes[name][0]:
+            raise MeasureError(f"{path}: no signal {name}")
+        out[name] = tuple(np.array(column) for column in changes[name])
+    return out
+
+
+def value_at(change, instants):
+    """Value of a signal of read_vcd at each instant; NaN before its first change."""
+    times, values = change
+    index = np.searchsorted(times, instants, side="right") - 1
+    return np.where(index >= 0, values[np.maximum(index, 0)], math.nan)
+
+
+def code_updates(signals, clock, bits, settle):
+    """Output code settle after each rising clock edge but the last.
+
+    bits names the code bits, least significant first. The dump holds no end time, so the last
+    edge is left out. A code with an unknown bit is NaN, and each figure refuses a NaN it would use.
+    """
+    times, values = signals[clock]
+    rises = np.nonzero((values[1:] == 1) & (values[:-1] == 0))[0] + 1
+    edges = times[rises][:-1]
     if edges.size == 0:
         raise MeasureError("no clock edge in the record")
     codes = np.zeros(edges.size)
     for weight, bit in enumerate(bits):
-        level = sample_at(time, bit, edges + settle) / bit_level
-        codes += (level > 0.5) * 2.0 ** weight
-        codes[(level > 0.1) & (level < 0.9)] = np.nan
+        codes += value_at(signals[bit], edges + settle) * 2.0 ** weight
     return edges, codes
-
-
-def decision_levels(time, clock, groups, clock_threshold, bit_threshold, settle):
-    """Number of decisions high in each group after every rising clock edge.
-
-    groups is a list of lists of waveforms (one list per stage). Returns (edge times, array of
-    shape edges x groups); a row with any decision between 10 % and 90 % of twice the threshold is NaN.
-    """
-    edges = rising_edges(time, clock, clock_threshold)
-    edges = edges[edges + settle <= time[-1]]
-    if edges.size == 0:
-        raise MeasureError("no clock edge in the record")
-    levels = np.zeros((edges.size, len(groups)))
-    for column, group in enumerate(groups):
-        for bit in group:
-            level = sample_at(time, bit, edges + settle) / (2 * bit_threshold)
-            levels[:, column] += level > 0.5
-            levels[(level > 0.1) & (level < 0.9), column] = np.nan
-    return edges, levels
 
 
 # SPECTRUM

@@ -11,10 +11,10 @@ import numpy as np
 from pearl import leakage, measure, trace
 
 PERIOD = 50e-9
-CODE_BITS = [f"v(b{index})" for index in range(9)]
-BIT_LEVEL = 1.0             # dac_bridge high level of the code outputs
-CODE_SETTLE = 5e-9          # clk_dig edge to a stable code at the bridge outputs
+CODE_BITS = [f"dc{index}" for index in range(9)]
+CODE_SETTLE = 5e-9          # clk_dig edge to a stable code at the logic outputs
 LSB_BAND = 4
+STEADY_CODES = 8           # adc_wake: codes at the end of the record taken as steady state
 SIGNAL_BIN = 29
 RECORD = 64
 OFF_TABLE = "build/tables/off_ff_hot.csv"
@@ -22,14 +22,13 @@ TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight 
 LATENCY = 3                 # sampling to code, whole periods rounded up
 
 
-def codes_of(path, vdd):
-    data = measure.read_wrdata(path, ["v(clk_dig)"] + CODE_BITS)
-    return measure.code_updates(data["time"], data["v(clk_dig)"], [data[b] for b in CODE_BITS],
-                                vdd / 2, BIT_LEVEL, CODE_SETTLE)
+def codes_of(path):
+    signals = measure.read_vcd(path, ["dclk"] + CODE_BITS)
+    return measure.code_updates(signals, "dclk", CODE_BITS, CODE_SETTLE)
 
 
 def adc_sine(folder, vdd):
-    edges, codes = codes_of(os.path.join(folder, "sine.txt"), vdd)
+    edges, codes = codes_of(os.path.join(folder, "sine.vcd"))
     if codes.size < RECORD:
         raise measure.MeasureError(f"only {codes.size} codes, {RECORD} needed")
     sndr, sfdr = measure.sndr_sfdr(codes[-RECORD:], SIGNAL_BIN)
@@ -43,26 +42,13 @@ def adc_sine(folder, vdd):
     return figures
 
 
-def settled_codes(path, vdd):
-    """Codes of the settled reference converter, from its raw decisions.
-
-    With a DC input every stage holds the same sample, so 64 L1 + 16 L2 + 4 L3 + F needs no alignment.
-    """
-    stages = [[f"v(r{stage}_{k})" for k in range(1, 7)] for stage in (1, 2, 3)] + [[f"v(rf{k})" for k in range(1, 8)]]
-    data = measure.read_wrdata(path, ["v(clk_dig_ref)"] + [name for stage in stages for name in stage])
-    _, levels = measure.decision_levels(data["time"], data["v(clk_dig_ref)"],
-                                        [[data[name] for name in stage] for stage in stages],
-                                        vdd / 2, vdd / 2, CODE_SETTLE)
-    return levels @ np.array([64, 16, 4, 1])
-
-
 def adc_wake(folder, vdd, release, input_volts):
+    """Wake-up time against the converter's own steady state, the mean of its last codes."""
     ideal = math.floor(256 + 512 * input_volts)
-    settled = settled_codes(os.path.join(folder, "settled.txt"), vdd)
-    if settled.size < 8:
-        raise measure.MeasureError("settled run too short")
-    reference = measure.checked_reference(settled[-8:], ideal, LSB_BAND)
-    edges, codes = codes_of(os.path.join(folder, "wake.txt"), vdd)
+    edges, codes = codes_of(os.path.join(folder, "wake.vcd"))
+    if np.count_nonzero(edges > release) < 2 * STEADY_CODES:
+        raise measure.MeasureError("record too short after release")
+    reference = measure.checked_reference(codes[-STEADY_CODES:], ideal, LSB_BAND)
     settle = measure.wake_settle_time(edges, codes, release, reference, LSB_BAND)
     return {"settle_ns": settle * 1e9, "reference_code": reference}
 

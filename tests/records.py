@@ -64,3 +64,23 @@ def write_trace(path, data):
     """The record in the trace file's own columns."""
     table = np.column_stack([data["time"]] + [data[name] for name in trace.NODE])
     np.savetxt(path, table, header="time " + " ".join(trace.COLUMNS), comments="")
+
+
+def write_vcd(path, signals, timescale="1 fs"):
+    """A value change dump as ngspice's eprvcd writes it: signals maps a name to (time, value) pairs."""
+    unit = {"1 fs": 1e-15, "1 ps": 1e-12}[timescale]
+    codes = {name: chr(33 + index) for index, name in enumerate(signals)}
+    lines = ["$date December 20, 2026 $end", "$version ngspice 45 $end", f"$timescale {timescale} $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in signals]
+    lines += ["$enddefinitions $end", "$dumpvars"]
+    lines += [f"{changes[0][1]}{codes[name]}" for name, changes in signals.items()]
+    lines.append("$end")
+    events = sorted((time, name, value) for name, changes in signals.items() for time, value in changes[1:])
+    now = None
+    for time, name, value in events:
+        stamp = round(time / unit)
+        if stamp != now:
+            lines.append(f"#{stamp}")
+            now = stamp
+        lines.append(f"{value}{codes[name]}")
+    path.write_text("\n".join(lines) + "\n")

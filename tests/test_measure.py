@@ -4,6 +4,9 @@ import numpy as np
 import pytest
 
 from pearl import measure
+from records import write_vcd
+
+BITS = [f"dc{weight}" for weight in range(9)]
 
 
 # SPECTRUM
@@ -54,36 +57,68 @@ def test_spectrum_refuses_bad_records(codes, signal_bin):
 
 # CODES FROM THE LOGIC
 
-def logic_record(codes, period=50e-9, vdd=1.2):
-    time = np.arange(0, len(codes) * period, 0.1e-9)
-    clock = np.where((time % period) < period / 2, vdd, 0.0)
-    bits = []
+def logic_dump(path, codes, unknown_bit=None, timescale="1 fs"):
+    """Clock rising at 10 ns + k 50 ns, and the code changing 1 ns after each rise."""
+    clock = [(0.0, 0)]
+    for cycle in range(len(codes)):
+        clock += [(cycle * 50e-9 + 10e-9, 1), (cycle * 50e-9 + 35e-9, 0)]
+    signals = {"dclk": clock}
     for weight in range(9):
-        index = np.minimum((time // period).astype(int), len(codes) - 1)
-        values = np.array([(codes[k] >> weight) & 1 for k in index]) * vdd
-        bits.append(values)
-    return time, clock, bits
+        value = "x" if weight == unknown_bit else None
+        signals[f"dc{weight}"] = [(0.0, 0)] + [(cycle * 50e-9 + 11e-9, value or (code >> weight) & 1)
+                                             for cycle, code in enumerate(codes)]
+    write_vcd(path, signals, timescale)
+    return measure.read_vcd(path, ["dclk"] + BITS)
 
 
-def test_codes_are_read_after_each_rising_edge():
+def test_codes_are_read_after_each_rising_edge_but_the_last(tmp_path):
     codes = [5, 300, 511, 0, 260]
-    time, clock, bits = logic_record(codes)
-    edges, read = measure.code_updates(time, clock, bits, 0.6, 1.2, 2e-9)
-    assert list(read) == codes[1:]
-    assert edges[0] == pytest.approx(50e-9, abs=0.2e-9)
+    edges, read = measure.code_updates(logic_dump(tmp_path / "a.vcd", codes), "dclk", BITS, 2e-9)
+    assert list(read) == codes[:-1]
+    assert edges[1] == pytest.approx(60e-9, abs=1e-15)
 
 
-def test_bit_between_levels_gives_an_unknown_code():
-    time, clock, bits = logic_record([5, 300, 511])
-    bits[3] = bits[3] * 0 + 0.6
-    _, read = measure.code_updates(time, clock, bits, 0.6, 1.2, 2e-9)
+def test_timescale_sets_the_edge_times(tmp_path):
+    codes = [5, 300, 511]
+    edges, _ = measure.code_updates(logic_dump(tmp_path / "a.vcd", codes, timescale="1 ps"), "dclk", BITS, 2e-9)
+    assert edges[1] == pytest.approx(60e-9, abs=1e-15)
+
+
+def test_code_read_before_it_changes_is_the_previous_one(tmp_path):
+    codes = [5, 300, 511, 0]
+    _, read = measure.code_updates(logic_dump(tmp_path / "a.vcd", codes), "dclk", BITS, 0.5e-9)
+    assert list(read) == [0, 5, 300]
+
+
+def test_unknown_bit_gives_an_unknown_code(tmp_path):
+    signals = logic_dump(tmp_path / "a.vcd", [5, 300, 511], unknown_bit=3)
+    _, read = measure.code_updates(signals, "dclk", BITS, 2e-9)
     assert np.isnan(read).all()
     with pytest.raises(measure.MeasureError):
-        measure.sndr_sfdr(np.concatenate([read, np.arange(61.0)]), 29)
+        measure.sndr_sfdr(np.concatenate([read, np.arange(62.0)]), 29)
     with pytest.raises(measure.MeasureError):
         measure.checked_reference(read, 460, 4)
+
+
+@pytest.mark.parametrize("text", [
+    "$timescale 1 fs $end $var wire 1 ! dclk $end $enddefinitions $end #0 0! #10 1\" ",
+    "$timescale 3 fs $end $var wire 1 ! dclk $end $enddefinitions $end #0 0!",
+    "$timescale 1 fs $end $var wire 1 ! dclk $end $enddefinitions $end #zero 0!",
+    "$timescale 1 fs $end $var wire 1 ! dclk $end $enddefinitions $end #0 2!",
+    "$var wire 1 ! dclk $end $enddefinitions $end #0 0!",
+    "$timescale 1 fs $end $var wire 1 ! clock $end $enddefinitions $end #0 0!",
+    "",
+])
+def test_garbled_dump_fails(tmp_path, text):
+    path = tmp_path / "a.vcd"
+    path.write_text(text)
     with pytest.raises(measure.MeasureError):
-        measure.wake_settle_time([1e-6, 2e-6], [np.nan, 460], 0.5e-6, 460, 4)
+        measure.read_vcd(path, ["dclk"])
+
+
+def test_missing_dump_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_vcd(tmp_path / "none.vcd", ["dclk"])
 
 
 # SUPPLY CURRENT

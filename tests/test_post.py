@@ -4,24 +4,23 @@ import numpy as np
 import pytest
 
 from pearl import measure, post
-from records import pipeline, write_trace
+from records import pipeline, write_trace, write_vcd
 
 PERIOD = 50e-9
 STEP = 0.5e-9
 TRACE_INPUTS = 0.45 * np.sin(2 * np.pi * 29 / 64 * np.arange(72) + 0.4)
 
 
-def write_codes(path, codes, vdd=1.2):
-    """A wrdata file of clk_dig and the nine code bits, one code per clock period."""
-    time = np.arange(0, len(codes) * PERIOD, STEP)
-    cycle = np.minimum((time // PERIOD).astype(int), len(codes) - 1)
-    clock = np.where((time % PERIOD) >= 28e-9, vdd, 0.0)
-    # each code appears 1 ns after the rising edge that registers it
-    registered = np.where((time % PERIOD) >= 29e-9, cycle, np.maximum(cycle - 1, 0))
-    columns = [time, clock] + [((np.asarray(codes)[registered] >> k) & 1) * post.BIT_LEVEL
-                               for k in range(9)]
-    names = ["time", "v(clk_dig)"] + post.CODE_BITS
-    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+def write_codes(path, codes):
+    """The logic's clock and code as eprvcd writes them: one code a period, 1 ns after each rise."""
+    clock = [(0.0, 0)]
+    for cycle in range(len(codes)):
+        clock += [(cycle * PERIOD + 28e-9, 1), (cycle * PERIOD + 45e-9, 0)]
+    signals = {"dclk": clock}
+    for weight in range(9):
+        signals[f"dc{weight}"] = [(0.0, 0)] + [(cycle * PERIOD + 29e-9, (code >> weight) & 1)
+                                             for cycle, code in enumerate(codes)]
+    write_vcd(path, signals)
 
 
 def sine_codes(count, amplitude_dbfs=-1.0):
@@ -31,7 +30,7 @@ def sine_codes(count, amplitude_dbfs=-1.0):
 
 
 def test_adc_sine_reads_an_ideal_converter(tmp_path):
-    write_codes(tmp_path / "sine.txt", sine_codes(72))
+    write_codes(tmp_path / "sine.vcd", sine_codes(72))
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 2.5e-3)]),
                header="time ptotal", comments="")
@@ -46,7 +45,7 @@ def test_adc_sine_reads_an_ideal_converter(tmp_path):
 def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
     codes = sine_codes(72)
     codes[40] += 64
-    write_codes(tmp_path / "sine.txt", codes)
+    write_codes(tmp_path / "sine.vcd", codes)
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
                header="time ptotal", comments="")
@@ -55,68 +54,49 @@ def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
 
 
 def test_adc_sine_without_power_file_fails(tmp_path):
-    write_codes(tmp_path / "sine.txt", sine_codes(72))
+    write_codes(tmp_path / "sine.vcd", sine_codes(72))
     write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
     assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 
 def test_adc_sine_without_trace_fails(tmp_path):
-    write_codes(tmp_path / "sine.txt", sine_codes(72))
+    write_codes(tmp_path / "sine.vcd", sine_codes(72))
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
                header="time ptotal", comments="")
     assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 
-def write_decisions(path, levels, count, vdd=1.2):
-    """A wrdata file of the reference converter: clk_dig_ref and its 25 decisions, held constant."""
-    time = np.arange(0, count * PERIOD, STEP)
-    clock = np.where((time % PERIOD) >= 28e-9, vdd, 0.0)
-    names, columns = ["time", "v(clk_dig_ref)"], [time, clock]
-    for stage, ones in zip(("r1_", "r2_", "r3_", "rf"), levels):
-        width = 7 if stage == "rf" else 6
-        for k in range(1, width + 1):
-            names.append(f"v({stage}{k})")
-            columns.append(np.full(time.size, vdd if k <= ones else 0.0))
-    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
-
-
-def test_settled_codes_follow_the_correction(tmp_path):
-    # 64 * 5 + 16 * 5 + 4 * 3 + 5 = 417, and the stage counts in another order give 297
-    path = tmp_path / "settled.txt"
-    write_decisions(path, (5, 5, 3, 5), 12)
-    assert set(post.settled_codes(path, 1.2)) == {417}
-    write_decisions(path, (3, 5, 5, 5), 12)
-    assert set(post.settled_codes(path, 1.2)) == {297}
-
-
-def test_settled_codes_refuse_a_decision_between_levels(tmp_path):
-    path = tmp_path / "settled.txt"
-    write_decisions(path, (5, 5, 3, 5), 12)
-    text = path.read_text().splitlines()
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[2] = "0.6"
-    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
-    with pytest.raises(measure.MeasureError):
-        measure.checked_reference(post.settled_codes(path, 1.2)[-8:], 417, 4)
-
-
 def test_adc_wake_times_the_update_after_release(tmp_path):
     ideal = math.floor(256 + 512 * 0.4)
-    # 64 * 6 + 16 * 4 + 4 * 3 + 0 = 460
-    write_decisions(tmp_path / "settled.txt", (6, 4, 3, 0), 16)
     # release at 200 ns; edges fall at 28 ns + k * 50 ns; the code settles from edge 9 (478 ns)
-    write_codes(tmp_path / "wake.txt", [0] * 9 + [ideal] * 27)
+    write_codes(tmp_path / "wake.vcd", [0] * 9 + [ideal] * 19)
     figures = post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
     assert figures["settle_ns"] == pytest.approx(478 - 200, abs=0.6)
+    assert figures["reference_code"] == ideal
+
+
+def test_adc_wake_reference_is_the_mean_of_the_last_codes(tmp_path):
+    ideal = math.floor(256 + 512 * 0.4)
+    # the steady codes sit 3 LSB high; an earlier code 6 LSB below them is outside the band
+    codes = [0] * 5 + [ideal - 3] * 6 + [ideal + 3] * 17
+    write_codes(tmp_path / "wake.vcd", codes)
+    figures = post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
+    assert figures["reference_code"] == ideal + 3
+    assert figures["settle_ns"] == pytest.approx(28 + 11 * 50 - 200, abs=0.6)
 
 
 def test_adc_wake_refuses_a_stuck_residue(tmp_path):
     # stage 1 decides +3 and the stuck residue leaves every later stage at zero: 448
-    write_decisions(tmp_path / "settled.txt", (6, 3, 3, 4), 16)
-    write_codes(tmp_path / "wake.txt", [448] * 36)
+    write_codes(tmp_path / "wake.vcd", [448] * 28)
     assert post.main(["adc_wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_adc_wake_refuses_a_short_record(tmp_path):
+    ideal = math.floor(256 + 512 * 0.4)
+    write_codes(tmp_path / "wake.vcd", [ideal] * 16)
+    with pytest.raises(measure.MeasureError):
+        post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
 
 
 def test_mdac1_settle_takes_the_last_amplification_phase(tmp_path):

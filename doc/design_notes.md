@@ -321,6 +321,30 @@ schematic simulation unless a note says otherwise.
   transients in one deck, with `alterparam` and `reset` between them. The second transient hung without
   using CPU after its operating point: the Icarus shim does not restart. The settled reference is now a
   second converter with its own sources in the same transient, and its code comes from its raw decisions.
+- **Step limit found at the code outputs.** With the present circuit a 2 ns limit stopped adc_sine at tt
+  at 1.8075 us, 2.5 ns after a clock edge ("Timestep too small", 2.5e-21 s step), repeatably. The same
+  deck without the dac_bridge that turned the code into analog bits passed that instant, as did the deck
+  without any XSPICE element, and the full 72 conversions at tt without the bridge ran through at 2 ns
+  (54.18 dB). At ss_cold and ff_hot the 2 ns deck with the bridge ran through too. The code now stays
+  on the logic's event nodes and the deck dumps it with `eprvcd`, so no analog node follows the logic.
+  Full runs with the bridge still in place (adc_sine, schematic, CPU seconds for 72 conversions on the
+  8-core machine with about eight other simulations running):
+
+  | Step limit | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | 2 ns | stopped at 1.8075 us | 1,347 s, 51.97 dB | 1,464 s, 53.43 dB |
+  | 1 ns | not run | not run | 1,513 s, 53.85 dB |
+  | 0.5 ns | 1,361 s, 53.95 dB | 1,442 s, 52.53 dB | 1,599 s, 54.14 dB |
+
+  The 0.5 ns limit costs about a tenth more than 2 ns. Between the two limits at ss_cold only 7 of the
+  64 codes differ, each by 1 LSB, and that moves SNDR by 0.6 dB, so the spread in the table is that of a
+  64-point record with codes near their transitions, not a settling error of the integration. adc_sine
+  and adc_wake now run at 0.5 ns without the bridge (0.1 ns before, about 45 s a conversion).
+- **Wake-up against its own steady state.** The settled reference converter doubled the cost of
+  adc_wake. The wake-up time is now taken against the mean of the same converter's last eight codes,
+  0.8 to 1.2 us after release, which must still lie within 4 LSB of the ideal code. The record ends at
+  1.405 us instead of 1.805 us. At tt it gave 185.1 ns, as the two-converter deck did (adc_wake,
+  schematic, 0.5 ns limit, 31,174 Newton iterations against about 80,000 for one 72-conversion run).
 
 ## SNDR at tt (sndr_tt, at least 52 dB)
 
