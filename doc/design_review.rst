@@ -96,9 +96,9 @@ part stands in ``signoff/pending``.
      - At about 22 s a conversion, one sign-off run costs about 240 core-minutes, over the 120-minute CI limit
        on 2 cores.
      - blocks CI on a 2-core machine
-     - At most 15 s a conversion, adc_sine gets 60 minutes and starts settled, adc_wake stops 1.6 us after
-       release. The phase generator's early offsets are RC ramps and mdac1_settle holds stage 1 and its
-       load only. A 2 ns step limit was tried and not kept (R8), so the target is not met.
+     - At most 15 s a conversion, adc_sine gets 60 minutes and starts settled, adc_wake holds one converter
+       and stops 1.2 us after release. The phase generator's early offsets are RC ramps, mdac1_settle holds
+       stage 1 and its load only, and the whole-converter decks run at a 0.5 ns step limit (R8).
      - The measured cost per conversion and the core-minutes of each bench in the README, and the CI wall
        time.
    * - D12
@@ -113,9 +113,10 @@ part stands in ``signoff/pending``.
      - An MDAC1 common-mode fault freezes the residue at zero, every code reads 448 instead of 460, and a
        wake-up figure referred to the run's own last codes passes.
      - hides a dead converter
-     - adc_wake takes its reference from a second converter in the same transient, at the same input and
-       corner, that starts settled. The reference is refused when it is more than 4 LSB from the ideal
-       code, and the wake-up codes are timed against it.
+     - The steady-state reference of adc_wake is refused when it is more than 4 LSB from the ideal code,
+       and the wake-up codes are timed against it. A second converter that started settled gave the
+       reference at first. It doubled the bench's cost, so the reference is now the mean of the same
+       converter's last eight codes, 0.8 to 1.2 us after release, under the same refusal.
      - ``adc_wake`` at every corner, and ``tests/test_post.py`` with a stuck residue (code 448 against 460).
    * - R2
      - After a supply ramp with pd low, pearl_correct is never reset, and valid can power up high.
@@ -167,8 +168,9 @@ part stands in ``signoff/pending``.
      - A 0.1 ns step limit, kept for d_cosim, makes a conversion cost 32 to 35 s, and a 2 ns limit with the
        logic delay at 2 ns stopped runs with "Timestep too small".
      - blocks CI on a 2-core machine
-     - The logic's output delay (3 ns) is longer than any step. A 2 ns limit under it halved the Newton
-       iterations but still stopped some runs at a clock edge with either solver, so the whole-converter
-       benches keep 0.1 ns, and the cost target stays open.
+     - The logic's output delay (3 ns) is longer than any step. The remaining stops came with the
+       dac_bridge that turned the code into analog bits: without it a run passed the instant where it had
+       stopped. The code stays on event nodes and is dumped with ``eprvcd``, and adc_sine and adc_wake run
+       at a 0.5 ns limit, about a tenth dearer than 2 ns.
      - Every whole-converter run at every corner and mismatch sample in the sign-off run, and the cost
        figures in the README.
