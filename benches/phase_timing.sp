@@ -72,6 +72,20 @@ end
 let edge_max_ns = edge_max*1e9
 print edge_max_ns
 
+* EXCURSION BEYOND THE RAILS
+* A phase above vddd or below vssd puts more than the supply across the gates it drives.
+let highest = 0
+let lowest = 0
+foreach node phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
+  meas tran top max v($node) from=450n to=700n
+  meas tran bottom min v($node) from=450n to=700n
+  let highest = highest + (top - highest)*(top gt highest)
+  let lowest = lowest + (bottom - lowest)*(bottom lt lowest)
+end
+let above_rail_mv = 1000*(highest - supply_level)
+let below_rail_mv = -1000*lowest
+print above_rail_mv below_rail_mv
+
 * SUPPLY POWER WHILE RUNNING, LOADS INCLUDED
 meas tran run_average avg i(vsupply) from=600n to=700n
 let power_uw = -run_average*supply_level*1e6

@@ -52,8 +52,13 @@ XMtp sump pse vcmi vssa sg13_lv_nmos w=2u l=0.13u     ; 0.7 pF node in about 0.1
 XMtn sumn pse vcmi vssa sg13_lv_nmos w=2u l=0.13u
 
 * FEEDBACK AND OUTPUT RESET
-Xfp bfp vfbp pa pab vdda vssa tgate wn=6u wp=12u l=0.3u   ; in the loop: 40 ohm range, pole far above crossover
-Xfn bfn vfbn pa pab vdda vssa tgate wn=6u wp=12u l=0.3u
+* The feedback switches close when phi1 ends and open when the next phi1 begins, so the loop still
+* holds the summing nodes when the DAC switches open at the end of phi2. Opened with phi2, they left
+* the summing nodes and all seven plates floating in the gap, and the charge of the opening switches
+* lifted them by about 0.38 V, which put 1.5 V across the off main devices at ff_hot. Their brief
+* overlap with the input switches at the end of phi1 comes after phi1e has taken the sample.
+Xfp bfp vfbp psb ps vdda vssa tgate wn=6u wp=12u l=0.3u   ; in the loop: 40 ohm range, pole far above crossover
+Xfn bfn vfbn psb ps vdda vssa tgate wn=6u wp=12u l=0.3u
 Xrst voutp voutn ps psb vdda vssa tgate wn=2u wp=4u l=0.3u ; outputs start each amplification from zero
 
 * DAC

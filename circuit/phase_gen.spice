@@ -73,30 +73,42 @@ XM49 late2_b_stack early2 vddd vddd sg13_lv_pmos w=2u l=0.13u  ; logic size
 XM50 late2_b early2_delayed late2_b_stack vddd sg13_lv_pmos w=2u l=0.13u  ; logic size
 
 * PHASE 1 DRIVERS
+* The two final devices of each phase have gates of their own. The one that turns on moves first
+* and the one still holding the phase lets go after it, so the held phase takes the gate charge
+* through a conducting device. With one shared gate the phases went 30 to 45 mV beyond the rails at
+* ff_hot, and the boosters' gates saw that on top of the supply.
 XM51 phi1e_a early1_b vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM52 phi1e_a pd vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM53 phi1e_a_stack early1_b vddd vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
 XM54 phi1e_a pd phi1e_a_stack vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
-XM55 phi1e_b phi1e_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; fanout four into the final stage
-XM56 phi1e_b phi1e_a vddd vddd sg13_lv_pmos w=20u l=0.13u  ; fanout four into the final stage
-XM57 phi1e phi1e_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM58 phi1e phi1e_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM59 phi1e_c phi1e_b vssd vssd sg13_lv_nmos w=5u l=0.13u  ; fanout four into the final stage
-XM60 phi1e_c phi1e_b vddd_gated_pre vddd sg13_lv_pmos w=10u l=0.13u  ; fanout four into the final stage
-XM61 phi1eb phi1e_c vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
-XM62 phi1eb phi1e_c vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM55 phi1e_ngate phi1e_a vssd_gated_pre vssd sg13_lv_nmos w=2u l=0.13u  ; weak, the pull-down lets go after the pull-up is on
+XM56 phi1e_ngate phi1e_a vddd vddd sg13_lv_pmos w=12u l=0.13u  ; pull-down on first
+XM139 phi1e_pgate phi1e_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; pull-up on first
+XM140 phi1e_pgate phi1e_a vddd vddd sg13_lv_pmos w=6u l=0.13u  ; weak, the pull-up lets go after the pull-down is on
+XM57 phi1e phi1e_ngate vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM58 phi1e phi1e_pgate vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM59 phi1eb_ngate phi1e_ngate vssd vssd sg13_lv_nmos w=1u l=0.13u  ; weak, as above
+XM60 phi1eb_ngate phi1e_ngate vddd_gated_pre vddd sg13_lv_pmos w=6u l=0.13u
+XM141 phi1eb_pgate phi1e_ngate vssd vssd sg13_lv_nmos w=5u l=0.13u
+XM142 phi1eb_pgate phi1e_ngate vddd_gated_pre vddd sg13_lv_pmos w=3u l=0.13u  ; weak, as above
+XM61 phi1eb phi1eb_ngate vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM62 phi1eb phi1eb_pgate vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
 XM63 phi1_a late1_b vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM64 phi1_a pd vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM65 phi1_a_stack late1_b vddd vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
 XM66 phi1_a pd phi1_a_stack vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
-XM67 phi1_b phi1_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; fanout four into the final stage
-XM68 phi1_b phi1_a vddd vddd sg13_lv_pmos w=20u l=0.13u  ; fanout four into the final stage
-XM69 phi1 phi1_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM70 phi1 phi1_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM71 phi1_c phi1_b vssd vssd sg13_lv_nmos w=5u l=0.13u  ; fanout four into the final stage
-XM72 phi1_c phi1_b vddd_gated_pre vddd sg13_lv_pmos w=10u l=0.13u  ; fanout four into the final stage
-XM73 phi1b phi1_c vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
-XM74 phi1b phi1_c vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM67 phi1_ngate phi1_a vssd_gated_pre vssd sg13_lv_nmos w=2u l=0.13u  ; weak, the pull-down lets go after the pull-up is on
+XM68 phi1_ngate phi1_a vddd vddd sg13_lv_pmos w=12u l=0.13u  ; pull-down on first
+XM143 phi1_pgate phi1_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; pull-up on first
+XM144 phi1_pgate phi1_a vddd vddd sg13_lv_pmos w=6u l=0.13u  ; weak, the pull-up lets go after the pull-down is on
+XM69 phi1 phi1_ngate vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM70 phi1 phi1_pgate vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM71 phi1b_ngate phi1_ngate vssd vssd sg13_lv_nmos w=1u l=0.13u  ; weak, as above
+XM72 phi1b_ngate phi1_ngate vddd_gated_pre vddd sg13_lv_pmos w=6u l=0.13u
+XM145 phi1b_pgate phi1_ngate vssd vssd sg13_lv_nmos w=5u l=0.13u
+XM146 phi1b_pgate phi1_ngate vddd_gated_pre vddd sg13_lv_pmos w=3u l=0.13u  ; weak, as above
+XM73 phi1b phi1b_ngate vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM74 phi1b phi1b_pgate vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
 
 * COMPARATOR CLOCK 1
 * lat1 fires sub-ADC1 on its hold capacitors, so it waits for an RC ramp: the hold switch's gate
@@ -121,26 +133,34 @@ XM87 phi2e_a early2_b vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM88 phi2e_a pd vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM89 phi2e_a_stack early2_b vddd vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
 XM90 phi2e_a pd phi2e_a_stack vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
-XM91 phi2e_b phi2e_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; fanout four into the final stage
-XM92 phi2e_b phi2e_a vddd vddd sg13_lv_pmos w=20u l=0.13u  ; fanout four into the final stage
-XM93 phi2e phi2e_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM94 phi2e phi2e_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM95 phi2e_c phi2e_b vssd vssd sg13_lv_nmos w=5u l=0.13u  ; fanout four into the final stage
-XM96 phi2e_c phi2e_b vddd_gated_pre vddd sg13_lv_pmos w=10u l=0.13u  ; fanout four into the final stage
-XM97 phi2eb phi2e_c vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
-XM98 phi2eb phi2e_c vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM91 phi2e_ngate phi2e_a vssd_gated_pre vssd sg13_lv_nmos w=2u l=0.13u  ; weak, the pull-down lets go after the pull-up is on
+XM92 phi2e_ngate phi2e_a vddd vddd sg13_lv_pmos w=12u l=0.13u  ; pull-down on first
+XM147 phi2e_pgate phi2e_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; pull-up on first
+XM148 phi2e_pgate phi2e_a vddd vddd sg13_lv_pmos w=6u l=0.13u  ; weak, the pull-up lets go after the pull-down is on
+XM93 phi2e phi2e_ngate vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM94 phi2e phi2e_pgate vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM95 phi2eb_ngate phi2e_ngate vssd vssd sg13_lv_nmos w=1u l=0.13u  ; weak, as above
+XM96 phi2eb_ngate phi2e_ngate vddd_gated_pre vddd sg13_lv_pmos w=6u l=0.13u
+XM149 phi2eb_pgate phi2e_ngate vssd vssd sg13_lv_nmos w=5u l=0.13u
+XM150 phi2eb_pgate phi2e_ngate vddd_gated_pre vddd sg13_lv_pmos w=3u l=0.13u  ; weak, as above
+XM97 phi2eb phi2eb_ngate vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM98 phi2eb phi2eb_pgate vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
 XM99 phi2_a late2_b vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM100 phi2_a pd vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver
 XM101 phi2_a_stack late2_b vddd vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
 XM102 phi2_a pd phi2_a_stack vddd sg13_lv_pmos w=6u l=0.13u  ; predriver
-XM103 phi2_b phi2_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; fanout four into the final stage
-XM104 phi2_b phi2_a vddd vddd sg13_lv_pmos w=20u l=0.13u  ; fanout four into the final stage
-XM105 phi2 phi2_b vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM106 phi2 phi2_b vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
-XM107 phi2_c phi2_b vssd vssd sg13_lv_nmos w=5u l=0.13u  ; fanout four into the final stage
-XM108 phi2_c phi2_b vddd_gated_pre vddd sg13_lv_pmos w=10u l=0.13u  ; fanout four into the final stage
-XM109 phi2b phi2_c vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
-XM110 phi2b phi2_c vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM103 phi2_ngate phi2_a vssd_gated_pre vssd sg13_lv_nmos w=2u l=0.13u  ; weak, the pull-down lets go after the pull-up is on
+XM104 phi2_ngate phi2_a vddd vddd sg13_lv_pmos w=12u l=0.13u  ; pull-down on first
+XM151 phi2_pgate phi2_a vssd_gated_pre vssd sg13_lv_nmos w=10u l=0.13u  ; pull-up on first
+XM152 phi2_pgate phi2_a vddd vddd sg13_lv_pmos w=6u l=0.13u  ; weak, the pull-up lets go after the pull-down is on
+XM105 phi2 phi2_ngate vssd vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM106 phi2 phi2_pgate vddd_gated vddd sg13_lv_pmos w=96u l=0.13u  ; 0.5 pF in under 0.2 ns through the header
+XM107 phi2b_ngate phi2_ngate vssd vssd sg13_lv_nmos w=1u l=0.13u  ; weak, as above
+XM108 phi2b_ngate phi2_ngate vddd_gated_pre vddd sg13_lv_pmos w=6u l=0.13u
+XM153 phi2b_pgate phi2_ngate vssd vssd sg13_lv_nmos w=5u l=0.13u
+XM154 phi2b_pgate phi2_ngate vddd_gated_pre vddd sg13_lv_pmos w=3u l=0.13u  ; weak, as above
+XM109 phi2b phi2b_ngate vssd_gated vssd sg13_lv_nmos w=20u l=0.13u  ; 0.5 pF in under 0.2 ns
+XM110 phi2b phi2b_pgate vddd vddd sg13_lv_pmos w=56u l=0.13u  ; 0.5 pF in under 0.2 ns
 
 * COMPARATOR CLOCK 2
 XM111 lat2_a early2 vssd vssd sg13_lv_nmos w=1.5u l=0.13u  ; predriver

@@ -260,6 +260,68 @@ schematic simulation unless a note says otherwise.
   which starts from gmin stepping, fixes it in bootstrap_stress. The whole-converter benches were not
   rerun with the new switch. Only the operating point of mdac1_settle at ss_cold was checked, and it
   converged by source stepping.
+- **Phase drivers with separate gates.** The final pull-up and pull-down of each phase shared one gate,
+  so as it moved, its charge landed on a phase held only through the device that was letting go. In
+  phase_timing (0.5 pF loads, schematic) the eight phases went 33 mV above and 32 mV below the rails at
+  ff_hot. phase_timing now prints these excursions (above_rail_mv, below_rail_mv). Each final device
+  now has a gate of its own, driven by a skewed inverter, so that the device turning on moves first and
+  the one holding the phase lets go after it. These versions were tried:
+  - Both gates of each complement driven from the two skewed gates of its phase. phase_timing at ff_hot
+    gave 6 mV above and 21 mV below the rails, and bootstrap_stress at ff_hot gave vgs_max_v 1.348 V
+    against 1.374 V. The two skews added up on the complements, so phi1b rose late, XM7 of the MDAC1
+    booster saw 1.44 V gate-drain at turn-off and the hold-off margin fell to +0.16 ns. Not kept.
+  - Both gates of each complement driven from the pull-down gate of its phase. phase_timing at ff_hot
+    gave 7 mV above and 21 mV below the rails, edges of 0.13 ns (0.12 ns before) and 480 uW into the
+    bench loads (398 uW before). At ss_cold the phases go 13 mV above and 17 mV below the rails, the
+    slowest edge is 0.45 ns (0.44 ns before), the gaps are 2.52 and 2.50 ns (2.57 and 2.55 ns before)
+    and the early phases still lead by 0.57 and 0.58 ns. The power-down current is unchanged.
+    bootstrap_stress at ff_hot gave vgs_max_v 1.352 V with phases between -33 and +12 mV of the rails,
+    and the hold-off margin rose to +0.27 ns. Kept.
+  - A larger skew, a final NMOS of 50 um instead of 20 um, and slower first edges with the 50 um NMOS,
+    each on phase_timing at ff_hot. These reached 4 to 10 mV above and 8 to 19 mV below the rails at 840
+    to 1070 uW, and the last left 0.53 ns edges at ss_cold. Slower first edges with less skew gave 12 mV
+    above and 28 mV below. Not kept.
+
+  The charge always reaches the rail through a device of finite resistance, so this reduces the excursion
+  but cannot remove it. At ff_hot the supply equals the 1.32 V limit, and any excursion beyond a rail
+  shows in vgs_max_v.
+- **Bottom plate at turn-on.** With the phases closer to the rails, the worst gate-source voltage in
+  steady operation at ff_hot is 1.352 V on XM8 of the MDAC1 booster at turn-on: the bottom plate dips
+  45 mV below vssa when XM6 connects the boost capacitor to vg, while XM2 still holds it. These two
+  runs used the bench started in power-down (below), where the circuit as kept gives 1.352 V
+  gate-source and 1.356 V gate-drain. A 16 um XM2 gave 1.346 V gate-source but 1.396 V gate-drain on
+  XM3 at turn-off, and a 0.3 um XM8, which starts the boost more slowly, gave 1.354 and 1.357 V
+  (bootstrap_stress, ff_hot, schematic). Neither was kept.
+- **MDAC1 feedback switches held through the gap.** The feedback switches opened with phi2 together
+  with the DAC switches, so the summing nodes and all seven plates of a side floated until phi1, and the
+  PMOS halves lifted them by about 0.38 V as phi2b rose. The feedback switches now run on phi1b. They
+  close when phi1 ends and open when the next phi1 begins, so the amplifier loop holds the summing nodes
+  through the gap and a DAC plate moves by its own switch charge only. vgd_max_v fell from 1.675 to
+  1.509 V and plate_peak_v from 1.676 to 1.504 V (bootstrap_stress, ff_hot, schematic). From the fourth
+  cycle on, the largest plate-to-gate voltage on an off main device is 1.02 V against 1.29 V before. With
+  the new phase drivers as well, vgd_max_v is 1.514 V. mdac1_loop at ss_cold is unchanged (66.5 and
+  77.3 deg). mdac1_settle at ss_cold rose from 0.026 to 0.149 mV with this change alone and is 0.117 mV
+  with the phase drivers as well, against 2 mV (schematic). Kept.
+- **First cycles of bootstrap_stress.** The remaining vgd_max_v comes from the first three cycles. The
+  bench starts from an operating point with pd low, which leaves the CMFB sense capacitors without
+  their working charge, so the MDAC1 outputs start at the rail and come back to vcm over about 150 ns.
+  When phi1 opens the feedback switch with an output at the rail, the feedback plate rises to 1.51 V
+  while the booster's vg is still at 0. The converter itself starts in power-down, where the CMFB holds
+  its working charge. Starting the bench in power-down and releasing pd 1 ns in gave vgd_max_v 1.356 V
+  and vgs_max_v 1.352 V at ff_hot, but the tracking fit then takes in the wake-up cycles, and
+  tracking_match read 208 % at ss_cold. The bench keeps its start, because a fit over settled cycles
+  only would change the measure of three met rows.
+- **Stress rows after these changes.** bootstrap_stress (schematic) gives these figures.
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | vgs_max_v | 1.225 V | 1.165 V | 1.352 V |
+  | vgd_max_v | 1.243 V | 1.165 V | 1.514 V |
+  | hold_off_margin_ns | +0.41 ns | +0.68 ns | +0.27 ns |
+  | tau_mismatch_pct | 5.2 % | 4.5 % | 7.0 % |
+
+  bootstrap_vgs and bootstrap_vgd stay open at ff_hot. adc_sine at tt with both changes gave 55.1 dB
+  SNDR, 62.6 dB SFDR and 1.35 mW (schematic, nominal run only, no mismatch samples).
 - **Bias current off its target.** The first constant-gm core gave 20 uA and hardly depended on its
   resistor, because a 4/2 um PMOS mirror needed 0.88 V of Vsg and pushed the cascode into triode. An
   8/1 um PMOS mirror, K = 8 and about 21 kohm give 9.8 uA at tt (bias_start). The current spreads from
