@@ -13,7 +13,6 @@ NOISE_TEMP_C = 85.0
 CU1 = 150e-15
 UNIT_FLOOR = 20e-15
 COMPARATOR_INPUT = 5.0e-15         # one comparator input in reset, from an AC run of the cell
-WIRE_LOAD = 15e-15
 SUB_ADC_COMPARATORS = 6
 FLASH_COMPARATORS = 7
 
@@ -41,7 +40,14 @@ L_CASCODE_P = 0.25
 L_SOURCE_P = 1.0
 L_SINK_N = 1.0
 L_LOAD_P = 0.5
-INPUT_WIRING = (15e-15, 5e-15, 5e-15)
+
+# WIRING BY STAGE
+# Stage 1 is drawn, so its summing node, output and first-stage output take the wiring of its C-only
+# extraction before this sizing (90, 157 less the refresh plate's share, and 34 fF). The later
+# stages keep estimates.
+INPUT_WIRING = (90e-15, 5e-15, 5e-15)
+OUTPUT_WIRING = (150e-15, 15e-15, 15e-15)
+C1_WIRING = (34e-15, 0.0, 0.0)
 C1_FIXED = 8e-15                 # x-node pull-down, nulling resistor and wiring
 
 
@@ -107,10 +113,11 @@ class DeviceModel:
 
 
 def next_load(stage_index, units, stages):
+    wiring = OUTPUT_WIRING[min(stage_index, 2)]
     if stage_index + 1 < stages:
         return (scaling.UNITS_SAMPLED * units[stage_index + 1] + SUB_ADC_COMPARATORS * COMPARATOR_INPUT
-                + WIRE_LOAD)
-    return FLASH_COMPARATORS * COMPARATOR_INPUT + WIRE_LOAD
+                + wiring)
+    return FLASH_COMPARATORS * COMPARATOR_INPUT + wiring
 
 
 def size_stage(stage, gm1_noise, external_load, devices, crossover):
@@ -125,7 +132,7 @@ def size_stage(stage, gm1_noise, external_load, devices, crossover):
             raise Unreachable(f"stage {stage.index + 1}: the input pair swamps the feedback factor")
         id2 = gm2 / GM_ID_SECOND
         c1 = (devices.gate_cap(devices.second, gm2) + devices.drain_cap(devices.cascode_n, id1)
-              + devices.drain_cap(devices.cascode_p, id1) + C1_FIXED)
+              + devices.drain_cap(devices.cascode_p, id1) + C1_FIXED + C1_WIRING[min(stage.index, 2)])
         gm1_settle = crossover * CC_OVER_C1 * c1 / (stage.beta * CROSSOVER_DERATE)
         stage.noise_limited = gm1_noise >= gm1_settle
         gm1 = max(gm1_noise, gm1_settle)

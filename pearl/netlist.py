@@ -34,6 +34,9 @@ def divider_current(vdd=1.2):
 
 def mos(name, drain, gate, source, bulk, kind, width_um, length_um, count=None, reason=""):
     count = count if count is not None else fingers(width_um)
+    # Each finger goes on the 10 nm grid, because the kit's PCell merged the contact rows of
+    # 3.175 um fingers (M3.c1).
+    width_um = count * grid(width_um / count, 0.01)
     text = f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={um(width_um)} l={um(length_um)}"
     if count > 1:
         text += f" ng={count}"

@@ -1,6 +1,6 @@
 import pytest
 
-from pearl import scaling, tables
+from pearl import design, netlist, scaling, tables
 
 CU1 = 150e-15
 FLOOR = 20e-15
@@ -116,3 +116,30 @@ def test_wrong_header_fails(tmp_path):
     path.write_text("l,vgs\n1,2\n")
     with pytest.raises(tables.TableError):
         tables.MosTable(path)
+
+
+# LOADS
+
+def test_next_load_takes_drawn_wiring():
+    # stage 1 drives four 20 fF units, six comparator inputs of 5 fF and 150 fF of drawn wiring
+    units = [150e-15, 20e-15, 20e-15]
+    assert design.next_load(0, units, 3) == pytest.approx(260e-15, rel=TOLERANCE)
+
+
+def test_last_load_is_the_flash():
+    # seven flash inputs of 5 fF and 15 fF of estimated wiring
+    units = [150e-15, 20e-15, 20e-15]
+    assert design.next_load(2, units, 3) == pytest.approx(50e-15, rel=TOLERANCE)
+
+
+# FINGERS
+
+def test_finger_moves_to_grid():
+    # 6.35 um in two fingers is 3.175 um each, drawn as 3.18 um
+    line = netlist.mos("XM", "d", "g", "s", "b", "pmos", 6.35, 0.25, 2)
+    assert "w=6.36u l=0.25u ng=2" in line
+
+
+def test_finger_on_grid_is_kept():
+    line = netlist.mos("XM", "d", "g", "s", "b", "nmos", 64.0, 1.0, 16)
+    assert "w=64u l=1u ng=16" in line

@@ -33,21 +33,24 @@ The CMFB sense node (cms) and the steering gates (cmg) are separate pins. Each M
 |---|---|
 | alpha1 | 0.133 (20 fF / 150 fF) |
 | alpha1 from equation 1 without the floor | 0.147 |
-| alpha2 | 0.36 |
+| alpha2 | 0.18 |
 | sampling noise, all stages | 2.47e-8 V^2 |
-| amplifier noise budget and use | 3.88e-8 V^2 |
+| amplifier noise budget | 3.88e-8 V^2 |
+| amplifier noise used | 3.82e-8 V^2 |
 
 We give the sampling capacitors of all stages 1.65e-8 V^2 for stage 1 plus 1.0e-8 V^2 for stages 2 and 3, which is half of their share. Equation 1 then asks for alpha1 of 0.147, which would make the stage 3 unit 3.2 fF. With the 20 fF unit floor inside the sum, stage 3 counts at the 80 fF that is built, and the smallest alpha1 that meets the budget puts stage 2 on the floor as well. Both later MDACs therefore use 20 fF units.
 
-The amplifiers get what is left of 1.0e-7 V^2 after the margin, the sampling noise and the stage 1 feedback network, which we take as one more kT/C of 0.6 pF. Equation 2 is used as printed, because its noise density is already the differential one. For each alpha2 from 0.01 to 1 the tool sets gm1 of each stage to the larger of the noise need and the settling need (Cc at least 3 C1), then gm2 from equation 3 with the full pole gm2/(CL + C1 + C1 CL/Cc) and the load actually built. The total gm is smallest at alpha2 = 0.36, where stages 1 and 2 are noise-limited and stage 3 is settling-limited.
+The amplifiers get what is left of 1.0e-7 V^2 after the margin, the sampling noise and the stage 1 feedback network, which we take as one more kT/C of 0.6 pF. Equation 2 is used as printed, because its noise density is already the differential one. For each alpha2 from 0.01 to 1 the tool sets gm1 of each stage to the larger of the noise need and the settling need (Cc at least 3 C1), then gm2 from equation 3 with the full pole gm2/(CL + C1 + C1 CL/Cc) and the load actually built. The total gm is smallest at alpha2 = 0.18, where every stage is settling-limited.
+
+Stage 1 is drawn, so the tool takes its wiring from a C-only extraction of the layout made before this sizing: 90 fF on each summing node, 150 fF on each output as the differential loop sees it, and 34 fF on each first-stage output. Stages 2 and 3 keep estimates (5 fF at the input, 15 fF at the output). The first-stage output wiring raises C1, and Cc of at least 3 C1 then asks for more gm1 than the noise does, so stage 1 is sized for settling. With the estimates alone stage 1 had gm1 of 0.479 mS and gm2 of 0.616 mS, and its extracted loop kept 57 degrees at ss_cold.
 
 | Stage | Cu (fF) | beta | gm1 (mS) | gm2 (mS) | Cc (fF) | CL (fF) | power at tt (mW) |
 |---|---|---|---|---|---|---|---|
-| 1 | 150 | 0.227 | 0.479 | 0.586 | 182 | 250 | 0.39 |
-| 2 | 20 | 0.197 | 0.172 | 0.375 | 68 | 143 | 0.24 |
-| 3 | 20 | 0.206 | 0.126 | 0.166 | 47 | 58 | 0.15 |
+| 1 | 150 | 0.197 | 0.739 | 1.174 | 226 | 423 | 0.74 |
+| 2 | 20 | 0.199 | 0.162 | 0.413 | 68 | 156 | 0.29 |
+| 3 | 20 | 0.205 | 0.131 | 0.205 | 47 | 73 | 0.22 |
 
-Power is the simulated supply current of each amplifier in its loop testbench. Cc is the built value, after gm1 is rounded up to whole 5 uA mirror fingers.
+Power is the tool's sum of branch currents at 1.2 V. Cc is the built value, after gm1 is rounded up to whole 5 uA mirror fingers.
 
 ## Calibration constants
 
@@ -61,18 +64,20 @@ The folding sinks take their gate voltage from a replica of half the folding nod
 
 ## Loop results
 
-The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` hold the real MDAC in its amplification phase (static phases, DAC halves at the references through their switches) with its real next stage: MDAC2 sampling and sub-ADC2 for MDAC1, MDAC3 and sub-ADC3 for MDAC2, and the flash for MDAC3. Tian's probes break the differential loop at the feedback return and the common-mode loop at the CMFB link, and the benches print `pm_diff_deg` and `pm_cm_deg`. The bias block feeds each amplifier and its next stage, with its own vcmi, as in the converter. Figures are from `signoff sim signoff/pearl_adc.toml mdacN_loop --corner C` on the schematic.
+The testbenches `benches/mdac1_loop.sp` to `benches/mdac3_loop.sp` hold the real MDAC in its amplification phase (static phases, DAC halves at the references through their switches) with its real next stage: MDAC2 sampling and sub-ADC2 for MDAC1, MDAC3 and sub-ADC3 for MDAC2, and the flash for MDAC3. Tian's probes break the differential loop at the feedback return and the common-mode loop at the CMFB link, and the benches print `pm_diff_deg` and `pm_cm_deg`. The bias block feeds each amplifier and its next stage, with its own vcmi, as in the converter. Figures are from `signoff sim signoff/pearl_adc.toml mdacN_loop --corner C` on the schematic, and for the drawn MDAC1 from the same bench on its extracted netlist.
 
 | Loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mdac1 differential PM (deg) / crossover (MHz) | 69.4 / 74.9 | 66.5 / 56.2 | 69.8 / 95.2 |
-| mdac1 common-mode PM / crossover | 78.7 / 20.0 | 77.3 / 16.7 | 79.2 / 23.2 |
-| mdac2 differential | 69.9 / 72.6 | 67.0 / 55.5 | 70.4 / 90.4 |
-| mdac2 common-mode | 78.3 / 27.8 | 77.5 / 22.4 | 78.4 / 33.4 |
-| mdac3 differential | 74.3 / 76.7 | 70.0 / 59.0 | 74.8 / 95.7 |
-| mdac3 common-mode | 80.0 / 29.2 | 78.9 / 24.0 | 80.3 / 34.3 |
+| mdac1 differential PM (deg) / crossover (MHz) | 72.8 / 86.1 | 69.5 / 64.9 | 73.1 / 108.9 |
+| mdac1 common-mode PM / crossover | 77.7 / 38.8 | 77.5 / 29.7 | 76.7 / 48.8 |
+| mdac1 extracted, differential | 65.9 / 72.6 | 62.6 / 55.1 | 66.0 / 90.8 |
+| mdac1 extracted, common-mode | 74.6 / 24.4 | 72.4 / 18.8 | 73.8 / 30.2 |
+| mdac2 differential | 70.1 / 71.7 | 67.3 / 54.8 | 70.7 / 89.3 |
+| mdac2 common-mode | 79.0 / 26.5 | 78.2 / 21.3 | 79.2 / 31.8 |
+| mdac3 differential | 74.2 / 76.7 | 70.0 / 59.0 | 74.7 / 95.7 |
+| mdac3 common-mode | 80.0 / 29.2 | 78.9 / 24.0 | 80.3 / 34.2 |
 
-With the bias block the crossover follows the bias current, which spreads from 6.5 uA at ss_cold to 14.1 uA at ff_hot, so the differential crossover at ss_cold (56 to 59 MHz) is below the 60 MHz that the plan asks. mdac1_settle still meets its row there.
+With the bias block the crossover follows the bias current, which spreads from 6.5 uA at ss_cold to 14.1 uA at ff_hot. At ss_cold the differential crossover of the extracted MDAC1 (55 MHz), MDAC2 and MDAC3 is therefore below the 60 MHz that the plan asks, while the MDAC1 schematic reaches 65 MHz. The drawn MDAC1 still settles to 0.02 mV at 20 ns there (mdac1_step), because its margin rose with gm2.
 
 The differential loop gain at 100 kHz is 48 to 53 dB.
 
