@@ -320,8 +320,11 @@ def ota_order(devices, pairs):
 
 
 def sampling_order(devices):
-    names = [f"xms{index}p" for index in range(1, 7)] + ["xfp.xmn", "xfp.xmp"]
-    return [name for name in names if name in devices]
+    """Half-plate sampling devices, which share the bootstrapped gate, go beside their booster in the
+    lower row; the feedback gate stays in the upper row."""
+    half_plates = [f"xms{index}p" for index in range(1, 7)]
+    return ([name for name in half_plates if name in devices],
+            [name for name in ["xfp.xmn", "xfp.xmp"] if name in devices])
 
 
 def dac_order(devices):
@@ -340,8 +343,9 @@ def floorplan(devices):
     pairs = twins(named)
     amplifier, core, switches, bias = ota_order(named, pairs)
     top_plate, reset = reset_order(named)
-    lower = (bootstrap_order(named) + amplifier, core)
-    upper = (sampling_order(named) + dac_order(named) + switches + top_plate, bias + reset)
+    half_plates, feedback = sampling_order(named)
+    lower = (half_plates + bootstrap_order(named) + amplifier, core)
+    upper = (feedback + dac_order(named) + switches + top_plate, bias + reset)
     array = [name for name in named if re.fullmatch(r"xc[f1-6][pn]\.xc", name)]
     halves = lower[0] + upper[0]
     placed = set(halves) | {pairs[name] for name in halves if name in pairs} | set(lower[1] + upper[1] + array)
