@@ -76,6 +76,36 @@ schematic simulation unless a note says otherwise.
   pass device whose multiplier the bench set, a test switch inside the block that an extracted netlist would
   lose. The feedback return (vfbp, vfbn) and the CMFB link (cms, cmg) are now pins of each MDAC, joined in
   the top, and the loop benches put Tian's probes between them around the real MDAC and its real next stage.
+- **Stage 1 sized for its drawn wiring.** On its extracted netlist the drawn MDAC1 had about 10 degrees
+  less differential margin than on its schematic, and 18 % less crossover: 59.7, 57.3 and 59.8 degrees at
+  tt, ss_cold and ff_hot, 46 MHz at ss_cold (mdac1_loop, extracted). Capacitors added to the schematic
+  loop at ss_cold, one group at a time, split the loss. 88 fF on each summing node took the crossover
+  from 56 to 51 MHz. 120 fF on each output with 34 fF between the outputs cost 5.6 degrees, and 34 fF on
+  each first-stage output with 36 fF on each folding node cost 4.2 degrees. Attempts:
+  - the tool takes 150 fF of output wiring for stage 1 and keeps its other estimates: gm2 0.616 to
+    0.949 mS, 62.4 degrees but 48.5 MHz at ss_cold (mdac1_loop, extracted). ota2 and ota3 were unchanged.
+    Not kept, because the crossover stayed low.
+  - the tool takes stage 1's extracted wiring on the summing node (90 fF), the output (150 fF) and the
+    first-stage output (34 fF). Cc of three C1 then asks for more gm1 than the noise budget, so stage 1
+    is sized for settling: gm1 0.479 to 0.739 mS, gm2 0.616 to 1.174 mS, Cc 182 to 226 fF, sense
+    capacitors 37 to 76 fF, and 0.51 to 0.74 mW by the tool's sum. alpha2 moved from 0.36 to 0.18, which
+    took ota2's gm1 from 0.173 to 0.162 mS. Extracted: 65.7, 62.4 and 65.8 degrees, 55.0 MHz at ss_cold.
+    Kept.
+
+  The steering devices of the new ota1 had two fingers of 3.175 um, which the kit's PCell drew with
+  merged contact rows (M3.c1). Every finger is now on the 10 nm grid, which moved ota3's input devices
+  from 6.35 to 6.36 um. Margins as committed (differential / common mode, schematic unless marked):
+
+  | Loop | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | MDAC1 | 72.8 / 77.7 | 69.5 / 77.5 | 73.1 / 76.7 |
+  | MDAC1, extracted | 65.9 / 74.6 | 62.6 / 72.4 | 66.0 / 73.8 |
+  | MDAC2 | 70.1 / 79.0 | 67.3 / 78.2 | 70.7 / 79.2 |
+  | MDAC3 | 74.2 / 80.0 | 70.0 / 78.9 | 74.7 / 80.3 |
+
+  Against the amplifiers before this change (69.4 / 78.7, 66.5 / 77.3, 69.8 / 79.3 for MDAC1, same
+  bench), the common-mode margin of MDAC1 fell by 1.0 degree at tt and 2.6 degrees at ff_hot, because
+  the larger sense capacitors doubled its crossover (20 to 39 MHz at tt).
 
 ## Comparator, sub-ADC, flash and ladder
 
@@ -378,10 +408,11 @@ a device that the floorplan lists by name. `doc/mdac1_layout.png` is drawn from 
 The floorplan has two rows of devices on either side of a channel of Metal4 tracks, one track a net, and
 the capacitor array on top:
 
-- The lower row holds the bootstrapped switches and the amplifier core with all its capacitors and
-  resistors. Its terminals rise to the tracks on Metal3.
-- The upper row is turned over and holds the sampling, DAC, CMFB and top-plate switches, the amplifier
-  bias and the output reset. Its terminals come down to the channel edge on Metal3 and cross the
+- The lower row holds the bootstrapped switches, the six half-plate sampling devices beside each booster
+  that drives their gates, and the amplifier core with all its capacitors and resistors. Its terminals
+  rise to the tracks on Metal3.
+- The upper row is turned over and holds the feedback gates, the DAC, CMFB and top-plate switches, the
+  amplifier bias and the output reset. Its terminals come down to the channel edge on Metal3 and cross the
   channel on Metal5, so they never meet the lower row's columns. It holds no capacitor, because the
   array's Metal5 drops pass over it, and its slots move sideways to stay clear of those drops.
 - Each row is mirror-symmetric. Devices pair up by name (one p for an n) and size, the p device goes
@@ -431,9 +462,10 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
   converges by dynamic gmin stepping in 10 s. The summing nodes leak equally through the shunt, so the
   error is common mode, and the loop benches already hold those nodes with 1 Gohm.
 
-The CMFB of ota1 stays sensitive to wiring: its 34 fF sense and 17 fF refresh capacitors are of the
-order of the wiring on those nodes, and on the schematic the output common mode is still rising at the
-stretched phase (0.455 V at 295 ns, 0.498 V at 320 ns, diagnostic run at tt).
+The CMFB of ota1 stays sensitive to wiring. Its 34 fF sense and 17 fF refresh capacitors were of the
+order of the wiring on those nodes, and on the schematic the output common mode was still rising at the
+stretched phase (0.455 V at 295 ns, 0.498 V at 320 ns, diagnostic run at tt). The present amplifier has
+76 fF and 38 fF against 134 fF of wiring on the sense node, and that diagnostic run was not repeated.
 
 ### Figures
 
@@ -460,13 +492,55 @@ The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schemati
 earlier 1 Tohm shunt). The extracted residue has a slow tail of 0.1 to 0.4 mV between 25 and 40 ns into
 the phase that the schematic does not show, and that tail sets the extracted figures.
 
-The present layout is 736.9 by 240.6 um (177,290 um^2). It passes DRC, LVS and the planted fault in the
-sign-off run of the last CI, and misses the settling row at ss_cold:
+The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout deck, zero errors), LVS
+(Magic and netgen) and the planted fault, and meets the settling row at every corner, all in one
+`signoff run signoff/mdac1.toml`:
 
-- **Drawn settling at ss_cold (open).** After the amplifiers gained their replica bias, the layout grew
-  from 644 to 737 um and mdac1_step gave 2.76 mV at ss_cold against 2 mV (0.19 mV at tt, 0.06 mV at
-  ff_hot, extracted, sign-off run of the last CI). The first sink trim after that change put 3.998 um on
-  each finger, which the PCell drew with merged Via1 and Via2 (V1.a, V2.a, M3.c1); the sizing tool now
-  keeps each finger on the 10 nm grid. With the bias block, the differential crossover at ss_cold is
-  56 MHz on the schematic, below the 60 MHz that the settling budget assumes, and the wiring of the
-  drawn block lowers it further. No attempt at this row has been made yet.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling error at 20 ns, mdac1_step (limit 2 mV) | 0.019 mV | 0.024 mV | 0.012 mV |
+| Residue for the +0.49 V input (0.46 V ideal) | 0.462 V | 0.462 V | 0.462 V |
+
+| Figure | Value |
+|---|---|
+| Wiring capacitance (wiring_fF) | 4,902 fF |
+| Summing nodes sump, sumn | 93.5, 93.0 fF |
+| CMFB sense node cms, link cmg | 134 fF, 15 fF |
+| Amplifier outputs voutp, voutn | 162, 155 fF |
+| Bootstrapped gates vgp, vgn | 64, 63 fF |
+
+- **Drawn settling at ss_cold.** After the amplifiers gained their replica bias, the layout grew from 644
+  to 737 um and mdac1_step gave 2.76 mV at ss_cold against 2 mV (0.19 mV at tt, 0.06 mV at ff_hot,
+  extracted, sign-off run of the last CI, and 2.76 mV again in our own run at ss_cold). The first sink
+  trim after that change put 3.998 um on each finger, which the PCell drew with merged Via1 and Via2
+  (V1.a, V2.a, M3.c1), so the sizing tool keeps every finger on the 10 nm grid. On the extracted netlist
+  the loop crossed over at 46 MHz with 57.3 degrees at ss_cold (mdac1_loop). Attempts:
+  - vssa shields on both sides of the voutp and voutn tracks: 57.2 degrees and 45.9 MHz (mdac1_loop,
+    ss_cold, extracted). The coupling between the outputs fell only from 34 to 22 fF, because most of it
+    lies outside the channel. Not kept.
+  - ota1 resized by the sizing tool for the extracted wiring (see Amplifiers and sizing tool): 62.4
+    degrees and 55.0 MHz (mdac1_loop, ss_cold, extracted), and 0.155 mV (mdac1_step, ss_cold,
+    extracted). Kept, but its full-scale residue settled to a wrong value (next note).
+  - the half-plate sampling devices moved into the lower row beside their booster: 0.024 mV at ss_cold,
+    with the residue at its right value (figures above). Kept. The row is met.
+- **Full-scale residue too large, extracted.** At ss_cold the drawn MDAC1 settled to 0.676 V for the
+  +0.49 V input, against 0.46 V ideal and 0.462 V on the schematic, and to 0.589 V after the amplifier
+  change. mdac1_step compares each input with its own final value, so its row did not see this. A run
+  saving every node showed the half plates 35 to 65 mV above vinp at the end of sampling, with the
+  bootstrapped gate vgp at 1.35 to 1.42 V against 1.76 V on the schematic. vgp ran from the booster at
+  the end of the lower row across the channel to the six half-plate devices at the end of the upper row
+  and carried 122 fF of wiring, which takes its share of the boost capacitor's charge. With the half-plate
+  devices beside the booster, vgp carries 64 fF and vinp 76 fF instead of 132 fF, and the residue for
+  +0.49 V is 0.462 V at ss_cold (mdac1_step, extracted).
+- **Extracted MDAC1 in the models configuration (open).** With mdac1 given its layout in
+  `signoff/pearl_adc.toml`, mdac1_loop meets both margins at every corner (see Amplifiers and sizing
+  tool) and mdac1_settle gives 0.091 mV at ss_cold (extracted). bootstrap_stress runs on the flat
+  extraction once it reads the boosters' inner nets as `xmdac1.xbsp_top` and so on, because a net n of
+  instance x is named x_n there. tracking_match then misses at every corner, with 62.8, 74.0 and 54.4 %
+  at tt, ss_cold and ff_hot against 10 % (bootstrap_stress, extracted), where the schematic gives 6.5 %
+  at ss_cold. At ss_cold the full and half plates track with 0.185 and 0.251 ns against the hold's
+  0.065 ns (0.064 and 0.070 ns on the schematic). The wiring on vgp takes its share of the boost, and
+  each plate carries 67 to 73 fF of wiring beside its 75 or 150 fF. bootstrap_vgd moves to 1.342 V at
+  tt and 1.430 V at ff_hot (1.294 and 1.675 V on the schematic, sign-off run of the last CI). The
+  layout key therefore stays out of `signoff/pearl_adc.toml`, and the bench keeps the schematic's
+  names, until the boost capacitor or the hold is matched to the drawn plates.
