@@ -105,7 +105,10 @@ schematic simulation unless a note says otherwise.
 
   Against the amplifiers before this change (69.4 / 78.7, 66.5 / 77.3, 69.8 / 79.3 for MDAC1, same
   bench), the common-mode margin of MDAC1 fell by 1.0 degree at tt and 2.6 degrees at ff_hot, because
-  the larger sense capacitors doubled its crossover (20 to 39 MHz at tt).
+  the larger sense capacitors doubled its crossover (20 to 39 MHz at tt). mdac1_settle gives 0.0075,
+  0.025 and 0.0004 mV at tt, ss_cold and ff_hot (schematic). The wider header of ota1 took the
+  power-down current at ff_hot from 3.38 to 3.48 uA and the tool's leakage estimate from 3.98 to
+  4.10 uA (adc_sleep, schematic, limit 5 uA). The other whole-converter benches were not run again.
 
 ## Comparator, sub-ADC, flash and ladder
 
