@@ -633,3 +633,33 @@ The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout d
   tt and 1.430 V at ff_hot (1.294 and 1.675 V on the schematic, sign-off run of the last CI). The
   layout key therefore stays out of `signoff/pearl_adc.toml`, and the bench keeps the schematic's
   names, until the boost capacitor or the hold is matched to the drawn plates.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at six corners beyond the three locked ones
+(`benches/crossed.toml`): ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with fast
+passives, ff at 85 C with slow passives, sf at -20 C and 1.08 V, and fs at 85 C and 1.32 V. It is run by
+hand, not in CI. The first run held the circuit before the split phase drivers and the resized ota1;
+bootstrap_stress was run again on the split drivers (both schematic).
+
+| Bench | Worst crossed corner | Figure | Status |
+|---|---|---|---|
+| bias_start | ff at 1.08 V | 38.0 ns | met (300 ns) |
+| mdac1_loop, differential / common mode | ss with fast passives | 62.6 / 75.6 deg | met (60 deg) |
+| mdac2_loop, differential / common mode | ss with fast passives | 64.2 / 75.3 deg | met |
+| mdac3_loop, differential / common mode | ss with fast passives | 66.2 / 76.5 deg | met |
+| mdac1_settle | ss with fast passives | 0.105 mV | met (2 mV) |
+| comparator_decide | ss with fast passives | 1.078 ns | missed (1 ns), as at ss_cold |
+| bootstrap_stress, gate-source / gate-drain | ff with slow passives | 1.353 / 1.506 V | missed (1.32 V), as at ff_hot |
+| bootstrap_stress, gate-source / gate-drain | ss at 1.32 V | 1.343 / 1.377 V | missed |
+| bootstrap_stress, gate-source / gate-drain | fs at 1.32 V | 1.344 / 1.351 V | missed |
+| bootstrap_stress, hold off before lat1 | ff at 1.08 V | +0.335 ns | met |
+| bootstrap_stress, tracking match | ff with slow passives | 7.2 % | met (10 %) |
+
+- Every corner at 1.32 V misses the stress rows, because the gates already swing the full supply and
+  any overshoot of the phases or the plates goes beyond the 1.32 V limit. At 1.08 V the same bench gives
+  1.10 V gate-source and 1.24 V gate-drain. The cause and the attempts are those of ff_hot above.
+- The first run of bootstrap_stress at sf_cold stopped in its operating point (gmin and source stepping
+  both failed). On the split phase drivers the same corner converged and met every row.
+- comparator_decide misses at ss_cold with fast passives by the same margin as at ss_cold, since the
+  passives barely load the latch.
