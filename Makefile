@@ -65,7 +65,8 @@ crossed: logic
 	signoff sim benches/crossed.toml bias_start mdac1_loop mdac2_loop mdac3_loop comparator_decide \
 	  mdac1_settle bootstrap_stress --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
-signoff: netlists logic
+signoff: netlists logic layout
+	signoff run signoff/mdac1.toml -j $(JOBS)
 	signoff run signoff/pearl_adc.toml -j $(JOBS)
 
 clean:
