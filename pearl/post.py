@@ -20,6 +20,8 @@ RECORD = 64
 OFF_TABLE = "build/tables/off_ff_hot.csv"
 TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight cycles
 LATENCY = 3                 # sampling to code, whole periods rounded up
+SUB_ADC_THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
+DAC_STEP = 0.5              # residue step of one DAC level, differential volts
 
 
 def codes_of(path):
@@ -73,19 +75,33 @@ def mdac_transfer(folder, vdd, skip):
     return {name: value for name, value in figures.items() if not name.startswith("flash")}
 
 
+def ideal_residue(input_volts):
+    """Residue of an ideal 2.5-bit MDAC: four times the input less its DAC level."""
+    level = sum(input_volts > threshold for threshold in SUB_ADC_THRESHOLDS) - 3
+    return 4 * input_volts - level * DAC_STEP
+
+
 def mdac1_settle(folder, vdd, early, final):
-    cases = []
+    cases, offsets = [], []
     paths = sorted(glob.glob(os.path.join(folder, "settle_*.txt")))
     if not paths:
         raise measure.MeasureError("no settle_*.txt records")
     for path in paths:
+        name = os.path.basename(path)[len("settle_"):-len(".txt")]
+        try:
+            input_volts = float(name)
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}: no input in the file name") from error
         data = measure.read_wrdata(path, ["phi2", "vres"])
         edges = measure.rising_edges(data["time"], data["phi2"], vdd / 2)
         if edges.size == 0:
             raise measure.MeasureError(f"{path}: no amplification phase")
         start = edges[-1]
         cases.append((data["time"] - start, data["vres"]))
-    return {"error_mv": measure.settling_error(cases, early, final) * 1e3, "cases": len(cases)}
+        residue = measure.sample_at(cases[-1][0], data["vres"], [final])[0]
+        offsets.append(abs(residue - ideal_residue(input_volts)))
+    return {"error_mv": measure.settling_error(cases, early, final) * 1e3,
+            "ideal_error_mv": max(offsets) * 1e3, "cases": len(cases)}
 
 
 def main(argv=None):

@@ -99,15 +99,46 @@ def test_adc_wake_refuses_a_short_record(tmp_path):
         post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
 
 
-def test_mdac1_settle_takes_the_last_amplification_phase(tmp_path):
+def write_settle(folder, name, final, tau=4e-9):
     time = np.arange(0, 450e-9, 0.1e-9)
     phi2 = np.where(((time > 30e-9) & (time < 40e-9)) | (time > 332e-9), 1.2, 0.0)
     since = np.clip(time - 332e-9, 0, None)
-    residue = 0.4 * (1 - np.exp(-since / 4e-9))
-    np.savetxt(tmp_path / "settle_0.49.txt", np.column_stack([time, phi2, residue]),
+    residue = final * (1 - np.exp(-since / tau))
+    np.savetxt(folder / f"settle_{name}.txt", np.column_stack([time, phi2, residue]),
                header="time phi2 vres", comments="")
+
+
+def test_mdac1_settle_takes_the_last_amplification_phase(tmp_path):
+    write_settle(tmp_path, "0.49", 0.4)
     figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
     assert figures["error_mv"] == pytest.approx(400 * math.exp(-5), rel=0.03)
+
+
+def test_ideal_residue_of_each_segment():
+    assert post.ideal_residue(0.49) == pytest.approx(0.46)
+    assert post.ideal_residue(-0.49) == pytest.approx(-0.46)
+    assert post.ideal_residue(0.06) == pytest.approx(0.24)
+    assert post.ideal_residue(-0.06) == pytest.approx(-0.24)
+    assert post.ideal_residue(0.07) == pytest.approx(-0.22)
+
+
+def test_mdac1_settle_compares_the_final_residue_with_the_ideal(tmp_path):
+    # 0.49 V gives 0.46 V ideally; -0.06 V gives -0.24 V
+    write_settle(tmp_path, "0.49", 0.463)
+    write_settle(tmp_path, "-0.06", -0.2385)
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
+    assert figures["ideal_error_mv"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_mdac1_settle_sees_a_swapped_residue_sign(tmp_path):
+    write_settle(tmp_path, "0.49", -0.46)
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
+    assert figures["ideal_error_mv"] == pytest.approx(920, abs=1)
+
+
+def test_mdac1_settle_needs_the_input_in_the_file_name(tmp_path):
+    write_settle(tmp_path, "full", 0.46)
+    assert post.main(["mdac1_settle", "--dir", str(tmp_path)]) == 1
 
 
 def test_mdac1_settle_without_records_fails(tmp_path):
