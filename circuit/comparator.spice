@@ -12,14 +12,17 @@ XMpa outa outb vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, rege
 XMpb outb outa vdda vdda sg13_lv_pmos w=1.5u l=0.2u      ; slightly long L, regeneration near mid-rail
 
 * KICKBACK COMPENSATION
-* The integrating nodes fall by a supply at evaluation and pull every input gate down through Cgd.
-* The signal comes from an amplifier output of a few hundred fF while the thresholds sit on 1 pF taps,
-* so the two pairs would see different common-mode shifts and scale the threshold (about +50 mV at
-* +312.5 mV). Each input therefore gets the same charge back from the rising clock.
-XCkp inp clk cap_cmim w=1.25u l=1.25u       ; about 2.5 fF, cancels about 3 fC of kick
-XCkn inn clk cap_cmim w=1.25u l=1.25u
-XCkrp refp clk cap_cmim w=1.25u l=1.25u
-XCkrn refn clk cap_cmim w=1.25u l=1.25u
+* The input devices draw their channel charge from the node they read when the tail falls, and that
+* charge follows each gate's own voltage, so it takes a share of the signal rather than a common step.
+* Each gate therefore also carries an NMOS whose source and drain are on a delayed copy of the clock:
+* its channel is present in reset and leaves as clkd rises, which returns the same gate-dependent charge.
+* The resistor keeps the dummies off the clock line's edge and lets their charge return as the tail
+* falls rather than ahead of it, since a residue node of a few hundred fF would otherwise jump.
+XRd clk clkd vssa rppd w=0.5u l=10u                  ; about 5 kohm, 0.2 ns with the four dummies
+XDkp clkd inp clkd vssa sg13_lv_nmos w=1.2u l=0.6u   ; input L, W set by the kick of six cells on 1 pF
+XDkn clkd inn clkd vssa sg13_lv_nmos w=1.2u l=0.6u
+XDkrp clkd refp clkd vssa sg13_lv_nmos w=1.2u l=0.6u
+XDkrn clkd refn clkd vssa sg13_lv_nmos w=1.2u l=0.6u
 
 * PRECHARGE
 XMra outa clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u      ; small, 23 ns to precharge

@@ -172,3 +172,17 @@ part stands in ``signoff/pending``.
        benches keep 0.1 ns, and the cost target stays open.
      - Every whole-converter run at every corner and mismatch sample in the sign-off run, and the cost
        figures in the README.
+   * - C1
+     - The comparator's input devices draw their channel charge from the node they read when the tail
+       falls, in proportion to each gate's voltage, so six cells on the 1 pF hold took about 4 % of the
+       held signal and the outer thresholds moved by 20 to 120 mV. A capacitor to the clock returns only
+       the common part.
+     - degrades margin
+     - A change of the comparator's input scheme, which no independent reviewer has read yet. Each of the
+       four input gates carries an NMOS dummy whose source and drain sit on the clock behind about 5 kohm,
+       so its channel is present in reset and leaves as the tail falls, returning the same gate-dependent
+       charge. Each input then presents 11.2 fF in reset instead of 5.0 fF, which the MDAC loads and the
+       sizing tool's comparator input must carry.
+     - ``comparator_threshold`` at every corner, and ``mdac1_loop`` to ``mdac3_loop`` for the heavier load.
+       sub-ADC1, sub-ADC2 and the flash still miss at one or more corners, and those rows stand in
+       ``signoff/pending``.

@@ -166,6 +166,47 @@ schematic simulation unless a note says otherwise.
   from that version. The bench takes about 12 CPU minutes a corner, more than the few minutes aimed at.
   Compensation capacitors sized to null the common-mode kick of one cell (7.3 fF with 2.2 um^2 inputs)
   left sub-ADC1 to the flash above +12 mV at tt.
+- **Kick-cancelling dummies on the clock (not kept).** In place of the four 2.5 fF capacitors to the clock,
+  each gate got an NMOS of 1.2/0.6 um with its source and drain on the clock. Its channel is present in
+  reset and leaves as the clock rises, so it returns the same gate-dependent charge that the input device
+  draws when the tail falls. Six cells on a floating 1 pF pair lost 0.4 to 0.9 mV of a 312.5 mV input
+  0.3 ns after the edge, against 12 mV with the committed cell, at tt, ss_cold and ff_hot (scratch deck,
+  schematic). Equal dummies (1.35 um) over-returned by about 1 mV, and the capacitors to the clock were no
+  longer needed, because the dummies' overlap gives the common part. comparator_threshold at tt (schematic)
+  then gave +28.0 mV for sub-ADC1, +7.2 mV for sub-ADC2, +15.9 mV for sub-ADC3 and 0.0 mV for the flash.
+  At ss_cold the residues jumped by up to 100 mV of common mode before the latch edge, because the dummies
+  put about 45 fF a cell on the latch clock, slowed its edge and released their charge before the tail
+  fell: sub3_mode +70.4 mV and flash_mode +64.9 mV. At ff_hot the bench stopped with "no evaluation near
+  the threshold", because the pins read 3.3 mV above vcm at the latch. Not kept.
+- **Dummies behind a resistor (kept).** The dummies' source and drain now hang on a copy of the clock
+  behind about 5 kohm of rppd, so the latch clock sees one resistor, and the charge comes back within
+  0.05 ns of the tail's fall at tt instead of ahead of it (1 pF scratch deck: a 12 mV jump at the edge
+  falls to 1 mV). comparator_threshold, schematic, upper outer thresholds:
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | sub-ADC1 threshold, pins at vcm | +27.9 mV | +28.8 mV | +27.4 mV |
+  | sub-ADC2 threshold | +4.6 mV | +15.5 mV | +17.0 mV |
+  | sub-ADC3 threshold | +12.5 mV | +5.6 mV | +9.9 mV |
+  | flash threshold | +0.6 mV | -0.2 mV | +36.1 mV |
+  | sub1 / sub2 / sub3 / flash kick term | -38.6 / -9.1 / -29.6 / -19.5 mV | -0.9 / +7.1 / +22.7 / +3.3 mV | -42.9 / +19.3 / -54.8 / +18.6 mV |
+  | hold / MDAC1 / MDAC2 / MDAC3 common mode at the latch | -35.2 / -10.2 / -23.1 / -10.3 mV | -25.7 / -7.6 / +16.7 / +5.1 mV | -46.3 / -4.0 / -43.0 / -12.7 mV |
+  | common-mode slope of the threshold | -0.65 %/mV | -0.35 %/mV | -0.54 %/mV |
+
+  sub-ADC3's threshold is inside 16 mV at every corner, and sub-ADC2's and the flash's at two. The hold no
+  longer moves at the latch (1 mV at 0.3 ns), but it sits 26 to 46 mV below vcm from the moment its switch
+  opens, and with the slope above that alone is the +28 mV of sub-ADC1. At ff_hot the residues rise 10 to
+  17 mV in the 0.3 ns after the latch edge and then fall, which is where the flash's +36.1 mV comes from.
+  The kick and common-mode terms are split by a slope fitted to two sub-ADC1 evaluations, so they are large
+  and of opposite sign wherever a common mode is far from vcm. The same cell gives 1.091 ns for 2 mV at
+  ss_cold and 26.5 nA in reset at ff_hot (comparator_decide), 10.50 mV offset sigma over 30 samples at tt
+  (comparator_offset, a new draw because the cell has more devices) and no freeze mismatch with a 4.9 uV
+  window (comparator_freeze, ss_cold).
+- **Input load of the new cell.** A dummy is an inverted channel in reset, so each input presents 11.2 fF
+  in reset against 5.0 fF before (AC run of the cell, tt), and each sub-ADC adds about 37 fF a side to the
+  MDAC output it reads. At ss_cold mdac2_loop gives 65.4 degrees against 67.0 with the committed cell, and
+  mdac1_loop 65.4 and mdac3_loop 66.4 degrees (schematic). The sizing tool still takes 5 fF a comparator
+  input.
 
 ## Phase generator, bootstrapped switch and bias
 
