@@ -207,6 +207,13 @@ schematic simulation unless a note says otherwise.
   MDAC output it reads. At ss_cold mdac2_loop gives 65.4 degrees against 67.0 with the committed cell, and
   mdac1_loop 65.4 and mdac3_loop 66.4 degrees (schematic). The sizing tool still takes 5 fF a comparator
   input.
+- **Whole converter with the new cell.** adc_sine at tt (schematic, one run with three fixed-seed
+  mismatch samples) gave 54.4 dB nominal and 54.2, 53.4 and 54.3 dB on the three samples, against 51.4,
+  52.1 and 50.1 dB with the committed cell in the sign-off run of the last CI, so sndr_mismatch is met.
+  Stage 3 overran its redundancy once on the second sample (stage3_overrange = 1, implied threshold error
+  43.8 mV) and on no other run. The worst implied threshold errors over the four runs were 50.6 mV in
+  stage 1, 31.3 mV in stage 2, 82.9 mV in stage 3 and 78.1 mV in the flash. The run took 125 CPU minutes
+  for its four records.
 
 ## Phase generator, bootstrapped switch and bias
 
