@@ -210,8 +210,8 @@ schematic simulation unless a note says otherwise.
 - **Whole converter with the new cell.** adc_sine at tt (schematic, one run with three fixed-seed
   mismatch samples) gave 54.4 dB nominal and 54.2, 53.4 and 54.3 dB on the three samples, against 51.4,
   52.1 and 50.1 dB with the committed cell in the sign-off run of the last CI, so sndr_mismatch is met.
-  Stage 3 overran its redundancy once on the second sample (stage3_overrange = 1, implied threshold error
-  43.8 mV) and on no other run. The worst implied threshold errors over the four runs were 50.6 mV in
+  Stage 3 overran its redundancy once on the second sample (stage3_overrange = 1, with 43.8 mV as that
+  run's worst implied stage-3 threshold error) and on no other run. The worst implied threshold errors over the four runs were 50.6 mV in
   stage 1, 31.3 mV in stage 2, 82.9 mV in stage 3 and 78.1 mV in the flash. The run took 125 CPU minutes
   for its four records.
 
