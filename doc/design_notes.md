@@ -202,6 +202,12 @@ schematic simulation unless a note says otherwise.
   ss_cold and 26.5 nA in reset at ff_hot (comparator_decide), 10.50 mV offset sigma over 30 samples at tt
   (comparator_offset, a new draw because the cell has more devices) and no freeze mismatch with a 4.9 uV
   window (comparator_freeze, ss_cold).
+- **A longer delay to the dummies (not kept).** To stop the residues rising after the latch edge at
+  ff_hot, the resistor went from 10 um to 20 um (about 10 kohm). comparator_threshold (schematic) then
+  gave +29.2 mV for sub-ADC2 and +38.8 mV for the flash at ff_hot, against +17.0 and +36.1 mV, and +30.1
+  and +38.1 mV at tt, against +4.6 and +0.6 mV. sub-ADC3 stayed inside 16 mV (+8.8 and +10.3 mV). Late
+  dummies leave the input devices' draw uncancelled while the latch integrates. Not run at ss_cold and not
+  kept.
 - **Input load of the new cell.** A dummy is an inverted channel in reset, so each input presents 11.2 fF
   in reset against 5.0 fF before (AC run of the cell, tt), and each sub-ADC adds about 37 fF a side to the
   MDAC output it reads. At ss_cold mdac2_loop gives 65.4 degrees against 67.0 with the committed cell, and
