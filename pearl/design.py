@@ -12,7 +12,7 @@ NOISE_TEMP_C = 85.0
 # CAPACITORS
 CU1 = 150e-15
 UNIT_FLOOR = 20e-15
-COMPARATOR_INPUT = 5.0e-15         # one comparator input in reset, from an AC run of the cell
+COMPARATOR_INPUT = 5.0e-15         # one comparator input in reset, AC run of the cell before its dummies (11.2 fF now)
 SUB_ADC_COMPARATORS = 6
 FLASH_COMPARATORS = 7
 

@@ -110,6 +110,13 @@ schematic simulation unless a note says otherwise.
   power-down current at ff_hot from 3.38 to 3.48 uA and the tool's leakage estimate from 3.98 to
   4.10 uA (adc_sleep, schematic, limit 5 uA). The other whole-converter benches were not run again.
 
+- **Comparator load behind the cell (open).** The sizing tool still loads each residue with 5.0 fF a
+  comparator input, the reset input capacitance before the kick-cancelling dummies. The cell with them
+  presents 11.2 fF (AC run of the cell, tt). The amplifiers were not resized for it: with the new cell
+  the differential margins at ss_cold are 65.4, 65.4 and 66.4 degrees for MDAC1 to MDAC3 (mdac1_loop to
+  mdac3_loop, schematic, before the resized ota1), above the 60 of the specification. Resizing moves every amplifier, the drawn
+  MDAC1 and every whole-converter figure, so it waits for the next sizing pass.
+
 ## Comparator, sub-ADC, flash and ladder
 
 - **Slow decision at ss_cold.** The first comparator took 1.83 ns for 2 mV at ss_cold, because its output
@@ -537,7 +544,10 @@ schematic simulation unless a note says otherwise.
 - **Mismatch samples: 51.4, 52.1 and 50.1 dB** (adc_sine, tt, three fixed-seed samples, same run). On the
   third sample stage 3 overran once, with an implied threshold error of 114 mV, which is the offset and
   kickback of the outer comparators (comparator_threshold) meeting the sample's own offsets.
-  sndr_mismatch stands open with this figure, and its attempts count from here.
+  sndr_mismatch stood open with this figure.
+- **With the kick-cancelling dummies: 54.2, 53.4 and 54.3 dB** on the same three samples (adc_sine, tt,
+  schematic, before the resized ota1 and the split phase drivers). Stage 3 overran once, on the second
+  sample. sndr_mismatch is met there (comparator section above).
 
 ## MDAC1 layout
 
