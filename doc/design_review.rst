@@ -65,8 +65,9 @@ part stands in ``signoff/pending``.
      - Gate to source and gate to drain stay within 1.32 V in every state, and junctions within breakdown.
      - ``bootstrap_stress`` at every corner, built from the converter's own MDAC1, hold cell, sub-ADC1,
        MDAC2, phase generator, bias and ladder, with a +1 dBFS input and pd raised while tracking. It
-       meets the rule at ss_cold. At ff_hot the phases' edges (1.374 V) and the MDAC1 plates after phi2
-       falls (1.673 V) are still over it, and the rows stand in ``signoff/pending``.
+       meets the rule at tt and ss_cold. At ff_hot the phases' edges (1.352 V with split driver gates)
+       and the MDAC1 feedback plate in the first cycles after the bench's operating point (1.514 V) are
+       still over it, and the rows stand in ``signoff/pending``.
    * - D7
      - Timed from the start of a 10 us supply ramp, bias_start reads about 9 us; timed from its end, a
        generator that tracks the supply reads negative.
