@@ -5,7 +5,11 @@ The plan of pearl_adc was reviewed before design work by reviewers who had no pa
 concrete cases through the plan (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the CPU time of the longest run), and each finding below was shown with a failing case.
 The plan was then fixed, and no limit was eased. A second reading of the plan added the cases R1 to R3, and
-a review of the first converter that landed added R4 to R8.
+a review of the first converter that landed added R4 to R8. C1 is the change of the comparator's input
+scheme, and C2 to C7 are the findings of a reviewer who had no part in it. That reviewer read the
+change, the notes and the benches, and ran single-cell decks of one comparator on 167 fF inputs (six
+cells on 1 pF) at five corner and supply cases. With the dummies the differential kick at the +312.5 mV
+threshold fell from about 12 mV to 1.6 mV at most, and no gate, junction or leakage concern was found.
 
 Each row names the test or run that covers it. A row whose cover is not built yet says so, and its
 part stands in ``signoff/pending``.
@@ -189,3 +193,48 @@ part stands in ``signoff/pending``.
      - ``comparator_threshold`` at every corner, and ``mdac1_loop`` to ``mdac3_loop`` for the heavier load.
        sub-ADC1, sub-ADC2 and the flash still miss at one or more corners, and those rows stand in
        ``signoff/pending``.
+   * - C2
+     - A dummy returns its charge when clkd reaches its gate voltage less a threshold, while the tail
+       turns on when clk reaches its own threshold, so the return comes late at ff_hot and early at
+       ss_cold (+3.1 and +0.1 mV of common mode 0.3 ns after the edge, single cell). On a residue node
+       that becomes the 10 to 17 mV rise behind sub-ADC2 (+17.0 mV) and the flash (+36.1 mV) at ff_hot.
+     - degrades margin
+     - Open. A release that follows the tail's threshold, for example a clkd from a replica.
+     - ``comparator_threshold`` at the three locked corners only.
+   * - C3
+     - The kick and common-mode terms of sub-ADC1 and sub-ADC3 at ff_hot (-42.9 against +78 mV, -54.8
+       against +72.6 mV) come from one slope fitted to two evaluations, while a single cell keeps at most
+       1.6 mV of differential kick, so the split points at the kick when the common mode is the cause.
+     - hides margin
+     - Open. A slope from three or more common-mode points a comparator, or a direct reading of the input
+       difference between the latch edge and the start of regeneration.
+     - None yet.
+   * - C4
+     - sub-ADC1 sits near +28 mV at every corner because the hold drops 26 to 46 mV in common mode when
+       its switch opens. The old cell's uncancelled kick of about -12 mV used to offset that term (D5).
+     - degrades margin
+     - Open. The hold's common mode, or the pair's sensitivity to it, must be fixed.
+     - ``comparator_threshold`` at every corner.
+   * - C5
+     - The figures with the dummies (thresholds, loop margins at ss_cold, the mismatch samples) were taken
+       before the split phase drivers and the resized ota1, and the figures after those changes were
+       taken without the dummies.
+     - stale evidence
+     - The sign-off run of CI on the merged circuit gives every row again. adc_sine with the dummies at
+       ss_cold and ff_hot comes from the same run.
+     - The whole sign-off run.
+   * - C6
+     - Each comparator input presents 11.2 fF in reset instead of 5.0 fF, about 37 fF more on each side
+       of the MDAC1 and MDAC2 outputs and 43 fF on MDAC3's, while the sizing tool still carries 5.0 fF.
+       At ss_cold the differential margins fell to 65.4 degrees before the resized ota1.
+     - degrades margin
+     - Open. The tool's comparator input goes to the worst-corner figure and the amplifiers are sized
+       again (design notes, comparator load).
+     - ``mdac1_loop`` to ``mdac3_loop`` hold the sub-ADCs in reset, so they carry the load.
+   * - C7
+     - Each cell hangs about 45 fF behind 5 kohm on its latch clock, about 0.55 pF on each of lat1 and
+       lat2, while phase_timing loads the line with an ideal 0.5 pF and comparator_decide clocks the cell
+       from 50 ohm. The decision time at ss_cold already misses (1.091 ns).
+     - hides margin
+     - Open. comparator_decide clocked by the phase generator with the real latch loads.
+     - Only inside ``comparator_threshold`` and ``adc_sine``.
