@@ -21,6 +21,7 @@ FAMILIES = ["sub1", "sub2", "sub3", "flash"]
 
 WINDOW = 0.045              # events within this of the ideal threshold take part in the fit
 INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
+PIN_LEAD = 1.5e-9           # the pins' common mode is read while the switches still track
 DECIDED = 2e-9              # the latch has settled this long after its clock edge
 SETTLE_SPAN = 1e-9          # residue movement over this span before the latch counts as aperture
 REGENERATION = 0.8          # regeneration is timed from where the latch outputs' mean falls below this share of vdd
@@ -115,7 +116,7 @@ def evaluations(data, name, clock, pair, ideal, vdd):
     inputs = measure.sample_at(time, difference, before)
     modes = measure.sample_at(time, (plus + minus) / 2, before)
     moved = inputs - measure.sample_at(time, difference, before - SETTLE_SPAN)
-    pins = measure.sample_at(time, data["pincm"], before)
+    pins = measure.sample_at(time, data["pincm"], edges - PIN_LEAD)
     outa, outb = data[f"{name}_outa"], data[f"{name}_outb"]
     imbalances = [regeneration_imbalance(time, outa, outb, edge, vdd) if abs(x - ideal) < WINDOW else None
                   for edge, x in zip(edges, inputs)]

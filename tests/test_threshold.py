@@ -32,7 +32,8 @@ def schedule():
     return rows
 
 
-def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None, mode_steps=None):
+def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None, mode_steps=None,
+                 pin_kick=0.0):
     """A wrdata record of the threshold bench with known trip points.
 
     trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
@@ -52,7 +53,9 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
                               for k, phase_k in zip(n, phase)]) for key in ("r1", "r3")}
     value["r1"], value["r3"] = shifted["r1"], shifted["r3"]
     hold_mode = value["pincm"]
-    columns = {"time": time, "lat1": lat1, "lat2": lat2, "phi2": phi2, "pincm": value["pincm"],
+    # the pins dip while the switches open, in the 0.5 ns before lat1
+    pins = value["pincm"] - pin_kick * ((phase >= 35.5e-9) & (phase < 36e-9))
+    columns = {"time": time, "lat1": lat1, "lat2": lat2, "phi2": phi2, "pincm": pins,
                "holdp": hold_mode + value["hold"] / 2, "holdn": hold_mode - value["hold"] / 2,
                "qp": 0.6 + value["quiet"] / 2, "qn": 0.6 - value["quiet"] / 2}
     extra = np.array([(mode_steps or {}).get(k, 0.0) for k in n])
@@ -197,3 +200,12 @@ def test_missing_column_fails(tmp_path):
 def test_garbled_record_fails(tmp_path):
     (tmp_path / "threshold.txt").write_text("time lat1\n0 zero\n")
     assert threshold.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_pins_are_read_while_the_switches_track(tmp_path):
+    write_record(tmp_path / "a.txt", ideal_trips(), mode_offset=-0.020, slope=0.1)
+    write_record(tmp_path / "b.txt", ideal_trips(), mode_offset=-0.020, slope=0.1, pin_kick=0.02)
+    quiet = threshold.figures(measure.read_wrdata(tmp_path / "a.txt", threshold.columns()), VDD)
+    kicked = threshold.figures(measure.read_wrdata(tmp_path / "b.txt", threshold.columns()), VDD)
+    assert kicked["sub1_band_low_mv"] == pytest.approx(quiet["sub1_band_low_mv"], abs=1e-6)
+    assert kicked["sub1_band_high_mv"] == pytest.approx(quiet["sub1_band_high_mv"], abs=1e-6)

@@ -110,6 +110,14 @@ schematic simulation unless a note says otherwise.
   power-down current at ff_hot from 3.38 to 3.48 uA and the tool's leakage estimate from 3.98 to
   4.10 uA (adc_sleep, schematic, limit 5 uA). The other whole-converter benches were not run again.
 
+- **Pins read after the switches opened.** On the merged circuit (dummies, split phase drivers, resized
+  ota1) comparator_threshold failed at every corner with "no evaluation near the threshold": the band
+  figures keep only evaluations whose pins sit within 3 mV of vcm plus or minus 9 mV, and the pins,
+  read 0.1 ns before lat1, were 9 to 21 mV below their sources, because the switches opening draw
+  charge through the 50 ohm source. The pins' common mode is now read 1.5 ns before lat1, while the
+  switches still track, which is the level the hold samples. The threshold figures of the merged
+  circuit stand in `signoff/pending` (comparator_threshold, schematic, 0.5 ns limit).
+
 - **Comparator load behind the cell (open).** The sizing tool still loads each residue with 5.0 fF a
   comparator input, the reset input capacitance before the kick-cancelling dummies. The cell with them
   presents 11.2 fF (AC run of the cell, tt). The amplifiers were not resized for it: with the new cell
