@@ -510,6 +510,21 @@ schematic simulation unless a note says otherwise.
   1.405 us instead of 1.805 us. At tt it gave 185.1 ns, as the two-converter deck did (adc_wake,
   schematic, 0.5 ns limit, 31,174 Newton iterations against about 80,000 for one 72-conversion run).
 
+- **Runs that stopped on the merged circuit.** After the comparator dummies, the split phase drivers and
+  the resized ota1 came together, three runs gave no figure (schematic, 0.5 ns limit on the
+  whole-converter decks):
+  - adc_sine at tt stopped with "Timestep too small" at 1.8572 us, 2.2 ns after a falling clock edge, on
+    the circuit without the dummies. With the dummies the same corner ran through (54.84 dB), so the
+    step limit alone does not remove these stops.
+  - The second mismatch sample found no operating point: "Too many analog/event-driven solution
+    alternations", with the adc_bridge outputs of several comparators named. The bridge thresholds
+    sit both at 0.5 V, so a decision resting near mid-supply at the operating point flips the event
+    solution on every pass.
+  - mdac1_settle at ss_cold stopped 33 ns in on refp_l, the node between the reference source's 20 ohm
+    and its 1 nH bond wire, which has no capacitance. With 1 pF of pad capacitance on refp_l and refn_l
+    the same run finished (0.023 mV). That change reaches every whole-converter deck and is not kept
+    until all of them are run again.
+
 ## SNDR at tt (sndr_tt, at least 52 dB)
 
 - **Attempt 1: 36.3 dB** (adc_sine, tt, schematic; SFDR 42.4 dB, 1.07 mW). The code errors of up to 5 LSB
