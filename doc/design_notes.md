@@ -125,6 +125,11 @@ schematic simulation unless a note says otherwise.
   mdac3_loop, schematic, before the resized ota1), above the 60 of the specification. Resizing moves every amplifier, the drawn
   MDAC1 and every whole-converter figure, so it waits for the next sizing pass.
 
+- **Planted fault no longer caught.** With the resized ota1 (larger gm2 and Cc against the extracted
+  wiring) the planted fault, Miller capacitors taken from the first-stage outputs instead of the far end
+  of the nulling resistors, leaves mdac1_pm_diff at 60.6 deg at ss_cold (mdac1_loop, schematic, patched
+  copy), inside the 60 deg row. The fault stays as it is and stands as a miss in `signoff/pending`.
+
 ## Comparator, sub-ADC, flash and ladder
 
 - **Slow decision at ss_cold.** The first comparator took 1.83 ns for 2 mV at ss_cold, because its output
