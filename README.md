@@ -37,36 +37,45 @@ vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
 ## Results
 
 The figures below are schematic (transistor netlists with junction areas and estimated wire loads),
-except the drawn MDAC1's, which are extracted. The whole-converter rows come from the sign-off run that
-`.ci/run` started in a clean clone at the end of this work (named "CI" below); the block rows come from
-`signoff sim signoff/pearl_adc.toml BENCH --corner C` on the same circuit before the last change to the
-amplifiers' sink width, which moved each sink by under 0.1 % (named "sim"). Noise is not in these
-figures, because ngspice devices are silent in transient.
+except the drawn MDAC1's, which are extracted. Every figure comes from the sign-off run that `.ci/run`
+started in a clean clone at the end of this work ("CI" below), on the circuit with the
+kick-cancelling comparator dummies, the split phase drivers and the amplifiers sized against the drawn
+wiring. Noise is not in these figures, because ngspice devices are silent in transient.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 53.6 dB | 53.9 dB | 53.7 dB | CI |
-| SFDR, same run | (65 dB is a model stretch row) | 62.1 dB | 57.8 dB | 60.4 dB | CI |
-| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 51.4, 52.1, **50.1 dB** | | | CI |
-| Power while converting | 8 mW at tt | 1.28 mW | 0.80 mW | 1.97 mW | CI |
-| Wake-up to 4 LSB of the settled code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 188 ns | 134 ns | CI |
-| Power-down current, clock running (adc_sleep) | 5 uA at ff_hot | | | 3.38 uA | sim, logic as kit cells |
-| Leakage estimate of the sizing tool beside it | 5 uA at ff_hot (own row) | | | 3.98 uA | sim |
-| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.056 mV | 0.027 mV | 0.021 mV | sim |
-| MDAC1 settling error, drawn block (mdac1_step) | 2 mV | 0.189 mV | **2.762 mV** | 0.061 mV | CI, extracted |
-| MDAC1 phase margin, differential / common mode | 60 deg | 69.4 / 78.7 | 66.5 / 77.3 | 69.8 / 79.2 | sim |
-| MDAC2 phase margin, differential / common mode | 60 deg | 69.9 / 78.3 | 67.0 / 77.5 | 70.4 / 78.4 | sim |
-| MDAC3 phase margin, differential / common mode | 60 deg | 74.3 / 80.0 | 70.0 / 78.9 | 74.8 / 80.3 | sim |
-| Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns | sim |
-| Bootstrap gate-source / gate-drain, worst device and state (own rows) | 1.32 V | 1.294 / 1.294 V | 1.242 / 1.240 V | **1.374 / 1.675 V** | sim |
-| Comparator offset sigma, 30 samples (own row) | 8 mV | **10.3 mV** | | | sim |
-| Comparator decision for 2 mV (own row) | 1 ns | 0.669 ns | **1.087 ns** | 0.511 ns | sim |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 54.8 dB | 52.9 dB | 54.7 dB |
+| SFDR, same run | (65 dB is a model stretch row) | 60.2 dB | 59.8 dB | 60.6 dB |
+| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 51.2 dB, **no figure**, 53.2 dB | | |
+| Power while converting | 8 mW at tt | 1.57 mW | 0.95 mW | 2.48 mW |
+| Wake-up to 4 LSB of the steady code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 238 ns | 184 ns |
+| Power-down current, clock running (adc_sleep, logic as kit cells) | 5 uA at ff_hot | | | 3.48 uA |
+| Leakage estimate of the sizing tool beside it (own row) | 5 uA at ff_hot | | | 4.10 uA |
+| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.004 mV | **no figure** | 0.0003 mV |
+| MDAC1 settling error, drawn block (mdac1_step, extracted) | 2 mV | 0.23 mV | 0.43 mV | 0.16 mV |
+| MDAC1 phase margin, differential / common mode | 60 deg | 72.0 / 77.2 | 68.7 / 77.1 | 72.1 / 76.1 |
+| MDAC2 phase margin, differential / common mode | 60 deg | 68.3 / 78.2 | 65.7 / 77.4 | 68.6 / 78.2 |
+| MDAC3 phase margin, differential / common mode | 60 deg | 70.1 / 78.1 | 66.4 / 77.2 | 70.1 / 78.3 |
+| Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns |
+| Bootstrap gate-source / gate-drain, worst device and state (own rows) | 1.32 V | 1.223 / 1.243 V | 1.166 / 1.164 V | **1.352 / 1.501 V** |
+| Hold tracking against the MDAC1 plates (own row) | 10 % | 8.8 % | 6.7 % | **11.6 %** |
+| Comparator offset sigma, 30 samples (own row) | 8 mV | **10.5 mV** | | |
+| Comparator decision for 2 mV (own row) | 1 ns | 0.672 ns | **1.091 ns** | 0.510 ns |
 
-The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
-and its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic,
-because the extracted block misses the loop margins (see `signoff/pending`). The comparator threshold
-rows of the project's own configuration (`comparator_threshold`) are all listed there with their worst
-figures. The model rows, the logic bench, reset test and flow rows are not built yet.
+"No figure" marks a run that stopped: the second mismatch sample found no operating point, and
+mdac1_settle at ss_cold stopped on the reference's bond-wire node (see `doc/design_notes.md`). The
+drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`, and
+its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic, because
+with the extracted block the hold no longer tracks the MDAC1 plates within 10 %. The comparator
+threshold rows of the project's own configuration (`comparator_threshold`) stand in `signoff/pending`
+with their worst figures, except sub-ADC2's threshold and common-mode terms and the sub-ADC2 and flash
+aperture terms, which are met. The planted Miller-capacitor fault is no longer caught by the phase
+margin row since the amplifiers were resized, and stands there too. The model rows, the logic bench,
+reset test and flow rows are not built yet.
+
+Each block's shortest bench was also run by hand at six crossed corners (`make crossed`, see the design
+notes). Every corner at 1.32 V misses the bootstrap stress rows as ff_hot does, and the comparator
+decision misses at ss with fast passives as at ss_cold. The other rows are met there.
 
 Figures that miss a limit, and every part not built yet, stand in `signoff/pending` with their reason.
 Only the verdict `SIGNOFF PASS` on the last line of `signoff run` means signed off. The current verdict
@@ -115,47 +124,46 @@ make test
 committed netlists equal the rebuilt ones. `make layout` draws MDAC1 into `build/layout/mdac1.gds`
 (`doc/mdac1_layout.png` shows it), and `signoff run signoff/mdac1.toml` signs the drawn block off.
 `make bench BENCH=mdac1_loop CORNER=ss_cold` runs one bench at one corner, `make transfer` runs the
-static transfer of each MDAC at the three corners, and `make signoff` runs the whole sign-off.
+static transfer of each MDAC at the three corners, `make crossed` runs each block's shortest bench at
+the crossed corners of `benches/crossed.toml`, and `make signoff` runs the whole sign-off.
 
 ## CPU
 
-The whole converter holds 1,245 MOS: 25 comparators of 25 MOS each, three MDACs of 143 to 149 MOS with
-their amplifiers, a phase generator of 138, the sample-and-hold cell of 22 and the bias block of 20. A
+The whole converter holds 1,361 MOS: 25 comparators of 29 MOS each, three MDACs of 143 to 149 MOS with
+their amplifiers, a phase generator of 154, the sample-and-hold cell of 22 and the bias block of 20. A
 PSP evaluation costs about 10 us, and 85 % of the time goes into device evaluation.
 
 | Run | Step limit | Newton iterations a conversion | CPU a conversion |
 |---|---|---|---|
-| first cut, adc_sine at tt | 0.1 ns | 1,942 | 32 to 35 s on an idle core, about 45 s in CI |
-| adc_sine at tt, 72 conversions, KLU | 2 ns | 1,160 | 18.6 s, six other simulations running |
-| adc_sine at tt, sign-off run of CI | 0.1 ns | not counted | about 43 s: 51.5 minutes for 72 conversions with eight simulations on eight cores |
+| first cut, adc_sine at tt | 0.1 ns | 1,942 | 32 to 35 s on an idle core |
+| adc_sine at tt, sign-off run of CI | 0.5 ns | 1,301 | 16.4 s, eight simulations on eight cores |
 
-The 2 ns limit halves the iterations, but with it some whole-converter runs stopped at a clock edge with
-"Timestep too small" (see `doc/design_notes.md`), so adc_sine and adc_wake keep the 0.1 ns limit, and the
-target of 15 s a conversion is not met. mdac1_settle now holds stage 1 and its next stage instead of the
-whole converter, at a 1 ns limit.
+The CPU figures are ngspice's own analysis time for 72 conversions and the operating point. An idle
+core was not measured, so the 15 s a conversion of the plan is not shown met. The whole-converter decks
+run at 0.5 ns because the 2 ns limit stopped runs with "Timestep too small" and the 0.1 ns limit costs
+about twice as much (see `doc/design_notes.md`).
 
-The runs of the sign-off started by `.ci/run` took these times, each on a core of its own (minutes of
-wall time from the deck's start to its last output, summed over corners and samples). The runs marked
-as estimated had not finished when these notes were written; their figure comes from earlier runs of the
-same bench in this work.
+The last whole CI run (`.ci/run` in a clean clone with an empty HOME, one configuration at a time and
+one job a core, on the 8-core machine) took 36.5 minutes of wall time and 222 minutes of user CPU,
+build and unit tests included. Its sign-off runs took these times, each on a core of its own (minutes
+from the deck's start to its last output, summed over corners and samples):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| adc_sine (three corners and three mismatch samples) | 6 | 293 |
-| adc_wake (two converters each) | 3 | about 160, estimated from 51 at tt |
-| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 48 |
-| comparator_threshold | 3 | about 40, estimated |
-| mdac1_settle | 3 | 17 |
-| bootstrap_stress | 3 | about 17, estimated |
-| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | about 20, estimated |
-| adc_sleep | 1 | 6 |
-| loop benches, bias_start, planted faults | 13 | about 3 |
+| adc_sine (three corners and three mismatch samples) | 6 | 122.5 |
+| comparator_threshold | 3 | 19.1 |
+| adc_wake (one converter each) | 3 | 18.2 |
+| mdac1_settle | 3 | 17.6 |
+| bootstrap_stress | 3 | 10.4 |
+| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 10.2 |
+| adc_sleep | 1 | 2.9 |
+| loop benches, bias_start, planted fault | 15 | 1.2 |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 20.3 |
 
-A whole sign-off run therefore costs about 600 core-minutes against the 200 of the plan, which a
-2-core machine could not finish within CI's 120 minutes. `.ci/run` runs the two configurations side by
-side and starts half again as many jobs as cores, so that the nine long transients share the cores from
-the start. The last whole CI run that finished is the one that landed the first cut (64 minutes of wall
-time). The run started at the end of this work had not finished when these notes were written.
+The models configuration therefore costs about 202 core-minutes, just over the 200 of the plan, and
+the drawn MDAC1 about 21 more. Of the 202, 24.6 went into the second mismatch sample, which found no
+operating point. A 2-core machine would need about 112 minutes for both, inside CI's 120 but with
+little margin.
 
 ## Layout of the repository
 

@@ -522,9 +522,11 @@ schematic simulation unless a note says otherwise.
     the circuit without the dummies. With the dummies the same corner ran through (54.84 dB), so the
     step limit alone does not remove these stops.
   - The second mismatch sample found no operating point: "Too many analog/event-driven solution
-    alternations", with the adc_bridge outputs of several comparators named. The bridge thresholds
-    sit both at 0.5 V, so a decision resting near mid-supply at the operating point flips the event
-    solution on every pass.
+    alternations", with the adc_bridge outputs of several comparators named, after 28 operating-point
+    attempts. A band between the bridge thresholds (0.45 and 0.55 V instead of both at 0.5 V) gave the
+    same 28 attempts and the same stop (trial, not kept), so the decisions do not rest at the
+    threshold. The comparators' latches are bistable at the operating point, and each analog pass
+    settles them differently, which the event pass then reports as a change.
   - mdac1_settle at ss_cold stopped 33 ns in on refp_l, the node between the reference source's 20 ohm
     and its 1 nH bond wire, which has no capacitance. With 1 pF of pad capacitance on refp_l and refn_l
     the same run finished (0.023 mV). That change reaches every whole-converter deck and is not kept
