@@ -515,6 +515,10 @@ schematic simulation unless a note says otherwise.
   1.405 us instead of 1.805 us. At tt it gave 185.1 ns, as the two-converter deck did (adc_wake,
   schematic, 0.5 ns limit, 31,174 Newton iterations against about 80,000 for one 72-conversion run).
 
+- **Cost after the merge.** In the sign-off run of CI, adc_sine at tt took 93,656 Newton iterations
+  and 1,180 CPU seconds for 72 conversions and the operating point (1,301 iterations and 16.4 s a
+  conversion, eight simulations on the 8-core machine), and the models configuration about 202
+  core-minutes in all. The README gives each bench.
 - **Runs that stopped on the merged circuit.** After the comparator dummies, the split phase drivers and
   the resized ota1 came together, three runs gave no figure (schematic, 0.5 ns limit on the
   whole-converter decks):
