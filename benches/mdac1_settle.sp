@@ -25,13 +25,13 @@ Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm s1_1 s1_2 s1_3 s1_
 .control
 set wr_singlescale
 set wr_vecnames
-save v(phi2) v(r1p) v(r1n)
+save v(phi2) v(r1p) v(r1n) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s1_6)
 foreach input 0.49 -0.49 0.06 -0.06
   alterparam vind = $input
   reset
   tran 0.2n 432n 0 1n
   let vres = v(r1p) - v(r1n)
-  wrdata settle_{$input}.txt phi2 vres
+  wrdata settle_{$input}.txt phi2 vres s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 end
 .endc
 .end

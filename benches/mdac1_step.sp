@@ -55,13 +55,13 @@ Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm d1 d2 d3 d4 d5 d6
 .control
 set wr_singlescale
 set wr_vecnames
-save v(phi2) v(r1p) v(r1n)
+save v(phi2) v(r1p) v(r1n) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 foreach input 0.49 -0.49 0.06 -0.06
   alterparam vind = $input
   reset
   tran 0.2n 432n
   let vres = v(r1p) - v(r1n)
-  wrdata settle_{$input}.txt phi2 vres
+  wrdata settle_{$input}.txt phi2 vres d1 d2 d3 d4 d5 d6
 end
 .endc
 .end

@@ -81,6 +81,7 @@ foreach node phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
   meas tran bottom min v($node) from=450n to=700n
   let highest = highest + (top - highest)*(top gt highest)
   let lowest = lowest + (bottom - lowest)*(bottom lt lowest)
+  unlet top bottom
 end
 let above_rail_mv = 1000*(highest - supply_level)
 let below_rail_mv = -1000*lowest

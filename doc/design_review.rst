@@ -220,8 +220,8 @@ part stands in ``signoff/pending``.
        before the split phase drivers and the resized ota1, and the figures after those changes were
        taken without the dummies.
      - stale evidence
-     - The sign-off run of CI on the merged circuit gives every row again. adc_sine with the dummies at
-       ss_cold and ff_hot comes from the same run.
+     - The sign-off run of CI on the merged circuit gave every row again, adc_sine with the dummies at
+       ss_cold and ff_hot included. The README's figures and ``signoff/pending`` come from it.
      - The whole sign-off run.
    * - C6
      - Each comparator input presents 11.2 fF in reset instead of 5.0 fF, about 37 fF more on each side

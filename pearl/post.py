@@ -20,8 +20,10 @@ RECORD = 64
 OFF_TABLE = "build/tables/off_ff_hot.csv"
 TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight cycles
 LATENCY = 3                 # sampling to code, whole periods rounded up
-SUB_ADC_THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
 DAC_STEP = 0.5              # residue step of one DAC level, differential volts
+DECISION_READ = 2e-9        # stage 1 decisions are read this long into the amplification phase
+SETTLE_DECISIONS = [f"s1_{index}" for index in range(1, 7)]   # mdac1_settle: the real sub-ADC1
+STEP_DECISIONS = [f"d{index}" for index in range(1, 7)]       # mdac1_step: the bench's own
 
 
 def codes_of(path):
@@ -75,13 +77,13 @@ def mdac_transfer(folder, vdd, skip):
     return {name: value for name, value in figures.items() if not name.startswith("flash")}
 
 
-def ideal_residue(input_volts):
-    """Residue of an ideal 2.5-bit MDAC: four times the input less its DAC level."""
-    level = sum(input_volts > threshold for threshold in SUB_ADC_THRESHOLDS) - 3
+def ideal_residue(input_volts, level):
+    """Residue of an ideal 2.5-bit MDAC: four times the input less the DAC level it was given."""
     return 4 * input_volts - level * DAC_STEP
 
 
-def mdac1_settle(folder, vdd, early, final):
+def mdac1_settle(folder, vdd, early, final, decisions):
+    """Settling of the residue, and its final distance from the ideal for the decisions applied."""
     cases, offsets = [], []
     paths = sorted(glob.glob(os.path.join(folder, "settle_*.txt")))
     if not paths:
@@ -92,14 +94,16 @@ def mdac1_settle(folder, vdd, early, final):
             input_volts = float(name)
         except ValueError as error:
             raise measure.MeasureError(f"{path}: no input in the file name") from error
-        data = measure.read_wrdata(path, ["phi2", "vres"])
+        data = measure.read_wrdata(path, ["phi2", "vres"] + decisions)
         edges = measure.rising_edges(data["time"], data["phi2"], vdd / 2)
         if edges.size == 0:
             raise measure.MeasureError(f"{path}: no amplification phase")
         start = edges[-1]
         cases.append((data["time"] - start, data["vres"]))
+        held = [measure.sample_at(data["time"], data[bit], [start + DECISION_READ])[0] for bit in decisions]
+        level = sum(value > vdd / 2 for value in held) - len(decisions) // 2
         residue = measure.sample_at(cases[-1][0], data["vres"], [final])[0]
-        offsets.append(abs(residue - ideal_residue(input_volts)))
+        offsets.append(abs(residue - ideal_residue(input_volts, level)))
     return {"error_mv": measure.settling_error(cases, early, final) * 1e3,
             "ideal_error_mv": max(offsets) * 1e3, "cases": len(cases)}
 
@@ -123,7 +127,8 @@ def main(argv=None):
         elif args.bench == "mdac_transfer":
             figures = mdac_transfer(args.dir, args.vdd, skip=TRANSFER_START)
         else:
-            figures = mdac1_settle(args.dir, args.vdd, early=20e-9, final=95e-9)
+            decisions = SETTLE_DECISIONS if args.bench == "mdac1_settle" else STEP_DECISIONS
+            figures = mdac1_settle(args.dir, args.vdd, early=20e-9, final=95e-9, decisions=decisions)
     except measure.MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

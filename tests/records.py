@@ -84,3 +84,17 @@ def write_vcd(path, signals, timescale="1 fs"):
             now = stamp
         lines.append(f"{value}{codes[name]}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_code_dump(path, codes, rise=28e-9, unknown_bit=None, timescale="1 fs"):
+    """The logic's clock and code as eprvcd writes them: the clock rises at rise + k PERIOD and the
+    code changes 1 ns after each rise; unknown_bit reads x throughout."""
+    clock = [(0.0, 0)]
+    for cycle in range(len(codes)):
+        clock += [(cycle * PERIOD + rise, 1), (cycle * PERIOD + rise + PERIOD / 2, 0)]
+    signals = {"dclk": clock}
+    for weight in range(9):
+        signals[f"dc{weight}"] = [(0.0, 0)] + [
+            (cycle * PERIOD + rise + 1e-9, "x" if weight == unknown_bit else (code >> weight) & 1)
+            for cycle, code in enumerate(codes)]
+    write_vcd(path, signals, timescale)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pearl import measure
-from records import write_vcd
+from records import write_code_dump
 
 BITS = [f"dc{weight}" for weight in range(9)]
 
@@ -58,16 +58,7 @@ def test_spectrum_refuses_bad_records(codes, signal_bin):
 # CODES FROM THE LOGIC
 
 def logic_dump(path, codes, unknown_bit=None, timescale="1 fs"):
-    """Clock rising at 10 ns + k 50 ns, and the code changing 1 ns after each rise."""
-    clock = [(0.0, 0)]
-    for cycle in range(len(codes)):
-        clock += [(cycle * 50e-9 + 10e-9, 1), (cycle * 50e-9 + 35e-9, 0)]
-    signals = {"dclk": clock}
-    for weight in range(9):
-        value = "x" if weight == unknown_bit else None
-        signals[f"dc{weight}"] = [(0.0, 0)] + [(cycle * 50e-9 + 11e-9, value or (code >> weight) & 1)
-                                             for cycle, code in enumerate(codes)]
-    write_vcd(path, signals, timescale)
+    write_code_dump(path, codes, rise=10e-9, unknown_bit=unknown_bit, timescale=timescale)
     return measure.read_vcd(path, ["dclk"] + BITS)
 
 

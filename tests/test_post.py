@@ -4,23 +4,11 @@ import numpy as np
 import pytest
 
 from pearl import measure, post
-from records import pipeline, write_trace, write_vcd
+from records import pipeline, write_code_dump, write_trace
 
 PERIOD = 50e-9
 STEP = 0.5e-9
 TRACE_INPUTS = 0.45 * np.sin(2 * np.pi * 29 / 64 * np.arange(72) + 0.4)
-
-
-def write_codes(path, codes):
-    """The logic's clock and code as eprvcd writes them: one code a period, 1 ns after each rise."""
-    clock = [(0.0, 0)]
-    for cycle in range(len(codes)):
-        clock += [(cycle * PERIOD + 28e-9, 1), (cycle * PERIOD + 45e-9, 0)]
-    signals = {"dclk": clock}
-    for weight in range(9):
-        signals[f"dc{weight}"] = [(0.0, 0)] + [(cycle * PERIOD + 29e-9, (code >> weight) & 1)
-                                             for cycle, code in enumerate(codes)]
-    write_vcd(path, signals)
 
 
 def sine_codes(count, amplitude_dbfs=-1.0):
@@ -30,7 +18,7 @@ def sine_codes(count, amplitude_dbfs=-1.0):
 
 
 def test_adc_sine_reads_an_ideal_converter(tmp_path):
-    write_codes(tmp_path / "sine.vcd", sine_codes(72))
+    write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 2.5e-3)]),
                header="time ptotal", comments="")
@@ -45,7 +33,7 @@ def test_adc_sine_reads_an_ideal_converter(tmp_path):
 def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
     codes = sine_codes(72)
     codes[40] += 64
-    write_codes(tmp_path / "sine.vcd", codes)
+    write_code_dump(tmp_path / "sine.vcd", codes)
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
                header="time ptotal", comments="")
@@ -54,13 +42,13 @@ def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
 
 
 def test_adc_sine_without_power_file_fails(tmp_path):
-    write_codes(tmp_path / "sine.vcd", sine_codes(72))
+    write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
     write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
     assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 
 def test_adc_sine_without_trace_fails(tmp_path):
-    write_codes(tmp_path / "sine.vcd", sine_codes(72))
+    write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
     time = np.arange(0, 73 * PERIOD, STEP)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
                header="time ptotal", comments="")
@@ -70,7 +58,7 @@ def test_adc_sine_without_trace_fails(tmp_path):
 def test_adc_wake_times_the_update_after_release(tmp_path):
     ideal = math.floor(256 + 512 * 0.4)
     # release at 200 ns; edges fall at 28 ns + k * 50 ns; the code settles from edge 9 (478 ns)
-    write_codes(tmp_path / "wake.vcd", [0] * 9 + [ideal] * 19)
+    write_code_dump(tmp_path / "wake.vcd", [0] * 9 + [ideal] * 19)
     figures = post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
     assert figures["settle_ns"] == pytest.approx(478 - 200, abs=0.6)
     assert figures["reference_code"] == ideal
@@ -80,7 +68,7 @@ def test_adc_wake_reference_is_the_mean_of_the_last_codes(tmp_path):
     ideal = math.floor(256 + 512 * 0.4)
     # the steady codes sit 3 LSB high; an earlier code 6 LSB below them is outside the band
     codes = [0] * 5 + [ideal - 3] * 6 + [ideal + 3] * 17
-    write_codes(tmp_path / "wake.vcd", codes)
+    write_code_dump(tmp_path / "wake.vcd", codes)
     figures = post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
     assert figures["reference_code"] == ideal + 3
     assert figures["settle_ns"] == pytest.approx(28 + 11 * 50 - 200, abs=0.6)
@@ -88,56 +76,74 @@ def test_adc_wake_reference_is_the_mean_of_the_last_codes(tmp_path):
 
 def test_adc_wake_refuses_a_stuck_residue(tmp_path):
     # stage 1 decides +3 and the stuck residue leaves every later stage at zero: 448
-    write_codes(tmp_path / "wake.vcd", [448] * 28)
+    write_code_dump(tmp_path / "wake.vcd", [448] * 28)
     assert post.main(["adc_wake", "--dir", str(tmp_path)]) == 1
 
 
 def test_adc_wake_refuses_a_short_record(tmp_path):
     ideal = math.floor(256 + 512 * 0.4)
-    write_codes(tmp_path / "wake.vcd", [ideal] * 16)
+    write_code_dump(tmp_path / "wake.vcd", [ideal] * 16)
     with pytest.raises(measure.MeasureError):
         post.adc_wake(str(tmp_path), 1.2, 200e-9, 0.4)
 
 
-def write_settle(folder, name, final, tau=4e-9):
+DECISIONS = [f"s1_{index}" for index in range(1, 7)]
+
+
+def write_settle(folder, name, final, high=3, tau=4e-9):
+    """One stretched amplification phase from 332 ns, with high of six decisions at 1.2 V."""
     time = np.arange(0, 450e-9, 0.1e-9)
     phi2 = np.where(((time > 30e-9) & (time < 40e-9)) | (time > 332e-9), 1.2, 0.0)
     since = np.clip(time - 332e-9, 0, None)
     residue = final * (1 - np.exp(-since / tau))
-    np.savetxt(folder / f"settle_{name}.txt", np.column_stack([time, phi2, residue]),
-               header="time phi2 vres", comments="")
+    bits = [np.full(time.size, 1.2 if index < high else 0.0) for index in range(6)]
+    np.savetxt(folder / f"settle_{name}.txt", np.column_stack([time, phi2, residue] + bits),
+               header=" ".join(["time", "phi2", "vres"] + DECISIONS), comments="")
 
 
 def test_mdac1_settle_takes_the_last_amplification_phase(tmp_path):
-    write_settle(tmp_path, "0.49", 0.4)
-    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
+    write_settle(tmp_path, "0.49", 0.4, high=6)
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9, DECISIONS)
     assert figures["error_mv"] == pytest.approx(400 * math.exp(-5), rel=0.03)
 
 
-def test_ideal_residue_of_each_segment():
-    assert post.ideal_residue(0.49) == pytest.approx(0.46)
-    assert post.ideal_residue(-0.49) == pytest.approx(-0.46)
-    assert post.ideal_residue(0.06) == pytest.approx(0.24)
-    assert post.ideal_residue(-0.06) == pytest.approx(-0.24)
-    assert post.ideal_residue(0.07) == pytest.approx(-0.22)
+def test_ideal_residue_of_each_level():
+    assert post.ideal_residue(0.49, 3) == pytest.approx(0.46)
+    assert post.ideal_residue(-0.49, -3) == pytest.approx(-0.46)
+    assert post.ideal_residue(0.06, 0) == pytest.approx(0.24)
+    assert post.ideal_residue(0.07, 1) == pytest.approx(-0.22)
 
 
 def test_mdac1_settle_compares_the_final_residue_with_the_ideal(tmp_path):
-    # 0.49 V gives 0.46 V ideally; -0.06 V gives -0.24 V
-    write_settle(tmp_path, "0.49", 0.463)
-    write_settle(tmp_path, "-0.06", -0.2385)
-    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
+    # 0.49 V with all six decisions high gives 0.46 V; -0.06 V with three gives -0.24 V
+    write_settle(tmp_path, "0.49", 0.463, high=6)
+    write_settle(tmp_path, "-0.06", -0.2385, high=3)
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9, DECISIONS)
     assert figures["ideal_error_mv"] == pytest.approx(3.0, abs=0.05)
 
 
+def test_mdac1_settle_takes_the_level_from_the_decisions_applied(tmp_path):
+    # 0.06 V with four decisions high (a comparator that tripped early) gives -0.26 V, not 0.24 V
+    write_settle(tmp_path, "0.06", -0.26, high=4)
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9, DECISIONS)
+    assert figures["ideal_error_mv"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_mdac1_settle_sees_a_swapped_residue_sign(tmp_path):
-    write_settle(tmp_path, "0.49", -0.46)
-    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9)
+    write_settle(tmp_path, "0.49", -0.46, high=6)
+    figures = post.mdac1_settle(str(tmp_path), 1.2, 20e-9, 95e-9, DECISIONS)
     assert figures["ideal_error_mv"] == pytest.approx(920, abs=1)
 
 
 def test_mdac1_settle_needs_the_input_in_the_file_name(tmp_path):
     write_settle(tmp_path, "full", 0.46)
+    assert post.main(["mdac1_settle", "--dir", str(tmp_path)]) == 1
+
+
+def test_mdac1_settle_needs_the_decisions(tmp_path):
+    time = np.arange(0, 450e-9, 0.1e-9)
+    np.savetxt(tmp_path / "settle_0.49.txt", np.column_stack([time, time * 0, time * 0]),
+               header="time phi2 vres", comments="")
     assert post.main(["mdac1_settle", "--dir", str(tmp_path)]) == 1
 
 

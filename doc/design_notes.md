@@ -732,6 +732,17 @@ The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout d
   layout key therefore stays out of `signoff/pearl_adc.toml`, and the bench keeps the schematic's
   names, until the boost capacitor or the hold is matched to the drawn plates.
 
+## Residue against the ideal transfer
+
+mdac1_settle and mdac1_step print, beside the settling error, the final residue's distance from four
+times the input less the DAC level (ideal_error_mv). The level is counted from the stage 1 decisions
+that the deck writes at the start of the amplification phase: the real sub-ADC1 in mdac1_settle, the
+bench's own sources in mdac1_step. Taken from the ideal thresholds instead, a comparator that trips a
+few millivolts early at the 0.06 V input would read as a 500 mV error. A drawn MDAC1 whose bootstrapped
+gate was loaded by its wiring once settled to 0.589 V instead of 0.46 V while its settling row passed,
+which is why the figure is printed. It is 2.8 to 3.9 mV (schematic and extracted), set by the finite
+loop gain, and no row judges it.
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench at six corners beyond the three locked ones
