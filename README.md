@@ -143,8 +143,8 @@ core was not measured, so the 15 s a conversion of the plan is not shown met. Th
 run at 0.5 ns because the 2 ns limit stopped runs with "Timestep too small" and the 0.1 ns limit costs
 about twice as much (see `doc/design_notes.md`).
 
-The last whole CI run (`.ci/run` in a clean clone with an empty HOME, one configuration at a time and
-one job a core, on the 8-core machine) took 36.5 minutes of wall time and 222 minutes of user CPU,
+The CI run on the last circuit change (`.ci/run` in a clean clone with an empty HOME, one configuration at
+a time and one job a core, on the 8-core machine) took 36.5 minutes of wall time and 222 minutes of user CPU,
 build and unit tests included. Its sign-off runs took these times, each on a core of its own (minutes
 from the deck's start to its last output, summed over corners and samples):
 
@@ -163,7 +163,8 @@ from the deck's start to its last output, summed over corners and samples):
 The models configuration therefore costs about 202 core-minutes, just over the 200 of the plan, and
 the drawn MDAC1 about 21 more. Of the 202, 24.6 went into the second mismatch sample, which found no
 operating point. A 2-core machine would need about 112 minutes for both, inside CI's 120 but with
-little margin.
+little margin. A second CI run after the review changes, which only add the stage 1 decisions to the
+MDAC1 settling records, had not finished when these notes were written.
 
 ## Layout of the repository
 
