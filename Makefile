@@ -8,7 +8,7 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all netlists update-netlists logic layout test sine bench transfer crossed signoff clean
+.PHONY: all netlists update-netlists logic layout test sine bench transfer crossed signoff plots clean
 
 all: netlists logic
 
@@ -68,6 +68,11 @@ crossed: logic
 signoff: netlists logic layout
 	signoff run signoff/mdac1.toml -j $(JOBS)
 	signoff run signoff/pearl_adc.toml -j $(JOBS)
+
+# DATASHEET CURVES from the last sign-off run
+RUNS ?= build/signoff/pearl_adc/spec
+plots:
+	$(PYTHON) -m pearl.plots --sine $(RUNS)/adc_sine/tt --wake $(RUNS)/adc_wake/tt --out doc
 
 clean:
 	rm -rf build

@@ -6,9 +6,14 @@ bootstrap_stress: gate stress of the bootstrapped switches and sub-ADC1 hold tim
 * The operating point starts from gmin stepping: a direct first Newton iteration stopped with NaN
 * node voltages at ss_cold.
 .options method=gear reltol=1e-4 rshunt=1e12 noopiter
-.param pd_time=361n
+.param pd_time=461n
+.param wake_time=2n
 .csparam supply_level={vdd}
 .csparam pd_level_time={pd_time}
+.csparam wake_level_time={wake_time}
+
+* Tracking is fitted from here on, after the bias and the common-mode loops have woken up
+.csparam fit_start=211n
 
 * Lowest constant-current threshold of the hold device over the input range at ff_hot
 .csparam hold_vth=0.3
@@ -16,13 +21,14 @@ bootstrap_stress: gate stress of the bootstrapped switches and sub-ADC1 hold tim
 .include $ROOT/benches/sources.inc
 
 * CLOCK AND POWER-DOWN
-* pd rises in the middle of a tracking phase while the input is near its peak, and the input keeps
-* swinging for more than one of its periods in power-down.
+* The bench starts in power-down, as the converter does, where the common-mode loops hold their
+* capacitors at their working charge. pd rises again in the middle of a tracking phase while the input
+* is near its peak, and the input keeps swinging for more than one of its periods in power-down.
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
 Rclk clk_src clk 50
-Vpd pd_src 0 pwl(0 0 {pd_time} 0 {pd_time + 0.2n} {vdd})
+Vpd pd_src 0 pwl(0 {vdd} {wake_time} {vdd} {wake_time + 0.2n} 0 {pd_time} 0 {pd_time + 0.2n} {vdd})
 Rpd pd_src pd 50
-Vpdb pdb_src 0 pwl(0 {vdd} {pd_time} {vdd} {pd_time + 0.2n} 0)
+Vpdb pdb_src 0 pwl(0 0 {wake_time} 0 {wake_time + 0.2n} {vdd} {pd_time} {vdd} {pd_time + 0.2n} 0)
 Rpdb pdb_src pdb 50
 
 * INPUT, +1 DBFS AT 9.0625 MHZ
@@ -101,12 +107,12 @@ foreach side p n
   end
 end
 
-tran 0.1n 470n 0 0.2n
+tran 0.1n 570n 0 0.2n
 
 let half = supply_level/2
 let period = 50n
 let vssa_wave = 0*time
-let running = time lt pd_level_time
+let running = (time gt wake_level_time)*(time lt pd_level_time)
 
 * GATE STRESS
 * Each switch's turn-on and turn-off are the 2 ns after its own clock crosses half supply. The
@@ -253,7 +259,7 @@ end
 meas tran phase_rise when v(phi1)=half rise=1 td=60n
 meas tran phase_end when v(phi1e)=half fall=1 td=phase_rise
 let since_rise = time - phase_rise - period*floor((time - phase_rise)/period)
-let window = running*(since_rise gt 5n)*(since_rise lt (phase_end - phase_rise - 0.5n))
+let window = running*(time gt fit_start)*(since_rise gt 5n)*(since_rise lt (phase_end - phase_rise - 0.5n))
 let last = length(time) - 1
 let before = last - 1
 let weight = window[1,$&last]

@@ -429,6 +429,29 @@ schematic simulation unless a note says otherwise.
 
   bootstrap_vgs and bootstrap_vgd stay open at ff_hot. adc_sine at tt with both changes gave 55.1 dB
   SNDR, 62.6 dB SFDR and 1.35 mW (schematic, nominal run only, no mismatch samples).
+- **Hold switch after the comparator dummies.** Each sub-ADC1 comparator input now presents 11.2 fF, so
+  the hold's time constant grew and tracking_match read 11.6 % at ff_hot (hold 40.7 ps against 36.5 ps
+  for the full plates). The hold switch went from 23 to 24 um and its boost capacitor from 15 to
+  15.3 um, keeping the capacitor ratio of the MDAC1 booster. bootstrap_stress (schematic) then gave
+  5.8 % at ff_hot and 7.5 % at ss_cold, 3.1 % at tt. Kept.
+- **bootstrap_stress starts in power-down.** The bench started from an operating point with pd low, so
+  the CMFB sense capacitors had no working charge, the MDAC1 outputs started at a rail and the plates
+  rose to 1.36 V (tt) and 1.50 V (ff_hot) in the first cycles. The converter itself starts in
+  power-down. The bench now holds pd high for the first 2 ns, and the tracking fit, which read 208 % at
+  ss_cold with that start when it took in the wake-up cycles, uses only the five tracking phases from
+  211 ns on. pd rises at 461 ns instead of 361 ns and the run is 100 ns longer. Every time point is
+  still judged for stress, the wake-up cycles included. With the pad capacitance and the 24 um hold
+  (bootstrap_stress, schematic):
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | vgs_max_v | 1.223 V | 1.186 V | 1.353 V |
+  | vgd_max_v | 1.243 V | 1.199 V | 1.356 V |
+  | hold_off_margin_ns | +0.40 ns | +0.68 ns | +0.27 ns |
+  | tau_mismatch_pct | 4.2 % | 5.4 % | 6.5 % |
+
+  At ff_hot both stress figures are now set by xm8 of an MDAC1 booster at turn-on, where the bottom plate
+  dips below vssa (above), and the rows stay open there.
 - **Bias current off its target.** The first constant-gm core gave 20 uA and hardly depended on its
   resistor, because a 4/2 um PMOS mirror needed 0.88 V of Vsg and pushed the cascode into triode. An
   8/1 um PMOS mirror, K = 8 and about 21 kohm give 9.8 uA at tt (bias_start). The current spreads from
@@ -535,6 +558,12 @@ schematic simulation unless a note says otherwise.
     and its 1 nH bond wire, which has no capacitance. With 1 pF of pad capacitance on refp_l and refn_l
     the same run finished (0.023 mV). That change reaches every whole-converter deck and is not kept
     until all of them are run again.
+- **Pad capacitance kept.** The bench sources now carry 1 pF on refp_l and refn_l for the package pin and
+  board trace ahead of each bond wire. mdac1_settle at ss_cold then gives 0.023 mV (schematic). The
+  first bootstrap_stress run with it read 1.360 V gate-drain at tt against 1.243 V before, on xm1 of the
+  MDAC1 booster at turn-on, because the MDAC1 plates reached 1.357 V in the first cycles after the
+  bench's operating point (see the bench start below), and the same figure came back with the hold
+  switch as it was. The whole-converter decks take it through the CI run.
 
 ## SNDR at tt (sndr_tt, at least 52 dB)
 
