@@ -39,6 +39,20 @@ $(LOGIC)/pearl_correct_gates.v: $(RTL)
 $(LOGIC)/pearl_correct_gates.spice: $(LOGIC)/pearl_correct_gates.v pearl/gates.py
 	$(PYTHON) -m pearl.gates $< $(CELLSPICE) $@
 
+# LOGIC BENCH AND FLOW
+.PHONY: logic-bench flow flow-png
+
+logic-bench:
+	tb/run.sh
+
+flow:
+	flow/run.sh
+
+# the routed pearl_correct of the last flow run, drawn into doc/
+flow-png:
+	klayout -b -r flow/layout_png.py -rd gds=build/flow/results/ihp-sg13g2/pearl_correct/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/pearl_correct_layout.png
+
 # MDAC1 LAYOUT
 layout:
 	mkdir -p build/layout
