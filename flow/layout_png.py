@@ -1,5 +1,3 @@
-# Draws the routed pearl_correct into a PNG with KLayout in batch mode:
-#   klayout -b -r flow/layout_png.py -rd gds=GDS -rd lyp=LYP -rd png=PNG
 import pya
 
 WIDTH = 800

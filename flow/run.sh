@@ -1,5 +1,4 @@
 #!/bin/bash
-# Runs the stock OpenROAD flow on pearl_correct in build/flow and prints its figures.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -15,6 +14,9 @@ fi
 rm -rf "$work"
 mkdir -p "$work"
 export PEARL_ROOT=$root
+
+# Yosys's abc can hang under a long TMPDIR.
+export TMPDIR=/tmp
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="${FLOW_CORES:-2}" finish > "$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log" >&2

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Builds and runs the logic testbench and the reset test, and prints failures and reset_unknowns.
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
