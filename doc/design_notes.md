@@ -772,3 +772,111 @@ bootstrap_stress was run again on the split drivers (both schematic).
   both failed). On the split phase drivers the same corner converged and met every row.
 - comparator_decide misses at ss_cold with fast passives by the same margin as at ss_cold, since the
   passives barely load the latch.
+
+## Logic
+
+pearl_correct is checked in Icarus Verilog by one testbench around the real-number model and by a reset
+test, both built from source by `tb/run.sh` (command bench logic). The stock OpenROAD flow places and
+routes it by `flow/run.sh` (command bench flow). Neither bench has corners: the logic runs as logic and
+real numbers, and the flow times its own slow and fast corners.
+
+### Testbench
+
+Two instances of pearl_correct run side by side in `tb/pearl_correct_tb.sv`:
+
+- The direct instance reads thermometer words that the bench changes at the falling edge of its own
+  20 MHz clk_dig. A reference adds the stage 1 level of two edges before, the stage 2 and stage 3
+  levels of one edge before and the flash level of the same edge (64, 16, 4 and 1 per level, each level
+  the count of ones of its word, and zero before pd is released). The words sweep every level of each
+  stage with the others held mid-scale, move one stage alone for one cycle, sit at both ends of the
+  range, and then run 500 random cycles, 300 of them with bubbles.
+- The model instance is the one inside pearl_adc_model at its ideal parameters. Each input is held for
+  one clk_dig cycle and lies up to 0.3 LSB from the centre of a code, so the expected code is
+  floor((vin + 0.5) x 512), held to 0 and 511, two clk_dig edges later. Every code from 0 to 511 is
+  converted twice in shuffled order, so each output mixes stages of different samples when one stage
+  is read at the wrong edge. Ten inputs beyond full scale (0.51 to 1.0 V of either sign) must give 0 or 511.
+- On each path pd is asserted and released twice in the middle of a cycle. `tb/wake_check.sv` checks
+  every nanosecond that code and valid are 0 while pd is high, and requires valid low after each of
+  the first 20 clk_dig edges after pd falls and high from the 21st, the first edge after which 20
+  whole cycles have passed.
+- Every level of every stage must reach the logic on both paths. Levels 0 and 6 of stages 2 and 3 occur
+  only beyond full scale.
+
+The reset test (`tb/pearl_correct_reset_tb.sv`) raises pd from X and then from Z, with every other input
+X and then Z, clocks in power-down, and releases pd with the data still X. It counts each output bit
+that is not 0 or 1 while pd is high, after the release, and three edges after the data becomes known.
+valid is also checked at each of 25 edges with X data. The same test runs on the RTL and on the kit's
+gates from Yosys with the kit's Verilog cell models, and reset_unknowns is the sum.
+
+| Figure | Limit | Result |
+|---|---|---|
+| failures | 0 | 0 (1,124 codes checked on the direct path, 1,086 on the model path) |
+| reset_unknowns | 0 | 0 (RTL and gates) |
+
+Both figures come from the logic bench at tt in a copy that holds the model's first version of
+`rtl/pearl_adc_model.sv`, which this worktree does not hold yet, so here the bench stops at compilation.
+With the planted fault (stage 3 one edge late) the same copy gave failures = 1363. The bench was also run
+by hand against mutants of pearl_correct, and each failed it on both paths: every stage read one edge
+early or late, stages 2 and 3 swapped, the wake count at 19 and 21 cycles, and valid not reset (the
+last also gave reset_unknowns = 2). A reset test on a copy with code not reset gave 9.
+
+### Flow
+
+`flow/run.sh` runs ORFS for ihp-sg13g2 in `build/flow` from `flow/config.mk` and `flow/constraint.sdc`,
+with two cores for OpenROAD. The settings for the tool traps of the stock flow are:
+
+- CORNERS slow and fast with the kit's Liberty files, and a hold margin of 0.1 ns.
+- CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100, because Liberty limits every net to a fanout of 8.
+- Tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5 (`flow/tracks.tcl`) and a layer
+  adjustment of 0.3 (`flow/fastroute.tcl`).
+- Fill with sg13g2_fill_1 and sg13g2_fill_2 only.
+
+The SDC sets clk_dig to 50 ns with 0.2 ns setup and 0.05 ns hold uncertainty, and derates every cell
+and net delay by 5 % early and late. Every input, pd included, arrives 1 to 20 ns after clk_dig,
+because pd is released while the phase generator holds clk_dig low and the words are latched well
+before the edge. Outputs are due 10 ns after the edge and held 0 ns, into 10 fF.
+
+The stock final report gives only the worst slack over both corners, so `flow/corner_report.tcl` runs
+as the flow's POST_FINAL_REPORT_TCL, after its own extraction, and writes each corner's worst setup and
+hold slack to `6_finish_corners.rpt`. `pearl/flow_report.py` reads that report and checks its setup
+figure against the stock `6_finish.rpt`. It reads the derate from the flow's `6_final.sdc`, and the
+routing violations from the detailed router's DRC report, which must agree with the router's log,
+plus the antenna violations of the log. A missing report or an unread line stops the script.
+
+| Figure | Limit | Result |
+|---|---|---|
+| setup_slack_slow_ns | 0 or more | 27.687 |
+| hold_slack_slow_ns | 0 or more | 0.376 |
+| setup_slack_fast_ns | 0 or more | 28.979 |
+| hold_slack_fast_ns | 0 or more | 0.126 |
+| derate_pct | 5 or more | 5 |
+| route_violations | 0 | 0 |
+
+The design has 27 flip-flops and 44 buffers from hold repair in 3,707 um^2 at 28 % utilisation.
+`doc/pearl_correct_layout.png` is drawn from the routed GDS by `flow/layout_png.py` (`make flow-png`),
+with the top cell's routing and power grid only. The flow's `make lvs` fails as installed and is not
+called, and neither KLayout DRC nor the sign-off timing checks were run on the routed block.
+
+### Cost
+
+| Bench | CPU |
+|---|---|
+| logic | 2.3 s (Yosys and three Icarus runs) |
+| flow | 116 s (user 96 s, system 20 s) |
+
+### Failures met
+
+- **vvp crash.** Icarus 13 compiled the bench, and vvp then stopped with a segmentation fault at time 0.
+  A `real` declared with an initial value inside an automatic task or function causes it. Those
+  variables are now declared and then assigned.
+- **No reset at time 0.** With pd declared high from the start, no edge reached the registers and
+  every output stayed X. The bench now raises pd 1 ns after start.
+- **Wrapped input offset.** `$urandom % 61 - 30` is unsigned, so the offset became 2^32 - 30 and put the
+  inputs far beyond full scale, where the stand-in used before the model landed still gave 511. One
+  code failed at the end of the run, where the bench stopped noting inputs while the model went on
+  converting. The offset is now cast to int, and each input's code is noted at every clk_dig edge.
+- **No slack by corner.** This OpenROAD's `report_worst_slack` takes no corner, so the corner report
+  uses `sta::worst_slack_scene` and `report_checks -scenes`.
+- **Fault check by signoff.** `signoff run --only faults` starts with a whole run of the specification
+  on the clean copy (adc_sine, mdac1_settle and the rest), so it was stopped after about a minute
+  (about 140 s of ngspice CPU). The fault was checked by hand with the logic bench as above.
