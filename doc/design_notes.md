@@ -789,7 +789,8 @@ Two instances of pearl_correct run side by side in `tb/pearl_correct_tb.sv`:
   levels of one edge before and the flash level of the same edge (64, 16, 4 and 1 per level, each level
   the count of ones of its word, and zero before pd is released). The words sweep every level of each
   stage with the others held mid-scale, move one stage alone for one cycle, sit at both ends of the
-  range, and then run 500 random cycles, 300 of them with bubbles.
+  range, and then take 300 cycles of random words, most of them with bubbles, and about 300 cycles of
+  random levels.
 - The model instance is the one inside pearl_adc_model at its ideal parameters. Each input is held for
   one clk_dig cycle and lies up to 0.3 LSB from the centre of a code, so the expected code is
   floor((vin + 0.5) x 512), held to 0 and 511, two clk_dig edges later. Every code from 0 to 511 is
@@ -816,9 +817,17 @@ gates from Yosys with the kit's Verilog cell models, and reset_unknowns is the s
 Both figures come from the logic bench at tt in a copy that holds the model's first version of
 `rtl/pearl_adc_model.sv`, which this worktree does not hold yet, so here the bench stops at compilation.
 With the planted fault (stage 3 one edge late) the same copy gave failures = 1363. The bench was also run
-by hand against mutants of pearl_correct, and each failed it on both paths: every stage read one edge
-early or late, stages 2 and 3 swapped, the wake count at 19 and 21 cycles, and valid not reset (the
-last also gave reset_unknowns = 2). A reset test on a copy with code not reset gave 9.
+by hand in that copy against twelve mutants of pearl_correct, and each failed on both paths:
+
+| Mutant | failures | reset_unknowns |
+|---|---|---|
+| stage 1, 2 or 3 read one edge early | 1,330 to 1,401 | 0 |
+| stage 1, 2 or flash read one edge late | 1,305 to 1,403 | 0, 12 where the extra register has no reset |
+| stages 2 and 3 swapped | 1,811 | 0 |
+| wake count of 19 or 21 cycles | 4 or 6 | 0 |
+| valid not reset | 527 | 2 |
+| code not reset | 412 | 18 |
+| top flash comparator dropped | 216 | 0 |
 
 ### Flow
 
