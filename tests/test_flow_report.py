@@ -119,3 +119,38 @@ def test_missing_flow_folder_fails(tmp_path):
     with pytest.raises(flow_report.ReportError):
         flow_report.figures(tmp_path / "nothing")
     assert flow_report.main([str(tmp_path)]) == 1
+
+
+def write_flow(root, finish="worst slack max 27.69\n"):
+    base = "ihp-sg13g2/pearl_correct/base"
+    files = {
+        f"reports/{base}/6_finish_corners.rpt": CORNERS,
+        f"reports/{base}/6_finish.rpt": finish,
+        f"reports/{base}/5_route_drc.rpt": DRC,
+        f"results/{base}/6_final.sdc": "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n",
+        f"logs/{base}/5_2_route.log": ROUTE_LOG,
+    }
+    for name, text in files.items():
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+def test_figures_of_a_flow_folder(tmp_path, capsys):
+    write_flow(tmp_path)
+    assert flow_report.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [
+        "setup_slack_slow_ns = 27.69",
+        "hold_slack_slow_ns = 0.38",
+        "setup_slack_fast_ns = 28.98",
+        "hold_slack_fast_ns = -0.13",
+        "derate_pct = 5",
+        "route_violations = 3",
+    ]
+
+
+def test_corners_must_agree_with_the_final_report(tmp_path):
+    write_flow(tmp_path, finish="worst slack max 28.98\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.figures(tmp_path)
