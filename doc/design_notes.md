@@ -814,10 +814,10 @@ gates from Yosys with the kit's Verilog cell models, and reset_unknowns is the s
 | failures | 0 | 0 (1,124 codes checked on the direct path, 1,086 on the model path) |
 | reset_unknowns | 0 | 0 (RTL and gates) |
 
-Both figures come from the logic bench at tt in a copy that holds the model's first version of
-`rtl/pearl_adc_model.sv`, which this worktree does not hold yet, so here the bench stops at compilation.
-With the planted fault (stage 3 one edge late) the same copy gave failures = 1363. The bench was also run
-by hand in that copy against twelve mutants of pearl_correct, and each failed on both paths:
+Both figures come from the logic bench at tt with the first version of `rtl/pearl_adc_model.sv`
+(ideal parameters). Without that file the bench stops at compilation and gives no figure. With the
+planted fault (stage 3 one edge late) the same bench gave failures = 1363. The bench was also run by
+hand against twelve mutants of pearl_correct, and each failed on both paths:
 
 | Mutant | failures | reset_unknowns |
 |---|---|---|
@@ -880,9 +880,9 @@ called, and neither KLayout DRC nor the sign-off timing checks were run on the r
   variables are now declared and then assigned.
 - **No reset at time 0.** With pd declared high from the start, no edge reached the registers and
   every output stayed X. The bench now raises pd 1 ns after start.
-- **Wrapped input offset.** `$urandom % 61 - 30` is unsigned, so the offset became 2^32 - 30 and put the
-  inputs far beyond full scale, where the stand-in used before the model landed still gave 511. One
-  code failed at the end of the run, where the bench stopped noting inputs while the model went on
+- **Wrapped input offset.** `$urandom % 61 - 30` is unsigned, so every draw below 30 wrapped to about
+  2^32 and put the input far beyond full scale, where a stand-in for the model still gave 511. One code
+  failed at the end of the run, where the bench stopped noting inputs while the model went on
   converting. The offset is now cast to int, and each input's code is noted at every clk_dig edge.
 - **No slack by corner.** This OpenROAD's `report_worst_slack` takes no corner, so the corner report
   uses `sta::worst_slack_scene` and `report_checks -scenes`.
