@@ -841,9 +841,12 @@ with two cores for OpenROAD. The settings for the tool traps of the stock flow a
 - Fill with sg13g2_fill_1 and sg13g2_fill_2 only.
 
 The SDC sets clk_dig to 50 ns with 0.2 ns setup and 0.05 ns hold uncertainty, and derates every cell
-and net delay by 5 % early and late. Every input, pd included, arrives 1 to 20 ns after clk_dig,
-because pd is released while the phase generator holds clk_dig low and the words are latched well
-before the edge. Outputs are due 10 ns after the edge and held 0 ns, into 10 fF.
+and net delay by 5 % early and late. Sub-ADC1 and sub-ADC3 latch at the end of phi1, and clk_dig rises
+at least 1.85 ns after phi2 starts (ff_hot, see the clk_dig window above), so their words may settle as
+late as 1.5 ns before the edge. pd is held to the same budget, because the first clk_dig edge after its
+release comes through the same lag. The sub-ADC2 and flash words settle half a cycle earlier, 25 ns
+before the edge. No input is taken to change sooner than 1 ns after an edge. Outputs are due 10 ns
+after the edge and held 0 ns, into 10 fF.
 
 The stock final report gives only the worst slack over both corners, so `flow/corner_report.tcl` runs
 as the flow's POST_FINAL_REPORT_TCL, after its own extraction, and writes each corner's worst setup and
@@ -854,14 +857,15 @@ plus the antenna violations of the log. A missing report or an unread line stops
 
 | Figure | Limit | Result |
 |---|---|---|
-| setup_slack_slow_ns | 0 or more | 27.687 |
-| hold_slack_slow_ns | 0 or more | 0.376 |
-| setup_slack_fast_ns | 0 or more | 28.979 |
-| hold_slack_fast_ns | 0 or more | 0.126 |
+| setup_slack_slow_ns | 0 or more | 0.169 |
+| hold_slack_slow_ns | 0 or more | 0.380 |
+| setup_slack_fast_ns | 0 or more | 0.865 |
+| hold_slack_fast_ns | 0 or more | 0.127 |
 | derate_pct | 5 or more | 5 |
 | route_violations | 0 | 0 |
 
-The design has 27 flip-flops and 44 buffers from hold repair in 3,707 um^2 at 28 % utilisation.
+The worst setup path runs from stage1[5] through the count of ones into level1_d1 at the slow corner.
+The design has 27 flip-flops and 65 buffers from timing repair in 3,890 um^2 at 30 % utilisation.
 `doc/pearl_correct_layout.png` is drawn from the routed GDS by `flow/layout_png.py` (`make flow-png`),
 with the top cell's routing and power grid only. The flow's `make lvs` fails as installed and is not
 called, and neither KLayout DRC nor the sign-off timing checks were run on the routed block.
@@ -871,7 +875,7 @@ called, and neither KLayout DRC nor the sign-off timing checks were run on the r
 | Bench | CPU |
 |---|---|
 | logic | 2.3 s (Yosys and three Icarus runs) |
-| flow | 116 s (user 96 s, system 20 s) |
+| flow | 118 s (user 98 s, system 20 s) |
 
 ### Failures met
 
@@ -884,6 +888,10 @@ called, and neither KLayout DRC nor the sign-off timing checks were run on the r
   2^32 and put the input far beyond full scale, where a stand-in for the model still gave 511. One code
   failed at the end of the run, where the bench stopped noting inputs while the model went on
   converting. The offset is now cast to int, and each input's code is noted at every clk_dig edge.
+- **Input window too wide.** The first SDC gave every input the same window, 1 to 20 ns after
+  clk_dig, and the flow met every row with 27.687 ns setup slack at slow (flow bench). That window is
+  wrong for the sub-ADC1 and sub-ADC3 words and for pd, which can settle within about 2 ns of the
+  edge. With the budgets above the same flow gives 0.169 ns, still met, and this SDC is kept.
 - **No slack by corner.** This OpenROAD's `report_worst_slack` takes no corner, so the corner report
   uses `sta::worst_slack_scene` and `report_checks -scenes`.
 - **Fault check by signoff.** `signoff run --only faults` starts with a whole run of the specification
