@@ -814,8 +814,8 @@ gates from Yosys with the kit's Verilog cell models, and reset_unknowns is the s
 | failures | 0 | 0 (1,124 codes checked on the direct path, 1,086 on the model path) |
 | reset_unknowns | 0 | 0 (RTL and gates) |
 
-Both figures come from the logic bench at tt with the first version of `rtl/pearl_adc_model.sv`
-(ideal parameters). Without that file the bench stops at compilation and gives no figure. With the
+Both figures come from the logic bench at tt with `rtl/pearl_adc_model.sv` at ideal parameters, and
+its first two versions gave the same figures. Without that file the bench stops at compilation and gives no figure. With the
 planted fault (stage 3 one edge late) the same bench gave failures = 1363. The bench was also run by
 hand against twelve mutants of pearl_correct, and each failed on both paths:
 
