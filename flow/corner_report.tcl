@@ -1,6 +1,6 @@
 # SLACK AT EACH CORNER
 # The stock report gives the worst slack over both corners, so each corner is written here too,
-# after the flow's own extraction and in its own session.
+# after the flow's own extraction and in the same OpenROAD run.
 set report $::env(REPORTS_DIR)/6_finish_corners.rpt
 set out [open $report w]
 foreach corner $::env(CORNERS) {
