@@ -27,7 +27,10 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 * A 1 Tohm shunt on every node gives the floating plates and latches an operating point. A 2 ns step
 * limit stopped runs with "Timestep too small". The 0.5 ns limit costs a tenth more CPU than 2 ns and
 * less than half of 0.1 ns, and stays well under the logic's output delay (logic_cosim.inc).
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+* The comparators' output latches are bistable at DC, so each analog pass of the operating point can
+* settle them differently and the analog/event alternation never ends. noopalter takes one pass, and
+* the first latch edge sets every decision anyway.
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 noopalter
 .tran 0.1n 3.605u 0 0.5n
 
 .control
@@ -38,8 +41,11 @@ rusage totiter traniter tranpoints accept rejected time
 set wr_singlescale
 set wr_vecnames
 eprvcd dclk dvalid dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 > sine.vcd
-let ptotal = -(v(vdda)*i(vdda) + v(vddd)*i(vddd) + 0.85*i(vrefp) + 0.35*i(vrefn) + 0.6*i(vcm))
-wrdata power.txt ptotal
+let panalog = -v(vdda)*i(vdda)
+let pdigital = -v(vddd)*i(vddd)
+let preference = -(0.85*i(vrefp) + 0.35*i(vrefn) + 0.6*i(vcm))
+let ptotal = panalog + pdigital + preference
+wrdata power.txt ptotal panalog pdigital preference
 wrdata trace.txt v(xadc.lat1) v(xadc.lat2) v(xadc.phi1) v(xadc.phi2) v(xadc.phi1e) v(xadc.phi2e) v(xadc.holdp) v(xadc.holdn) v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s1_6) v(s2_1) v(s2_2) v(s2_3) v(s2_4) v(s2_5) v(s2_6) v(s3_1) v(s3_2) v(s3_3) v(s3_4) v(s3_5) v(s3_6) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
 .endc
 .end

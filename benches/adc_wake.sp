@@ -27,7 +27,10 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 * A 1 Tohm shunt on every node gives the floating plates and latches an operating point. A 2 ns step
 * limit stopped runs with "Timestep too small". The 0.5 ns limit costs a tenth more CPU than 2 ns and
 * less than half of 0.1 ns, and stays well under the logic's output delay (logic_cosim.inc).
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+* The comparators' output latches are bistable at DC, so each analog pass of the operating point can
+* settle them differently and the analog/event alternation never ends. noopalter takes one pass, and
+* the first latch edge sets every decision anyway.
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 noopalter
 * The last eight codes, 0.8 to 1.2 us after release, stand for the steady state.
 .tran 0.1n 1.405u 0 0.5n
 

@@ -1,6 +1,6 @@
 .include bootstrap_switch.spice
 
-.subckt sample_hold vinp vinn holdp holdn phi phib vdda vssa
+.subckt sample_hold vinp vinn holdp holdn phi phib lat vdda vssa
 
 * SWITCHES
 Xholdp vinp holdp vghp phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.3u ; MDAC1 booster's capacitor ratio, so both boost alike at every corner
@@ -9,4 +9,11 @@ Xholdn vinn holdn vghn phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.
 * HOLD CAPACITORS
 Xchp holdp vssa cap_cmim w=26u l=26u          ; 1 pF: a 150 fF hold lost about 11 % to comparator kickback
 Xchn holdn vssa cap_cmim w=26u l=26u
+
+* TURN-OFF CHARGE RETURN
+* The switches leave their channel charge on the holds as they open, which takes the holds' common mode
+* about 25 to 30 mV below vcm, and the two-pair comparator scales its threshold with that difference.
+* lat rises once the switches are off, as the comparators start to integrate, and returns the charge.
+Xcrp lat holdp cap_cmim w=3.9u l=3.9u         ; about 23 fF, 27 mV on the 1 pF hold and its comparators
+Xcrn lat holdn cap_cmim w=3.9u l=3.9u
 .ends sample_hold

@@ -213,7 +213,11 @@ part stands in ``signoff/pending``.
      - sub-ADC1 sits near +28 mV at every corner because the hold drops 26 to 46 mV in common mode when
        its switch opens. The old cell's uncancelled kick of about -12 mV used to offset that term (D5).
      - degrades margin
-     - Open. The hold's common mode, or the pair's sensitivity to it, must be fixed.
+     - A 23 fF capacitor from lat1 to each hold plate returns the switches' channel charge as the
+       comparators start to integrate. The bench also held its own copy of an older, larger hold switch
+       and now instances sample_hold. sub-ADC1's threshold error is +3.8, +4.3 and +0.6 mV at tt, ss_cold
+       and ff_hot (comparator_threshold, schematic). The fitted split of C3 still puts about +20 mV in
+       the common-mode term, because the bench reads the hold's common mode before the charge returns.
      - ``comparator_threshold`` at every corner.
    * - C5
      - The figures with the dummies (thresholds, loop margins at ss_cold, the mismatch samples) were taken

@@ -22,6 +22,8 @@ TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight 
 LATENCY = 3                 # sampling to code, whole periods rounded up
 DAC_STEP = 0.5              # residue step of one DAC level, differential volts
 DECISION_READ = 2e-9        # stage 1 decisions are read this long into the amplification phase
+SUPPLY_SHARES = {"panalog": "power_analog_mw", "pdigital": "power_digital_mw",
+                 "preference": "power_reference_mw"}
 SETTLE_DECISIONS = [f"s1_{index}" for index in range(1, 7)]   # mdac1_settle: the real sub-ADC1
 STEP_DECISIONS = [f"d{index}" for index in range(1, 7)]       # mdac1_step: the bench's own
 
@@ -36,11 +38,14 @@ def adc_sine(folder, vdd):
     if codes.size < RECORD:
         raise measure.MeasureError(f"only {codes.size} codes, {RECORD} needed")
     sndr, sfdr = measure.sndr_sfdr(codes[-RECORD:], SIGNAL_BIN)
-    power = measure.read_wrdata(os.path.join(folder, "power.txt"), ["ptotal"])
+    power = measure.read_wrdata(os.path.join(folder, "power.txt"), ["ptotal"] + list(SUPPLY_SHARES))
     start = edges[-RECORD] - PERIOD
     watts = measure.average_over_cycles(power["time"], power["ptotal"], start, PERIOD, RECORD)
     np.savetxt(os.path.join(folder, "codes.txt"), codes[-RECORD:], fmt="%.0f")
     figures = {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": watts * 1e3}
+    for column, figure in SUPPLY_SHARES.items():
+        share = measure.average_over_cycles(power["time"], power[column], start, PERIOD, RECORD)
+        figures[figure] = share * 1e3
     stages = trace.read_trace(os.path.join(folder, "trace.txt"))
     figures.update(trace.pipeline_figures(stages, vdd, skip=start - LATENCY * PERIOD))
     return figures

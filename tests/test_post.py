@@ -11,6 +11,13 @@ STEP = 0.5e-9
 TRACE_INPUTS = 0.45 * np.sin(2 * np.pi * 29 / 64 * np.arange(72) + 0.4)
 
 
+def write_power(path, analog, digital=0.0, reference=0.0, columns="time ptotal panalog pdigital preference"):
+    time = np.arange(0, 73 * PERIOD, STEP)
+    shares = [np.full(time.size, value) for value in (analog, digital, reference)]
+    table = np.column_stack([time, sum(shares)] + shares)[:, :len(columns.split())]
+    np.savetxt(path, table, header=columns, comments="")
+
+
 def sine_codes(count, amplitude_dbfs=-1.0):
     n = np.arange(count)
     amplitude = 256 * 10 ** (amplitude_dbfs / 20)
@@ -19,24 +26,30 @@ def sine_codes(count, amplitude_dbfs=-1.0):
 
 def test_adc_sine_reads_an_ideal_converter(tmp_path):
     write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
-    time = np.arange(0, 73 * PERIOD, STEP)
-    np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 2.5e-3)]),
-               header="time ptotal", comments="")
+    write_power(tmp_path / "power.txt", 1.6e-3, 0.6e-3, 0.3e-3)
     write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
     figures = post.adc_sine(str(tmp_path), 1.2)
     assert 50 < figures["sndr_db"] < 60
     assert figures["stage1_overrange"] == 0
     assert figures["sfdr_db"] > figures["sndr_db"]
     assert figures["power_mw"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["power_analog_mw"] == pytest.approx(1.6, rel=1e-6)
+    assert figures["power_digital_mw"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["power_reference_mw"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_adc_sine_without_a_supply_share_fails(tmp_path):
+    write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
+    write_power(tmp_path / "power.txt", 1.6e-3, 0.6e-3, columns="time ptotal panalog pdigital")
+    write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
+    assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 
 def test_adc_sine_with_a_stage_error_reads_low(tmp_path):
     codes = sine_codes(72)
     codes[40] += 64
     write_code_dump(tmp_path / "sine.vcd", codes)
-    time = np.arange(0, 73 * PERIOD, STEP)
-    np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
-               header="time ptotal", comments="")
+    write_power(tmp_path / "power.txt", 1e-3)
     write_trace(tmp_path / "trace.txt", pipeline(TRACE_INPUTS))
     assert post.adc_sine(str(tmp_path), 1.2)["sndr_db"] < 40
 
@@ -49,9 +62,7 @@ def test_adc_sine_without_power_file_fails(tmp_path):
 
 def test_adc_sine_without_trace_fails(tmp_path):
     write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
-    time = np.arange(0, 73 * PERIOD, STEP)
-    np.savetxt(tmp_path / "power.txt", np.column_stack([time, np.full(time.size, 1e-3)]),
-               header="time ptotal", comments="")
+    write_power(tmp_path / "power.txt", 1e-3)
     assert post.main(["adc_sine", "--dir", str(tmp_path)]) == 1
 
 

@@ -1,0 +1,134 @@
+"""The datasheet's table of rows, written from what a sign-off run leaves in its folder."""
+
+import argparse
+import csv
+import json
+import os
+import re
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+START = "<!-- rows of {name}: written by `python3 -m pearl.datasheet` from its sign-off run; edit the generator, not this table -->"
+END = "<!-- end of rows of {name} -->"
+STATUS = {"pass": "met", "fail": "**missed**", "error": "**no figure**", "n/a": "n/a"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and of the files it includes, in file order."""
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    rows = []
+    if "include" in table:
+        rows += rows_of(os.path.join(os.path.dirname(config), os.path.basename(table["include"])))
+    return rows + table.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f">= {row['min']}{unit}"
+    if "max" in row:
+        return f"<= {row['max']}{unit}"
+    raise DatasheetError(f"row {row['name']} has no limit")
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                number = float(record["value"])
+            except (KeyError, ValueError) as error:
+                raise DatasheetError(f"{path}: unreadable value in {record}") from error
+            values.setdefault(record["row"], []).append((record["where"], number, record["netlist"]))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def read_status(path):
+    with open(path) as handle:
+        report = json.load(handle)
+    try:
+        items = report["checks"]["spec"]["items"]
+    except KeyError as error:
+        raise DatasheetError(f"{path}: no spec check") from error
+    return {item["name"]: STATUS.get(item["status"], item["status"]) for item in items}
+
+
+def read_stretch_status(path):
+    """Stretch rows gate nothing and are left out of the report's items, so their status comes from the table."""
+    status = {}
+    with open(path) as handle:
+        for line in handle:
+            cells = [part.strip() for part in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[7].endswith("(stretch)"):
+                status[cells[0]] = cells[7].replace(" on the schematic", "").replace(" extracted", "")
+    return status
+
+
+def cell(entries, corner):
+    """Values at one corner; samples and statistics keep their own label."""
+    shown = []
+    for where, number, _ in entries:
+        if where == corner:
+            shown.append(f"{number:.4g}")
+        elif where.startswith(corner + " ") or where.startswith(corner + ","):
+            label = re.sub(r"^" + corner + r"[ ,]+", "", where)
+            shown.append(f"{number:.4g} ({label})")
+    return ", ".join(shown)
+
+
+def table(rows, values, status, stretch_status):
+    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        if row.get("stretch"):
+            state = stretch_status.get(row.get("about", ""))
+        else:
+            state = status.get(name)
+        if state is None:
+            raise DatasheetError(f"row {name} is not in the report")
+        entries = values.get(name, [])
+        netlists = sorted({netlist for _, _, netlist in entries}) or ["-"]
+        lines.append(f"| {name} | {limit_text(row)} | {cell(entries, 'tt')} | {cell(entries, 'ss_cold')} | "
+                     f"{cell(entries, 'ff_hot')} | {', '.join(netlists)} | {state} |")
+    return "\n".join(lines)
+
+
+def replace_block(text, name, block):
+    start, end = START.format(name=name), END.format(name=name)
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"the datasheet must hold the row markers of {name} exactly once")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return head + start + "\n\n" + block + "\n\n" + end + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--configs", nargs="+", default=["pearl_adc", "mdac1"])
+    parser.add_argument("--runs", default="build/signoff", help="folder of the sign-off runs")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    args = parser.parse_args(argv)
+    with open(args.datasheet) as handle:
+        text = handle.read()
+    for name in args.configs:
+        run = os.path.join(args.runs, name)
+        block = table(rows_of(os.path.join("signoff", name + ".toml")),
+                      read_values(os.path.join(run, "spec", "values.csv")),
+                      read_status(os.path.join(run, "report.json")),
+                      read_stretch_status(os.path.join(run, "spec", "table.md")))
+        text = replace_block(text, name, block)
+    with open(args.datasheet, "w") as handle:
+        handle.write(text)
+
+
+if __name__ == "__main__":
+    main()

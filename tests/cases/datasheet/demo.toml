@@ -1,0 +1,10 @@
+include = "signoff/demo.limits.toml"
+
+[[spec]]
+name = "offset"
+figure = "amp.offset_mv"
+max = 8
+unit = "mV"
+samples = 30
+statistic = "sigma"
+about = "input offset"

@@ -1,0 +1,61 @@
+import os
+import shutil
+
+import pytest
+
+from pearl import datasheet
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
+
+
+def write_project(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    for name in ("demo.toml", "demo.limits.toml"):
+        shutil.copy(os.path.join(CASES, name), tmp_path / "signoff" / name)
+    run = tmp_path / "build" / "signoff" / "demo"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "report.json"), run / "report.json")
+    for name in ("values.csv", "table.md"):
+        shutil.copy(os.path.join(CASES, name), run / "spec" / name)
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text("# Demo\n\n" + datasheet.START.format(name="demo") + "\nstale table\n"
+                     + datasheet.END.format(name="demo") + "\n\nAfter.\n")
+    return sheet
+
+
+def test_rows_come_in_file_order_with_every_corner(tmp_path, monkeypatch):
+    sheet = write_project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
+    lines = [line for line in sheet.read_text().splitlines() if line.startswith("| ")]
+    assert lines[1].startswith("| gain | >= 50 dB | 61.25 | 48.5 | 63 | schematic | **missed** |")
+    assert lines[2] == "| spur | >= 70 dB | 72 |  |  | schematic | met (stretch) |"
+    assert lines[3] == "| offset | <= 8 mV | 10.5 (sigma of 30 samples) |  |  | schematic | met |"
+    assert "stale table" not in sheet.read_text()
+    assert sheet.read_text().endswith("After.\n")
+
+
+def test_a_row_missing_from_the_report_fails(tmp_path, monkeypatch):
+    sheet = write_project(tmp_path)
+    report = tmp_path / "build" / "signoff" / "demo" / "report.json"
+    report.write_text('{"checks": {"spec": {"items": [{"name": "gain", "status": "pass"}]}}}')
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
+
+
+def test_a_garbled_value_fails(tmp_path, monkeypatch):
+    sheet = write_project(tmp_path)
+    values = tmp_path / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,sixty,dB,schematic\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
+
+
+def test_a_datasheet_without_markers_fails(tmp_path, monkeypatch):
+    sheet = write_project(tmp_path)
+    sheet.write_text("# Demo\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])

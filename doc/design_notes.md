@@ -274,6 +274,29 @@ schematic simulation unless a note says otherwise.
   stage 1, 31.3 mV in stage 2, 82.9 mV in stage 3 and 78.1 mV in the flash. The run took 125 CPU minutes
   for its four records.
 
+- **Threshold bench held an old hold.** comparator_threshold typed its own sub-ADC1 hold, and still
+  had the 27 um switch on a 28 um boost capacitor after the converter's hold went to 23 um on 15 um. The
+  larger boost left more channel charge on the holds. The bench now instances sample_hold, as the top
+  level does. With the 24 um hold the sub-ADC1 threshold error became +25.5, +29.1 and +23.1 mV at tt,
+  ss_cold and ff_hot (against +27.9, +28.8 and +27.2), and the hold still sat 25, 19 and 30 mV below vcm
+  at the latch (comparator_threshold, schematic). The other sub-ADCs and the flash moved by under 1 mV.
+- **Turn-off charge returned on lat1 (kept).** The hold switches leave their channel charge on the holds
+  as they open. A 23 fF cap_cmim from lat1 to each hold plate returns it, because lat1 rises only after
+  the switches are off (hold_off_margin_ns) and as the comparators start to integrate. The size is set by
+  the 25 to 30 mV drop on 1 pF and its comparators. comparator_threshold (schematic):
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | sub-ADC1 threshold error | +3.8 mV | +4.3 mV | +0.6 mV |
+  | pins 9 mV below / above vcm | +14.2 / -3.4 mV | +14.9 / -10.0 mV | +16.0 / +2.5 mV |
+  | common-mode term / kick term | +24.2 / -18.3 mV | +19.3 / -23.7 mV | +22.4 / -13.7 mV |
+  | aperture | 16.1 mV | 28.7 mV | 12.5 mV |
+
+  sub1_threshold now holds at every corner, and the band rows hold within 16 mV, +16.0 mV at ff_hot by
+  less than 0.1 mV. The bench reads the hold's common mode just before the latch edge, before the charge
+  comes back, so the fitted split (review C3) puts about +20 mV in the common-mode term and the same with
+  the opposite sign in the kick term. The total is what the redundancy sees.
+
 ## Phase generator, bootstrapped switch and bias
 
 - **Capped timestep.** The first phase_timing run took 7 minutes and its measures failed, because a 5 ps
@@ -558,6 +581,13 @@ schematic simulation unless a note says otherwise.
     and its 1 nH bond wire, which has no capacitance. With 1 pF of pad capacitance on refp_l and refn_l
     the same run finished (0.023 mV). That change reaches every whole-converter deck and is not kept
     until all of them are run again.
+- **One analog pass for the operating point.** ngspice's `noopalter` option takes the analog operating
+  point once and then lets the event pass run, instead of alternating until no event output changes.
+  The second mismatch sample at tt, run with it from the deck of the CI run, converged (gmin and source
+  stepping failed, the transient operating point passed) and gave 53.29 dB SNDR and 63.7 dB SFDR at
+  1.55 mW (adc_sine, schematic, 94,676 Newton iterations and 1,240 CPU seconds for 72 conversions and
+  the operating point on the loaded 8-core machine). The first latch edge sets every decision, so the
+  alternation added nothing but the stop. adc_sine and adc_wake now carry the option.
 - **Pad capacitance kept.** The bench sources now carry 1 pF on refp_l and refn_l for the package pin and
   board trace ahead of each bond wire. mdac1_settle at ss_cold then gives 0.023 mV (schematic). The
   first bootstrap_stress run with it read 1.360 V gate-drain at tt against 1.243 V before, on xm1 of the
