@@ -18,7 +18,7 @@ module pearl_adc_model (
 
   // PARAMETERS
   // Ideal values unless +params=FILE names a file of "name value" lines, which must then set
-  // every parameter below exactly once.
+  // every parameter below exactly once. Lines starting with # are comments.
   real gain [1:3];               // closed-loop gain at the end of a long phase
   real offset [1:3];             // output offset, V
   real dac_step [1:3];           // residue step of one DAC level, V
@@ -27,14 +27,13 @@ module pearl_adc_model (
   real noise [1:3];              // input-referred rms noise of the stage, V (an estimate)
   real sub_threshold [1:3][1:6]; // sub-ADC thresholds at the stage input, V
   real flash_threshold [1:7];    // flash thresholds at the MDAC3 output, V
-  real flash_noise;              // flash input-referred rms noise, V (an estimate)
   real amp_time;                 // amplification phase, phase start to the next stage's sample, ns
   real sample_delay;             // clk falling to the sampling instant, ns
 
   integer seed;
   bit noise_on;
 
-  localparam int COUNT = 3 * 6 + 3 * 6 + 7 + 3;
+  localparam int COUNT = 3 * 6 + 3 * 6 + 7 + 2;
   string names [COUNT];
   bit seen [COUNT];
 
@@ -57,11 +56,8 @@ module pearl_adc_model (
       return $sformatf("sub%0d_threshold%0d_v", stage, k);
     end
     if (index < 43) return $sformatf("flash_threshold%0d_v", index - 36 + 1);
-    case (index)
-      43: return "flash_noise_v";
-      44: return "amp_time_ns";
-      default: return "sample_delay_ns";
-    endcase
+    if (index == 43) return "amp_time_ns";
+    return "sample_delay_ns";
   endfunction
 
   task automatic set_value(input int index, input real value);
@@ -78,8 +74,7 @@ module pearl_adc_model (
       endcase
     end else if (index < 36) sub_threshold[(index - 18) / 6 + 1][(index - 18) % 6 + 1] = value;
     else if (index < 43) flash_threshold[index - 36 + 1] = value;
-    else if (index == 43) flash_noise = value;
-    else if (index == 44) amp_time = value;
+    else if (index == 43) amp_time = value;
     else sample_delay = value;
   endtask
 
@@ -95,21 +90,23 @@ module pearl_adc_model (
         sub_threshold[stage][k] = (2 * k - 7) * FULL_SCALE / 8;   // +-VR/8, +-3VR/8, +-5VR/8
     end
     for (int k = 1; k <= 7; k++) flash_threshold[k] = (k - 4) * FULL_SCALE / 4;
-    flash_noise = 0.0;
     amp_time = 23.2;
     sample_delay = 0.0;
   endtask
 
   task automatic load(input string path);
-    integer fd, count, index;
-    string name;
+    integer fd, count, index, number;
+    string line, name, extra;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "pearl_adc_model: cannot open %s", path);
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s %f\n", name, value);
-      if (count == -1) break;
-      if (count != 2) $fatal(1, "pearl_adc_model: %s: unreadable line after %s", path, name);
+    number = 0;
+    while ($fgets(line, fd)) begin
+      number++;
+      if (line.substr(0, 0) == "#") continue;
+      count = $sscanf(line, "%s %f %s", name, value, extra);
+      if (count <= 0) continue;   // blank line
+      if (count != 2) $fatal(1, "pearl_adc_model: %s:%0d: not a 'name number' line", path, number);
       index = -1;
       for (int i = 0; i < COUNT; i++) if (names[i] == name) index = i;
       if (index < 0) $fatal(1, "pearl_adc_model: %s: unknown parameter %s", path, name);
@@ -189,7 +186,7 @@ module pearl_adc_model (
 
   always @(posedge clk) if (!pd) begin
     #(sample_delay);
-    flash <= #(LATCH_DELAY) flash_adc(settle(residue(held3, word3, 3), 3) + gaussian(flash_noise));
+    flash <= #(LATCH_DELAY) flash_adc(settle(residue(held3, word3, 3), 3));
     held2 = settle(residue(held1, word1, 1), 1) + gaussian(noise[2]);
     word2 = sub_adc(held2, 2);
     stage2 <= #(LATCH_DELAY) word2;
