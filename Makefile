@@ -8,7 +8,7 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all netlists update-netlists logic layout test sine bench transfer crossed signoff clean
+.PHONY: all netlists update-netlists logic layout test sine bench transfer crossed linearity spectra signoff clean
 
 all: netlists logic
 
@@ -64,6 +64,19 @@ CROSSED := ss_cold_high,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_passives,sf
 crossed: logic
 	signoff sim benches/crossed.toml bias_start mdac1_loop mdac2_loop mdac3_loop comparator_decide \
 	  mdac1_settle bootstrap_stress --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+
+# MODEL, outside CI
+# The model bench leaves its parameter file in build/model/ at each corner it runs.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+build/model/params_%.txt:
+	signoff sim signoff/pearl_adc.toml model --corner $* --samples 0 --out build/model/bench-$*
+
+linearity: $(foreach corner,$(MODEL_CORNERS),build/model/params_$(corner).txt)
+	$(PYTHON) -m pearl.model_linearity
+
+spectra: build/model/params_tt.txt
+	$(PYTHON) -m pearl.model_spectra --corner tt
 
 signoff: netlists logic layout
 	signoff run signoff/mdac1.toml -j $(JOBS)

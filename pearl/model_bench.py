@@ -21,7 +21,9 @@ FLASH_THRESHOLDS = [(k - 4) * FULL_SCALE / 4 for k in range(1, 8)]
 # Stage input and DAC level of each measured cycle. Two levels are one off the ideal decision, as a
 # comparator offset inside the redundancy gives, so the residue swings nearly full scale.
 TRANSFER_CASES = [(0.24, 1), (-0.24, -1), (0.45, 3), (-0.40, -3), (0.0, 0), (0.29, 2)]
-WARM_CYCLES = 2
+# At ss_cold the output common mode of MDAC1 was still 0.47 V above vcm after two cycles.
+WARM_CYCLES = 3
+FIT_LIMIT = 0.01               # V, worst distance of a residue from the fitted transfer
 # Comparator input from its ideal threshold, outwards. The two-pair comparator scales its threshold
 # with the common-mode difference of its pairs, which moved the later families outwards by up to
 # about 50 mV at tt.
@@ -375,6 +377,8 @@ def transfer_figures(path, schedule):
     basis = np.column_stack([volts, -levels, np.ones(volts.size)])
     (gain, step, offset), *_ = np.linalg.lstsq(basis, np.array(finals), rcond=None)
     fit_error = float(np.abs(basis @ np.array([gain, step, offset]) - finals).max())
+    if fit_error > FIT_LIMIT:
+        raise BenchError(f"a residue lies {fit_error * 1e3:.1f} mV off the fitted transfer: not settled")
     return {"gain": float(gain), "dac_v": float(step), "offset_v": float(offset),
             "slew_v_per_ns": float(min(slews)), "tau_ns": float(max(taus)),
             "fit_error_v": fit_error, "mode_v": float(np.mean(modes))}
