@@ -18,12 +18,17 @@ FULL_SCALE = 0.5
 MDAC_THRESHOLDS = [(2 * k - 7) * FULL_SCALE / 8 for k in range(1, 7)]
 FLASH_THRESHOLDS = [(k - 4) * FULL_SCALE / 4 for k in range(1, 8)]
 
-# Stage input and DAC level of each measured cycle. Two levels are one off the ideal decision, as a
-# comparator offset inside the redundancy gives, so the residue swings nearly full scale.
-TRANSFER_CASES = [(0.24, 1), (-0.24, -1), (0.45, 3), (-0.40, -3), (0.0, 0), (0.29, 2)]
+# Stage input and DAC level of each measured cycle. Some levels are one off the ideal decision, as a
+# comparator offset inside the redundancy gives, so the residue swings nearly full scale. Inputs of
+# both signs up to 0.45 V set the cubic term.
+TRANSFER_CASES = [(0.24, 1), (-0.24, -1), (0.45, 3), (-0.40, -3), (0.0, 0), (0.29, 2),
+                  (0.35, 2), (-0.35, -2), (0.10, 0), (-0.15, -1)]
 # At ss_cold the output common mode of MDAC1 was still 0.47 V above vcm after two cycles.
 WARM_CYCLES = 3
 FIT_LIMIT = 0.01               # V, worst distance of a residue from the fitted transfer
+# Only steps this large time the settling. A smaller step may never reach the slew limit, so the
+# slew rate is the steepest of the large steps and the time constant the slowest.
+LARGE_STEP = 0.35
 # Comparator input from its ideal threshold, outwards. The two-pair comparator scales its threshold
 # with the common-mode difference of its pairs, which moved the later families outwards by up to
 # about 50 mV at tt.
@@ -329,10 +334,12 @@ wrdata residue.txt vres vmode
 
 
 def settling_figures(time, residue, start, end):
-    """Final value, slew rate and time constant of one amplification phase.
+    """Final value, step, slew rate and time constant of one amplification phase.
 
-    The slew rate is the steepest change over 0.5 ns. The time constant comes from the span
-    in which the distance from the final value falls from 10 % to 1 % of the step.
+    The step is taken from the residue at the start of the phase, which is not zero: the DAC
+    and feedback plates switch at that edge and kick the output. The slew rate is the steepest
+    change over 0.5 ns. The time constant comes from the span in which the distance from the
+    final value falls from 10 % to 1 % of the step.
     """
     inside = (time >= start) & (time <= end)
     t, v = time[inside], residue[inside]
@@ -342,7 +349,7 @@ def settling_figures(time, residue, start, end):
     begin = float(np.interp(start, t, v))
     step = final - begin
     if abs(step) < 0.05:
-        return final, None, None
+        return final, step, None, None
     grid = np.arange(start, end, 0.05)
     wave = np.interp(grid, t, v)
     slope = np.abs(wave[10:] - wave[:-10]) / 0.5
@@ -355,7 +362,7 @@ def settling_figures(time, residue, start, end):
         raise BenchError("the residue never left its 10 % band") from error
     if low <= high:
         raise BenchError("no settling span between 10 % and 1 %")
-    return final, slew, (low - high) / math.log(10)
+    return final, step, slew, (low - high) / math.log(10)
 
 
 def transfer_figures(path, schedule):
@@ -364,23 +371,24 @@ def transfer_figures(path, schedule):
     starts, ends = schedule
     finals, slews, taus, modes = [], [], [], []
     for start, end in zip(starts, ends):
-        final, slew, tau = settling_figures(time, data["vres"], start, end)
+        final, step, slew, tau = settling_figures(time, data["vres"], start, end)
         finals.append(final)
         modes.append(float(np.interp(end - 0.05, time, data["vmode"])))
-        if slew is not None and abs(final) > 0.35:
+        if slew is not None and abs(step) > LARGE_STEP:
             slews.append(slew)
             taus.append(tau)
     if not slews:
         raise BenchError("no large step to time the settling")
     volts = np.array([volts for volts, _ in TRANSFER_CASES])
     levels = np.array([level for _, level in TRANSFER_CASES], dtype=float)
-    basis = np.column_stack([volts, -levels, np.ones(volts.size)])
-    (gain, step, offset), *_ = np.linalg.lstsq(basis, np.array(finals), rcond=None)
-    fit_error = float(np.abs(basis @ np.array([gain, step, offset]) - finals).max())
+    basis = np.column_stack([volts, volts ** 3, -levels, np.ones(volts.size)])
+    solution, *_ = np.linalg.lstsq(basis, np.array(finals), rcond=None)
+    gain, cubic, step, offset = solution
+    fit_error = float(np.abs(basis @ solution - finals).max())
     if fit_error > FIT_LIMIT:
         raise BenchError(f"a residue lies {fit_error * 1e3:.1f} mV off the fitted transfer: not settled")
-    return {"gain": float(gain), "dac_v": float(step), "offset_v": float(offset),
-            "slew_v_per_ns": float(min(slews)), "tau_ns": float(max(taus)),
+    return {"gain": float(gain), "cubic_per_v2": float(cubic), "dac_v": float(step), "offset_v": float(offset),
+            "slew_v_per_ns": float(max(slews)), "tau_ns": float(max(taus)),
             "fit_error_v": fit_error, "mode_v": float(np.mean(modes))}
 
 
@@ -595,6 +603,7 @@ def parameter_lines(stages, noise, family_errors, timing):
     for stage in (1, 2, 3):
         figures = stages[stage]
         lines += [f"mdac{stage}_gain {figures['gain']:.9g}",
+                  f"mdac{stage}_cubic_per_v2 {figures['cubic_per_v2']:.9g}",
                   f"mdac{stage}_offset_v {figures['offset_v']:.9g}",
                   f"mdac{stage}_dac_v {figures['dac_v']:.9g}",
                   f"mdac{stage}_tau_ns {figures['tau_ns']:.9g}",

@@ -20,6 +20,7 @@ module pearl_adc_model (
   // Ideal values unless +params=FILE names a file of "name value" lines, which must then set
   // every parameter below exactly once. Lines starting with # are comments.
   real gain [1:3];               // closed-loop gain at the end of a long phase
+  real cubic [1:3];              // cubic term of the transfer, V/V^3 (sampler and amplifier)
   real offset [1:3];             // output offset, V
   real dac_step [1:3];           // residue step of one DAC level, V
   real tau [1:3];                // closed-loop time constant, ns (0: settled)
@@ -33,54 +34,53 @@ module pearl_adc_model (
   integer seed;
   bit noise_on;
 
-  localparam int COUNT = 3 * 6 + 3 * 6 + 7 + 2;
+  localparam int COUNT = 3 * 7 + 3 * 6 + 7 + 2;
   string names [COUNT];
   bit seen [COUNT];
 
   function automatic string name_of(input int index);
-    int stage, k;
-    if (index < 18) begin
-      stage = index / 6 + 1;
-      case (index % 6)
+    int stage;
+    if (index < 21) begin
+      stage = index / 7 + 1;
+      case (index % 7)
         0: return $sformatf("mdac%0d_gain", stage);
-        1: return $sformatf("mdac%0d_offset_v", stage);
-        2: return $sformatf("mdac%0d_dac_v", stage);
-        3: return $sformatf("mdac%0d_tau_ns", stage);
-        4: return $sformatf("mdac%0d_slew_v_per_ns", stage);
+        1: return $sformatf("mdac%0d_cubic_per_v2", stage);
+        2: return $sformatf("mdac%0d_offset_v", stage);
+        3: return $sformatf("mdac%0d_dac_v", stage);
+        4: return $sformatf("mdac%0d_tau_ns", stage);
+        5: return $sformatf("mdac%0d_slew_v_per_ns", stage);
         default: return $sformatf("mdac%0d_noise_v", stage);
       endcase
     end
-    if (index < 36) begin
-      stage = (index - 18) / 6 + 1;
-      k = (index - 18) % 6 + 1;
-      return $sformatf("sub%0d_threshold%0d_v", stage, k);
-    end
-    if (index < 43) return $sformatf("flash_threshold%0d_v", index - 36 + 1);
-    if (index == 43) return "amp_time_ns";
+    if (index < 39) return $sformatf("sub%0d_threshold%0d_v", (index - 21) / 6 + 1, (index - 21) % 6 + 1);
+    if (index < 46) return $sformatf("flash_threshold%0d_v", index - 39 + 1);
+    if (index == 46) return "amp_time_ns";
     return "sample_delay_ns";
   endfunction
 
   task automatic set_value(input int index, input real value);
     int stage;
-    if (index < 18) begin
-      stage = index / 6 + 1;
-      case (index % 6)
+    if (index < 21) begin
+      stage = index / 7 + 1;
+      case (index % 7)
         0: gain[stage] = value;
-        1: offset[stage] = value;
-        2: dac_step[stage] = value;
-        3: tau[stage] = value;
-        4: slew[stage] = value;
+        1: cubic[stage] = value;
+        2: offset[stage] = value;
+        3: dac_step[stage] = value;
+        4: tau[stage] = value;
+        5: slew[stage] = value;
         default: noise[stage] = value;
       endcase
-    end else if (index < 36) sub_threshold[(index - 18) / 6 + 1][(index - 18) % 6 + 1] = value;
-    else if (index < 43) flash_threshold[index - 36 + 1] = value;
-    else if (index == 43) amp_time = value;
+    end else if (index < 39) sub_threshold[(index - 21) / 6 + 1][(index - 21) % 6 + 1] = value;
+    else if (index < 46) flash_threshold[index - 39 + 1] = value;
+    else if (index == 46) amp_time = value;
     else sample_delay = value;
   endtask
 
   task automatic set_ideal();
     for (int stage = 1; stage <= 3; stage++) begin
       gain[stage] = 4.0;
+      cubic[stage] = 0.0;
       offset[stage] = 0.0;
       dac_step[stage] = FULL_SCALE;
       tau[stage] = 0.0;
@@ -150,7 +150,7 @@ module pearl_adc_model (
 
   // Final residue of an MDAC: each comparator switches its own DAC unit.
   function automatic real residue(input real v, input logic [5:0] word, input int stage);
-    return gain[stage] * v - dac_step[stage] * (ones(word) - 3) + offset[stage];
+    return gain[stage] * v + cubic[stage] * v * v * v - dac_step[stage] * (ones(word) - 3) + offset[stage];
   endfunction
 
   // The output starts from zero at the start of the phase, slews until it is within

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +9,6 @@ from pearl import model_bench as blocks
 
 CASES = Path(__file__).parent / "cases"
 IDEAL_SNDR = 6.02 * 9 + 1.76 - 1.0        # -1 dBFS
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 def write_wrdata(path, time, columns):
     names = " ".join(columns)
@@ -46,20 +42,21 @@ def slewed_step(final, slew, tau, start=10.0, stop=34.0):
 @pytest.mark.parametrize("final", [0.46, -0.46])
 def test_settling_gives_slew_and_time_constant(final):
     time, wave, start, stop = slewed_step(final, slew=0.2, tau=1.5)
-    value, slew, tau = blocks.settling_figures(time, wave, start, stop)
+    value, step, slew, tau = blocks.settling_figures(time, wave, start, stop)
     assert value == pytest.approx(final, abs=1e-4)
+    assert step == pytest.approx(final, abs=1e-4)
     assert slew == pytest.approx(0.2, rel=0.05)
     assert tau == pytest.approx(1.5, rel=0.1)
 
 
 def test_transfer_fit_recovers_gain_step_and_offset(tmp_path):
-    gain, step, offset = 3.96, 0.505, -0.004
+    gain, cubic, step, offset = 3.96, -0.05, 0.505, -0.004
     schedule = ([], [])
     time = np.arange(0, 50 * len(blocks.TRANSFER_CASES) + 10, 0.05)
     residue = np.zeros(time.size)
     for cycle, (volts, level) in enumerate(blocks.TRANSFER_CASES):
         start, end = 5 + 50 * cycle, 28 + 50 * cycle
-        final = gain * volts - step * level + offset
+        final = gain * volts + cubic * volts ** 3 - step * level + offset
         inside = (time >= start) & (time < start + 50)
         residue[inside] = final * (1 - np.exp(-(time[inside] - start) / 1.2))
         schedule[0].append(start)
@@ -67,6 +64,7 @@ def test_transfer_fit_recovers_gain_step_and_offset(tmp_path):
     write_wrdata(tmp_path / "residue.txt", time * 1e-9, {"vres": residue, "vmode": np.full(time.size, -0.01)})
     figures = blocks.transfer_figures(tmp_path / "residue.txt", schedule)
     assert figures["gain"] == pytest.approx(gain, abs=1e-3)
+    assert figures["cubic_per_v2"] == pytest.approx(cubic, abs=5e-3)
     assert figures["dac_v"] == pytest.approx(step, abs=1e-3)
     assert figures["offset_v"] == pytest.approx(offset, abs=2e-4)
     assert figures["tau_ns"] == pytest.approx(1.2, rel=0.1)
@@ -179,21 +177,18 @@ def ideal_file(path, **changes):
     return path
 
 
-@needs_icarus
 def test_ideal_model_gives_ideal_sndr(tmp_path):
     sndr, sfdr, _ = model.noisy_sine(tmp_path, None, noise=False)
     assert sndr == pytest.approx(IDEAL_SNDR, abs=0.5)
     assert sfdr > 65
 
 
-@needs_icarus
 def test_ideal_file_matches_the_defaults(tmp_path):
     sndr, _, codes = model.noisy_sine(tmp_path / "file", ideal_file(tmp_path / "ideal.txt"), noise=False)
     _, _, defaults = model.noisy_sine(tmp_path / "defaults", None, noise=False)
     assert np.array_equal(codes, defaults)
 
 
-@needs_icarus
 def test_gain_error_costs_what_it_should(tmp_path):
     # MDAC1 5 % high: the back end reads the residue 5 % high, an error spread over +-VR/8 at the
     # input with about 1.8 mV rms, which with quantization gives 44.5 dB.
@@ -202,7 +197,6 @@ def test_gain_error_costs_what_it_should(tmp_path):
     assert sndr == pytest.approx(44.5, abs=1.5)
 
 
-@needs_icarus
 def test_offset_moves_the_mean_code_up(tmp_path):
     # 20 mV at the MDAC1 output is 5 mV at the input, 2.56 LSB.
     _, _, plain = model.noisy_sine(tmp_path / "plain", None, noise=False)
@@ -211,7 +205,6 @@ def test_offset_moves_the_mean_code_up(tmp_path):
     assert moved.mean() - plain.mean() == pytest.approx(2.56, abs=0.3)
 
 
-@needs_icarus
 def test_noise_lowers_sndr_by_its_power(tmp_path):
     # 0.5 mV rms at the input adds 2.5e-7 V^2 to 3.18e-7 of quantization.
     parameters = ideal_file(tmp_path / "noise.txt", mdac1_noise_v=0.5e-3)
@@ -220,7 +213,6 @@ def test_noise_lowers_sndr_by_its_power(tmp_path):
     assert sndr == pytest.approx(expected, abs=0.7)
 
 
-@needs_icarus
 @pytest.mark.parametrize("case", ["model_params_garbled.txt", "model_params_missing.txt", "none.txt"])
 def test_model_refuses_a_bad_parameter_file(tmp_path, case):
     path = CASES / case if case != "none.txt" else tmp_path / case
