@@ -192,10 +192,10 @@ def block_parameters(folder, env):
                  "bias.spice"]
         text = blocks.preamble(f"model_mdac{stage}: MDAC{stage} transfer and steps with its next stage",
                                header, netlist, files)
-        deck, schedule = blocks.transfer_deck(stage, text, timing, vdd)
+        deck, schedule, ramp = blocks.transfer_deck(stage, text, timing, vdd)
         _, cost[f"mdac{stage}"] = blocks.run_deck(folder, f"model_mdac{stage}", deck)
         os.replace(folder / "residue.txt", folder / f"residue{stage}.txt")
-        stages[stage] = blocks.transfer_figures(folder / f"residue{stage}.txt", schedule)
+        stages[stage] = blocks.transfer_figures(folder / f"residue{stage}.txt", schedule, ramp)
 
         text = blocks.preamble(f"model_noise{stage}: MDAC{stage} noise in its amplification phase",
                                header, netlist, files)
@@ -217,7 +217,8 @@ def block_parameters(folder, env):
         figures[f"mdac{stage}_sampling_cap_ff"] = noise[stage]["capacitance_f"] * 1e15
     for name, value in errors.items():
         figures[f"{name}_error_mv"] = value * 1e3
-    figures["sample_delay_ns"] = timing["phi1e_fall"]
+    figures["phi1e_fall_ns"] = timing["phi1e_fall"]
+    figures["sample_delay_ns"] = timing["phi1e_fall"] + stages[1]["aperture_ns"]
     return blocks.parameter_lines(stages, noise, errors, timing), figures, cost
 
 

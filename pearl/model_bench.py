@@ -25,6 +25,9 @@ TRANSFER_CASES = [(0.24, 1), (-0.24, -1), (0.45, 3), (-0.40, -3), (0.0, 0), (0.2
                   (0.35, 2), (-0.35, -2), (0.10, 0), (-0.15, -1)]
 # At ss_cold the output common mode of MDAC1 was still 0.47 V above vcm after two cycles.
 WARM_CYCLES = 3
+# MDAC1 takes one more cycle with its input on a ramp through zero at the phi1e crossing. The
+# residue then gives the instant that it actually sampled, which sets the model's sampling instant.
+RAMP_SLOPE = 0.028             # V/ns, the aperture budget's input slope
 FIT_LIMIT = 0.01               # V, worst distance of a residue from the fitted transfer
 # Only steps this large time the settling. A smaller step may never reach the slew limit, so the
 # slew rate is the steepest of the large steps and the time constant the slowest.
@@ -240,20 +243,21 @@ def next_stage(stage):
     ])
 
 
-def transfer_schedule(stage, edges):
-    """Change instants (ns) of input and decisions, and the end of each measured amplification phase."""
+def transfer_schedule(stage, edges, cycles):
+    """Change instants, phase starts and phase ends (ns) of each cycle, and the stage's nominal sampling instant."""
     amp = STAGES[stage]["amp"]
     sample_fall = edges[STAGES[stage]["sample"][2]][1]      # the stage's sampling instant in cycle 0
     amp_start = edges[amp][0] if edges[amp][0] > sample_fall else edges[amp][0] + PERIOD
     handover = edges[amp + "e"][1]
     while handover < amp_start:
         handover += PERIOD
-    changes, starts, ends = [], [], []
-    for cycle in range(WARM_CYCLES + len(TRANSFER_CASES)):
+    changes, starts, ends, samples = [], [], [], []
+    for cycle in range(cycles):
         changes.append(sample_fall + cycle * PERIOD - 18.0)   # mid-tracking
         starts.append(amp_start + cycle * PERIOD)
         ends.append(handover + cycle * PERIOD)
-    return changes, starts, ends
+        samples.append(sample_fall + cycle * PERIOD)
+    return changes, starts, ends, samples
 
 
 def staircase(changes, values, first):
@@ -266,11 +270,23 @@ def staircase(changes, values, first):
     return "pwl(" + " ".join(points) + ")"
 
 
+def ramp_input(changes, inputs, sample):
+    """The input staircase, with its last cycle replaced by a ramp through zero at 'sample' (ns)."""
+    points = staircase(changes[:-1], inputs[:-1], inputs[0])[len("pwl("):-1].split(" ")
+    at = changes[-1]
+    points += [f"{at:.3f}n", f"{inputs[-2]}", f"{at + 0.2:.3f}n", f"{RAMP_SLOPE * (at + 0.2 - sample):.6f}",
+               f"{sample + 5:.3f}n", f"{RAMP_SLOPE * 5:.6f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def transfer_deck(stage, preamble_text, timing, vdd):
+    """MDAC transfer deck; returns the deck, the measured phases (starts, ends) and MDAC1's ramp phase."""
     sources, edges = phase_sources(timing, vdd)
-    changes, starts, ends = transfer_schedule(stage, edges)
-    cases = [(0.0, 0)] * WARM_CYCLES + TRANSFER_CASES
+    ramped = stage == 1
+    cases = [(0.0, 0)] * WARM_CYCLES + TRANSFER_CASES + ([(0.0, 0)] if ramped else [])
+    changes, starts, ends, samples = transfer_schedule(stage, edges, len(cases))
     inputs = [volts for volts, _ in cases]
+    wave = ramp_input(changes, inputs, samples[-1]) if ramped else staircase(changes, inputs, 0.0)
     decision_lines = []
     for k, threshold in enumerate(MDAC_THRESHOLDS, start=1):
         # thermometer: decision k is high when the level is at least k - 3
@@ -301,7 +317,7 @@ Xdecm vcm 0 cap_cmim w=40u l=40u
 * INPUT
 * One input a cycle, changed mid-tracking. Stage 1 is fed through the converter's 50 ohm pins,
 * later stages through 100 ohm for the previous amplifier's output.
-Vdiff diff 0 {staircase(changes, inputs, 0.0)}
+Vdiff diff 0 {wave}
 Binp inp_src 0 v = 0.6 + v(diff) / 2
 Binn inn_src 0 v = 0.6 - v(diff) / 2
 Rinp inp_src vinp {source_resistance}
@@ -330,7 +346,9 @@ wrdata residue.txt vres vmode
 .endc
 .end
 """
-    return deck, (starts[WARM_CYCLES:], ends[WARM_CYCLES:])
+    measured = slice(WARM_CYCLES, WARM_CYCLES + len(TRANSFER_CASES))
+    ramp = (starts[-1], ends[-1]) if ramped else None
+    return deck, (starts[measured], ends[measured]), ramp
 
 
 def settling_figures(time, residue, start, end):
@@ -365,7 +383,12 @@ def settling_figures(time, residue, start, end):
     return final, step, slew, (low - high) / math.log(10)
 
 
-def transfer_figures(path, schedule):
+def transfer_figures(path, schedule, ramp=None):
+    """Transfer fit and settling of the measured phases; with a ramp phase, also the sampling instant.
+
+    aperture_ns is the instant that the ramp's residue reads back, from the nominal sampling edge
+    (negative: earlier).
+    """
     data = measure.read_wrdata(path, ["vres", "vmode"])
     time = data["time"] * 1e9
     starts, ends = schedule
@@ -387,9 +410,16 @@ def transfer_figures(path, schedule):
     fit_error = float(np.abs(basis @ solution - finals).max())
     if fit_error > FIT_LIMIT:
         raise BenchError(f"a residue lies {fit_error * 1e3:.1f} mV off the fitted transfer: not settled")
-    return {"gain": float(gain), "cubic_per_v2": float(cubic), "dac_v": float(step), "offset_v": float(offset),
-            "slew_v_per_ns": float(max(slews)), "tau_ns": float(max(taus)),
-            "fit_error_v": fit_error, "mode_v": float(np.mean(modes))}
+    figures = {"gain": float(gain), "cubic_per_v2": float(cubic), "dac_v": float(step), "offset_v": float(offset),
+               "slew_v_per_ns": float(max(slews)), "tau_ns": float(max(taus)),
+               "fit_error_v": fit_error, "mode_v": float(np.mean(modes))}
+    if ramp is not None:
+        final = settling_figures(time, data["vres"], *ramp)[0]
+        held = (final - offset) / gain
+        figures["aperture_ns"] = float(held / RAMP_SLOPE)
+        if abs(figures["aperture_ns"]) > 5:
+            raise BenchError(f"the ramp was sampled {figures['aperture_ns']:.1f} ns from its edge")
+    return figures
 
 
 # NOISE
@@ -617,7 +647,8 @@ def parameter_lines(stages, noise, family_errors, timing):
     lines += [f"flash_threshold{k}_v {value:.9g}" for k, value in enumerate(values, start=1)]
     amp_time = min(timing["phi2e_fall"] + PERIOD / 2 - timing["phi2_rise"],
                    timing["phi1e_fall"] + PERIOD / 2 - timing["phi1_rise"])
-    lines += [f"amp_time_ns {amp_time:.6g}", f"sample_delay_ns {timing['phi1e_fall']:.6g}"]
+    sample_delay = timing["phi1e_fall"] + stages[1]["aperture_ns"]
+    lines += [f"amp_time_ns {amp_time:.6g}", f"sample_delay_ns {sample_delay:.6g}"]
     return "\n".join(lines) + "\n"
 
 

@@ -49,19 +49,30 @@ def test_settling_gives_slew_and_time_constant(final):
     assert tau == pytest.approx(1.5, rel=0.1)
 
 
-def test_transfer_fit_recovers_gain_step_and_offset(tmp_path):
-    gain, cubic, step, offset = 3.96, -0.05, 0.505, -0.004
-    schedule = ([], [])
-    time = np.arange(0, 50 * len(blocks.TRANSFER_CASES) + 10, 0.05)
+def synthetic_transfer(path, gain, cubic, step, offset, ramp_residue=None):
+    """Residue record of the measured cycles, each settling with 1.2 ns, and an optional ramp cycle."""
+    cases = list(blocks.TRANSFER_CASES)
+    finals = [gain * volts + cubic * volts ** 3 - step * level + offset for volts, level in cases]
+    if ramp_residue is not None:
+        finals.append(ramp_residue)
+    time = np.arange(0, 50 * len(finals) + 10, 0.05)
     residue = np.zeros(time.size)
-    for cycle, (volts, level) in enumerate(blocks.TRANSFER_CASES):
-        start, end = 5 + 50 * cycle, 28 + 50 * cycle
-        final = gain * volts + cubic * volts ** 3 - step * level + offset
+    starts, ends = [], []
+    for cycle, final in enumerate(finals):
+        start = 5 + 50 * cycle
         inside = (time >= start) & (time < start + 50)
         residue[inside] = final * (1 - np.exp(-(time[inside] - start) / 1.2))
-        schedule[0].append(start)
-        schedule[1].append(end)
-    write_wrdata(tmp_path / "residue.txt", time * 1e-9, {"vres": residue, "vmode": np.full(time.size, -0.01)})
+        starts.append(start)
+        ends.append(28 + 50 * cycle)
+    write_wrdata(path, time * 1e-9, {"vres": residue, "vmode": np.full(time.size, -0.01)})
+    count = len(cases)
+    ramp = (starts[-1], ends[-1]) if ramp_residue is not None else None
+    return (starts[:count], ends[:count]), ramp
+
+
+def test_transfer_fit_recovers_gain_step_and_offset(tmp_path):
+    gain, cubic, step, offset = 3.96, -0.05, 0.505, -0.004
+    schedule, _ = synthetic_transfer(tmp_path / "residue.txt", gain, cubic, step, offset)
     figures = blocks.transfer_figures(tmp_path / "residue.txt", schedule)
     assert figures["gain"] == pytest.approx(gain, abs=1e-3)
     assert figures["cubic_per_v2"] == pytest.approx(cubic, abs=5e-3)
@@ -69,6 +80,16 @@ def test_transfer_fit_recovers_gain_step_and_offset(tmp_path):
     assert figures["offset_v"] == pytest.approx(offset, abs=2e-4)
     assert figures["tau_ns"] == pytest.approx(1.2, rel=0.1)
     assert figures["mode_v"] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("early", [0.3, -0.2])
+def test_ramp_gives_the_sampling_instant(tmp_path, early):
+    # sampled 'early' ns before the edge: the ramp was at -0.028 * early V
+    gain, offset = 4.0, 0.002
+    residue = gain * (-blocks.RAMP_SLOPE * early) + offset
+    schedule, ramp = synthetic_transfer(tmp_path / "residue.txt", gain, 0.0, 0.5, offset, residue)
+    figures = blocks.transfer_figures(tmp_path / "residue.txt", schedule, ramp)
+    assert figures["aperture_ns"] == pytest.approx(-early, abs=0.02)
 
 
 def test_transfer_fit_refuses_a_missing_column(tmp_path):
