@@ -31,7 +31,7 @@ SINE_RECORD = 64
 SINE_BIN = 29
 CODE_SETTLE_NS = 5.0
 HIGH_NS = 25.0                   # clock high time
-LEAD_NS = 0.01                   # input written this long before the sampling instant
+LEAD_NS = 0.01                   # input written this long before clk falls
 
 
 class ModelError(RuntimeError):
@@ -43,8 +43,9 @@ class ModelError(RuntimeError):
 def testbench(frequency, amplitude, stop_ns, pd_release_ns, sample_delay_ns):
     """Icarus testbench: clock as in the converter's bench, input set just before each sampling instant.
 
-    The model samples on clk falling plus its sample delay. The input is written 10 ps before that,
-    timed from clk rising, with its value at the sampling instant, so one event a conversion carries it.
+    The model samples on clk falling plus its sample delay, which may be negative. The input is
+    written 10 ps before clk falls with its value at the sampling instant, so one event a conversion
+    carries it.
     """
     return f"""`timescale 1ns / 1ps
 module model_tb;
@@ -77,8 +78,8 @@ module model_tb;
   end
 
   always @(posedge clk) begin
-    #({HIGH_NS + sample_delay_ns - LEAD_NS:.6f});
-    vin = {amplitude:.9g} * $sin(2.0 * 3.14159265358979 * {frequency:.9g} * ($realtime + {LEAD_NS}) * 1.0e-9);
+    #({HIGH_NS - LEAD_NS:.6f});
+    vin = {amplitude:.9g} * $sin(2.0 * 3.14159265358979 * {frequency:.9g} * ($realtime + {LEAD_NS + sample_delay_ns:.6f}) * 1.0e-9);
   end
 
   always @(posedge clk_dig) begin

@@ -174,8 +174,10 @@ module pearl_adc_model (
   real held1, held2, held3;
   logic [5:0] word1, word2, word3;
 
+  // A negative sample delay (MDAC1 sampling ahead of the clock crossing) is taken at the edge, so
+  // the input must already hold its value for that instant.
   always @(negedge clk) if (!pd) begin
-    #(sample_delay);
+    #(sample_delay > 0.0 ? sample_delay : 0.0);
     held3 = settle(residue(held2, word2, 2), 2) + gaussian(noise[3]);
     word3 = sub_adc(held3, 3);
     held1 = vin + gaussian(noise[1]);
@@ -185,7 +187,7 @@ module pearl_adc_model (
   end
 
   always @(posedge clk) if (!pd) begin
-    #(sample_delay);
+    #(sample_delay > 0.0 ? sample_delay : 0.0);
     flash <= #(LATCH_DELAY) flash_adc(settle(residue(held3, word3, 3), 3));
     held2 = settle(residue(held1, word1, 1), 1) + gaussian(noise[2]);
     word2 = sub_adc(held2, 2);
