@@ -153,8 +153,9 @@ module pearl_adc_model (
     return gain[stage] * v + cubic[stage] * v * v * v - dac_step[stage] * (ones(word) - 3) + offset[stage];
   endfunction
 
-  // The output starts from zero at the start of the phase, slews until it is within
-  // slew * tau of its final value, then settles with time constant tau.
+  // The output starts from zero, slews until it is within slew * tau of its final value, then
+  // settles with time constant tau. In the circuit the switching plates kick the output at the start
+  // of the phase; with the measured time constants either start is far below an LSB by its end.
   function automatic real settle(input real target, input int stage);
     real linear_band, slewing, error;
     if (tau[stage] <= 0.0) return target;
