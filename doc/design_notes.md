@@ -772,3 +772,128 @@ bootstrap_stress was run again on the split drivers (both schematic).
   both failed). On the split phase drivers the same corner converged and met every row.
 - comparator_decide misses at ss_cold with fast passives by the same margin as at ss_cold, since the
   passives barely load the latch.
+
+## Model
+
+The real-number model, `rtl/pearl_adc_model.sv`, follows the converter stage by stage. MDAC1 and
+sub-ADC1 take the input at clk falling plus the sample delay. Each MDAC adds its input-referred noise to
+its sample, forms gain v + cubic v^3 - DAC step (level) + offset from its own sub-ADC's thermometer word,
+and settles from zero with its slew rate and time constant for the amplification time. The next stage
+and its sub-ADC take that value at the end of the phase, and the flash reads the MDAC3 residue. Every
+comparator has its own threshold. The four words drive `pearl_correct` itself, so the alignment and the
+latency of the code are the converter's. The model reads its parameters from a file of `name value`
+lines (`+params=`), and takes `+seed=` and `+noise=`. Without a file it is ideal.
+
+The model bench (`model` in `signoff/pearl_adc.toml`, `pearl/model.py` and `pearl/model_bench.py`)
+runs short block decks at its corner, writes the parameter file and keeps a copy in
+`build/model/params_CORNER.txt`, then runs the model twice in Icarus. The decks include the netlist
+that signoff passes and the levels above it from `circuit/`.
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| model_phases | phase generator, 0.5 pF on each phase line as in phase_timing | edges of every phase, amplification time |
+| model_mdac1 to 3 | MDAC with its next stage (MDAC and sub-ADC, or the flash), bias, ladder and references; ideal phase sources with the edges of the phase run; three warm-up cycles and ten inputs with set decisions | gain, cubic term, DAC step and offset by least squares; slew rate and time constant from the steps over 0.35 V; output common mode at the handover |
+| model_mdac1, one more cycle | input on a 28 mV/ns ramp through zero at the phi1e crossing | sampling instant |
+| model_noise1 to 3 | the amplification-phase network of the loop benches without probes, `.noise` from 10 kHz to 10 GHz (no KLU); one unit and one half capacitor alone at 1 MHz | output noise, capacitance of the sampling array |
+| model_thresholds | the two outer comparators of each family on a staircase from -30 to +96 mV outwards in 6 mV steps; sub-ADC1 through the sample-and-hold cell and 50 ohm pins, the others from 100 ohm at the output common mode of the MDAC ahead | threshold of each outer comparator, the inner ones interpolated linearly |
+
+The noise is an estimate: per stage, 2kT/C of one side's sampling array (a unit and six halves) plus the
+`.noise` output of the amplification phase divided by the square of the gain. The comparators' own noise
+and the kickback of a driving amplifier are not in it.
+
+| Corner | sndr_db | sfdr_db | sndr64_quiet_db | ngspice analysis CPU | Newton iterations | whole command, user CPU |
+|---|---|---|---|---|---|---|
+| tt | 53.73 | 76.74 | 53.72 | 159 s | 77,111 | 168 s |
+| ss_cold | 53.83 | 76.02 | 54.05 | 216 s | 77,100 | 228 s |
+| ff_hot | 53.61 | 75.34 | 54.42 | 206 s | 79,885 | 218 s |
+
+Figures come from the model bench with parameters from schematic block runs, one run a corner. The
+CPU figures were taken with two such runs and other work sharing the 8-core machine, so an idle core
+would give less. Each MDAC deck costs 13,000 to 17,500 iterations and the threshold deck about 24,000. sndr_db and sfdr_db include the estimated noise; sndr64_quiet_db is
+the model with its noise off.
+
+At tt the block runs give these parameters:
+
+| Stage | Gain | DAC step | Offset | Cubic | Time constant | Slew rate | Input noise (estimate) | Sampling array, a side |
+|---|---|---|---|---|---|---|---|---|
+| MDAC1 | 3.9971 | 0.49911 V | +0.25 mV | -0.0048 V/V^3 | 1.50 ns | 0.28 V/ns | 245 uV | 608 fF |
+| MDAC2 | 4.0080 | 0.50123 V | +0.51 mV | -0.017 V/V^3 | 2.39 ns | 0.22 V/ns | 526 uV | 83 fF |
+| MDAC3 | 4.0105 | 0.50158 V | +0.36 mV | -0.011 V/V^3 | 1.85 ns | 0.23 V/ns | 592 uV | 83 fF |
+
+The outer thresholds sit 33 mV outwards in sub-ADC1 (the hold's common mode), +3 and -9 mV in
+sub-ADC2, 15 mV outwards in sub-ADC3 and 21 mV outwards in the flash, all inside the 62.5 mV
+redundancy. MDAC1 samples 0.57 ns before the phi1e crossing at tt, 0.97 ns at ss_cold and 0.43 ns at ff_hot.
+
+### Failures met
+
+- **No AC value on the noise input.** `.noise` stopped with "Noise input source vin has no AC value".
+  The input source now carries `ac 1`, and only the output noise is used.
+- **Comment line in the parameter file.** The first reader used `$fscanf` and stopped on the file's
+  comment line. It now reads each line with `$fgets`, skips lines that start with `#`, and stops with
+  `$fatal` on any other line that is not a name and a number, on an unknown or repeated name, and on a
+  missing one.
+- **Staircase too narrow.** At the common mode that the MDAC runs gave (-32 mV), sub-ADC3's outer
+  comparator did not trip within +-45 mV of its threshold. The two-pair comparator scales its threshold
+  with the common-mode difference of its pairs. The staircase now reaches 96 mV outwards.
+- **Common mode not settled.** At ss_cold the MDAC1 output common mode was still 0.47 V above vcm at the
+  first measured handover after two cycles, and the fit gave a gain of 1.94. The decks now run three
+  warm-up cycles, and the fit refuses any residue more than 10 mV from its line.
+- **Input time rounded.** The testbench first waited a computed delay before writing each input, which
+  Icarus rounds to the 1 ps step, so the sampled value moved by a fraction of a picosecond of slope. That
+  flipped enough codes to move sndr64_quiet_db from 53.61 to 53.72 dB at tt. The input is now written at
+  a whole-picosecond instant before clk falls, with its value computed at the sampling instant.
+- **Slew rate from the wrong steps.** The output does not start a phase at zero, because the plates kick
+  it as they switch, and a 0.4 V residue may not slew at all. The step is now measured from the start of
+  the phase, and the slew rate is the steepest of the large steps.
+
+### Attempts at model_agreement_db (at most 2 dB)
+
+The transistor figure is 54.84 dB (adc_sine, tt, schematic). An ideal 9-bit model gives 54.51 to
+56.71 dB on the same 64 conversions for sampling instants from -0.3 to +0.91 ns after the clock
+crossing, and 54.51 dB at the +0.03 ns at which MDAC1 samples at tt. This figure therefore moves by two
+decibels with the sampling instant alone, and agreement within 2 dB says little more than that neither
+converter is far from ideal. Each figure below is the model bench's sndr64_quiet_db at tt, with
+parameters from schematic block runs.
+
+- **First bench, two warm-up cycles: 56.08 dB, 1.24 dB off.** Not kept, because the
+  same bench failed at ss_cold (common mode not settled, above).
+- **Three warm-up cycles: 56.87 dB, 2.03 dB off.** The flash thresholds moved by 6 to 18 mV with
+  the settled common mode. Kept, the goal missed.
+- **Cubic term of each transfer, ten inputs: 57.10 dB, 2.26 dB off.** The cubic term is small
+  (-0.005 V/V^3 in MDAC1) and the residues still lie up to 0.9 mV from the fitted line. Kept, because
+  sampler nonlinearity belongs among the model's parameters; the goal missed.
+- **Sampling instant measured: 53.72 dB, 1.12 dB off** (53.61 dB before the input rounding above). The
+  model had sampled at the phi1e crossing. The ramp cycle shows that MDAC1 samples 0.57 ns earlier at tt (the bottom-plate switch opens
+  before its gate reaches half the supply), which the earlier diagnostic of the whole converter also found
+  (about 0.5 ns, SNDR at tt above). Kept, the goal met.
+
+### Planted fault
+
+`tests/faults/mdac1_feedback_unit.patch` sizes both MDAC1 feedback capacitors 10.5 um by 10 um in place
+of the 10 um unit. In a patched copy the model bench gave 45.24 dB for sndr64_quiet_db at tt against 51
+(MDAC1 gain 3.855 and DAC step 0.4755 V), so model_quiet_tt catches it. The unpatched bench gives
+53.72 dB.
+
+### Linearity and spectra
+
+`make linearity` and `make spectra` run the model from the parameter files in `build/model/` (and run
+the bench at a corner whose file is missing). They are not part of CI.
+
+`make linearity` takes 2^20 conversions of a 1.000 MHz sine at 0.505 V (0.09 dB over full scale) at
+each corner, with the model's noise on, and writes `doc/model_linearity.png`. It took 315 s of user
+CPU in all.
+
+| Corner | Worst DNL | Worst INL | Missing codes |
+|---|---|---|---|
+| tt | -0.18 LSB | +0.40 LSB | 0 |
+| ss_cold | -0.25 LSB | +0.53 LSB | 0 |
+| ff_hot | -0.16 LSB | -0.26 LSB | 0 |
+
+The INL steps where sub-ADC1 changes its decision (near codes 79, 150, 221, 291, 362 and 433 at tt),
+the boundaries of the stage 1 segments.
+
+`make spectra` runs the tt parameters with noise on, 4096-point records, and writes
+`doc/model_spectra.png`. It took 11 s of user CPU. SNDR stays between 53.73 and 53.87 dB and SFDR
+between 74.9 and 76.9 dB from 0.25 to 9.995 MHz at -1 dBFS. Against amplitude at 9.0 MHz, SNDR rises by
+about 5 dB for every 5 dB from -45 dBFS to 54.5 dB at 0 dBFS, where SFDR falls from 72.1 dB at -5 dBFS to
+68.1 dB, where the input reaches the end codes.
