@@ -1,7 +1,6 @@
 """Model bench: block runs at the corner, the parameter file, then pearl_adc_model in Icarus."""
 
 import argparse
-import math
 import os
 import shutil
 import subprocess
@@ -79,7 +78,8 @@ module model_tb;
 
   always @(posedge clk) begin
     #({HIGH_NS - LEAD_NS:.6f});
-    vin = {amplitude:.9g} * $sin(2.0 * 3.14159265358979 * {frequency:.9g} * ($realtime + {LEAD_NS + sample_delay_ns:.6f}) * 1.0e-9);
+    vin = {amplitude:.9g}
+          * $sin(2.0 * 3.14159265358979 * {frequency:.9g} * ($realtime + {LEAD_NS + sample_delay_ns:.6f}) * 1.0e-9);
   end
 
   always @(posedge clk_dig) begin
