@@ -799,7 +799,9 @@ that signoff passes and the levels above it from `circuit/`.
 
 The noise is an estimate: per stage, 2kT/C of one side's sampling array (a unit and six halves) plus the
 `.noise` output of the amplification phase divided by the square of the gain. The comparators' own noise
-and the kickback of a driving amplifier are not in it.
+is not in it. The thresholds of sub-ADC2, sub-ADC3 and the flash are taken from a 100 ohm source, so
+they leave out the kickback into a driving amplifier, and the model has no aperture difference between
+sub-ADC1 and MDAC1.
 
 | Corner | sndr_db | sfdr_db | sndr64_quiet_db | ngspice analysis CPU | Newton iterations | whole command, user CPU |
 |---|---|---|---|---|---|---|
