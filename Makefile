@@ -99,7 +99,8 @@ signoff: netlists logic layout
 # DATASHEET CURVES from the last sign-off run
 RUNS ?= build/signoff/pearl_adc/spec
 plots:
-	$(PYTHON) -m pearl.plots --sine $(RUNS)/adc_sine/tt --wake $(RUNS)/adc_wake/tt --out doc
+	$(PYTHON) -m pearl.plots --sine $(RUNS)/adc_sine/tt --wake $(RUNS)/adc_wake/tt --out doc \
+	  --model $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/params_$(corner).txt)
 
 clean:
 	rm -rf build

@@ -12,6 +12,14 @@ Rinn inn_src vinn 50
 
 * CLOCK AND POWER-DOWN
 Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
+
+* STEP CONTROL
+* The phase generator's edges come 1.8 to 3.8 ns after each clock edge, by which time the step has
+* grown back to about 0.2 ns, and a whole edge inside one step left Newton failing at every step size
+* ("Timestep too small"). The corners of this unloaded source are breakpoints every 0.3 ns over that
+* window, which keep the steps there short.
+Vbrk brk 0 pwl(0 0 1.6n 0 1.9n 1 2.2n 0 2.5n 1 2.8n 0 3.1n 1 3.4n 0 3.7n 1 4.0n 0 4.3n 1 4.6n 0 25n 0) r=0 td=5n
+Rbrk brk 0 1k
 Rclk clk_src clk 50
 Vpd pd_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 Rpd pd_src pd 50

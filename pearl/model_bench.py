@@ -546,7 +546,7 @@ def threshold_deck(preamble_text, timing, vdd, modes):
             if family == "sub1":
                 lines.append(f"R{node}p {node}_srcp {node}_pinp 50")
                 lines.append(f"R{node}n {node}_srcn {node}_pinn 50")
-                lines.append(f"Xhold_{node} {node}_pinp {node}_pinn {node}p {node}n phi1e phi1eb vdda 0 sample_hold")
+                lines.append(f"Xhold_{node} {node}_pinp {node}_pinn {node}p {node}n phi1e phi1eb lat1 vdda 0 sample_hold")
             else:
                 lines.append(f"R{node}p {node}_srcp {node}p 100")
                 lines.append(f"R{node}n {node}_srcn {node}n 100")

@@ -2,11 +2,13 @@
 
 import argparse
 import os
+import tempfile
+from pathlib import Path
 
 import matplotlib
 import numpy as np
 
-from pearl import measure, post
+from pearl import measure, model, post
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402  (the backend must be chosen first)
@@ -61,14 +63,38 @@ def wake_codes(run, out):
     figure.savefig(out)
 
 
+def model_spectra(parameters, out):
+    """4096-point spectra of the model at each corner, noise on, from the model bench's parameter files."""
+    figure, axes = pyplot.subplots(len(parameters), 1, figsize=(5.0, 2.0 * len(parameters)), dpi=110,
+                                   sharex=True)
+    for axis, (corner, path) in zip(np.atleast_1d(axes), parameters):
+        with tempfile.TemporaryDirectory() as folder:
+            sndr, sfdr, codes = model.noisy_sine(Path(folder), Path(path))
+        level = spectrum_db(codes)
+        frequency = np.arange(level.size) * SAMPLE_RATE / codes.size / 1e6
+        axis.plot(frequency[1:], level[1:], linewidth=0.5)
+        axis.set_ylim(-120, 5)
+        axis.set_ylabel("dB")
+        axis.set_title(f"model, {corner}: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB (noise an estimate)",
+                       fontsize=9)
+        axis.grid(alpha=0.3)
+    np.atleast_1d(axes)[-1].set_xlabel("frequency (MHz)")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sine", required=True, help="adc_sine run folder at tt")
     parser.add_argument("--wake", required=True, help="adc_wake run folder at tt")
+    parser.add_argument("--model", nargs="+", default=[], metavar="CORNER=PARAMS",
+                        help="parameter files of the model bench, one a corner")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     transistor_spectrum(args.sine, os.path.join(args.out, "spectrum_transistor_tt.png"))
     wake_codes(args.wake, os.path.join(args.out, "wake_codes_tt.png"))
+    if args.model:
+        model_spectra([entry.split("=", 1) for entry in args.model], os.path.join(args.out, "spectrum_model.png"))
 
 
 if __name__ == "__main__":

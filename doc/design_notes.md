@@ -588,6 +588,55 @@ schematic simulation unless a note says otherwise.
   1.55 mW (adc_sine, schematic, 94,676 Newton iterations and 1,240 CPU seconds for 72 conversions and
   the operating point on the loaded 8-core machine). The first latch edge sets every decision, so the
   alternation added nothing but the stop. adc_sine and adc_wake now carry the option.
+- **Second mismatch sample stopped again.** With the charge return on lat1 and the 24 um hold, the same
+  sample stopped with "Timestep too small" at 157.42 ns, 2.4 ns after a rising clock edge, naming no node
+  (adc_sine, tt, sample 2, schematic). Runs of its deck cut at 170 ns (about 90 CPU seconds each):
+
+  | Change | Result |
+  |---|---|
+  | none | stopped at 157.42 ns |
+  | logic output delay 2.9 ns instead of 3 ns | stopped at the same instant |
+  | d_cosim removed, bridges kept | stopped at the same instant |
+  | bridge delays 5 ps or 0.5 ns instead of 50 ps | stopped at the same instant |
+  | bridge thresholds 0.45 and 0.55 V | stopped at the same instant |
+  | no XSPICE element at all (operating point without the event pass) | passed |
+  | KLU | operating point failed |
+  | Gear | passed |
+  | reltol 5e-4 | passed |
+  | 0.1 fF from every node to ground (cshunt=1e-16) | passed |
+
+  The bridges' parameters do not matter, so the stop is not an event landing a rounding error after a
+  step. With cshunt=1e-16 in the whole set of runs, the first mismatch sample, which had run through
+  without it, stopped the same way at 1.0073 us, 2.3 ns after a rising clock edge, and minbreak=1e-15
+  did not move that stop.
+- **Phase edges inside one step.** A run with every node saved up to the stop showed that the last
+  accepted step (157.25 to 157.42 ns, 0.17 ns) took the phase generator's phi1 and phi1e predrivers
+  through their whole edges, about 1 V each. After a clock edge's breakpoint the step starts at 20 ps
+  and doubles with each accepted point, so about 2.4 ns later, where phi1 and phi2 rise at tt, it is
+  back at 0.2 ns, and Newton then failed at every step size, even with 400 iterations a point
+  (itl4=400, same stop). Gear and the damped trapezoidal rule (xmu=0.49) passed that instant, but the
+  whole set of runs with xmu=0.49 stopped the same way in three of six adc_sine runs (tt at 2.157 us,
+  the second and third mismatch samples at 657 and 207 ns, each 2.2 to 2.5 ns after a rising clock
+  edge). Runs of the two failing decks cut just past their stops (Newton iterations for the first 170
+  and 215 ns):
+
+  | Change | Sample 2, 170 ns | Sample 3 with xmu, 215 ns |
+  |---|---|---|
+  | none | stopped | stopped |
+  | step limit 0.25 ns | 5,155 | 6,693 |
+  | xtrtol=3 | 6,075 | 7,729 |
+  | breakpoints 2.0 to 3.4 ns after each clock edge, every 0.2 ns | 4,625 | 6,115 |
+  | breakpoints 1.6 to 4.6 ns after each clock edge, every 0.3 ns | 4,966 | 6,390 |
+
+  A limit of 0.25 ns still allows the 0.17 ns step that stopped, so it only moved the problem. The
+  whole-converter decks now carry an unloaded source whose corners put breakpoints every 0.3 ns from 1.6
+  to 4.6 ns after each clock edge, which spans phi1 and phi2 rising from ff_hot (1.85 ns) to ss_cold
+  (3.8 ns). noopalter stays, and xmu and cshunt are not kept. With the breakpoints, every adc_sine and
+  adc_wake run at the three corners and on the three mismatch samples ran through (schematic): SNDR
+  54.01, 54.15 and 54.66 dB at tt, ss_cold and ff_hot, and 54.14, 52.33 and 53.68 dB on the samples, so
+  sndr_mismatch is met. adc_sine at tt took 103,045 Newton iterations and 1,155 CPU seconds for 72
+  conversions and the operating point (eight simulations on the 8-core machine), against 93,656 and
+  1,180 before the breakpoints and the charge return.
 - **Pad capacitance kept.** The bench sources now carry 1 pF on refp_l and refn_l for the package pin and
   board trace ahead of each bond wire. mdac1_settle at ss_cold then gives 0.023 mV (schematic). The
   first bootstrap_stress run with it read 1.360 V gate-drain at tt against 1.243 V before, on xm1 of the
