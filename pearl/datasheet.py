@@ -11,6 +11,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 START = "<!-- rows of {name}: written by `python3 -m pearl.datasheet` from its sign-off run; edit the generator, not this table -->"
 END = "<!-- end of rows of {name} -->"
 STATUS = {"pass": "met", "fail": "**missed**", "error": "**no figure**", "n/a": "n/a"}
+SOURCES = {"model": "model (schematic block runs)", "logic": "RTL and kit gates", "flow": "routed logic"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 
 
 class DatasheetError(Exception):
@@ -86,7 +88,7 @@ def cell(entries, corner):
 
 
 def table(rows, values, status, stretch_status):
-    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         if row.get("stretch"):
@@ -96,7 +98,11 @@ def table(rows, values, status, stretch_status):
         if state is None:
             raise DatasheetError(f"row {name} is not in the report")
         entries = values.get(name, [])
-        netlists = sorted({netlist for _, _, netlist in entries}) or ["-"]
+        bench = row["figure"].split(".")[0]
+        if bench in SOURCES:
+            netlists = [SOURCES[bench]]
+        else:
+            netlists = sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in entries}) or ["-"]
         lines.append(f"| {name} | {limit_text(row)} | {cell(entries, 'tt')} | {cell(entries, 'ss_cold')} | "
                      f"{cell(entries, 'ff_hot')} | {', '.join(netlists)} | {state} |")
     return "\n".join(lines)

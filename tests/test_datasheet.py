@@ -31,6 +31,7 @@ def test_rows_come_in_file_order_with_every_corner(tmp_path, monkeypatch):
     assert lines[1].startswith("| gain | >= 50 dB | 61.25 | 48.5 | 63 | schematic | **missed** |")
     assert lines[2] == "| spur | >= 70 dB | 72 |  |  | schematic | met (stretch) |"
     assert lines[3] == "| offset | <= 8 mV | 10.5 (sigma of 30 samples) |  |  | schematic | met |"
+    assert lines[4] == "| model_gain | >= 50 dB | 55 |  |  | model (schematic block runs) | met |"
     assert "stale table" not in sheet.read_text()
     assert sheet.read_text().endswith("After.\n")
 

@@ -8,3 +8,10 @@ unit = "mV"
 samples = 30
 statistic = "sigma"
 about = "input offset"
+
+[[spec]]
+name = "model_gain"
+figure = "model.gain_db"
+min = 50
+unit = "dB"
+about = "gain of the model"

@@ -36,50 +36,57 @@ vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
 
 ## Results
 
-The figures below are schematic (transistor netlists with junction areas and estimated wire loads),
-except the drawn MDAC1's, which are extracted. Every figure comes from the sign-off run that `.ci/run`
-started in a clean clone at the end of this work ("CI" below), on the circuit with the
-kick-cancelling comparator dummies, the split phase drivers and the amplifiers sized against the drawn
-wiring. Noise is not in these figures, because ngspice devices are silent in transient.
+The figures below come from the sign-off run that `.ci/run` started in a clean clone at the end of this
+work ("CI" below). Transistor figures are schematic (netlists with junction areas and estimated wire
+loads), except the drawn MDAC1's, which are extracted. Model figures come from the real-number model
+with parameters from schematic block runs at the same corner. Noise is not in the transistor figures,
+because ngspice devices are silent in transient, and the model's noise is an estimate. The datasheet
+(`doc/datasheet.md`) lists every row at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 54.8 dB | 52.9 dB | 54.7 dB |
-| SFDR, same run | (65 dB is a model stretch row) | 60.2 dB | 59.8 dB | 60.6 dB |
-| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 51.2 dB, **no figure**, 53.2 dB | | |
-| Power while converting | 8 mW at tt | 1.57 mW | 0.95 mW | 2.48 mW |
-| Wake-up to 4 LSB of the steady code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 238 ns | 184 ns |
+| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 54.0 dB | 54.1 dB | 54.7 dB |
+| SFDR, same run | | 60.1 dB | 60.9 dB | 59.6 dB |
+| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 54.1, 52.3, 53.7 dB | | |
+| Power while converting | 8 mW at tt | 1.57 mW | 0.95 mW | 2.47 mW |
+| Wake-up to 4 LSB of the steady code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 288 ns | 184 ns |
 | Power-down current, clock running (adc_sleep, logic as kit cells) | 5 uA at ff_hot | | | 3.48 uA |
-| Leakage estimate of the sizing tool beside it (own row) | 5 uA at ff_hot | | | 4.10 uA |
-| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.004 mV | **no figure** | 0.0003 mV |
+| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.004 mV | 0.029 mV | 0.0008 mV |
 | MDAC1 settling error, drawn block (mdac1_step, extracted) | 2 mV | 0.23 mV | 0.43 mV | 0.16 mV |
 | MDAC1 phase margin, differential / common mode | 60 deg | 72.0 / 77.2 | 68.7 / 77.1 | 72.1 / 76.1 |
 | MDAC2 phase margin, differential / common mode | 60 deg | 68.3 / 78.2 | 65.7 / 77.4 | 68.6 / 78.2 |
 | MDAC3 phase margin, differential / common mode | 60 deg | 70.1 / 78.1 | 66.4 / 77.2 | 70.1 / 78.3 |
 | Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns |
-| Bootstrap gate-source / gate-drain, worst device and state (own rows) | 1.32 V | 1.223 / 1.243 V | 1.166 / 1.164 V | **1.352 / 1.501 V** |
-| Hold tracking against the MDAC1 plates (own row) | 10 % | 8.8 % | 6.7 % | **11.6 %** |
+| Model SNDR / SFDR, 4096 points, noise on (estimate) | 51 dB (65 dB stretch) | 53.7 / 75.0 dB | 53.8 / 76.7 dB | 53.6 / 77.3 dB |
+| Model SNDR, noise off, the 64 conversions of adc_sine | 51 dB, and within 2 dB of sndr_tt | 53.93 dB (0.08 dB from 54.01) | | |
+| Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| Flow setup / hold slack, slow and fast Liberty, 5 % derate | 0 ns | slow 0.169 / 0.380 ns, fast 0.865 / 0.127 ns, no route violation | | |
+| Bootstrap gate-source / gate-drain, worst device and state (own rows) | 1.32 V | 1.223 / 1.243 V | 1.186 / 1.199 V | **1.352 / 1.356 V** |
+| Hold tracking against the MDAC1 plates (own row) | 10 % | 6.6 % | 5.4 % | 8.9 % |
 | Comparator offset sigma, 30 samples (own row) | 8 mV | **10.5 mV** | | |
 | Comparator decision for 2 mV (own row) | 1 ns | 0.672 ns | **1.091 ns** | 0.510 ns |
+| sub-ADC1 outer threshold error (own row) | 16 mV | +3.8 mV | +4.3 mV | +0.6 mV |
 
-"No figure" marks a run that stopped: the second mismatch sample found no operating point, and
-mdac1_settle at ss_cold stopped on the reference's bond-wire node (see `doc/design_notes.md`). The
-drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`, and
-its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic, because
-with the extracted block the hold no longer tracks the MDAC1 plates within 10 %. The comparator
-threshold rows of the project's own configuration (`comparator_threshold`) stand in `signoff/pending`
-with their worst figures, except sub-ADC2's threshold and common-mode terms and the sub-ADC2 and flash
-aperture terms, which are met. The planted Miller-capacitor fault is no longer caught by the phase
-margin row since the amplifiers were resized, and stands there too. The model rows, the logic bench,
-reset test and flow rows are not built yet.
+The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
+and its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic,
+because with the extracted block the hold no longer tracks the MDAC1 plates within 10 %. Three planted
+faults of the models configuration are caught (a feedback capacitor unit drawn one size off moves the
+model's figure, and a stage aligned one cycle late fails the logic testbench), and the Miller-capacitor
+fault is no longer caught by the phase margin row since the amplifiers were resized. The comparator
+threshold rows of the project's own configuration that miss (the kick and common-mode terms of the
+fitted split, the MDAC output common modes at the latch, the sub-ADC3 and flash thresholds at ff_hot and
+the aperture terms of sub-ADC1 and sub-ADC3) stand in `signoff/pending` with their figures, as do the
+bootstrap stress rows at ff_hot and the comparator's offset and decision time.
 
 Each block's shortest bench was also run by hand at six crossed corners (`make crossed`, see the design
-notes). Every corner at 1.32 V misses the bootstrap stress rows as ff_hot does, and the comparator
-decision misses at ss with fast passives as at ss_cold. The other rows are met there.
+notes) on the circuit before the last hold changes. Every corner at 1.32 V misses the bootstrap stress
+rows as ff_hot does, and the comparator decision misses at ss with fast passives as at ss_cold. The
+other rows are met there.
 
-Figures that miss a limit, and every part not built yet, stand in `signoff/pending` with their reason.
-Only the verdict `SIGNOFF PASS` on the last line of `signoff run` means signed off. The current verdict
-is `SIGNOFF OPEN` at best, because pending rows remain.
+Figures that miss a limit stand in `signoff/pending` with their reason. Only the verdict
+`SIGNOFF PASS` on the last line of `signoff run` means signed off. The verdict of the models
+configuration is `SIGNOFF OPEN`, because pending rows remain, and that of the drawn MDAC1 is
+`SIGNOFF PASS`.
 
 ## Ports
 
@@ -98,9 +105,10 @@ is `SIGNOFF OPEN` at best, because pending rows remain.
 ## Tools
 
 The project needs, on the PATH: ngspice (with XSPICE d_cosim and the ivlng bridge), Icarus Verilog,
-Yosys with read_slang, KLayout (with the kit's SG13_dev PCells), Python 3 with NumPy, gdstk and pytest,
-and the sign-off command `signoff`, which runs KLayout's DRC deck and Magic and netgen for LVS and
-extraction. The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the
+Yosys with read_slang, KLayout (with the kit's SG13_dev PCells), OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Python 3 with NumPy, gdstk, matplotlib and pytest, and the sign-off command `signoff`,
+which runs KLayout's DRC deck and Magic and netgen for LVS and extraction. The IHP SG13G2 PDK is read
+from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the
 specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off.
 
@@ -127,44 +135,56 @@ committed netlists equal the rebuilt ones. `make layout` draws MDAC1 into `build
 static transfer of each MDAC at the three corners, `make crossed` runs each block's shortest bench at
 the crossed corners of `benches/crossed.toml`, and `make signoff` runs the whole sign-off.
 
+The real-number model (`rtl/pearl_adc_model.sv`) takes its parameters from the block runs of the
+`model` bench at each corner. Records too long for CI run on it: `make linearity` (code-density DNL and
+INL from 2^20 conversions at each corner) and `make spectra` (SNDR and SFDR against input frequency and
+amplitude). `make logic-bench` runs the self-checking testbench of pearl_correct around the model and
+the reset test, `make flow` runs the stock OpenROAD flow on pearl_correct, and `make plots` draws the
+datasheet's curves from the last sign-off run (`doc/datasheet.md`).
+
 ## CPU
 
 The whole converter holds 1,361 MOS: 25 comparators of 29 MOS each, three MDACs of 143 to 149 MOS with
 their amplifiers, a phase generator of 154, the sample-and-hold cell of 22 and the bias block of 20. A
 PSP evaluation costs about 10 us, and 85 % of the time goes into device evaluation.
 
-| Run | Step limit | Newton iterations a conversion | CPU a conversion |
+| Run | Step control | Newton iterations a conversion | CPU a conversion |
 |---|---|---|---|
-| first cut, adc_sine at tt | 0.1 ns | 1,942 | 32 to 35 s on an idle core |
-| adc_sine at tt, sign-off run of CI | 0.5 ns | 1,301 | 16.4 s, eight simulations on eight cores |
+| first cut, adc_sine at tt | 0.1 ns limit | 1,942 | 32 to 35 s on an idle core |
+| adc_sine at tt, CI | 0.5 ns limit, breakpoints over the phase edges | 1,431 | 15.1 s, eight simulations on eight cores |
+| adc_sine at tt, conversions 11 to 34 alone | same | 1,399 | 17.0 s on an idle core |
 
-The CPU figures are ngspice's own analysis time for 72 conversions and the operating point. An idle
-core was not measured, so the 15 s a conversion of the plan is not shown met. The whole-converter decks
-run at 0.5 ns because the 2 ns limit stopped runs with "Timestep too small" and the 0.1 ns limit costs
-about twice as much (see `doc/design_notes.md`).
+The CI figure is ngspice's own analysis time for 72 conversions and the operating point, and the idle
+figure is the difference between the same deck cut at 505 ns and at 1,705 ns, both run with nothing else
+on the machine. The cost of a conversion varies along the sine, so the two do not compare directly,
+but the 15 s a conversion of the plan is not shown met on an idle core. The whole-converter decks run at
+0.5 ns with breakpoints every 0.3 ns from 1.6 to 4.6 ns after each clock edge, because runs stopped with
+"Timestep too small" where the phase edges fell inside one step (see `doc/design_notes.md`).
 
-The CI run on the last circuit change (`.ci/run` in a clean clone with an empty HOME, one configuration at
-a time and one job a core, on the 8-core machine) took 36.5 minutes of wall time and 222 minutes of user CPU,
-build and unit tests included. Its sign-off runs took these times, each on a core of its own (minutes
-from the deck's start to its last output, summed over corners and samples):
+The CI run (`.ci/run` in a clean clone with an empty HOME, one configuration at a time and one job a
+core, on the 8-core machine) took 37.8 minutes of wall time, build and unit tests included. Its
+sign-off runs took these times, each on a core of its own except the flow, which runs on two (minutes
+from the deck's or command's start to its last output, summed over corners and samples):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| adc_sine (three corners and three mismatch samples) | 6 | 122.5 |
-| comparator_threshold | 3 | 19.1 |
-| adc_wake (one converter each) | 3 | 18.2 |
-| mdac1_settle | 3 | 17.6 |
-| bootstrap_stress | 3 | 10.4 |
-| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 10.2 |
-| adc_sleep | 1 | 2.9 |
-| loop benches, bias_start, planted fault | 15 | 1.2 |
-| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 20.3 |
+| adc_sine (three corners and three mismatch samples) | 6 | 109.6 |
+| adc_wake (one converter each) | 3 | 19.1 |
+| comparator_threshold | 3 | 18.0 |
+| mdac1_settle | 3 | 15.9 |
+| model (block runs, then the model in Icarus) | 3 | 9.2 |
+| bootstrap_stress | 3 | 9.1 |
+| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 8.8 |
+| planted faults (three patched copies) | 3 | 3.2 |
+| adc_sleep | 1 | 2.2 |
+| flow (OpenROAD, two cores) | 1 | 1.4 |
+| loop benches, bias_start, logic | 13 | 0.9 |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 18.7 |
 
-The models configuration therefore costs about 202 core-minutes, just over the 200 of the plan, and
-the drawn MDAC1 about 21 more. Of the 202, 24.6 went into the second mismatch sample, which found no
-operating point. A 2-core machine would need about 112 minutes for both, inside CI's 120 but with
-little margin. A second CI run after the review changes, which only add the stage 1 decisions to the
-MDAC1 settling records, was also green (41.2 minutes of wall time, 245 minutes of user CPU).
+The models configuration therefore costs about 199 core-minutes with the flow's second core, inside the
+200 of the plan by one, and the drawn MDAC1 about 19 more. A 2-core machine would need about 110 minutes
+for both, inside CI's 120 but with little margin. These minutes were taken with eight runs sharing the
+machine.
 
 ## Layout of the repository
 
@@ -172,9 +192,11 @@ MDAC1 settling records, was also green (41.2 minutes of wall time, 245 minutes o
 |---|---|
 | circuit/ | one SPICE subcircuit a block, sizes with their reasons; ota1 to ota3 and mdac_units are generated |
 | layout/ | the MDAC1 layout script and its KLayout helpers |
-| rtl/ | pearl_correct and its single-vector wrapper for d_cosim |
+| rtl/ | pearl_correct, its single-vector wrapper for d_cosim, and the real-number model |
+| tb/ | the self-checking testbench of pearl_correct and the reset test |
+| flow/ | the OpenROAD flow script and its configuration |
 | benches/ | ngspice decks of the sign-off rows and the design benches (`benches/design.toml`) |
-| pearl/ | sizing tool, measurements of the benches, gate-netlist converter |
+| pearl/ | sizing tool, measurements of the benches, model bench, gate-netlist converter, datasheet generators |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the tool and the measurements, planted faults |
-| doc/ | design review, design notes, sizing notes, layout picture |
+| doc/ | datasheet, design review, design notes, sizing notes, curves and layout pictures |

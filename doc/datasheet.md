@@ -31,15 +31,15 @@ Unless a figure names another run, it comes from the sign-off run of CI at the e
 
 The input is sampled at the falling edge of clk (the early phase phi1e falls about 0.5 ns after it).
 code and valid change after the rising edge of the internal logic clock clk_dig, which follows the
-falling clk edge by 4.9 ns at tt, 7.5 ns at ss_cold and 3.7 ns at ff_hot. The code of a sample appears
+falling clk edge by 5.0 ns at tt, 7.6 ns at ss_cold and 3.7 ns at ff_hot (adc_sine, schematic). The code of a sample appears
 at the third clk_dig edge after it, two clock periods and about 5 ns after the sampling edge (adc_sine,
-tt, schematic: the 64 codes fit a sine sampled 105 ns before their update with 0.94 LSB rms).
+tt, schematic: the 64 codes fit a sine sampled 105 ns before their update with 0.65 LSB rms).
 
 | Item | Value |
 |---|---|
 | Sampling instant | falling edge of clk |
 | Latency, sampling edge to code | 2 clock periods plus the clk_dig delay |
-| clk_dig delay after the falling clk edge | 3.7 to 7.5 ns (ff_hot to ss_cold) |
+| clk_dig delay after the falling clk edge | 3.7 to 7.6 ns (ff_hot to ss_cold) |
 | pd to code and valid at 0 | asynchronous reset of pearl_correct |
 | valid after pd falls | high from the 21st clk_dig edge |
 
@@ -60,3 +60,209 @@ up before code or valid is used.
 
 The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss devices, worst-case passives, 1.08 V,
 -20 C) and ff_hot (ff devices, best-case passives, 1.32 V, 85 C).
+
+## Performance
+
+The table lists every row of the specification and of the project's own design rows at each corner,
+with the source of its figure and signoff's verdict. Rows of the locked specification come first;
+the rows from sleep_leakage_estimate on are the project's own, from the design review. A row marked
+missed or "no figure" is not met and stands in `signoff/pending` with its reason.
+
+<!-- rows of pearl_adc: written by `python3 -m pearl.datasheet` from its sign-off run; edit the generator, not this table -->
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| sndr_tt | >= 52 dB | 54.01 |  |  | schematic | met |
+| sndr_corners | >= 51 dB | 54.01 | 54.15 | 54.66 | schematic | met |
+| sndr_mismatch | >= 51 dB | 54.14 (sample 1), 52.33 (sample 2), 53.68 (sample 3) |  |  | schematic | met |
+| power | <= 8 mW | 1.573 |  |  | schematic | met |
+| sleep_current | <= 5 uA |  |  | 3.479 | schematic | met |
+| wake | <= 1000 ns | 185.1 | 287.8 | 183.8 | schematic | met |
+| wake_fast | <= 300 ns | 185.1 | 287.8 | 183.8 | schematic | met (stretch) |
+| mdac1_settling | <= 2 mV | 0.00433 | 0.0294 | 0.0007723 | schematic | met |
+| mdac1_pm_diff | >= 60 deg | 71.95 | 68.7 | 72.14 | schematic | met |
+| mdac1_pm_cm | >= 60 deg | 77.19 | 77.08 | 76.12 | schematic | met |
+| mdac2_pm_diff | >= 60 deg | 68.3 | 65.67 | 68.59 | schematic | met |
+| mdac2_pm_cm | >= 60 deg | 78.17 | 77.41 | 78.22 | schematic | met |
+| mdac3_pm_diff | >= 60 deg | 70.09 | 66.39 | 70.1 | schematic | met |
+| mdac3_pm_cm | >= 60 deg | 78.13 | 77.15 | 78.31 | schematic | met |
+| bias_startup | <= 300 ns | 34.52 | 22.71 | 22.93 | schematic | met |
+| model_sndr | >= 51 dB | 53.72 | 53.79 | 53.58 | model (schematic block runs) | met |
+| model_sfdr | >= 65 dB | 74.96 | 76.69 | 77.31 | model (schematic block runs) | met (stretch) |
+| model_quiet_tt | >= 51 dB | 53.93 |  |  | model (schematic block runs) | met |
+| logic_bench | <= 0 | 0 |  |  | RTL and kit gates | met |
+| logic_reset | <= 0 | 0 |  |  | RTL and kit gates | met |
+| flow_setup_slow | >= 0 ns | 0.169 |  |  | routed logic | met |
+| flow_hold_slow | >= 0 ns | 0.38 |  |  | routed logic | met |
+| flow_setup_fast | >= 0 ns | 0.865 |  |  | routed logic | met |
+| flow_hold_fast | >= 0 ns | 0.127 |  |  | routed logic | met |
+| flow_derate | >= 5 % | 5 |  |  | routed logic | met |
+| flow_routing | <= 0 | 0 |  |  | routed logic | met |
+| sleep_leakage_estimate | <= 5 uA |  |  | 4.097 | schematic | met |
+| bootstrap_vgs | <= 1.32 V | 1.223 | 1.186 | 1.352 | schematic | **missed** |
+| bootstrap_vgd | <= 1.32 V | 1.243 | 1.199 | 1.356 | schematic | **missed** |
+| hold_off_before_latch | >= 0 ns | 0.4113 | 0.6961 | 0.2752 | schematic | met |
+| tracking_match | <= 10 % | 6.63 | 5.412 | 8.937 | schematic | met |
+| tracking_mdac1 | <= 0.5 ns | 0.04756 | 0.07121 | 0.03752 | schematic | met |
+| tracking_hold | <= 0.5 ns | 0.04801 | 0.06904 | 0.03965 | schematic | met |
+| comparator_offset_sigma | <= 8 mV | 10.5 (sigma of 30 samples) |  |  | schematic | **missed** |
+| comparator_decide | <= 1 ns | 0.6718 | 1.091 | 0.5103 | schematic | **missed** |
+| comparator_freeze | <= 0 |  | 0 |  | schematic | met |
+| comparator_freeze_window | <= 10 uV |  | 4.883 |  | schematic | met |
+| sub1_threshold | -16 to 16 mV | 3.781 | 4.328 | 0.6444 | schematic | met |
+| sub1_kick | -10 to 10 mV | -18.28 | -23.66 | -13.71 | schematic | **missed** |
+| sub1_cm | -6 to 6 mV | 24.21 | 19.35 | 22.35 | schematic | **missed** |
+| sub2_threshold | -16 to 16 mV | -0.7917 | 10.48 | 6.365 | schematic | met |
+| sub2_kick | -10 to 10 mV | -5.045 | -0.5161 | 12.55 | schematic | **missed** |
+| sub2_cm | -6 to 6 mV | 6.398 | 2.356 | 1.825 | schematic | **missed** |
+| sub2_mode | -3 to 3 mV | -6.575 | -1.743 | -2.639 | schematic | **missed** |
+| sub2_aperture | -5 to 5 mV | -0.1627 | 0.7193 | -0.0363 | schematic | met |
+| sub3_threshold | -16 to 16 mV | 17.56 | 6.045 | 29.37 | schematic | **missed** |
+| sub3_kick | -10 to 10 mV | 30.64 | 51.97 | 41.93 | schematic | **missed** |
+| sub3_cm | -6 to 6 mV | -10.93 | -54.56 | -4.552 | schematic | **missed** |
+| sub3_mode | -3 to 3 mV | 11.08 | 34.01 | 6.02 | schematic | **missed** |
+| sub3_aperture | -5 to 5 mV | 21.34 | 10.71 | 32.71 | schematic | **missed** |
+| flash_threshold | -16 to 16 mV | 2.162 | 1.135 | 35.89 | schematic | **missed** |
+| flash_kick | -10 to 10 mV | -7.72 | 3.917 | 30.38 | schematic | **missed** |
+| flash_cm | -6 to 6 mV | 17.9 | 1.581 | 13.52 | schematic | **missed** |
+| flash_mode | -3 to 3 mV | -15.28 | -2.098 | -15.2 | schematic | **missed** |
+| flash_aperture | -5 to 5 mV | -0.5321 | 1.13 | -0.08212 | schematic | met |
+| sub1_aperture | -10 to 10 mV | 16.11 | 28.71 | 12.53 | schematic | **missed** |
+| sub1_band_low | -16 to 16 mV | 14.18 | 14.94 | 15.95 | schematic | met |
+| sub1_band_high | -16 to 16 mV | -3.351 | -9.997 | 2.5 | schematic | met |
+
+<!-- end of rows of pearl_adc -->
+
+The drawn MDAC1 is signed off in its own configuration (DRC, LVS, extraction, and its settling on the
+extracted netlist):
+
+<!-- rows of mdac1: written by `python3 -m pearl.datasheet` from its sign-off run; edit the generator, not this table -->
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| mdac1_drawn_settling | <= 2 mV | 0.2318 | 0.4335 | 0.1644 | extracted layout | met |
+
+<!-- end of rows of mdac1 -->
+
+## Power
+
+Power is the sum over vdda, vddd, vrefp, vrefn and vcm, averaged over the 64 conversions of adc_sine
+(schematic). The references count at the source voltage.
+
+| Supply | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdda (amplifiers, bias, switches, comparator input stages) | 1.271 mW | 0.744 mW | 2.030 mW |
+| vddd (phase generator, comparator latches) | 0.286 mW | 0.195 mW | 0.423 mW |
+| vrefp, vrefn, vcm (ladder and reference charge) | 0.016 mW | 0.015 mW | 0.017 mW |
+| total | 1.573 mW | 0.953 mW | 2.470 mW |
+
+The three amplifiers take 0.74, 0.29 and 0.22 mW at tt by the sizing tool's sum of branch currents,
+most of the vdda share. The logic runs in the bench through d_cosim, so its switching power is not in
+these figures. The limit is 8 mW at tt.
+
+## Power-down and wake-up
+
+While pd is high every bias current is cut, the clock stops at the first gate of the phase generator's
+receiver, and pearl_correct holds code and valid at 0. The common-mode loops keep
+their capacitors at their working charge, so they need no start-up after release. With the clock
+running, the macro draws 3.48 uA at ff_hot (adc_sleep, schematic, with pearl_correct as the kit's
+standard cells), against 5 uA, and the sizing tool's estimate from its off-current table is 4.10 uA.
+
+After pd falls, the bias block starts within 34.5 ns at every corner (bias_start), and with a DC input at
+0.8 of full scale the code is within 4 LSB of its steady value 185 ns (tt), 288 ns (ss_cold) and 184 ns
+(ff_hot) after release (adc_wake, schematic). valid rises at the 21st clk_dig edge, about 1 us after
+release, after the code has settled.
+
+![Code after wake-up at tt](wake_codes_tt.png)
+
+## Dynamic performance
+
+The transistor-level figure is a 64-conversion record of a -1 dBFS, 9.0625 MHz sine at each corner
+(adc_sine, schematic, correction logic through d_cosim). ngspice devices are silent in transient, so
+these records hold no thermal noise.
+
+![Spectrum of the transistor run at tt](spectrum_transistor_tt.png)
+
+The model runs 4096 conversions near 9 MHz at -1 dBFS with its noise on, using parameters that the
+`model` bench takes from block simulations at the same corner. Its noise is an estimate: kT/C of each
+stage's sampling capacitors from the schematic netlist (MDAC1 is not yet simulated extracted in this
+configuration) plus the .noise output of each amplification-phase network, integrated from 10 kHz to
+10 GHz and referred to the stage input by its gain. The comparators' own noise is not in it.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, model with noise (estimate) | 53.72 dB | 53.79 dB | 53.58 dB |
+| SFDR, model with noise | 74.96 dB | 76.69 dB | 77.31 dB |
+| SNDR, model without noise, the 64 conversions of adc_sine | 53.93 dB | 53.84 dB | 54.42 dB |
+| stage 1 noise at the input, rms (estimate) | 245 uV | 221 uV | 281 uV |
+| all three stages referred to the input, rms (estimate) | 280 uV | 253 uV | 322 uV |
+
+![Model spectra at the three corners](spectrum_model.png)
+
+`make spectra` sweeps the model at tt: SNDR and SFDR against input frequency up to 10 MHz at -1 dBFS,
+and against amplitude from -60 to 0 dBFS at 9 MHz.
+
+![SNDR and SFDR of the model against frequency and amplitude](model_spectra.png)
+
+## Linearity
+
+`make linearity` takes a code-density histogram of a 1 MHz sine slightly beyond full scale over 2^20
+conversions of the model at each corner, with its noise on (an estimate), using the parameter files of
+the model bench in the CI run. It took about 5 CPU minutes.
+
+| Corner | Worst DNL | Worst INL | Missing codes |
+|---|---|---|---|
+| tt | -0.27 LSB | +0.40 LSB | 0 |
+| ss_cold | -0.25 LSB | +0.53 LSB | 0 |
+| ff_hot | -0.17 LSB | +0.26 LSB | 0 |
+
+![DNL and INL of the model](model_linearity.png)
+
+## Correction logic
+
+pearl_correct counts the ones of each thermometer word, delays stage 1 by two clk_dig edges and stages
+2 and 3 by one, and adds 64 L1 + 16 L2 + 4 L3 + F, which spans 0 to 511 with no clamp. A self-checking
+testbench around the model and a reset test in Icarus (RTL and the kit's gates) pass with no failure
+and no unknown output. The stock OpenROAD flow for ihp-sg13g2 places and routes it at 20 MHz with the
+slow and fast Liberty corners and a 5 % derate:
+
+| Figure | Value |
+|---|---|
+| setup slack, slow / fast | 0.169 / 0.865 ns |
+| hold slack, slow / fast | 0.380 / 0.127 ns |
+| route violations | 0 |
+
+![Routed pearl_correct](pearl_correct_layout.png)
+
+## Layout
+
+MDAC1 is drawn (amplifier, bootstrapped switches and a common-centroid capacitor array with a ring of
+dummies), passes the kit's DRC and LVS, and settles within 0.43 mV at 20 ns on its extracted netlist at
+every corner. The rest of the macro is simulated from its schematic with estimated wire loads.
+
+![MDAC1 layout](mdac1_layout.png)
+
+## Limits not met
+
+The following rows are not met in the run above and stand in `signoff/pending` with their figures.
+
+| Row | Limit | Worst figure (schematic) | Cause, in short |
+|---|---|---|---|
+| bootstrap_vgs, bootstrap_vgd | 1.32 V | 1.352 / 1.356 V at ff_hot | the booster's bottom plate dips below vssa at turn-on, and the phases overshoot the rails at 1.32 V |
+| comparator_offset_sigma | 8 mV | 10.5 mV (30 samples, tt) | larger input devices pull the held and residue nodes down further |
+| comparator_decide | 1 ns | 1.091 ns at ss_cold | latch regeneration at 1.08 V and -20 C |
+| sub1_kick, sub1_cm | 10 / 6 mV | -23.7 / +24.2 mV | the fitted split of the threshold error reads the hold's common mode before lat1 returns the switch charge; the total is +4.3 mV at worst |
+| sub1_aperture | 10 mV | 28.7 mV at ss_cold | hold and MDAC1 sample at slightly different instants |
+| sub2_kick, sub2_cm, sub2_mode | 10 / 6 / 3 mV | +12.5 / +6.4 / -6.6 mV | MDAC1 output common mode at the latch and its rise just after the edge |
+| sub3_threshold, sub3_kick, sub3_cm, sub3_mode, sub3_aperture | 16 / 10 / 6 / 3 / 5 mV | +29.4 / +52.0 / -54.6 / +34.0 / 32.7 mV | residue 2 still moves when MDAC3 samples just before the latch |
+| flash_threshold, flash_kick, flash_cm, flash_mode | 16 / 10 / 6 / 3 mV | +35.9 / +30.4 / +17.9 / -15.3 mV | the comparator dummies return their charge late at ff_hot, and the MDAC3 output common mode sits 15 mV low |
+
+The total sub-ADC threshold errors (+4.3, +10.5 and +29.4 mV at worst for sub-ADC1 to sub-ADC3) stay
+inside the +-62.5 mV redundancy of their stages, leaving 33 mV or more for the comparator offset, and
+the flash's +35.9 mV at ff_hot is 0.29 LSB of the converter. The converter meets its SNDR rows at every
+corner and on the three mismatch samples.
+
+The planted Miller-capacitor fault is not caught by the phase margin row (60.6 degrees at ss_cold
+against 60). MDAC1 is not yet simulated extracted inside the whole converter, because the drawn
+switches' wiring slows the plates and the hold no longer tracks them within 10 %. The CPU target of 15 s
+a conversion on an idle core is not shown met (17.0 s for conversions 11 to 34 of adc_sine at tt).

@@ -637,6 +637,10 @@ schematic simulation unless a note says otherwise.
   sndr_mismatch is met. adc_sine at tt took 103,045 Newton iterations and 1,155 CPU seconds for 72
   conversions and the operating point (eight simulations on the 8-core machine), against 93,656 and
   1,180 before the breakpoints and the charge return.
+- **Cost on an idle core.** The adc_sine deck at tt was cut at 505 ns and at 1,705 ns and both ran with
+  nothing else on the 8-core machine. The 24 conversions between them took 33,574 Newton iterations and
+  406.8 CPU seconds, 1,399 iterations and 17.0 s a conversion, against the 15 s of the plan. The
+  operating point and the first ten conversions took 194 s.
 - **Pad capacitance kept.** The bench sources now carry 1 pF on refp_l and refn_l for the package pin and
   board trace ahead of each bond wire. mdac1_settle at ss_cold then gives 0.023 mV (schematic). The
   first bootstrap_stress run with it read 1.360 V gate-drain at tt against 1.243 V before, on xm1 of the
@@ -1100,6 +1104,9 @@ parameters from schematic block runs.
   model had sampled at the phi1e crossing. The ramp cycle shows that MDAC1 samples 0.57 ns earlier at tt (the bottom-plate switch opens
   before its gate reaches half the supply), which the earlier diagnostic of the whole converter also found
   (about 0.5 ns, SNDR at tt above). Kept, the goal met.
+- **After the charge return on lat1.** In the CI run the transistor figure became 54.01 dB and the
+  model's 53.93 dB, 0.08 dB apart (model_agreement_db 0.075). The model's own figures at tt, ss_cold and
+  ff_hot were 53.72, 53.79 and 53.58 dB with its noise (an estimate). No model parameter was set by hand.
 
 ### Planted fault
 
@@ -1115,7 +1122,9 @@ the bench at a corner whose file is missing). They are not part of CI.
 
 `make linearity` takes 2^20 conversions of a 1.000 MHz sine at 0.505 V (0.09 dB over full scale) at
 each corner, with the model's noise on, and writes `doc/model_linearity.png`. It took 315 s of user
-CPU in all.
+CPU in all. The table below is the first run, before the charge return on lat1; the datasheet gives
+the run on the parameter files of the CI run (-0.27, -0.25 and -0.17 LSB worst DNL and +0.40, +0.53
+and +0.26 LSB worst INL at tt, ss_cold and ff_hot, no missing code).
 
 | Corner | Worst DNL | Worst INL | Missing codes |
 |---|---|---|---|
