@@ -12,7 +12,7 @@ Xchn holdn vssa cap_cmim w=26u l=26u
 
 * TURN-OFF CHARGE RETURN
 * The switches leave their channel charge on the holds as they open, which takes the holds' common mode
-* about 25 to 30 mV below vcm, and the two-pair comparator scales its threshold with that difference.
+* about 20 to 30 mV below vcm, and the two-pair comparator scales its threshold with that difference.
 * lat rises once the switches are off, as the comparators start to integrate, and returns the charge.
 Xcrp lat holdp cap_cmim w=3.9u l=3.9u         ; about 23 fF, 27 mV on the 1 pF hold and its comparators
 Xcrn lat holdn cap_cmim w=3.9u l=3.9u

@@ -69,10 +69,10 @@ because ngspice devices are silent in transient, and the model's noise is an est
 
 The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
 and its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic,
-because with the extracted block the hold no longer tracks the MDAC1 plates within 10 %. Three planted
-faults of the models configuration are caught (a feedback capacitor unit drawn one size off moves the
-model's figure, and a stage aligned one cycle late fails the logic testbench), and the Miller-capacitor
-fault is no longer caught by the phase margin row since the amplifiers were resized. The comparator
+because with the extracted block the hold no longer tracks the MDAC1 plates within 10 %. Two of the three
+planted faults of the models configuration are caught (a feedback capacitor unit drawn one size off
+moves the model's figure, and a stage aligned one cycle late fails the logic testbench). The
+Miller-capacitor fault is no longer caught by the phase margin row since the amplifiers were resized. The comparator
 threshold rows of the project's own configuration that miss (the kick and common-mode terms of the
 fitted split, the MDAC output common modes at the latch, the sub-ADC3 and flash thresholds at ff_hot and
 the aperture terms of sub-ADC1 and sub-ADC3) stand in `signoff/pending` with their figures, as do the
@@ -184,7 +184,8 @@ from the deck's or command's start to its last output, summed over corners and s
 The models configuration therefore costs about 199 core-minutes with the flow's second core, inside the
 200 of the plan by one, and the drawn MDAC1 about 19 more. A 2-core machine would need about 110 minutes
 for both, inside CI's 120 but with little margin. These minutes were taken with eight runs sharing the
-machine.
+machine. A second CI run on the datasheet commit gave the same figures to the last digit (40.7 minutes
+of wall time, 235 minutes of user CPU, build and unit tests included).
 
 ## Layout of the repository
 
