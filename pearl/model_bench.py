@@ -178,6 +178,13 @@ def phase_timing(path, vdd):
     return timing
 
 
+# pd is released 3 ns in, so every deck starts from the CMFB's power-down state as the converter does
+POWER_DOWN = """Vpd pd_src 0 pwl(0 {vdd} 3n {vdd} 3.2n 0)
+Rpd pd_src pd 50
+XMpdn pdb pd 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XMpdp pdb pd vddd vddd sg13_lv_pmos w=1u l=0.13u"""
+
+
 def pulse(name, high_at, low_at, vdd, inverted=False):
     """A phase as a pulse source: high from high_at to low_at (ns from time zero, one period)."""
     width = (low_at - high_at) % PERIOD - EDGE
@@ -301,10 +308,7 @@ def transfer_deck(stage, preamble_text, timing, vdd):
     deck = f"""{preamble_text}
 * PHASES FROM THE PHASE RUN
 {sources}
-Vpd pd_src 0 pwl(0 {{vdd}} 3n {{vdd}} 3.2n 0)
-Rpd pd_src pd 50
-XMpdn pdb pd 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMpdp pdb pd vddd vddd sg13_lv_pmos w=1u l=0.13u
+{POWER_DOWN}
 
 * BIAS AND REFERENCES
 Xbias pd pdb ib1 ib2 ib3 vcmi vdda 0 bias
@@ -558,10 +562,7 @@ def threshold_deck(preamble_text, timing, vdd, modes):
     deck = f"""{preamble_text}
 * PHASES FROM THE PHASE RUN
 {sources}
-Vpd pd_src 0 pwl(0 {{vdd}} 3n {{vdd}} 3.2n 0)
-Rpd pd_src pd 50
-XMpdn pdb pd 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMpdp pdb pd vddd vddd sg13_lv_pmos w=1u l=0.13u
+{POWER_DOWN}
 Xladder vrefp vrefn pd t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdda 0 ladder
 Xdecp vrefp 0 cap_cmim w=80u l=80u
 Xdecn vrefn 0 cap_cmim w=80u l=80u

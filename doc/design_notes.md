@@ -1037,7 +1037,9 @@ The noise is an estimate: per stage, 2kT/C of one side's sampling array (a unit 
 `.noise` output of the amplification phase divided by the square of the gain. The comparators' own noise
 is not in it. The thresholds of sub-ADC2, sub-ADC3 and the flash are taken from a 100 ohm source, so
 they leave out the kickback into a driving amplifier, and the model has no aperture difference between
-sub-ADC1 and MDAC1.
+sub-ADC1 and MDAC1. The MDAC and threshold decks drive the phase lines from pulse sources with no
+driver resistance, timed from the phase run, so the phase generator's own edge shapes under the real
+switch loads are not in the parameters; a deck driven by phase_gen itself would remove that gap.
 
 | Corner | sndr_db | sfdr_db | sndr64_quiet_db | ngspice analysis CPU | Newton iterations | whole command, user CPU |
 |---|---|---|---|---|---|---|
