@@ -179,7 +179,7 @@ part stands in ``signoff/pending``.
        at a 0.5 ns limit, about a tenth dearer than 2 ns. Later stops 2.2 to 2.5 ns after a rising clock
        edge came from phase edges taken inside one 0.2 ns step: the decks now put breakpoints every 0.3 ns
        from 1.6 to 4.6 ns after each clock edge, and take the operating point in one analog pass
-       (``noopalter``). Every adc_sine and adc_wake run of the CI run then ran through, at 15.1 s a
+       (``noopalter``). Every adc_sine and adc_wake run of the CI runs then ran through, at 15.1 to 18.9 s a
        conversion at tt with eight simulations on eight cores and 17.0 s for conversions 11 to 34 on an
        idle core, so the 15 s of D11 is not shown met.
      - Every whole-converter run at every corner and mismatch sample in the sign-off run, and the cost

@@ -151,41 +151,43 @@ PSP evaluation costs about 10 us, and 85 % of the time goes into device evaluati
 | Run | Step control | Newton iterations a conversion | CPU a conversion |
 |---|---|---|---|
 | first cut, adc_sine at tt | 0.1 ns limit | 1,942 | 32 to 35 s on an idle core |
-| adc_sine at tt, CI | 0.5 ns limit, breakpoints over the phase edges | 1,431 | 15.1 s, eight simulations on eight cores |
+| adc_sine at tt, last CI run | 0.5 ns limit, breakpoints over the phase edges | 1,431 | 18.9 s, eight simulations on eight cores |
 | adc_sine at tt, conversions 11 to 34 alone | same | 1,399 | 17.0 s on an idle core |
 
 The CI figure is ngspice's own analysis time for 72 conversions and the operating point, and the idle
 figure is the difference between the same deck cut at 505 ns and at 1,705 ns, both run with nothing else
 on the machine. The cost of a conversion varies along the sine, so the two do not compare directly,
-but the 15 s a conversion of the plan is not shown met on an idle core. The whole-converter decks run at
+but the 15 s a conversion of the plan is not met on an idle core. The whole-converter decks run at
 0.5 ns with breakpoints every 0.3 ns from 1.6 to 4.6 ns after each clock edge, because runs stopped with
 "Timestep too small" where the phase edges fell inside one step (see `doc/design_notes.md`).
 
-The CI run (`.ci/run` in a clean clone with an empty HOME, one configuration at a time and one job a
-core, on the 8-core machine) took 37.8 minutes of wall time, build and unit tests included. Its
-sign-off runs took these times, each on a core of its own except the flow, which runs on two (minutes
-from the deck's or command's start to its last output, summed over corners and samples):
+The last CI run (`.ci/run` on the model bench's refactoring commit, in a clean clone with an empty HOME,
+one configuration at a time and one job a core, on the 8-core machine) took 47.5 minutes of wall time and
+267 minutes of user CPU, build and unit tests included. Its sign-off runs took these times, each on a
+core of its own except the flow, which runs on two (minutes from the deck's or command's start to its
+last output, summed over corners and samples):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| adc_sine (three corners and three mismatch samples) | 6 | 109.6 |
-| adc_wake (one converter each) | 3 | 19.1 |
-| comparator_threshold | 3 | 18.0 |
-| mdac1_settle | 3 | 15.9 |
-| model (block runs, then the model in Icarus) | 3 | 9.2 |
-| bootstrap_stress | 3 | 9.1 |
-| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 8.8 |
-| planted faults (three patched copies) | 3 | 3.2 |
-| adc_sleep | 1 | 2.2 |
-| flow (OpenROAD, two cores) | 1 | 1.4 |
-| loop benches, bias_start, logic | 13 | 0.9 |
-| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 18.7 |
+| adc_sine (three corners and three mismatch samples) | 6 | 133.5 |
+| comparator_threshold | 3 | 22.3 |
+| adc_wake (one converter each) | 3 | 22.1 |
+| mdac1_settle | 3 | 21.3 |
+| model (block runs, then the model in Icarus) | 3 | 11.0 |
+| bootstrap_stress | 3 | 10.9 |
+| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 10.6 |
+| planted faults (three patched copies) | 3 | 4.2 |
+| adc_sleep | 1 | 2.6 |
+| flow (OpenROAD, two cores) | 1 | 1.8 |
+| loop benches, bias_start, logic | 13 | 1.5 |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 25.9 |
 
-The models configuration therefore costs about 199 core-minutes with the flow's second core, inside the
-200 of the plan by one, and the drawn MDAC1 about 19 more. A 2-core machine would need about 110 minutes
-for both, inside CI's 120 but with little margin. These minutes were taken with eight runs sharing the
-machine. A second CI run on the datasheet commit gave the same figures to the last digit (40.7 minutes
-of wall time, 235 minutes of user CPU, build and unit tests included).
+The models configuration therefore cost about 244 core-minutes with the flow's second core, over the
+200 of the plan, and the drawn MDAC1 about 26 more; a 2-core machine would need about 135 minutes for
+both, over CI's 120. The run before it, on the same circuit and decks, took 37.8 minutes of wall time,
+about 199 core-minutes for the models configuration and 19 for the drawn MDAC1, with the same figures
+to the last digit, so these minutes move by a fifth with the load on the machine, and the 200
+core-minutes of the plan are not shown met.
 
 ## Layout of the repository
 
