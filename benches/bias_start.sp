@@ -1,6 +1,8 @@
 bias generator start-up after pd release and after a supply ramp
+.include $ROOT/circuit/ota1.spice
+.include $ROOT/circuit/tgate.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .csparam supply_level={vdd}
 .param ramp=0
 .param ramp_time={ramp > 0.5 ? 10u : 1n}
@@ -11,23 +13,35 @@ bias generator start-up after pd release and after a supply ramp
 * supply over 10 us with pd low.
 vsupply vdda 0 pwl(0 {vdd - vdd*ramp} {ramp_time} {vdd})
 vpd pd_source 0 pwl(0 {pd_level} 200n {pd_level} 200.2n 0)
-bpdb pdb_source 0 v = v(vdda) - v(pd_source)
 rpd pd_source pd 50
-rpdb pdb_source pdb 50
 
-xdut pd pdb ib1 ib2 ib3 vcmi vdda 0 bias
+* PDB AS IN THE CONVERTER
+* The top level's own inverter, driving the bias block and the three amplifiers.
+XMpdn pdb pd 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XMpdp pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* AMPLIFIER INPUT LOADS
-xload1 load1 load1 vdda vdda sg13_lv_pmos w=8u l=1u
-xload2 load2 load2 vdda vdda sg13_lv_pmos w=8u l=1u
-xload3 load3 load3 vdda vdda sg13_lv_pmos w=8u l=1u
+vbias_supply vdda bias_supply 0
+xdut pd pdb ib1 ib2 ib3 vcmi bias_supply 0 bias
+
+* AMPLIFIERS AS LOADS
+* Each bias output feeds its amplifier's mirror gates, about 3 pF on ib1, with the amplifier's own
+* power-down pull-up on that node. The summing nodes sit at vcmi and the outputs are reset together,
+* as in the sampling phase, which is static here.
+vcm_source vcm_src 0 0.6
+rcm vcm_src vcm 20
+xamp1 vcmi vcmi out1p out1n cm1 cm1 vcm load1 0 vdda vdda 0 pd pdb vdda 0 ota1
+xamp2 vcmi vcmi out2p out2n cm2 cm2 vcm load2 0 vdda vdda 0 pd pdb vdda 0 ota2
+xamp3 vcmi vcmi out3p out3n cm3 cm3 vcm load3 0 vdda vdda 0 pd pdb vdda 0 ota3
+xreset1 out1p out1n vdda 0 vdda 0 tgate wn=2u wp=4u l=0.3u
+xreset2 out2p out2n vdda 0 vdda 0 tgate wn=1u wp=2u l=0.3u
+xreset3 out3p out3n vdda 0 vdda 0 tgate wn=1u wp=2u l=0.3u
 vsense1 load1 ib1 0
 vsense2 load2 ib2 0
 vsense3 load3 ib3 0
-cvcmi vcmi 0 3p
+xwcmi vcmi 0 cparasitic c=30f
 
 .control
-save i(vsense1) i(vsense2) v(vcmi) v(ib1) i(vsupply)
+save i(vsense1) i(vsense2) v(vcmi) v(ib1) i(vbias_supply)
 
 * RUN ONE, RELEASE FROM PD
 tran 0.5n 2.5u
@@ -38,11 +52,11 @@ let settle_release = exit_release - 200n
 let settle_release_ns = 1e9*settle_release*(settle_release gt 0) + 0
 meas tran vcmi_v avg v(vcmi) from=2.3u to=2.5u
 meas tran ib1_node_v avg v(ib1) from=2.3u to=2.5u
-meas tran supply_current avg i(vsupply) from=2.3u to=2.5u
+meas tran supply_current avg i(vbias_supply) from=2.3u to=2.5u
 let ib_ua = 1e6*final_release
-let power_uw = -1e6*supply_current*supply_level
-meas tran pd_current avg i(vsupply) from=100n to=200n
-let pd_current_na = -1e9*pd_current
+let power_uw = 1e6*supply_current*supply_level
+meas tran pd_current avg i(vbias_supply) from=100n to=200n
+let pd_current_na = 1e9*pd_current
 let started_release = final_release gt 2e-6
 
 * RUN TWO, SUPPLY RAMP

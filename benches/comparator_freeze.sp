@@ -69,9 +69,13 @@ let half = supply_level/2
 
 * BISECTION ON THE INPUT
 * Each run steps the test level towards the trip point of the third decision. Every run is checked,
-* so the last ones sit within a few microvolts of the trip point.
+* so the last ones sit within a few microvolts of the trip point. The window is printed only when
+* both decisions were seen, because a comparator that never changes its decision leaves the
+* bisection at one end of its starting bracket, with no trip point inside it.
 let low = -40m
 let high = 40m
+let seen_high = 0
+let seen_low = 0
 let runs = 0
 let mismatches = 0
 let undecided = 0
@@ -102,15 +106,21 @@ while runs lt 14
   end
   if held_high
     let high = middle
+    let seen_high = 1
   else
     let low = middle
+    let seen_low = 1
   end
   let runs = runs + 1
 end
-let window_uv = (high - low) * 1e6
 echo "freeze_mismatches = $&mismatches"
-echo "freeze_window_uv = $&window_uv"
 echo "undecided_at_freeze = $&undecided"
+if seen_high and seen_low
+  let window_uv = (high - low) * 1e6
+  echo "freeze_window_uv = $&window_uv"
+else
+  echo "the decision never changed between -40 and +40 mV: no freeze window"
+end
 .endc
 
 .end

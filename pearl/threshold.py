@@ -130,21 +130,21 @@ def near(rows, ideal, pins=None):
             and (pins is None or abs(row[4] - pins) < BAND_TOLERANCE)]
 
 
-def threshold(rows, ideal, pins=None):
-    """Trip point from the evaluations near a threshold.
+class NotBracketed(measure.MeasureError):
+    """Every evaluation near a threshold decided the same way."""
 
-    When every evaluation decided the same way, the trip point lies beyond them, and the input of the
-    one nearest to it is returned as a bound.
-    """
+
+def threshold(rows, ideal, pins=None):
+    """Trip point from the evaluations near a threshold, which must lie between two of them."""
     used = near(rows, ideal, pins)
     if not used:
         raise measure.MeasureError("no evaluation near the threshold")
     highs = [row[0] for row in used if row[5]]
     lows = [row[0] for row in used if not row[5]]
-    if not highs:
-        return max(lows)
-    if not lows:
-        return min(highs)
+    if not highs or not lows:
+        way = "low" if not highs else "high"
+        inputs = ", ".join(f"{row[0] * 1e3:.1f}" for row in used)
+        raise NotBracketed(f"every evaluation near {ideal * 1e3:.1f} mV decided {way} (inputs {inputs} mV)")
     if max(lows) > min(highs):
         raise measure.MeasureError("decisions do not follow the input")
     found = zero_crossing([(row[0], row[3]) for row in used])
@@ -173,15 +173,30 @@ def aperture(data, vdd):
     return float(hold - residue / 4)
 
 
-def figures(data, vdd):
+def figures(data, vdd, misses=None):
+    """Every figure whose threshold search brackets its trip point.
+
+    A figure fed by a search that every evaluation decided one way is left out, and its reason is
+    appended to misses, so that its row reads as not measured.
+    """
+    misses = [] if misses is None else misses
     rows = {name: evaluations(data, name, clock, pair, ideal, vdd) for name, clock, pair, ideal in WATCHED}
     ideal = {name: value for name, _, _, value in WATCHED}
     out = {}
 
+    def searched(name, pins=None):
+        try:
+            return threshold(rows[name], ideal[name], pins)
+        except NotBracketed as error:
+            misses.append(f"{name}: {error}")
+            return None
+
     # sub-ADC1 at both ends of the pins' common-mode band gives the slope against the hold's mode
     target = ideal["sub1_high"]
-    out["sub1_band_low_mv"] = (threshold(rows["sub1_high"], target, VCM - BAND) - target) * 1e3
-    out["sub1_band_high_mv"] = (threshold(rows["sub1_high"], target, VCM + BAND) - target) * 1e3
+    for key, pins in (("sub1_band_low_mv", VCM - BAND), ("sub1_band_high_mv", VCM + BAND)):
+        found = searched("sub1_high", pins)
+        if found is not None:
+            out[key] = (found - target) * 1e3
     # the slope is fitted to the imbalance even where the decisions do not straddle the threshold
     low_end, high_end = (zero_crossing([(row[0], row[3]) for row in near(rows["sub1_high"], target, pins)])
                          for pins in (VCM - BAND, VCM + BAND))
@@ -191,36 +206,50 @@ def figures(data, vdd):
         raise measure.MeasureError("the hold's common mode does not follow the pins")
     slope = (high_end - low_end) / (high_mode - low_mode) / target
 
-    offset = {"sub": threshold(rows["quiet_sub"], ideal["quiet_sub"]) - ideal["quiet_sub"],
-              "flash": threshold(rows["quiet_flash"], ideal["quiet_flash"]) - ideal["quiet_flash"]}
+    offset = {}
+    for family, name in (("sub", "quiet_sub"), ("flash", "quiet_flash")):
+        found = searched(name)
+        offset[family] = None if found is None else found - ideal[name]
 
-    modes = {}
     for family in FAMILIES:
         worst = {"offset": 0.0, "cm": 0.0, "kick": 0.0, "aperture": 0.0, "error": 0.0}
-        modes[family] = 0.0
+        lost = set()
+        mode = 0.0
         for name in [watched[0] for watched in WATCHED if watched[0].startswith(family + "_")]:
             target = ideal[name]
             pins = VCM if family == "sub1" else None
-            found = threshold(rows[name], target, pins)
+            found = searched(name, pins)
             used = near(rows[name], target, pins)
+            if not used:
+                raise measure.MeasureError(f"{name}: no evaluation near the threshold")
             common = float(np.mean([row[1] for row in used]))
-            own = offset["flash" if family == "flash" else "sub"] * np.sign(target)
+            cell = offset["flash" if family == "flash" else "sub"]
             shift = slope * target * (common - VCM)
-            terms = {"offset": own, "cm": shift, "kick": found - target - own - shift,
-                     "error": found - target}
+            terms = {"cm": shift}
+            if cell is None:
+                lost |= {"offset", "kick"}
+            else:
+                terms["offset"] = cell * np.sign(target)
+            if found is None:
+                lost |= {"kick", "error"}
+            else:
+                terms["error"] = found - target
+                if cell is not None:
+                    terms["kick"] = found - target - terms["offset"] - shift
             if family != "sub1":
                 terms["aperture"] = max((row[2] for row in used), key=abs)
             worst_mode = max((row[1] - VCM for row in used), key=abs)
-            if abs(worst_mode) > abs(modes[family]):
-                modes[family] = worst_mode
+            if abs(worst_mode) > abs(mode):
+                mode = worst_mode
             for key, value in terms.items():
                 if abs(value) > abs(worst[key]):
                     worst[key] = value
         if family == "sub1":
             worst["aperture"] = aperture(data, vdd)
         for key, value in worst.items():
-            out[f"{family}_{key}_mv"] = value * 1e3
-        out[f"{family}_mode_mv"] = modes[family] * 1e3
+            if key not in lost:
+                out[f"{family}_{key}_mv"] = value * 1e3
+        out[f"{family}_mode_mv"] = mode * 1e3
     out["cm_slope_pct_per_mv"] = slope * 1e-3 * 100
     return out
 
@@ -230,12 +259,15 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     args = parser.parse_args(argv)
+    misses = []
     try:
         data = measure.read_wrdata(os.path.join(args.dir, "threshold.txt"), columns())
-        result = figures(data, args.vdd)
+        result = figures(data, args.vdd, misses)
     except measure.MeasureError as error:
         print(f"comparator_threshold: {error}", file=sys.stderr)
         return 1
+    for miss in misses:
+        print(f"comparator_threshold: not bracketed, its figures are left out: {miss}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -175,15 +175,43 @@ def test_worst_mode_is_kept_in_either_order(tmp_path):
     assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
 
 
-def test_trip_beyond_both_brackets_is_bounded(tmp_path):
-    # both sub-ADC2 evaluations decide low, so the figure is the upper bracket, not an extrapolation
+def test_trip_beyond_either_bracket_fails(tmp_path):
+    # the sub-ADC2 evaluations sit 8 mV below and 32 mV above 312.5 mV: a trip 40 mV high or 20 mV
+    # low leaves both on one side, so no sub-ADC2 threshold figure may be printed
+    for shift in (0.040, -0.020):
+        trips = ideal_trips()
+        trips["sub2_high"] = 0.3125 + shift
+        write_record(tmp_path / "threshold.txt", trips)
+        data = measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns())
+        with pytest.raises(threshold.NotBracketed):
+            threshold.threshold(threshold.evaluations(data, "sub2_high", "lat2", ("r1p", "r1n"), 0.3125, VDD),
+                                0.3125)
+        misses = []
+        figures = threshold.figures(data, VDD, misses)
+        assert "sub2_error_mv" not in figures and "sub2_kick_mv" not in figures
+        assert len(misses) == 1 and misses[0].startswith("sub2_high")
+        assert figures["sub3_error_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_unbracketed_cell_offset_leaves_out_every_kick_term(tmp_path):
+    trips = ideal_trips()
+    trips["quiet_sub"] = 0.3125 + 0.040
+    write_record(tmp_path / "threshold.txt", trips)
+    figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD)
+    for family in ("sub1", "sub2", "sub3"):
+        assert f"{family}_kick_mv" not in figures and f"{family}_offset_mv" not in figures
+        assert figures[f"{family}_error_mv"] == pytest.approx(0.0, abs=0.05)
+    assert figures["flash_kick_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_unbracketed_figure_is_not_printed(tmp_path, capsys):
     trips = ideal_trips()
     trips["sub2_high"] = 0.3125 + 0.040
     write_record(tmp_path / "threshold.txt", trips)
-    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(32.0, abs=0.05)
-    trips["sub2_high"] = 0.3125 - 0.020
-    write_record(tmp_path / "threshold.txt", trips)
-    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(-8.0, abs=0.05)
+    assert threshold.main(["--dir", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "sub2_error_mv" not in captured.out and "sub3_error_mv" in captured.out
+    assert "not bracketed" in captured.err
 
 
 def test_aperture_of_stage_one(tmp_path):
