@@ -176,13 +176,18 @@ schematic simulation unless a note says otherwise.
   level at the DAC plates at the end of phi2 and at the flip-flop: freeze_mismatches = 0, with the first
   resized cell (inputs 2/0.8 um) and with the committed cell. Even 4.9 uV from the trip point the decision
   ends before phi2 rises 2.8 ns after the latch edge, so the held state never reaches the DAC.
+  The window is printed only when the bisection saw both decisions. Before, it was printed as
+  80 mV / 2^14 on every run, so a comparator stuck at one level passed it (review V6).
 - **Threshold bench.** comparator_threshold runs the three MDACs, sub-ADC1 behind its bootstrapped 1 pF
   holds, sub-ADC2, sub-ADC3, the flash, the ladder, the bias block and the phase generator as in the top
   level, with each stage's DAC code from the bench so that a residue can be placed beside an outer
   threshold. The first version read the imbalance of the integrating nodes at mid-supply and gave +152 mV
   on the flash at tt, an extrapolation from evaluations that had all decided low. The trip point now
   comes from the latch outputs' regeneration, extrapolated back to its start, between two evaluations that
-  decided differently. Where both decided the same way the figure is the bracket (a bound).
+  decided differently. Where every evaluation decided the same way, the trip point lies outside the
+  bench's bracket (8 mV below and 32 mV above the ideal threshold) and is not known. The script then
+  leaves out that comparator's error and kick figures, with a line on stderr, so their rows read as not
+  measured. It used to print the bracket's end, which let a trip 20 mV low read as -8 mV (review V6).
 - **Kickback by the input channel charge (open).** In the converter every outer comparator decided low
   at 12 mV above its threshold at tt. A sub-ADC1 hold lost 9 % of its differential value and 68 mV of
   common mode within 0.5 ns of the latch edge, and residue 3 lost up to 20 %. The input devices draw their
@@ -485,6 +490,23 @@ schematic simulation unless a note says otherwise.
   margin, but it is outside the 2 to 3 ns aimed at.
 - **Start-up from leakage.** With the start-up device removed the core still starts from leakage (93 ns at
   tt, 218 ns at ss_cold), so a planted start-up fault must also block the leakage path.
+- **bias_start loads (review V1 to V8, lesser findings).** The bench loaded each bias output with one 8/1 um
+  diode, while ota1's ibias node carries about 3 pF of mirror gates and the amplifier's own power-down
+  pull-up, and it drove pdb from an ideal source. It now holds ota1, ota2 and ota3 as loads, in the
+  sampling phase with their outputs reset together, and takes pdb from the top level's inverter (two
+  devices of the same size). The bias block's current is read on a supply branch of its own.
+
+  | bias_start (schematic, one run each) | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | settle_ns, worse of release and ramp (limit 300 ns) | 36.1 ns | 27.0 ns | 23.1 ns |
+  | ib_ua | 9.85 uA | 6.47 uA | 14.07 uA |
+
+  With the start-up device's gate tied to vssa (the planted fault `bias_startup_gate_tied_low`), the
+  core leaves its zero-current state by leakage alone: 90.3 ns at tt and 468 ns at ss_cold after pd
+  falls, so bias_startup fails at ss_cold and the fault is caught there. With the gate on pd instead,
+  the device drags vbp down in power-down and the core starts in 10.3 ns, so that slip would not be caught
+  by this bench (it draws 227 uA in power-down, which adc_sleep would see). The supply ramp starts the
+  core in every case, because the ramp itself moves vbp.
 
 ## Whole converter
 
