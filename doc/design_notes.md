@@ -505,7 +505,7 @@ schematic simulation unless a note says otherwise.
   core leaves its zero-current state by leakage alone: 90.3 ns at tt and 468 ns at ss_cold after pd
   falls, so bias_startup fails at ss_cold and the fault is caught there. With the gate on pd instead,
   the device drags vbp down in power-down and the core starts in 10.3 ns, so that slip would not be caught
-  by this bench (it draws 227 uA in power-down, which adc_sleep would see). After the supply ramp the
+  by this bench, though it drew 227 uA in power-down there (adc_sleep was not run with it). After the supply ramp the
   core had started before the supply reached its final value in every one of these runs.
 
 ## Whole converter
