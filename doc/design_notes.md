@@ -297,6 +297,99 @@ schematic simulation unless a note says otherwise.
   comes back, so the fitted split (review C3) puts about +20 mV in the common-mode term and the same with
   the opposite sign in the kick term. The total is what the redundancy sees.
 
+- **Offset with both pairs counted (review V3, open).** A 10 mV threshold shift on one gate moves the trip
+  point by 10 mV for every input device, 6 mV for a latch NMOS and 1 to 2 mV for a latch PMOS (offset
+  bench with 1 mV steps, nominal tt), for both sizes measured. The kit draws each device's threshold
+  shift per instance from the seed, and the same seeds give the same draws scaled by the device area, so
+  we read the draws back from the operating point of each of the 30 samples and weighted them with these
+  sensitivities. That predicts 10.3 mV for the committed cell (10.50 mV measured) and 7.6 mV for
+  3.6/0.4 um inputs with 3/0.25 um latch NMOS (8.23 mV measured over the first 26 samples), and it says
+  the inputs need about 2 um^2 each to land near 7 mV, while the latch NMOS beyond 1 um^2 gain little.
+  comparator_decide at ss_cold (schematic, scratch copies of the cell, dummies at 0.89 of the input
+  width):
+
+  | Inputs | Latch NMOS | Tail | Decision for 2 mV |
+  |---|---|---|---|
+  | 1.35/0.6 um (committed) | 1.5/0.25 um | 4 um | 1.091 ns |
+  | 2.4/0.6 um | 3/0.25 um | 4 um | 1.028 ns |
+  | 2.4/0.6 um | 3/0.25 um | 6 um | 0.996 ns |
+  | 2.4/0.6 um | 2.5/0.3 um | 5 um | 1.004 ns |
+  | 3.6/0.4 um | 3/0.25 um | 4 um | 0.942 ns |
+  | 4/0.5 um | 4/0.25 um | 4 um | 0.971 ns |
+  | 5/0.4 um | 4/0.25 um | 4 um | 0.939 ns |
+
+  A latch PMOS of 3 um instead of 1.5 um was slower (1.061 ns), and 4/0.25 um latch NMOS behind the
+  committed inputs took 1.229 ns. Six cells of 5/0.4 um inputs on a floating 1 pF pair lost 2.1 mV of
+  266 mV 0.3 ns after the edge with 4.44 um dummies and 0.1 mV with 5 um ones (tt, scratch deck), so the
+  dummies were made equal to the inputs. Attempts with 5/0.4 um inputs and
+  dummies and 4/0.25 um latch NMOS, which differ in the resistor ahead of the dummies:
+  - 5 kohm, as committed. comparator_offset gave **6.82 mV over 30 samples** (tt) and comparator_decide
+    0.939, 0.551 and 0.411 ns at ss_cold, tt and ff_hot, with 31.1 nA a cell in reset at ff_hot against
+    26.5 nA. comparator_threshold at tt stopped without figures: residue 3 fell by 65 mV within 0.1 ns
+    of lat2 (41 mV with the committed cell), and a flash evaluation 4.5 mV above its threshold changed
+    sign during regeneration, so its growth could not be fitted. Seven cells on a 2.4 kohm and 60 fF
+    source (a residue node) moved the input by -14.0, +1.1 and -25.1 mV on average over the first 0.3 ns
+    at tt, ss_cold and ff_hot, against +2.5, +7.5 and +0.6 mV with the committed cell. The dummies are
+    2.8 times larger, so the same resistor returns their charge later. With this cell lat1 and lat2
+    rose in 0.59 ns at ss_cold in phase_timing, against 0.36 ns with the committed cell.
+  - 2.5 kohm, which keeps the committed RC: -1.9, +10.0 and -8.7 mV on the residue-like source, but the
+    2 mV steps either side of comparator_decide no longer flipped the cell at ss_cold, so it gave no figure.
+  - 3.8 kohm: 0.982 ns at ss_cold (comparator_decide) and -7.9, +5.4 and -16.9 mV on the residue-like
+    source. comparator_threshold at tt (schematic) gave sub-ADC1 +20.6, sub-ADC2 +32.5, sub-ADC3 +19.7
+    and flash +39.4 mV, with kick terms of +3.4, +30.4, +25.2 and +30.3 mV, against +6.1, -0.7, +8.9 and
+    +3.9 mV with the committed cell in the same bench. The offset was not run again for this resistor.
+
+  Three sigma of offset falls by about 11 mV while the thresholds move by 11 to 36 mV, so the
+  resized cell spends more of the redundancy than it frees, and the committed cell is kept. Its offset
+  (10.50 mV) and decision time (1.091 ns) stay above their rows. We have not separated the kick into
+  its parts. The 5 um devices carry 3.7 times the gate-drain overlap of the committed ones, and the charge
+  it passes as da and db fall is not cancelled by a dummy on the clock, so we expect a larger input pair
+  to need its drains isolated from the latch (a cascode or a preamplifier stage) rather than a larger
+  dummy.
+- **Residues open-loop at the later latch edges (review V2).** MDAC2 and MDAC3 opened their feedback
+  switches on pa, together with the DAC switches, so when lat1 fired sub-ADC3 (0.15 to 0.36 ns after phi1
+  falls, phase_timing) residue 2 had gone open-loop with the switch charge on its summing node, and the
+  same held for residue 3 at lat2. Their feedback switches now run on psb, as MDAC1's do, and stay closed
+  from the end of the sampling phase until the next one begins. At the end of the sampling phase the
+  feedback closes while the input switches open, 0.23 to 0.61 ns after pse has taken the sample, with the
+  top plates already floating. At its start the feedback opens as the input, reset and summing-node
+  switches close, at least 0.9 ns after the latch edge (residue_held_at_latch). A whole-converter deck at
+  ff_hot (phase_timing's deck with MDAC2 and MDAC3 nodes saved, 300 ns from pd release, schematic, not
+  kept) gave at most 1.125 V gate-source or gate-drain on the feedback, input and DAC phase devices of
+  both MDACs, plates between 0.33 and 1.12 V, and summing nodes above 0.15 V from 100 ns on. The MDAC2
+  summing node dips to -0.245 V once, 4.6 ns after pd falls, while the amplifier is still waking.
+  comparator_threshold after the change (schematic, committed comparator), with the last CI run's
+  figures before it where signoff/pending lists them:
+
+  | Figure | tt | ss_cold | ff_hot | before |
+  |---|---|---|---|---|
+  | sub-ADC3 threshold | +8.9 mV | +1.5 mV | +18.5 mV | +29.4 mV at ff_hot |
+  | sub-ADC3 kick / cm | +15.7 / -5.1 mV | +42.1 / -45.2 mV | +29.3 / -2.8 mV | +52.0 / -54.6 mV at ss_cold |
+  | sub-ADC3 mode | +6.8 mV | +30.2 mV | +3.8 mV | +34.0 mV at ss_cold |
+  | sub-ADC3 aperture | 12.5 mV | 7.3 mV | 21.8 mV | 32.7 mV at ff_hot |
+  | flash threshold | +3.9 mV | +1.9 mV | +36.4 mV | +35.9 mV at ff_hot |
+  | flash kick / cm | -1.1 / +13.1 mV | +4.1 / +0.8 mV | +30.8 / +13.6 mV | +30.4 mV at ff_hot / +17.9 mV at tt |
+  | flash mode / aperture | -14.7 / -0.5 mV | -2.2 / +0.8 mV | -15.4 / -0.1 mV | -15.3 mV at tt |
+  | sub-ADC2 threshold / kick | -0.7 / -3.9 mV | +10.6 / +3.7 mV | +6.4 / +12.6 mV | +12.5 mV kick at ff_hot |
+  | sub-ADC2 mode / aperture | -6.6 / -0.2 mV | -1.8 / +0.7 mV | -2.7 / -0.0 mV | -6.6 mV at tt |
+  | sub-ADC1 threshold / aperture | +6.1 / 16.1 mV | +3.7 / 28.7 mV | +0.5 / 12.5 mV | 28.7 mV at ss_cold |
+
+  sub-ADC1 reads the hold, which did not change (sub1_cm +20.3, +18.1 and +22.2 mV, sub1_kick -10.7,
+  -19.0 and -13.7 mV, band rows +13.9 / +0.5, +15.0 / -10.0 and +16.0 / +2.7 mV at tt, ss_cold and
+  ff_hot). The flash at ff_hot moved by 0.5 mV, and it comes from the late return of the dummies'
+  common-mode charge (review C2).
+
+  What is left on residue 2 is a step as phi1 falls, 0.2 ns ahead of lat1 at tt, which then stays. It
+  comes as the MDAC2 DAC switches open, and it fits their channel charge left on the half plates, which
+  now float while the loop holds the summing node, so the output moves by that charge over the 20 fF
+  Cf. It was +12 mV at a +309 mV residue and -3.8 mV at -120 mV (comparator_threshold, tt), so it
+  depends on the code. MDAC3 samples on phi1e before the step, so only sub-ADC3 sees it, as a
+  code-dependent threshold error. sub3_mode still reads +30.2 mV at ss_cold, and we have not checked how
+  much of that is this step. Keeping the DAC switches closed until the next sampling phase as well would
+  remove the step, but on psb they would close as phi2 ends, together with the opening input switches
+  and with lat2 firing sub-ADC2 on residue 1, so this needs a phase that starts after the sampling phase
+  ends. It was not tried.
+
 ## Phase generator, bootstrapped switch and bias
 
 - **Capped timestep.** The first phase_timing run took 7 minutes and its measures failed, because a 5 ps
@@ -485,6 +578,34 @@ schematic simulation unless a note says otherwise.
   margin, but it is outside the 2 to 3 ns aimed at.
 - **Start-up from leakage.** With the start-up device removed the core still starts from leakage (93 ns at
   tt, 218 ns at ss_cold), so a planted start-up fault must also block the leakage path.
+- **Latch edges against the release of their residues (review V2).** phase_timing now instances the
+  whole converter (pearl_adc with a 40 mV DC input, the logic's pin loads on clk_dig and the decisions),
+  so every phase line carries its own blocks and wire loads instead of an ideal 0.5 pF. For each latch
+  edge it prints the lead on the first switch edge that releases what the latch reads, worst over three
+  cycles. lat1 reads the sub-ADC1 hold, which tracks again in the next phi1e, and residue 2, which MDAC2
+  releases when its next phi2 starts. lat2 reads residues 1 and 3, which MDAC1 and MDAC3 both release
+  when the next phi1 starts. A release is taken where the first of the phase lines of that switch group
+  (phi, its complement and its early phase) has moved by a tenth of the supply, and a latch edge at half
+  supply, because a mid-rail transmission gate starts to open well before its gate line crosses half
+  supply. residue_lead_ns (own row residue_held_at_latch, at least 0.2 ns) is the least of them.
+  phase_timing, schematic:
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | lat1 ahead of MDAC2's release (sub-ADC3) | 1.24 ns | 1.87 ns | 0.91 ns |
+  | lat2 ahead of MDAC1's and MDAC3's release (sub-ADC2, flash) | 1.73 ns | 2.65 ns | 1.26 ns |
+  | lat1 ahead of the hold's release (sub-ADC1) | 26.2 ns | 26.8 ns | 25.9 ns |
+  | lat1 after phi1e falls | 0.56 ns | 0.97 ns | 0.38 ns |
+  | lat2 after phi2e falls | 0.07 ns | 0.20 ns | 0.03 ns |
+  | gaps (phi1 to phi2, phi2 to phi1) | 1.58 / 1.58 ns | 2.47 / 2.47 ns | 1.15 / 1.15 ns |
+  | early phases ahead of phi1 / phi2 | 0.35 / 0.36 ns | 0.61 / 0.62 ns | 0.23 / 0.24 ns |
+  | slowest phase or latch edge (10 to 90 %) | 0.17 ns | 0.36 ns | 0.12 ns |
+  | phases beyond the rails, above / below | 12 / 21 mV | 19 / 18 mV | 8 / 25 mV |
+  | clk_dig after phi2 rises / falls | 2.40 / 2.82 ns | 3.54 / 3.98 ns | 1.82 / 2.22 ns |
+
+  The bench no longer prints the phase generator's own power-down current and power, because its vddd
+  now also feeds the comparator latches. adc_sleep gives the power-down current of the whole converter.
+  One corner costs about 5 CPU minutes.
 
 ## Whole converter
 
