@@ -302,7 +302,7 @@ schematic simulation unless a note says otherwise.
   bench with 1 mV steps, nominal tt), for both sizes measured. The kit draws each device's threshold
   shift per instance from the seed, and the same seeds give the same draws scaled by the device area, so
   we read the draws back from the operating point of each of the 30 samples and weighted them with these
-  sensitivities. That predicts 10.3 mV for the committed cell (10.50 mV measured) and 7.6 mV for
+  sensitivities (scratch scripts, not kept). That predicts 10.3 mV for the committed cell (10.50 mV measured) and 7.6 mV for
   3.6/0.4 um inputs with 3/0.25 um latch NMOS (8.23 mV measured over the first 26 samples), and it says
   the inputs need about 2 um^2 each to land near 7 mV, while the latch NMOS beyond 1 um^2 gain little.
   comparator_decide at ss_cold (schematic, scratch copies of the cell, dummies at 0.89 of the input
@@ -339,6 +339,7 @@ schematic simulation unless a note says otherwise.
     and flash +39.4 mV, with kick terms of +3.4, +30.4, +25.2 and +30.3 mV, against +6.1, -0.7, +8.9 and
     +3.9 mV with the committed cell in the same bench. The offset was not run again for this resistor.
 
+
   Three sigma of offset falls by about 11 mV while the thresholds move by 11 to 36 mV, so the
   resized cell spends more of the redundancy than it frees, and the committed cell is kept. Its offset
   (10.50 mV) and decision time (1.091 ns) stay above their rows. We have not separated the kick into
@@ -346,6 +347,8 @@ schematic simulation unless a note says otherwise.
   it passes as da and db fall is not cancelled by a dummy on the clock, so we expect a larger input pair
   to need its drains isolated from the latch (a cascode or a preamplifier stage) rather than a larger
   dummy.
+  comparator_freeze at ss_cold, whose blocks did not change, still gives no mismatch with a 4.9 uV
+  window (schematic).
 - **Residues open-loop at the later latch edges (review V2).** MDAC2 and MDAC3 opened their feedback
   switches on pa, together with the DAC switches, so when lat1 fired sub-ADC3 (0.15 to 0.36 ns after phi1
   falls, phase_timing) residue 2 had gone open-loop with the switch charge on its summing node, and the
@@ -358,6 +361,10 @@ schematic simulation unless a note says otherwise.
   kept) gave at most 1.125 V gate-source or gate-drain on the feedback, input and DAC phase devices of
   both MDACs, plates between 0.33 and 1.12 V, and summing nodes above 0.15 V from 100 ns on. The MDAC2
   summing node dips to -0.245 V once, 4.6 ns after pd falls, while the amplifier is still waking.
+  In power-down the feedback switches are now closed, between a plate and an output held at vcm, and
+  adc_sleep at ff_hot still gives 3.48 uA (schematic). mdac2_loop and mdac3_loop at ss_cold give 65.7
+  and 66.4 degrees differential and 77.4 and 77.2 degrees common mode, as the loop benches close the
+  feedback either way.
   comparator_threshold after the change (schematic, committed comparator), with the last CI run's
   figures before it where signoff/pending lists them:
 
