@@ -31,25 +31,27 @@ Xc6n sumn b6n mdac1_half
 
 * INPUT SWITCHES
 * One booster a side drives seven main devices, so all plates see the same gate-source voltage.
-Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=16u
-XMs1p b1p vgp vinp vssa sg13_lv_nmos w=2u l=0.13u    ; half of the Cf device for a half plate
-XMs2p b2p vgp vinp vssa sg13_lv_nmos w=2u l=0.13u
-XMs3p b3p vgp vinp vssa sg13_lv_nmos w=2u l=0.13u
-XMs4p b4p vgp vinp vssa sg13_lv_nmos w=2u l=0.13u
-XMs5p b5p vgp vinp vssa sg13_lv_nmos w=2u l=0.13u
-XMs6p b6p vgp vinp vssa sg13_lv_nmos w=2u l=0.13u
-Xbsn vinn bfn vgn ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=16u
-XMs1n b1n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
-XMs2n b2n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
-XMs3n b3n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
-XMs4n b4n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
-XMs5n b5n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
-XMs6n b6n vgn vinn vssa sg13_lv_nmos w=2u l=0.13u
+Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u ; the hold's boost with the drawn vgp's 64 fF of wiring
+XMs1p b1p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u  ; drawn half plate has 70 fF of wiring beside its 75 fF, so more than half of 4u
+XMs2p b2p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs3p b3p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs4p b4p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs5p b5p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs6p b6p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
+Xbsn vinn bfn vgn ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u
+XMs1n b1n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs2n b2n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs3n b3n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs4n b4n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs5n b5n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
+XMs6n b6n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
 
 * TOP-PLATE SWITCHES
-* These open on pse and set the sampling instant. At vcmi an NMOS has 0.9 V of drive.
-XMtp sump pse vcmi vssa sg13_lv_nmos w=2u l=0.13u     ; 0.7 pF node in about 0.1 ns
-XMtn sumn pse vcmi vssa sg13_lv_nmos w=2u l=0.13u
+* These open on pse and set the sampling instant. At vcmi an NMOS has 0.9 V of drive. All seven
+* plates of a side charge through this one device, so its resistance adds to every plate's own time
+* constant, and the sub-ADC1 hold copies it with a series device to ground.
+XMtp sump pse vcmi vssa sg13_lv_nmos w=16u l=0.13u    ; 80 ohm at tt on 608 fF, 0.05 ns
+XMtn sumn pse vcmi vssa sg13_lv_nmos w=16u l=0.13u
 
 * FEEDBACK AND OUTPUT RESET
 * The feedback switches close when phi1 ends and open when the next phi1 begins, so the loop still

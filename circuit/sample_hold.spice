@@ -3,12 +3,19 @@
 .subckt sample_hold vinp vinn holdp holdn phi phib lat vdda vssa
 
 * SWITCHES
-Xholdp vinp holdp vghp phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.3u ; MDAC1 booster's capacitor ratio, so both boost alike at every corner
+Xholdp vinp holdp vghp phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.3u ; boosts as the drawn MDAC1 booster does at every corner
 Xholdn vinn holdn vghn phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.3u ; width sets the MDAC1 plate time constant
 
 * HOLD CAPACITORS
-Xchp holdp vssa cap_cmim w=26u l=26u          ; 1 pF: a 150 fF hold lost about 11 % to comparator kickback
-Xchn holdn vssa cap_cmim w=26u l=26u
+Xchp holdp returnp cap_cmim w=26u l=26u       ; 1 pF: a 150 fF hold lost about 11 % to comparator kickback
+Xchn holdn returnn cap_cmim w=26u l=26u
+
+* GROUND RETURN
+* MDAC1 charges its plates through the switch on its summing node as well, so each hold returns to
+* ground through an NMOS of the same length to carry that part of the time constant. The comparators
+* read the hold against ground, and the device leaves the return there once the switch is open.
+XMrp returnp vdda vssa vssa sg13_lv_nmos w=10u l=0.13u  ; hold and drawn full plate then track alike at ss_cold
+XMrn returnn vdda vssa vssa sg13_lv_nmos w=10u l=0.13u
 
 * TURN-OFF CHARGE RETURN
 * The switches leave their channel charge on the holds as they open, which takes the holds' common mode
