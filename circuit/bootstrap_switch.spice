@@ -20,7 +20,7 @@ XM4 vg vdda gate_cascode vssa sg13_lv_nmos w=6u l=0.13u  ; hold device off 0.11 
 XM5 gate_cascode phib vssa vssa sg13_lv_nmos w=6u l=0.13u  ; hold device off 0.11 to 0.25 ns after phi falls
 
 * BOOST WHILE ON
-XM6 vg pgate top top sg13_lv_pmos w=2u l=0.13u  ; charges vg within a nanosecond
+XM6 vg pgate top top sg13_lv_pmos w=1u l=0.13u  ; weak start: its current through XM2 dips the bottom plate 27 mV at ff_hot, 36 to 44 mV at 2 um
 XM7 bottom vg vin vssa sg13_lv_nmos w=2u l=0.13u  ; lifts the capacitor onto vin
 XM8 pgate phi bottom vssa sg13_lv_nmos w=0.5u l=0.13u  ; slow start of the boost, the plates catch up with vg
 XM9 pgate phi vdda vdda sg13_lv_pmos w=1u l=0.13u  ; opens XM6 as soon as phi falls
