@@ -78,6 +78,8 @@ Xwcmi vcmi 0 cparasitic c=30f
 .control
 * SWITCHES
 set switches = ( xmdac1.xbsp xmdac1.xbsn xhold.xholdp xhold.xholdn )
+* MDAC1 runs on its flat extraction, where net n of instance x is named x_n
+set prefixes = ( xmdac1.xbsp_ xmdac1.xbsn_ xhold.xholdp. xhold.xholdn. )
 set inputs = ( vinp vinn vinp vinn )
 set outputs = ( xmdac1.bfp xmdac1.bfn holdp holdn )
 set gate_nets = ( xmdac1.vgp xmdac1.vgn xhold.vghp xhold.vghn )
@@ -94,11 +96,12 @@ set gates = ( vg release vg vdda phib pgate vg phi phi phi phi )
 set sources = ( vin vssa vdda gate_cascode vssa top vin bottom vdda vdda release_starve )
 set bulks = ( vssa vssa top vssa vssa top vssa vssa vdda vdda vssa )
 
-save vinp vinn holdp holdn phi1 phi1b phi1e phi1eb lat1 vdda
-save xmdac1.bfp xmdac1.bfn xmdac1.vgp xmdac1.vgn xhold.vghp xhold.vghn
-foreach sw $switches
+save vinp vinn holdp holdn phi1 phi1b phi1e phi1eb lat1 vdda vcmi
+save xmdac1.bfp xmdac1.bfn xmdac1.vgp xmdac1.vgn xhold.vghp xhold.vghn xmdac1.sump xmdac1.sumn
+save xhold.returnp xhold.returnn
+foreach prefix $prefixes
   foreach node $internals
-    save {$sw}.$node
+    save {$prefix}$node
   end
 end
 foreach side p n
@@ -131,6 +134,7 @@ end
 let index = 1
 while index le 4
   set sw = $switches[$&index]
+  set prefix = $prefixes[$&index]
   set clock = $clocks[$&index]
   meas tran clock_rise when v($clock)=half rise=1 td=60n
   meas tran clock_fall when v($clock)=half fall=1 td=clock_rise
@@ -152,7 +156,7 @@ while index le 4
   let n_vdda = v(vdda)
   let n_vssa = vssa_wave
   foreach node $internals
-    let n_$node = v({$sw}.$node)
+    let n_$node = v({$prefix}$node)
   end
 
   let device = 1
@@ -254,8 +258,10 @@ while index le 4
 end
 
 * TRACKING TIME CONSTANT
-* Least-squares fit of the lag (vin - plate) against the plate slope, sample by sample, over both sides and the
-* settled part of each tracking phase, which ends 0.5 ns before phi1e falls.
+* Least-squares fit of the lag against the slope of the voltage across each capacitor, sample by
+* sample, over both sides and the settled part of each tracking phase, which ends 0.5 ns before phi1e
+* falls. An MDAC1 plate is taken against its summing node, whose switch to vcmi carries the charge of
+* all seven plates of a side, and the hold plate against its ground return.
 meas tran phase_rise when v(phi1)=half rise=1 td=60n
 meas tran phase_end when v(phi1e)=half fall=1 td=phase_rise
 let since_rise = time - phase_rise - period*floor((time - phase_rise)/period)
@@ -265,6 +271,7 @@ let before = last - 1
 let weight = window[1,$&last]
 let interval = time[1,$&last] - time[0,$&before] + 1e-18
 set plates = ( xmdac1.bfp xmdac1.bfn xmdac1.b1p xmdac1.b1n holdp holdn )
+set returns = ( xmdac1.sump xmdac1.sumn xmdac1.sump xmdac1.sumn xhold.returnp xhold.returnn )
 set kinds = ( mdac half hold )
 let kindnumber = 1
 while kindnumber le 3
@@ -274,8 +281,15 @@ while kindnumber le 3
   foreach side 1 2
     let position = 2*kindnumber - 2 + $side
     set plate = $plates[$&position]
-    let step = v($plate)[1,$&last] - v($plate)[0,$&before]
-    let lag = v($inputs[$side])[1,$&last] - v($plate)[1,$&last]
+    set reference = $returns[$&position]
+    let across = v($plate) - v($reference)
+    if kindnumber lt 3
+      let driven = v($inputs[$side]) - v(vcmi)
+    else
+      let driven = v($inputs[$side])
+    end
+    let step = across[1,$&last] - across[0,$&before]
+    let lag = driven[1,$&last] - across[1,$&last]
     let numerator = numerator + mean(weight*lag*step)
     let denominator = denominator + mean(weight*step*step/interval)
   end
