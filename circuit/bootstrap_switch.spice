@@ -1,4 +1,4 @@
-.subckt bootstrap_switch vin vout vg phi phib vdda vssa wmain=4u cboot_w=16u
+.subckt bootstrap_switch vin vout vg phi phib vdda vssa wmain=4u cboot_w=16u wpull=6u
 
 * MAIN DEVICE
 XM1 vout vg vin vssa sg13_lv_nmos w={wmain} l=0.13u  ; R_on times plate C, set per instance
@@ -16,8 +16,8 @@ XM3 top vg vdda top sg13_lv_pmos w=1u l=0.13u  ; charges the capacitor in one ph
 * GATE PULL-DOWN
 * Cascoded because vg reaches vin + vdda, which would put more than the
 * supply across a single device.
-XM4 vg vdda gate_cascode vssa sg13_lv_nmos w=6u l=0.13u  ; hold device off 0.11 to 0.25 ns after phi falls
-XM5 gate_cascode phib vssa vssa sg13_lv_nmos w=6u l=0.13u  ; hold device off 0.11 to 0.25 ns after phi falls
+XM4 vg vdda gate_cascode vssa sg13_lv_nmos w={wpull} l=0.13u  ; per instance: fast where the switch sets the instant
+XM5 gate_cascode phib vssa vssa sg13_lv_nmos w={wpull} l=0.13u
 
 * BOOST WHILE ON
 XM6 vg pgate top top sg13_lv_pmos w=1u l=0.13u  ; weak start: its current through XM2 dips the bottom plate 27 mV at ff_hot, 36 to 44 mV at 2 um

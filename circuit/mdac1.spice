@@ -31,14 +31,14 @@ Xc6n sumn b6n mdac1_half
 
 * INPUT SWITCHES
 * One booster a side drives seven main devices, so all plates see the same gate-source voltage.
-Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u ; the hold's boost with the drawn vgp's 64 fF of wiring
+Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u wpull=2u ; the hold's boost with the drawn vgp's 64 fF of wiring
 XMs1p b1p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u  ; drawn half plate has 70 fF of wiring beside its 75 fF, so more than half of 4u
 XMs2p b2p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs3p b3p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs4p b4p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs5p b5p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs6p b6p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
-Xbsn vinn bfn vgn ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u
+Xbsn vinn bfn vgn ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u wpull=2u
 XMs1n b1n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs2n b2n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs3n b3n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
