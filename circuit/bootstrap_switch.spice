@@ -16,7 +16,7 @@ XM3 top vg vdda top sg13_lv_pmos w=1u l=0.13u  ; charges the capacitor in one ph
 * GATE PULL-DOWN
 * Cascoded because vg reaches vin + vdda, which would put more than the
 * supply across a single device.
-XM4 vg vdda gate_cascode vssa sg13_lv_nmos w={wpull} l=0.13u  ; per instance: fast where the switch sets the instant
+XM4 vg vdda gate_cascode vssa sg13_lv_nmos w={wpull} l=0.13u  ; per instance, 6u where the switch sets the sampling instant
 XM5 gate_cascode phib vssa vssa sg13_lv_nmos w={wpull} l=0.13u
 
 * BOOST WHILE ON

@@ -31,6 +31,9 @@ Xc6n sumn b6n mdac1_half
 
 * INPUT SWITCHES
 * One booster a side drives seven main devices, so all plates see the same gate-source voltage.
+* The summing-node switches set the sampling instant here, so the boosters can pull their gates down
+* slowly. Through 2 um, vg no longer reaches ground while the boost capacitor still stands at vin plus
+* the boost, which put 1.43 to 1.47 V across XM3 of the drawn booster at turn-off.
 Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u wpull=2u ; the hold's boost with the drawn vgp's 64 fF of wiring
 XMs1p b1p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u  ; drawn half plate has 70 fF of wiring beside its 75 fF, so more than half of 4u
 XMs2p b2p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u

@@ -831,7 +831,7 @@ The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout d
   and carried 122 fF of wiring, which takes its share of the boost capacitor's charge. With the half-plate
   devices beside the booster, vgp carries 64 fF and vinp 76 fF instead of 132 fF, and the residue for
   +0.49 V is 0.462 V at ss_cold (mdac1_step, extracted).
-- **Extracted MDAC1 in the models configuration (open).** With mdac1 given its layout in
+- **Extracted MDAC1 in the models configuration.** With mdac1 given its layout in
   `signoff/pearl_adc.toml`, mdac1_loop meets both margins at every corner (see Amplifiers and sizing
   tool) and mdac1_settle gives 0.091 mV at ss_cold (extracted). bootstrap_stress runs on the flat
   extraction once it reads the boosters' inner nets as `xmdac1.xbsp_top` and so on, because a net n of
@@ -841,8 +841,8 @@ The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout d
   0.065 ns (0.064 and 0.070 ns on the schematic). The wiring on vgp takes its share of the boost, and
   each plate carries 67 to 73 fF of wiring beside its 75 or 150 fF. bootstrap_vgd moves to 1.342 V at
   tt and 1.430 V at ff_hot (1.294 and 1.675 V on the schematic, sign-off run of the last CI). The
-  layout key therefore stays out of `signoff/pearl_adc.toml`, and the bench keeps the schematic's
-  names, until the boost capacitor or the hold is matched to the drawn plates.
+  layout key was kept out of `signoff/pearl_adc.toml` for that reason. It is now in, with the boost
+  capacitor, the half-plate devices and the hold matched to the drawn plates (Stage 1 sampling).
 
 ## Residue against the ideal transfer
 
