@@ -486,6 +486,139 @@ schematic simulation unless a note says otherwise.
 - **Start-up from leakage.** With the start-up device removed the core still starts from leakage (93 ns at
   tt, 218 ns at ss_cold), so a planted start-up fault must also block the leakage path.
 
+## Stage 1 sampling
+
+MDAC1 takes its sample when the summing-node switches (XMtp, XMtn) open on pse, and sub-ADC1 takes
+its own when the hold's bootstrapped switches open after phi1eb rises. Both must see the input at the
+same instant, or sub-ADC1 decides on a different input from the one MDAC1 amplifies, and the
+difference comes out of the redundancy.
+
+The charge of all seven plates of a side flows through the one summing-node switch, so its
+resistance adds R_top times the side's 608 fF to every plate's own time constant. With 2 um at vcmi
+this was 644, 1115 and 508 ohm at tt, ss_cold and ff_hot, or 0.39, 0.68 and 0.31 ns, which the hold
+(a bootstrapped switch onto 1 pF) did not have. The hold also opens later, because its gate can only
+start to fall once phi1eb rises. Together they gave sub1_aperture of 16.1, 28.7 and 12.5 mV against
++-10 mV (comparator_threshold, schematic). bootstrap_stress fitted each time constant on the plate
+against vin, so it missed the summing-node term.
+
+The design now works as follows:
+
+- XMtp and XMtn are 16 um, which takes the summing-node term to about an eighth.
+- Each hold capacitor returns to ground through a 10 um NMOS held on by vdda (XMrp, XMrn in
+  sample_hold), which stands for the summing-node switch in the hold's charge path. Once the hold
+  switch is open no current flows, and the return sits at ground when lat1 fires.
+- The MDAC1 boosters have a 22 um capacitor instead of 16 um, because the drawn vgp carries 64 fF
+  of wiring that takes a share of the boost. With 16 um the drawn plates tracked with 0.238 ns at
+  ss_cold against the hold's 0.139 ns.
+- The half-plate devices are 2.8 um instead of 2 um, because each drawn half plate carries about 70
+  fF of wiring beside its 75 fF. With 2 um the drawn half plates tracked with 0.179 ns at ss_cold
+  against 0.140 ns for the full plates.
+- The MDAC1 boosters pull their gates down through 2 um instead of 6 um (wpull). Their turn-off no
+  longer sets an instant, and a fast fall left vg at ground while the top plate still stood at vin
+  plus the boost (below).
+- bootstrap_stress fits each time constant across its capacitor: an MDAC1 plate less its summing
+  node against vin less vcmi, and the hold plate less its ground return against vin. It reads the
+  MDAC1 boosters' inner nets under the names of the flat extraction (xmdac1.xbsp_top and so on),
+  so `--schematic` does not run it as it stands.
+- mdac1 has its layout key in `signoff/pearl_adc.toml`, so every bench that holds it runs on the
+  extraction.
+
+The turn-on dip (V4) comes from XM6's current through XM2 as the boost capacitor shares its charge
+with vg. XM6 is now 1 um, which halves that current.
+
+### Attempts
+
+The reduced deck below holds phase_gen, bias, the ladder, MDAC1, the hold with sub-ADC1, MDAC2 and
+sub-ADC2, and ramps the input at 28 mV/ns through zero at the fourth sampling edge, as
+comparator_threshold does at its ninth. Its aperture is the hold at lat1 less a quarter of the
+residue. It gave 15.1 mV at tt on the design as it was (16.1 mV in comparator_threshold). The tracking
+deck uses the bench's own fit over two tracking phases. Neither deck is kept.
+
+| Change | Figure | Bench, corner, view |
+|---|---|---|
+| XMtp 16 um | sub1 aperture 4.5 mV (tt), 8.6 mV (ss_cold) | reduced deck, schematic |
+| and a 12 um return NMOS in the hold | 7.0 mV (ss_cold) | reduced deck, schematic |
+| and 10 um return, 22 um MDAC1 boost capacitor | 6.3 mV (ss_cold) | reduced deck, schematic |
+| the same, half-plate devices still 2 um, 2 um XM6 | sub1_aperture 8.11 mV (ss_cold) | comparator_threshold, extracted |
+| the same | full, half and hold plates 0.140, 0.179, 0.141 ns (ss_cold) | tracking deck, extracted |
+| half-plate devices 2.8 um | 0.143, 0.140, 0.141 ns (ss_cold) | tracking deck, extracted |
+| the same | 0.101, 0.088, 0.139 ns (ss_cold) | tracking deck, schematic |
+| MDAC1 boost capacitor back to 16 um | 0.238, 0.238, 0.139 ns (ss_cold), 0.087, 0.085, 0.094 ns (ff_hot) | tracking deck, extracted |
+
+On the turn-on dip, each at ff_hot on the stress deck (the tracking deck with a +1 dBFS tone), with
+the worst XM8 gate-source voltage of the MDAC1 and hold boosters and their bottom-plate dips:
+
+| XM6 | XM8 gate-source | Dip | View |
+|---|---|---|---|
+| 2 um | 1.358 and 1.336 V | 36 and 44 mV | extracted MDAC1 |
+| 1 um (kept) | 1.341 and 1.337 V | 27 and 25 mV | schematic |
+| 0.6 um | 1.337 and 1.334 V | 17 and 16 mV | schematic |
+
+The 0.6 um device was not kept. At ss_cold vg then rose so slowly that XM2 let go of the bottom
+plate before XM7 took it, and the hold's XM8 reached 1.158 V. In every run phi1 and phi1e peaked at
+1.326 to 1.328 V at ff_hot, so any device gated by them with a source at vssa sees more than 1.32 V
+whatever the booster does. That overshoot comes from phase_gen.
+
+XM3 of the drawn MDAC1 booster saw 1.426, 1.342 and 1.466 V gate-drain at turn-off at tt, ss_cold
+and ff_hot (bootstrap_stress, extracted, before the pull-down change), against 1.430 V at ff_hot on
+the drawn 16 um booster earlier. A waveform at tt showed vg at ground 0.15 ns after phi1 fell, while
+the weak release still held the bottom plate at 0.5 V and the top plate at 1.45 V. These were tried
+on the tracking deck (ff_hot, extracted), reading the largest top-to-vg voltage of the MDAC1 booster:
+
+| Change | Top to vg | Kept |
+|---|---|---|
+| 8 um XM2, 6 um pull-down | 1.475 V | no |
+| XM2 scaled with the capacitor to 11 um | 1.486 V | no |
+| 2 um pull-down (XM4, XM5) in the MDAC1 boosters | 1.329 V, XM7 gate-drain 1.105 V | yes |
+
+### Figures
+
+Final design, `signoff sim`, no mismatch samples, extracted MDAC1:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| vgs_max_v | 1.224 V | 1.246 V | 1.345 V | at most 1.32 V |
+| vgd_max_v | 1.236 V | 1.248 V | 1.344 V | at most 1.32 V |
+| hold_off_margin_ns | +0.410 ns | +0.696 ns | +0.274 ns | at least 0 |
+| tau_mdac_ns, tau_half_ns | 0.094, 0.092 ns | 0.152, 0.150 ns | 0.075, 0.074 ns | at most 0.5 ns |
+| tau_hold_ns | 0.105 ns | 0.141 ns | 0.094 ns | at most 0.5 ns |
+| tau_mismatch_pct | 14.2 % | 7.4 % | 28.2 % | at most 10 % |
+
+These are bootstrap_stress runs. At ff_hot both stress figures are now set by phi1e, which goes 33 mV
+below vssa and 11 mV above vdda (phase_floor_v, phase_peak_v), on XM9 and XM10 of the hold boosters in
+the off state. No booster device sets them.
+
+comparator_threshold at ss_cold on the extracted MDAC1, with the sampling network as above but the
+MDAC1 boosters still on the 6 um pull-down, which opens only after the summing-node switches:
+
+| Figure | ss_cold | Before (schematic) | Limit |
+|---|---|---|---|
+| sub1_aperture_mv | 7.43 mV | 28.71 mV | +-10 mV |
+| sub1_kick_mv | 6.45 mV | -23.66 mV | +-10 mV |
+| sub1_cm_mv | 5.18 mV | 19.35 mV | +-6 mV |
+| sub1_error_mv | 16.31 mV | 4.33 mV | +-16 mV |
+| sub1_band_low_mv | 19.13 mV | 14.94 mV | +-16 mV |
+| sub1_band_high_mv | -6.47 mV | -10.00 mV | +-16 mV |
+
+sub1_error_mv now misses by 0.3 mV because the aperture and the kick add. Before, the -23.7 mV kick
+cancelled most of the 28.7 mV aperture.
+
+In the same run the sub-ADC2 rows moved: sub2_mode -34.5 mV and sub2_cm 45.8 mV against -1.7 and 2.4
+mV on the schematic. These read MDAC1's output common mode at the sub-ADC2 latch, and we have not
+separated the drawn MDAC1 from the changes here. mdac1_loop at ss_cold on the extracted MDAC1, before
+the half-plate and pull-down changes, gave 62.1 degrees differential and 72.9 degrees common mode.
+
+tracking_match misses at tt and ff_hot. The hold is 7 % faster than the plates at ss_cold and 12
+and 26 % slower at tt and ff_hot, so its time constant moves less over the corners. The summing-node
+switch has 0.75 vdd of gate drive above a source at vcmi, and its resistance moves more over the
+corners than that of the return NMOS, whose gate sees the full supply above ground. The hold cell has
+no vcmi pin, and a divider for the return device's gate would draw current in power-down. The row
+stays open with these figures. A wider summing-node switch, with the return device scaled to it,
+would shrink the term whose tracking differs, and has not been tried.
+
+Not run on the final design: comparator_threshold at tt and ff_hot, mdac1_loop at tt and ff_hot,
+the schematic view of every bench, and adc_sine.
+
 ## Whole converter
 
 - **Transient cost.** The first whole-converter run (1,221 MOS, before the bootstrap switch grew to 17) took 65 s a conversion at tt, four times the
