@@ -10,6 +10,8 @@ scheme, and C2 to C7 are the findings of a reviewer who had no part in it. That 
 change, the notes and the benches, and ran single-cell decks of one comparator on 167 fF inputs (six
 cells on 1 pF) at five corner and supply cases. With the dummies the differential kick at the +312.5 mV
 threshold fell from about 12 mV to 1.6 mV at most, and no gate, junction or leakage concern was found.
+A third review of the landed converter, which read every netlist and bench, the pending list and
+the tests, and ran the model at a second tone, added V1 to V8.
 
 Each row names the test or run that covers it. A row whose cover is not built yet says so, and its
 part stands in ``signoff/pending``.
@@ -247,3 +249,79 @@ part stands in ``signoff/pending``.
      - hides margin
      - Open. comparator_decide clocked by the phase generator with the real latch loads.
      - Only inside ``comparator_threshold`` and ``adc_sine``.
+   * - V1
+     - MDAC1 charges all seven plates of a side through one 2/0.13 um summing-node switch (about 0.4 to 0.7 ns
+       on 608 fF), which the sub-ADC1 hold does not have, so the two sample at different instants:
+       sub1_aperture 16.1, 28.7 and 12.5 mV at tt, ss_cold and ff_hot. bootstrap_stress fitted plate
+       against vin and left that term out.
+     - blocks the redundancy at 3 sigma
+     - The summing-node switches are 16 um (about an eighth of the old term), each hold capacitor returns
+       to ground through a 10 um NMOS held on, which stands for that switch in the hold's charge path, and
+       the MDAC1 boosters (22 um capacitor) and half-plate devices (2.8 um) are sized for the drawn
+       wiring. bootstrap_stress fits each time constant across its capacitor. sub1_aperture 7.4 mV at
+       ss_cold on the extracted MDAC1 (design notes, stage 1 sampling). tracking_match still misses at
+       tt and ff_hot, and stands in ``signoff/pending``.
+     - ``comparator_threshold`` (``sub1_aperture_mv``) and ``bootstrap_stress`` (``tau_mismatch_pct``, each
+       time constant fitted across its capacitor) at every corner, on the extracted MDAC1.
+   * - V2
+     - MDAC2 and MDAC3 opened their feedback switches with the DAC switches as the amplifying phase fell,
+       before the next latch edge, so sub-ADC3 and the flash read an open-loop residue.
+     - degrades margin
+     - MDAC2 and MDAC3 run their feedback switches on psb, as MDAC1 does, so the loop holds each residue
+       until the next sampling phase begins. residue_lead_ns 1.24, 1.87 and 0.91 ns (phase_timing,
+       schematic). A code-dependent step as the MDAC2 DAC switches open remains on residue 2, and the
+       sub-ADC3 and flash rows that still miss stand in ``signoff/pending``.
+     - ``phase_timing`` (``residue_lead_ns``, at least 0.2 ns, a row of the project's own) at every corner,
+       and the sub-ADC3 and flash rows of ``comparator_threshold``.
+   * - V3
+     - The comparator's offset was sized for one input pair. Four 0.81 um^2 inputs and 1.5/0.25 um latch
+       NMOS gave 10.5 mV sigma against 8 mV.
+     - degrades margin
+     - Open after three recorded attempts (design notes, comparator). A 5/0.4 um input pair with equal
+       dummies and 4/0.25 um latch NMOS gave 6.82 mV and 0.939 ns at ss_cold, but moved the outer
+       thresholds in the converter by 11 to 36 mV through the larger gate-drain overlap. The committed cell
+       stays, and comparator_offset_sigma and comparator_decide stand in ``signoff/pending``.
+     - ``comparator_offset`` (30 fixed-seed samples), ``comparator_decide`` and the kick rows of
+       ``comparator_threshold``.
+   * - V4
+     - XM8 of each booster saw phi's overshoot and the bottom plate dipping about 45 mV below vssa at
+       turn-on: 1.352 V at ff_hot on the schematic and 1.43 V extracted.
+     - reliability
+     - XM6 is 1 um, which halves the bottom-plate dip, and the MDAC1 boosters pull their gates down through
+       2 um so that vg no longer falls far ahead of the boost capacitor at turn-off. At ff_hot the figures
+       are then set by phi1e itself, 33 mV below vssa and 11 mV above vdda, on the hold boosters' XM9 and
+       XM10 in the off state (1.345 V, bootstrap_stress, extracted). The rows stand in
+       ``signoff/pending`` until the phase drivers stop within the rails.
+     - ``bootstrap_stress`` at every corner on the extracted MDAC1.
+   * - V5
+     - MDAC1's layout key stayed out of the models configuration, so the locked MDAC1 rows were never
+       judged extracted in CI.
+     - hides the drawn block
+     - ``signoff/pearl_adc.toml`` gives mdac1 its layout, so every bench that holds MDAC1 runs on its
+       extracted netlist, and an own row that the drawn block misses stands in ``signoff/pending``.
+     - Every bench that holds mdac1, in the sign-off run.
+   * - V6
+     - comparator_freeze printed its window as 80 mV / 2^14 on every run, and the threshold script returned
+       the bracket when every evaluation decided one way, so a trip 20 mV low read -8 mV.
+     - checks that cannot fail
+     - A search that does not bracket its answer leaves its figure out (its row reads as not measured), and
+       the freeze window is printed only when the bisection saw both decisions.
+     - ``tests/test_threshold.py`` with trips 40 mV above and 20 mV below the bracket, and the planted
+       stuck-comparator fault, caught by ``comparator_freeze_window``.
+   * - V7
+     - With no parameters the model lies 1.80 dB from the transistors on adc_sine's 64 conversions, so the
+       2 dB agreement does not discriminate. The model has no tracking bandwidth, no hold-to-MDAC1 instant
+       and no residue movement at the later latches, and its block decks run on ideal phase sources with
+       schematic kT/C.
+     - the agreement proves little
+     - Open. The model gains the timing terms, its block decks run on the phase generator and the extracted
+       MDAC1, and agreement is shown at a second tone and code by code.
+     - Not built yet: its parts stand in ``signoff/pending``.
+   * - V8
+     - ``make test`` fails without PDK_ROOT and installs no Python package, .ci/run only checked for tools it
+       could install, and one sign-off run cost about 244 core-minutes and 47.5 minutes.
+     - set-up and CI cost
+     - Open in part. .ci/run installs missing Debian packages and runs the two configurations side by side.
+       The Makefile's defaults and the cost targets are still open.
+     - The README's two commands in a clean clone, and CI's wall time in the README. The cost stands in
+       ``signoff/pending``.
