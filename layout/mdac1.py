@@ -405,10 +405,18 @@ def place_row(top, row, pairs, named, pcells, slots, base, flipped, keepout=()):
 # CAPACITOR ARRAY
 # Per side a 3 x 3 block with Cf in the centre and each pair of halves (one DAC slice) on opposite
 # sides of it, so every slice shares Cf's centroid. The n block mirrors the p block about the centre
-# line, and a ring of dummies tied to vssa surrounds both.
+# line, and a ring of dummies tied to vssa surrounds both. The two inner dummies of a block are tied
+# to vssa as well, so no plate's drop runs under a plate of the summing node.
 
 BLOCK = {(1, 1): "c", (1, 2): "1", (1, 0): "2", (2, 1): "3", (0, 1): "4", (2, 2): "5", (0, 0): "6"}
 INNER_DUMMIES = [(0, 2), (2, 0)]
+
+# A TopMetal1 link adds about 0.23 fF of top-to-bottom-plate fringe where it crosses a plate's edge.
+# Cf has four links, so every half gets exactly two and the coupling stays in the ratio of the plates.
+LINKS = [((1, 1), (1, 2)), ((1, 1), (1, 0)), ((1, 1), (2, 1)), ((1, 1), (0, 1)),
+         ((1, 2), (2, 2)), ((2, 1), (2, 2)), ((1, 0), (0, 0)), ((0, 1), (0, 0))]
+SUMMING_DROP = 2.0      # from the centre line; TopMetal1 of the two sides then keeps its spacing
+SHIELD_OFFSET = 0.9     # vssa Metal5 outside each summing drop; one more runs on the centre line
 
 
 def array_cells(mirror):
@@ -433,16 +441,35 @@ def free_x(nominal, avoid, low, high):
     raise SystemExit(f"no free drop near x = {nominal:.2f}")
 
 
+def tie_dummy(top, centre, other, half_side):
+    """Metal5 bar from a dummy to its neighbour, and the dummy's top plate down onto it in the gap."""
+    (cx, cy), (nx, ny) = centre, other
+    if ny == cy:
+        box(top, M5, cx, cy - 1.0, nx, cy + 1.0)
+        step = 1 if nx > cx else -1
+        via_x = cx + step * (half_side / 2 + 0.6 + 1.4)
+        square(top, TV1, via_x, cy, TOPCUT)
+        box(top, TM1, cx, cy - 0.82, via_x + step * 0.65, cy + 0.82)
+    else:
+        box(top, M5, cx - 1.0, cy, cx + 1.0, ny)
+        step = 1 if ny > cy else -1
+        via_y = cy + step * (half_side / 2 + 0.6 + 1.4)
+        square(top, TV1, cx, via_y, TOPCUT)
+        box(top, TM1, cx - 0.82, cy, cx + 0.82, via_y + step * 0.65)
+
+
 def draw_array(top, pcells, named, origin, avoid):
-    """Draws the array and returns the Metal5 drops [(net, x, y)] that the channel connects. Each drop
-    keeps a column's pitch from every x in avoid, to which it adds its own."""
+    """Draws the array and returns the drops [(net, x, y)] that the channel connects and the shields
+    [(nets, x, top)] that run beside the summing drops down to the tracks of nets. Each drop keeps
+    a column's pitch from every x in avoid, to which it adds its own and its shields'."""
     x0, y0 = origin
     centre = lambda column, row: (x0 + (column + 0.5) * CELL, y0 + (row + 0.5) * CELL)
     unit = pcells[pcell_name(named["xcfp.xc"])]
     half = pcells[pcell_name(named["xc1p.xc"])]
     half_side = rects(half, MIM)[0][2]
-    drops = []
+    drops, shields = [], []
     bottom_of_lines = y0 - 1.0
+    top_bar = centre(0, 4)[1]
 
     for side, mirror, summing in (("p", False, "sump"), ("n", True, "sumn")):
         cells = array_cells(mirror)
@@ -461,58 +488,53 @@ def draw_array(top, pcells, named, origin, avoid):
             box(top, M4, x - WIRE / 2, via_y + 0.145, x + WIRE / 2, bottom_of_lines - 0.145)
             drops.append((net, x, bottom_of_lines))
 
-        # top plates: TopMetal1 strips from the centre cell to its neighbours
-        links = [((1, 1), (1, 2)), ((1, 1), (1, 0)), ((1, 1), (2, 1)), ((1, 1), (0, 1)),
-                 ((1, 2), (2, 2)), ((1, 0), (0, 0)), ((1, 2), (0, 2)), ((1, 0), (2, 0))]
-        for first, second in links:
+        # top plates
+        for first, second in LINKS:
             (ax, ay), (bx, by) = centre(*to_array(first, mirror)), centre(*to_array(second, mirror))
             if ay == by:
                 box(top, TM1, ax, ay - 0.82, bx, ay + 0.82)
             else:
                 box(top, TM1, ax - 0.82, ay, ax + 0.82, by)
 
-        # inner dummies: bottom plate onto the summing node through TopVia1 in the gap towards
-        # the block's centre column; the lower one also drops the summing node to the channel
+        # inner dummies onto the ring next to them
         for place in INNER_DUMMIES:
             column, row = to_array(place, mirror)
-            cx, cy = centre(column, row)
-            towards = -sign if place[0] == 2 else sign
-            edge = cx + towards * (half_side / 2 + 0.6)
-            via_x = edge + towards * 1.5
-            box(top, M5, edge - towards * 0.1, cy - 0.5, edge + towards * 3.6, cy + 0.5)
-            square(top, TV1, via_x, cy, TOPCUT)
-            if place[1] == 0:
-                low, high = sorted((edge + towards * 2.0, edge + towards * 3.3))
-                drop_x = free_x(edge + towards * 2.65, avoid, low, high)
-                square(top, V4, drop_x, cy, CUT)
-                box(top, M4, drop_x - WIRE / 2, cy + 0.145, drop_x + WIRE / 2, bottom_of_lines - 0.145)
-                drops.append((summing, drop_x, bottom_of_lines))
+            step = 1 if place[1] == 2 else -1
+            tie_dummy(top, centre(column, row), centre(column, row + step), half_side)
 
-    # dummy ring: plates joined on Metal5, each top plate tied down on the bar to its next neighbour
+        # summing node: off the link between slices 3 and 5 where it crosses the gap between
+        # their rows, then down the centre line on Metal5 between vssa shields
+        link_x = centre(*to_array((2, 1), mirror))[0]
+        gap_y = (centre(*to_array((2, 1), mirror))[1] + centre(*to_array((2, 2), mirror))[1]) / 2
+        drop_x = -sign * SUMMING_DROP
+        box(top, TM1, link_x, gap_y - 0.82, drop_x + sign * 0.82, gap_y + 0.82)
+        square(top, TV1, drop_x, gap_y, TOPCUT)
+        square(top, M5, drop_x, gap_y, 0.8)
+        box(top, M5, drop_x - 0.18, bottom_of_lines, drop_x + 0.18, gap_y)
+        drops.append((summing, drop_x, None))
+        avoid.append(drop_x)
+        shields.append(([summing], drop_x - sign * SHIELD_OFFSET, top_bar))
+        avoid.append(drop_x - sign * SHIELD_OFFSET)
+    shields.append((["sump", "sumn"], 0.0, top_bar))
+    avoid.append(0.0)
+
+    # dummy ring: plates joined on Metal5 except across the summing drops at the bottom, each top
+    # plate tied down on a bar to a neighbour
     ring = ([(column, 0) for column in range(8)] + [(7, row) for row in range(1, 5)]
             + [(column, 4) for column in range(6, -1, -1)] + [(0, row) for row in range(3, 0, -1)])
     for index, (column, row) in enumerate(ring):
         cx, cy = centre(column, row)
         top.add(gdstk.Reference(half, (snap(cx - half_side / 2), snap(cy - half_side / 2))))
-        nx, ny = centre(*ring[(index + 1) % len(ring)])
-        if ny == cy:
-            box(top, M5, cx, cy - 1.0, nx, cy + 1.0)
-            step = (1 if nx > cx else -1)
-            via_x = cx + step * (half_side / 2 + 0.6 + 1.4)
-            square(top, TV1, via_x, cy, TOPCUT)
-            box(top, TM1, cx, cy - 0.82, via_x + step * 0.65, cy + 0.82)
-        else:
-            box(top, M5, cx - 1.0, cy, cx + 1.0, ny)
-            step = (1 if ny > cy else -1)
-            via_y = cy + step * (half_side / 2 + 0.6 + 1.4)
-            square(top, TV1, cx, via_y, TOPCUT)
-            box(top, TM1, cx - 0.82, cy, cx + 0.82, via_y + step * 0.65)
+        neighbour = ring[(index + 1) % len(ring)]
+        if (column, row) == (3, 0):
+            neighbour = (2, 0)
+        tie_dummy(top, (cx, cy), centre(*neighbour), half_side)
     for column in (0, 7):
         cx, cy = centre(column, 0)
         x = free_x(cx, avoid, cx - 3.0, cx + 3.0)
         box(top, M5, x - 0.3, cy, x + 0.3, bottom_of_lines)
         drops.append(("vssa", x, None))
-    return drops, bottom_of_lines
+    return drops, shields, bottom_of_lines
 
 
 def to_array(place, mirror):
@@ -589,10 +611,10 @@ def build(out_path):
     if any(named[name].model == "cap_cmim" for name in upper_names):
         raise SystemExit("the upper row must hold no capacitor")
     origin = (snap(-4 * CELL), snap(channel_top + 1.0 + upper_height + 3.0))
-    drops, lines_end = draw_array(top, pcells, named, origin, [])
+    taken = []
+    drops, drop_shields, lines_end = draw_array(top, pcells, named, origin, taken)
 
-    more, upper_top = place_row(top, upper, pairs, named, pcells, slots, channel_top + 1.0, True,
-                                [x for _, x, _ in drops])
+    more, upper_top = place_row(top, upper, pairs, named, pcells, slots, channel_top + 1.0, True, taken)
     terminals = [(*terminal, False) for terminal in terminals] + [(*terminal, True) for terminal in more]
 
     track_y = {net: snap(channel + 0.5 + index * COLUMN)
@@ -627,7 +649,11 @@ def build(out_path):
         reach[net].append(px)
 
     # SHIELDS
-    # Strapped to vssa on Metal5 left of every column.
+    # The summing drops' own shields reach down to the summing tracks and up to the dummy ring.
+    for shielded, x, top_y in drop_shields:
+        box(top, M5, x - 0.18, max(track_y[net] for net in shielded) + 0.5, x + 0.18, top_y)
+
+    # The channel's are strapped to vssa on Metal5 left of every column.
     strap = min(min(xs) for xs in reach.values() if xs) - 2.0
     ends = [track_y["vssa"]]
     for group in GUARDED:
