@@ -28,6 +28,12 @@ Rclk clk_src clk 50
 Vpd pd_src 0 0
 Rpd pd_src pd 50
 
+* STEP CONTROL
+* Breakpoints every 0.3 ns over the phase generator's edges, as in adc_sine. With a 2 ns step limit
+* and none, the extracted run at tt stopped with "Timestep too small" on refp_l at 1.282 us.
+Vbrk brk 0 pwl(0 0 1.6n 0 1.9n 1 2.2n 0 2.5n 1 2.8n 0 3.1n 1 3.4n 0 3.7n 1 4.0n 0 4.3n 1 4.6n 0 25n 0) r=0 td=5n
+Rbrk brk 0 1k
+
 * CONVERTER
 Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 + s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
@@ -35,7 +41,7 @@ Xadc vinp vinn vrefp vrefn vcm clk pd clk_dig
 + vdda 0 vddd 0 pearl_adc
 
 .options method=trap reltol=1e-3 rshunt=1e12
-.tran 0.1n 2.305u 0 2n
+.tran 0.1n 2.305u 0 0.5n
 
 .control
 save v(xadc.lat1) v(xadc.lat2) v(xadc.phi1) v(xadc.phi2) v(xadc.phi1e) v(xadc.phi2e) v(xadc.holdp) v(xadc.holdn) v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(s1_1) v(s1_2) v(s1_3) v(s1_4) v(s1_5) v(s1_6) v(s2_1) v(s2_2) v(s2_3) v(s2_4) v(s2_5) v(s2_6) v(s3_1) v(s3_2) v(s3_3) v(s3_4) v(s3_5) v(s3_6) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
