@@ -19,7 +19,7 @@ SIGNAL_BIN = 29
 RECORD = 64
 OFF_TABLE = "build/tables/off_ff_hot.csv"
 TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight cycles
-LATENCY = 3                 # sampling to code, whole periods rounded up
+LATCH_TO_CODE = 2.5 * PERIOD   # stage-1 latch to the clk_dig edge of its code: 2.08 periods at tt
 DAC_STEP = 0.5              # residue step of one DAC level, differential volts
 DECISION_READ = 2e-9        # stage 1 decisions are read this long into the amplification phase
 SUPPLY_SHARES = {"panalog": "power_analog_mw", "pdigital": "power_digital_mw",
@@ -47,7 +47,7 @@ def adc_sine(folder, vdd):
         share = measure.average_over_cycles(power["time"], power[column], start, PERIOD, RECORD)
         figures[figure] = share * 1e3
     stages = trace.read_trace(os.path.join(folder, "trace.txt"))
-    figures.update(trace.pipeline_figures(stages, vdd, skip=start - LATENCY * PERIOD))
+    figures.update(trace.pipeline_figures(stages, vdd, skip=edges[-RECORD] - LATCH_TO_CODE))
     return figures
 
 

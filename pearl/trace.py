@@ -54,15 +54,24 @@ def decisions_at(time, waveforms, instants, vdd):
     return levels > 0.5
 
 
-def stage_record(time, latch, freeze, handover, volts, decisions, residue, vdd):
+def stage_record(time, latch, freeze, handover, volts, decisions, residue, vdd, sampling=None):
     """Input, thermometer decisions and residue of one stage, one row per conversion.
 
     latch: rising edges where the comparators fire and the input is read.
     freeze: rising edges after which the frozen decisions are read.
     handover: falling edges where the next stage samples the residue (None for the flash).
+    sampling: falling edges where this stage's MDAC takes its input. The MDAC2 and MDAC3 feedback
+    opens before the next latch, so the residue that feeds them has moved by then; their transfer is
+    taken from the input at the sampling edge nearest each latch (record "sampled"), which may come
+    just before or just after it.
     """
     frozen = first_after(freeze, latch)
     keep = ~np.isnan(frozen) & (frozen + DECISION_DELAY <= time[-1])
+    if sampling is not None:
+        if sampling.size < 2:
+            raise measure.MeasureError("too few sampling edges in the record")
+        after = np.clip(np.searchsorted(sampling, latch), 1, sampling.size - 1)
+        nearest = np.where(latch - sampling[after - 1] <= sampling[after] - latch, after - 1, after)
     if handover is not None:
         taken = first_after(handover, frozen)
         keep &= ~np.isnan(taken)
@@ -74,6 +83,8 @@ def stage_record(time, latch, freeze, handover, volts, decisions, residue, vdd):
         "input": measure.sample_at(time, volts, latch),
         "decisions": decisions_at(time, decisions, frozen + DECISION_DELAY, vdd),
     }
+    if sampling is not None:
+        record["sampled"] = measure.sample_at(time, volts, sampling[nearest[keep]])
     if handover is not None:
         record["residue"] = measure.sample_at(time, residue, taken)
     return record
@@ -99,10 +110,11 @@ def stage_figures(name, record, thresholds):
     }
     if "residue" in record:
         residue = record["residue"]
-        gain, step, offset = transfer_fit(record["input"], count, residue)
+        sampled = record.get("sampled", record["input"])
+        gain, step, offset = transfer_fit(sampled, count, residue)
         figures[f"{name}_residue_max_v"] = float(np.abs(residue).max())
         figures[f"{name}_residue_error_mv"] = \
-            1e3 * float(np.abs(residue - ideal_residue(record["input"], count)).max())
+            1e3 * float(np.abs(residue - ideal_residue(sampled, count)).max())
         figures[f"{name}_gain_error_pct"] = 100 * (gain / GAIN - 1)
         figures[f"{name}_dac_step_error_pct"] = 100 * (step / FULL_SCALE - 1)
         figures[f"{name}_offset_mv"] = 1e3 * offset
@@ -111,12 +123,13 @@ def stage_figures(name, record, thresholds):
 
 
 def pipeline_figures(data, vdd, skip):
-    """Figures of every stage from a trace record, leaving out conversions that latch before skip."""
+    """Figures of every stage from a trace record. Stage 1 leaves out conversions that latch before
+    skip, and each later stage starts at the first latch after the previous stage's first, so every
+    stage sees the same samples."""
     time = data["time"]
     half = vdd / 2
     lat1 = measure.rising_edges(time, data["lat1"], half)
     lat2 = measure.rising_edges(time, data["lat2"], half)
-    lat1, lat2 = lat1[lat1 > skip], lat2[lat2 > skip]
     phi1 = measure.rising_edges(time, data["phi1"], half)
     phi2 = measure.rising_edges(time, data["phi2"], half)
     sample1 = falling_edges(time, data["phi1e"], half)
@@ -129,14 +142,24 @@ def pipeline_figures(data, vdd, skip):
     bits = {stage: [data[f"{stage}_{k}"] for k in range(1, 7)] for stage in ("s1", "s2", "s3")}
     flash = [data[f"f{k}"] for k in range(1, 8)]
 
+    # first latch of each stage
+    latches = []
+    start = skip
+    for edges in (lat1, lat2, lat1, lat2):
+        edges = edges[edges > start]
+        if edges.size == 0:
+            raise measure.MeasureError("no whole conversion in the record")
+        latches.append(edges)
+        start = edges[0]
+
     figures = {}
-    figures.update(stage_figures("stage1", stage_record(time, lat1, phi2, sample2, hold, bits["s1"], r1, vdd),
+    figures.update(stage_figures("stage1", stage_record(time, latches[0], phi2, sample2, hold, bits["s1"], r1, vdd),
                                  MDAC_THRESHOLDS))
-    figures.update(stage_figures("stage2", stage_record(time, lat2, phi1, sample1, r1, bits["s2"], r2, vdd),
-                                 MDAC_THRESHOLDS))
-    figures.update(stage_figures("stage3", stage_record(time, lat1, phi2, sample2, r2, bits["s3"], r3, vdd),
-                                 MDAC_THRESHOLDS))
-    figures.update(stage_figures("flash", stage_record(time, lat2, phi1, None, r3, flash, None, vdd),
+    figures.update(stage_figures("stage2", stage_record(time, latches[1], phi1, sample1, r1, bits["s2"], r2, vdd,
+                                                        sampling=sample2), MDAC_THRESHOLDS))
+    figures.update(stage_figures("stage3", stage_record(time, latches[2], phi2, sample2, r2, bits["s3"], r3, vdd,
+                                                        sampling=sample1), MDAC_THRESHOLDS))
+    figures.update(stage_figures("flash", stage_record(time, latches[3], phi1, None, r3, flash, None, vdd),
                                  FLASH_THRESHOLDS))
     return figures
 

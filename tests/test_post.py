@@ -220,3 +220,17 @@ def test_mdac_transfer_reads_an_ideal_pipeline(tmp_path):
 
 def test_mdac_transfer_without_trace_fails(tmp_path):
     assert post.main(["mdac_transfer", "--dir", str(tmp_path)]) == 1
+
+
+def test_adc_sine_trace_starts_with_the_first_recorded_sample(tmp_path):
+    # the record's first code comes at 378 ns, from the sample latched at 275 ns (conversion 5)
+    write_code_dump(tmp_path / "sine.vcd", sine_codes(72))
+    write_power(tmp_path / "power.txt", 1e-3)
+    for conversion, expected in ((4, False), (5, True)):
+        data = pipeline(TRACE_INPUTS)
+        offset = data["time"] - conversion * PERIOD
+        wrong = (offset >= 99.8e-9) & (offset < 149.8e-9)
+        for k in range(1, 8):
+            data[f"f{k}"] = np.where(wrong, 1.2, data[f"f{k}"])
+        write_trace(tmp_path / "trace.txt", data)
+        assert (post.adc_sine(str(tmp_path), 1.2)["flash_threshold_error_mv"] > 10) == expected

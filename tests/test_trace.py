@@ -93,3 +93,39 @@ def test_a_low_stage_gain_is_reported_negative():
 def test_one_code_cannot_be_fitted():
     with pytest.raises(measure.MeasureError):
         trace.transfer_fit([0.1, 0.11, 0.12, 0.13], [4, 4, 4, 4], [0, 0.04, 0.08, 0.12])
+
+
+def test_stage3_transfer_uses_its_own_sampling_edge():
+    data = pipeline(INPUTS)
+    offset = np.mod(data["time"], PERIOD)
+    # MDAC2 goes open-loop after phi1e falls: r2 drops 5 % before lat1 reads it, 2.5 % at the
+    # crossing itself. Edges move by a grid step here and there, hence the loose bounds.
+    moved = (offset > 25.22e-9) & (offset < 28e-9)
+    for side in ("r2p", "r2n"):
+        data[side] = np.where(moved, 0.6 + 0.95 * (data[side] - 0.6), data[side])
+    figures = trace.pipeline_figures(data, VDD, skip=0)
+    assert figures["stage3_residue_error_mv"] < 2
+    assert abs(figures["stage3_gain_error_pct"]) < 0.05
+
+    for side in ("r3p", "r3n"):
+        data[side] = 0.6 + 0.98 * (data[side] - 0.6)
+    figures = trace.pipeline_figures(data, VDD, skip=0)
+    assert figures["stage3_gain_error_pct"] == pytest.approx(-2, abs=0.05)
+
+
+def test_later_stages_start_with_the_first_sample():
+    data = pipeline(INPUTS)
+    offset = data["time"] - PERIOD
+    # flash decisions of conversion 1 all high
+    wrong = (offset >= 99.8e-9) & (offset < 149.8e-9)
+    for k in range(1, 8):
+        data[f"f{k}"] = np.where(wrong, VDD, data[f"f{k}"])
+    assert trace.pipeline_figures(data, VDD, skip=0.5 * PERIOD)["flash_threshold_error_mv"] > 10
+    assert trace.pipeline_figures(data, VDD, skip=2.5 * PERIOD)["flash_threshold_error_mv"] == 0
+
+
+def test_too_few_sampling_edges_fail():
+    data = pipeline(INPUTS)
+    data["phi2e"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        trace.pipeline_figures(data, VDD, skip=0)
