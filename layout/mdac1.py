@@ -527,7 +527,7 @@ def draw_array(top, pcells, named, origin, avoid):
         top.add(gdstk.Reference(half, (snap(cx - half_side / 2), snap(cy - half_side / 2))))
         neighbour = ring[(index + 1) % len(ring)]
         if (column, row) == (3, 0):
-            neighbour = (2, 0)
+            neighbour = (2, 0)      # turns back, so no bar crosses the centre line
         tie_dummy(top, (cx, cy), centre(*neighbour), half_side)
     for column in (0, 7):
         cx, cy = centre(column, 0)
