@@ -724,10 +724,12 @@ the capacitor array on top:
 
 The array is 8 by 5 cells at a 15 um pitch. Each side has a 3 by 3 block with Cf in the centre and the
 two halves of each DAC slice on opposite sides of it, so every slice has the centroid of Cf. The n block
-mirrors the p block about the centre line. The top plates of a block are joined on TopMetal1, and the two
-free corners of each block hold dummies with both plates on the summing node. A ring of 22 dummies,
-both plates on vssa, surrounds both blocks. Bottom plates leave on Metal4 under the array and drop to
-the channel on Metal5.
+mirrors the p block about the centre line. The top plates of a block are joined on TopMetal1 by eight
+links, four from Cf and two into every half, and the two free corners of each block hold dummies. These
+and a ring of 22 dummies around both blocks have both plates on vssa. Bottom plates leave on Metal4
+under the array and drop to the channel on Metal5. Each summing node leaves its block on TopMetal1
+across the gap between slices 3 and 5 and drops to its track on Metal5 along the centre line, with a
+vssa line on each side that runs from the top row of the ring down to the channel's summing tracks.
 
 Only vssa taps the substrate (one tap beside every NMOS and resistor). vddd and vssd are unused inside
 MDAC1, so each has a short labelled track of its own with nothing attached, which LVS matches to the
@@ -840,9 +842,102 @@ The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout d
   at ss_cold. At ss_cold the full and half plates track with 0.185 and 0.251 ns against the hold's
   0.065 ns (0.064 and 0.070 ns on the schematic). The wiring on vgp takes its share of the boost, and
   each plate carries 67 to 73 fF of wiring beside its 75 or 150 fF. bootstrap_vgd moves to 1.342 V at
-  tt and 1.430 V at ff_hot (1.294 and 1.675 V on the schematic, sign-off run of the last CI). The
-  layout key therefore stays out of `signoff/pearl_adc.toml`, and the bench keeps the schematic's
-  names, until the boost capacitor or the hold is matched to the drawn plates.
+  tt and 1.430 V at ff_hot (1.294 and 1.675 V on the schematic, sign-off run of the last CI). These
+  tracking figures come from the layout before the array change below and were not run again.
+- **Layout key.** mdac1 now takes its layout in `signoff/pearl_adc.toml` through a `[[cell]]` entry
+  with the GDS path. A `[library]` layout would name that GDS for every listed cell, and signoff then
+  stops because the GDS holds no phase_gen.
+
+### Capacitor ratio
+
+The summing node's coupling to a bottom plate adds to that capacitor, so each half must carry exactly
+half of Cf's coupling for the drawn ratio to equal the schematic's. On the first extracted netlist Cf's
+bottom plate had 1.48 fF to sump, while the six halves had 1.06, 2.16, 1.51, 0.69, 2.43 and 0.59 fF
+(b5n and b2n 3.11 and 1.64 fF on the other side). That is 8.44 fF against the 4.44 fF that keeps the
+ratio, and it put the halves 0.9 % up against Cf. mdac_transfer gave a stage 1 gain error of +1.61 %
+and a DAC step error of +0.97 % at tt, and +2.43 % and +1.24 % at ff_hot (extracted), against +0.61 %
+and -0.10 % on the schematic at tt. Magic extractions of the array alone and of the two rows with the
+channel, each with net labels added, placed the excess:
+
+- Each summing node left its block from an inner dummy and dropped to the channel on Metal5 14.3 um
+  from the centre line. Over about 90 um it ran 3.8 um from the drop of slice 5 and 5.2 um from that
+  of slice 2, and in the channel it crossed their tracks (0.5 to 1.5 fF to those slices).
+- The inner dummies had their bottom plates on the summing node, and the drops of slices 3 and 5 ran
+  under one of them on Metal4 (about 0.8 fF each).
+- A TopMetal1 link adds about 0.23 fF where it crosses a plate's edge. Cf had four links, slices 1 and
+  2 three each, and slices 3 to 6 one each.
+
+The array was changed as follows (`layout/mdac1.py`):
+
+- The inner dummies have both plates on vssa and are tied to the ring beside them.
+- Cf links to slices 1 to 4, and slices 1 and 3 link to 5 and slices 2 and 4 to 6. Every half
+  therefore has two links and Cf four.
+- Each summing node leaves on TopMetal1 across the gap between slices 3 and 5 and drops on Metal5 2 um
+  from the centre line, inside every plate drop, so it crosses no plate track. vssa lines 0.9 um
+  outside it and on the centre line run from the top row of the ring down to the summing tracks, and
+  the bottom row of the ring is left open where the drops pass.
+
+The extraction then gives 0.86, 0.73, 0.77, 0.83, 0.84 and 0.73 fF to the halves and 1.45 fF to Cf,
+the same on both sides, which leaves 0.39 fF of excess (0.07 % of the ratio). A first version had a
+vssa line on each side of each drop and gave the same plate coupling with 89.5 fF on each summing node
+instead of 80.7 fF. The summing node had 65.5 fF to vssa before, so its share of the feedback factor
+falls by about 2 %.
+
+| Stage 1 figure, mdac_transfer | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain error, first layout, extracted (earlier runs, 2 ns step limit) | +1.61 % | not run | +2.43 % |
+| Gain error, present layout, extracted | +0.645 % | -0.413 % | +1.301 % |
+| Gain error, schematic | +0.61 % (2 ns step limit) | -0.631 % | +1.608 % |
+| DAC step error, first layout, extracted (earlier runs, 2 ns step limit) | +0.97 % | not run | +1.24 % |
+| DAC step error, present layout, extracted | -0.173 % | +0.054 % | +0.048 % |
+| DAC step error, schematic | -0.10 % (2 ns step limit) | -0.097 % | -0.031 % |
+
+The present figures come from `signoff sim benches/design.toml mdac_transfer` with `--samples 0`,
+one corner a run. The bench now carries the breakpoints of adc_sine and a 0.5 ns step limit, because
+the extracted run at tt with a 2 ns limit and no breakpoints stopped with "Timestep too small" on refp_l
+at 1.282 us. With it the schematic at ff_hot, which had stopped at 1.355 us on refp_l with the old
+step control, ran through. The schematic at tt was not run again with the new step control.
+
+The DAC step agrees with the schematic within 0.2 % at every corner (-0.07, +0.15 and +0.08 % at tt,
+ss_cold and ff_hot). The gain agrees at tt (+0.03 %) and misses at ss_cold (+0.22 %) and ff_hot
+(-0.31 %). The ratio moves both figures alike, so the part of the gain difference beyond the DAC step
+difference is in the input term: +0.07 % at ss_cold and -0.39 % at ff_hot. It changes sign with the
+corner, which points to the input sampling (the bootstrapped switches and the plate wiring behind
+them, review finding V1) rather than to the array. Per code at ff_hot, the extracted residue falls
+about 3.9 mV per volt of input against the schematic's (0.1 % of the gain), and the codes' mean
+residues scatter by about 1 mV, which the fit across codes turns into the rest. Part of that scatter is
+the remaining coupling spread between the halves (0.73 to 0.86 fF). No further layout attempt was made.
+
+### Converter on the drawn MDAC1
+
+adc_sine at tt gave 52.02 dB on the first layout and 54.27 dB on the present one (`signoff sim` with
+`--samples 0`, extracted MDAC1, other blocks schematic), against 54.01 dB on the schematic in the last
+CI run. The loss
+was the ratio. Fitted against a sine, the first layout's 64 codes carried an error that rose with the
+part of each code below stage 1 (0.0064 LSB per LSB, about 0.4 LSB across a stage 1 segment), and its
+codes lay 0.404 LSB rms from the sine. On the present layout that slope is -0.0003 LSB per LSB and the
+codes lie 0.312 LSB rms from the sine. ss_cold and ff_hot were not run on the present layout.
+
+The stage trace of those runs also explains the stage 3 and flash figures of the landed run (92 mV,
+-6.4 % and 226 mV at tt, schematic). They were wrong instants in the trace, not errors of the back end:
+
+- adc_sine skipped to four periods before the record's first code and applied that one bound to every
+  stage's latch. A code comes 2.08 periods after its stage 1 latch, so the flash figure took in samples
+  latched up to three periods before the record, still in the common-mode start. The 297 mV flash
+  figure of the first-layout run came from the sample latched at 131 ns. Stage 1 now starts at its
+  first latch after the instant 2.5 periods before the first code, and every later stage at its first
+  latch after the previous stage's first.
+- The stage 3 transfer took r2 at lat1, 0.56 ns after MDAC3 had sampled it on the falling phi1e. By
+  lat1 MDAC2's feedback has opened with phi1 (review finding V2) and r2 has moved, by up to 22 and
+  37 mV in the two runs (7.6 and 8.8 mV rms). The MDAC2 and MDAC3 transfers now take their input at
+  the sampling edge nearest each latch. The threshold figures still read the input at the latch, where
+  the comparators see it.
+
+With both changes the first-layout run reads 4.6 mV, +0.32 % and 7.2 mV for the stage 3 residue error,
+the stage 3 gain error and the flash threshold error, and the present-layout run 4.9 mV, +0.29 % and
+6.2 mV. The stage 1 figures of adc_sine (+3.8 % gain and +3.2 % DAC step on the present layout) are
+taken against the sub-ADC1 hold at lat1, which samples at another instant (review finding V1), so they
+are not MDAC1's transfer, and mdac_transfer gives that.
 
 ## Residue against the ideal transfer
 
