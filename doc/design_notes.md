@@ -616,6 +616,10 @@ no vcmi pin, and a divider for the return device's gate would draw current in po
 stays open with these figures. A wider summing-node switch, with the return device scaled to it,
 would shrink the term whose tracking differs, and has not been tried.
 
+The layout with these devices is 733.1 by 240.6 um, and `signoff run signoff/mdac1.toml -j 2` passed
+DRC, LVS, the planted fault and both settling rows on it. No edit of layout/mdac1.py was needed,
+because no device was added to MDAC1 or the bootstrap switch.
+
 Not run on the final design: comparator_threshold at tt and ff_hot, mdac1_loop at tt and ff_hot,
 the schematic view of every bench, and adc_sine.
 
