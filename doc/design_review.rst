@@ -55,7 +55,8 @@ part stands in ``signoff/pending``.
        SR latch, and both the DAC and pearl_correct read the frozen value.
      - ``comparator_freeze`` at ss_cold: the real phase generator, a DAC slice and a kit flip-flop on
        clk_dig, with the input searched to within 4.9 uV of the trip point. The DAC and the flip-flop
-       read the same level in every run.
+       read the same level in every run. The window is printed only when the search saw both decisions,
+       and a planted stuck comparator (``comparator_set_gate_tied_high``) fails it (V6).
    * - D5
      - A common-mode difference between the signal and threshold pairs scales the comparator threshold.
      - degrades margin
@@ -69,18 +70,19 @@ part stands in ``signoff/pending``.
      - The rule that no two terminals are more than 1.32 V apart cannot hold for a bootstrapped switch.
      - contradiction in the plan
      - Gate to source and gate to drain stay within 1.32 V in every state, and junctions within breakdown.
-     - ``bootstrap_stress`` at every corner, built from the converter's own MDAC1, hold cell, sub-ADC1,
-       MDAC2, phase generator, bias and ladder, with a +1 dBFS input and pd raised while tracking. It
-       meets the rule at tt and ss_cold. At ff_hot the phases' edges (1.352 V with split driver gates)
-       and the MDAC1 feedback plate in the first cycles after the bench's operating point (1.514 V) are
-       still over it, and the rows stand in ``signoff/pending``.
+     - ``bootstrap_stress`` at every corner, built from the converter's own MDAC1 (extracted), hold cell,
+       sub-ADC1, MDAC2, phase generator, bias and ladder, with a +1 dBFS input and pd raised while
+       tracking. It meets the rule at tt and ss_cold. At ff_hot the hold boosters' XM9 and XM10 see phi1e
+       33 mV below vssa and 11 mV above vdda in the off state (1.345 V, V4), and the rows stand in
+       ``signoff/pending``.
    * - D7
      - Timed from the start of a 10 us supply ramp, bias_start reads about 9 us; timed from its end, a
        generator that tracks the supply reads negative.
      - blocks bias_startup
      - The ramp case is timed from the moment the supply reaches its final value, the figure is the larger
        of zero and the last exit from the 2 % band, and a generator that never starts fails its measure.
-     - ``bias_start`` at every corner.
+     - ``bias_start`` at every corner, with the three amplifiers as loads and pdb from the top level's
+       inverter, and the planted fault ``bias_startup_gate_tied_low``, caught at ss_cold (468 ns).
    * - D8
      - "Release to the last bad code" passes a code registered at 980 ns that stays on the output past 1 us.
      - lenient by one period
@@ -192,7 +194,8 @@ part stands in ``signoff/pending``.
        held signal and the outer thresholds moved by 20 to 120 mV. A capacitor to the clock returns only
        the common part.
      - degrades margin
-     - A change of the comparator's input scheme, which no independent reviewer has read yet. Each of the
+     - A change of the comparator's input scheme, read since by a reviewer who had no part in it (C2 to
+       C7). Each of the
        four input gates carries an NMOS dummy whose source and drain sit on the clock behind about 5 kohm,
        so its channel is present in reset and leaves as the tail falls, returning the same gate-dependent
        charge. Each input then presents 11.2 fF in reset instead of 5.0 fF, which the MDAC loads and the
@@ -247,8 +250,9 @@ part stands in ``signoff/pending``.
        lat2, while phase_timing loads the line with an ideal 0.5 pF and comparator_decide clocks the cell
        from 50 ohm. The decision time at ss_cold already misses (1.091 ns).
      - hides margin
-     - Open. comparator_decide clocked by the phase generator with the real latch loads.
-     - Only inside ``comparator_threshold`` and ``adc_sine``.
+     - phase_timing runs the whole converter, so every phase and latch line carries its real loads
+       (slowest edge 0.36 ns at ss_cold). comparator_decide is still clocked from 50 ohm.
+     - ``phase_timing`` at every corner, ``comparator_threshold`` and ``adc_sine``.
    * - V1
      - MDAC1 charges all seven plates of a side through one 2/0.13 um summing-node switch (about 0.4 to 0.7 ns
        on 608 fF), which the sub-ADC1 hold does not have, so the two sample at different instants:
