@@ -887,22 +887,22 @@ falls by about 2 %.
 |---|---|---|---|
 | Gain error, first layout, extracted (earlier runs, 2 ns step limit) | +1.61 % | not run | +2.43 % |
 | Gain error, present layout, extracted | +0.645 % | -0.413 % | +1.301 % |
-| Gain error, schematic | +0.61 % (2 ns step limit) | -0.631 % | +1.608 % |
+| Gain error, schematic | +0.517 % | -0.631 % | +1.608 % |
 | DAC step error, first layout, extracted (earlier runs, 2 ns step limit) | +0.97 % | not run | +1.24 % |
 | DAC step error, present layout, extracted | -0.173 % | +0.054 % | +0.048 % |
-| DAC step error, schematic | -0.10 % (2 ns step limit) | -0.097 % | -0.031 % |
+| DAC step error, schematic | -0.127 % | -0.097 % | -0.031 % |
 
 The present figures come from `signoff sim benches/design.toml mdac_transfer` with `--samples 0`,
 one corner a run. The bench now carries the breakpoints of adc_sine and a 0.5 ns step limit, because
 the extracted run at tt with a 2 ns limit and no breakpoints stopped with "Timestep too small" on refp_l
 at 1.282 us. With it the schematic at ff_hot, which had stopped at 1.355 us on refp_l with the old
-step control, ran through. The schematic at tt was not run again with the new step control.
+step control, ran through. With the old step control the schematic gave +0.61 % and -0.10 % at tt.
 
-The DAC step agrees with the schematic within 0.2 % at every corner (-0.07, +0.15 and +0.08 % at tt,
-ss_cold and ff_hot). The gain agrees at tt (+0.03 %) and misses at ss_cold (+0.22 %) and ff_hot
+The DAC step agrees with the schematic within 0.2 % at every corner (-0.05, +0.15 and +0.08 % at tt,
+ss_cold and ff_hot). The gain agrees at tt (+0.13 %) and misses at ss_cold (+0.22 %) and ff_hot
 (-0.31 %). The ratio moves both figures alike, so the part of the gain difference beyond the DAC step
-difference is in the input term: +0.07 % at ss_cold and -0.39 % at ff_hot. It changes sign with the
-corner, which points to the input sampling (the bootstrapped switches and the plate wiring behind
+difference is in the input term: +0.17, +0.07 and -0.39 % at tt, ss_cold and ff_hot. It changes sign
+with the corner, which points to the input sampling (the bootstrapped switches and the plate wiring behind
 them, review finding V1) rather than to the array. Per code at ff_hot, the extracted residue falls
 about 3.9 mV per volt of input against the schematic's (0.1 % of the gain), and the codes' mean
 residues scatter by about 1 mV, which the fit across codes turns into the rest. Part of that scatter is
