@@ -793,9 +793,9 @@ The same bench on the schematic gave 0.024 mV at tt (`signoff sim ... --schemati
 earlier 1 Tohm shunt). The extracted residue has a slow tail of 0.1 to 0.4 mV between 25 and 40 ns into
 the phase that the schematic does not show, and that tail sets the extracted figures.
 
-The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout deck, zero errors), LVS
-(Magic and netgen) and the planted fault, and meets the settling row at every corner, all in one
-`signoff run signoff/mdac1.toml`:
+The layout before the array change below (721.1 by 240.6 um, 173,483 um^2) passed DRC (KLayout deck,
+zero errors), LVS (Magic and netgen) and the planted fault, and met the settling row at every corner,
+all in one `signoff run signoff/mdac1.toml`:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -809,6 +809,12 @@ The present layout is 721.1 by 240.6 um (173,483 um^2). It passes DRC (KLayout d
 | CMFB sense node cms, link cmg | 134 fF, 15 fF |
 | Amplifier outputs voutp, voutn | 162, 155 fF |
 | Bootstrapped gates vgp, vgn | 64, 63 fF |
+
+The present layout has the same size. In one `signoff run signoff/mdac1.toml -j 1` it passed DRC,
+LVS and the settling row, with 0.131 to 0.514 mV at the three corners (worst at ss_cold, extracted),
+and 4,929 fF of wiring. The planted fault of that run no longer applied to the changed array script,
+so it was redrawn (the upper inner dummy's top plate left off its vssa bar) and caught in a run with
+`--only faults`. The summing nodes now carry 100.5 and 100.1 fF of wiring.
 
 - **Drawn settling at ss_cold.** After the amplifiers gained their replica bias, the layout grew from 644
   to 737 um and mdac1_step gave 2.76 mV at ss_cold against 2 mV (0.19 mV at tt, 0.06 mV at ff_hot,
