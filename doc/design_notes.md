@@ -1142,6 +1142,10 @@ so it was redrawn (the upper inner dummy's top plate left off its vssa bar) and 
 - **Layout key.** mdac1 now takes its layout in `signoff/pearl_adc.toml` through a `[[cell]]` entry
   with the GDS path. A `[library]` layout would name that GDS for every listed cell, and signoff then
   stops because the GDS holds no phase_gen.
+- **Top-level wire loads with the drawn MDAC1.** The top level keeps its estimated loads on vinp, vinn,
+  r1p and r1n. They stand for the routing between the pins, the hold and MDAC1, and from MDAC1 to MDAC2
+  and sub-ADC2, which lies outside the drawn block. The extraction covers only the wiring inside MDAC1,
+  so the two do not count the same wire twice.
 
 ### Capacitor ratio
 
