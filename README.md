@@ -68,20 +68,18 @@ because ngspice devices are silent in transient, and the model's noise is an est
 | sub-ADC1 outer threshold error (own row) | 16 mV | +3.8 mV | +4.3 mV | +0.6 mV |
 
 The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
-and its planted fault is caught. `signoff/pearl_adc.toml` still simulates MDAC1 from its schematic,
-because with the extracted block the hold no longer tracks the MDAC1 plates within 10 %. Two of the three
-planted faults of the models configuration are caught (a feedback capacitor unit drawn one size off
-moves the model's figure, and a stage aligned one cycle late fails the logic testbench). The
-Miller-capacitor fault is no longer caught by the phase margin row since the amplifiers were resized. The comparator
-threshold rows of the project's own configuration that miss (the kick and common-mode terms of the
-fitted split, the MDAC output common modes at the latch, the sub-ADC3 and flash thresholds at ff_hot and
-the aperture terms of sub-ADC1 and sub-ADC3) stand in `signoff/pending` with their figures, as do the
-bootstrap stress rows at ff_hot and the comparator's offset and decision time.
+and its planted fault is caught. `signoff/pearl_adc.toml` gives mdac1 its layout, so every bench that holds
+MDAC1 runs on its extracted netlist (capacitance only). Four of the five planted faults of the models
+configuration are caught: a feedback capacitor unit drawn one size off moves the model's figure, a stage
+aligned one cycle late fails the logic testbench, a bias start-up device whose gate is tied low misses
+the start-up row at ss_cold, and a comparator whose SR latch can never set q fails the freeze window.
+The Miller-capacitor fault is no longer caught by the phase margin row since the amplifiers were resized.
 
 Each block's shortest bench was also run by hand at six crossed corners (`make crossed`, see the design
-notes) on the circuit before the last hold changes. Every corner at 1.32 V misses the bootstrap stress
-rows as ff_hot does, and the comparator decision misses at ss with fast passives as at ss_cold. The
-other rows are met there.
+notes) on an earlier circuit, before the hold and stage 1 sampling changes. Every corner at 1.32 V
+missed the bootstrap stress rows as ff_hot does, and the comparator decision missed at ss with fast
+passives as at ss_cold. The other rows were met there. The crossed corners were not run again on the
+present circuit.
 
 Figures that miss a limit stand in `signoff/pending` with their reason. Only the verdict
 `SIGNOFF PASS` on the last line of `signoff run` means signed off. The verdict of the models
