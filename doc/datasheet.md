@@ -11,7 +11,12 @@ leakage, and a data-valid flag rises 20 clock cycles after wake-up.
 
 Figures below say where they come from: the schematic (transistor netlists with junction areas and
 estimated wire loads, simulated in ngspice), the extracted layout of MDAC1, or the real-number model.
-Unless a figure names another run, it comes from the sign-off run of CI at the end of this work.
+The table of rows was written by `python3 -m pearl.datasheet` from the sign-off run of `.ci/run` on
+commit e4e94f6, in a clean clone with an empty HOME. Every bench that holds MDAC1 ran its extracted
+netlist (capacitance only) with the other blocks as schematics. The view column gives signoff's own
+label, which reads schematic wherever any block of the bench is a schematic. The curves and the
+figures in the text below that name no run come from the earlier CI run on the schematic MDAC1 and
+were not drawn again.
 
 ## Ports
 
@@ -72,24 +77,24 @@ missed or "no figure" is not met and stands in `signoff/pending` with its reason
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| sndr_tt | >= 52 dB | 54.01 |  |  | schematic | met |
-| sndr_corners | >= 51 dB | 54.01 | 54.15 | 54.66 | schematic | met |
-| sndr_mismatch | >= 51 dB | 54.14 (sample 1), 52.33 (sample 2), 53.68 (sample 3) |  |  | schematic | met |
-| power | <= 8 mW | 1.573 |  |  | schematic | met |
-| sleep_current | <= 5 uA |  |  | 3.479 | schematic | met |
-| wake | <= 1000 ns | 185.1 | 287.8 | 183.8 | schematic | met |
-| wake_fast | <= 300 ns | 185.1 | 287.8 | 183.8 | schematic | met (stretch) |
-| mdac1_settling | <= 2 mV | 0.00433 | 0.0294 | 0.0007723 | schematic | met |
-| mdac1_pm_diff | >= 60 deg | 71.95 | 68.7 | 72.14 | schematic | met |
-| mdac1_pm_cm | >= 60 deg | 77.19 | 77.08 | 76.12 | schematic | met |
+| sndr_tt | >= 52 dB | 53.68 |  |  | schematic | met |
+| sndr_corners | >= 51 dB | 53.68 | 52.66 | 54.94 | schematic | met |
+| sndr_mismatch | >= 51 dB | 49.86 (sample 1), 54.23 (sample 2), 54.42 (sample 3) |  |  | schematic | **missed** |
+| power | <= 8 mW | 1.599 |  |  | schematic | met |
+| sleep_current | <= 5 uA |  |  | 3.466 | schematic | met |
+| wake | <= 1000 ns | 235.1 | 337.9 | 183.8 | schematic | met |
+| wake_fast | <= 300 ns | 235.1 | 337.9 | 183.8 | schematic | missed (stretch) |
+| mdac1_settling | <= 2 mV | 0.2235 | 0.5399 | 0.08004 | schematic | met |
+| mdac1_pm_diff | >= 60 deg | 65.45 | 62.17 | 65.59 | schematic | met |
+| mdac1_pm_cm | >= 60 deg | 75.52 | 73.01 | 75.26 | schematic | met |
 | mdac2_pm_diff | >= 60 deg | 68.3 | 65.67 | 68.59 | schematic | met |
 | mdac2_pm_cm | >= 60 deg | 78.17 | 77.41 | 78.22 | schematic | met |
 | mdac3_pm_diff | >= 60 deg | 70.09 | 66.39 | 70.1 | schematic | met |
 | mdac3_pm_cm | >= 60 deg | 78.13 | 77.15 | 78.31 | schematic | met |
-| bias_startup | <= 300 ns | 34.52 | 22.71 | 22.93 | schematic | met |
-| model_sndr | >= 51 dB | 53.72 | 53.79 | 53.58 | model (schematic block runs) | met |
-| model_sfdr | >= 65 dB | 74.96 | 76.69 | 77.31 | model (schematic block runs) | met (stretch) |
-| model_quiet_tt | >= 51 dB | 53.93 |  |  | model (schematic block runs) | met |
+| bias_startup | <= 300 ns | 36.14 | 27.01 | 23.12 | schematic | met |
+| model_sndr | >= 51 dB |  |  |  | model (schematic block runs) | **no figure** |
+| model_sfdr | >= 65 dB |  |  |  | model (schematic block runs) | not measured (stretch) |
+| model_quiet_tt | >= 51 dB | 55.08 |  |  | model (schematic block runs) | met |
 | logic_bench | <= 0 | 0 |  |  | RTL and kit gates | met |
 | logic_reset | <= 0 | 0 |  |  | RTL and kit gates | met |
 | flow_setup_slow | >= 0 ns | 0.169 |  |  | routed logic | met |
@@ -98,38 +103,39 @@ missed or "no figure" is not met and stands in `signoff/pending` with its reason
 | flow_hold_fast | >= 0 ns | 0.127 |  |  | routed logic | met |
 | flow_derate | >= 5 % | 5 |  |  | routed logic | met |
 | flow_routing | <= 0 | 0 |  |  | routed logic | met |
-| sleep_leakage_estimate | <= 5 uA |  |  | 4.097 | schematic | met |
-| bootstrap_vgs | <= 1.32 V | 1.223 | 1.186 | 1.352 | schematic | **missed** |
-| bootstrap_vgd | <= 1.32 V | 1.243 | 1.199 | 1.356 | schematic | **missed** |
-| hold_off_before_latch | >= 0 ns | 0.4113 | 0.6961 | 0.2752 | schematic | met |
-| tracking_match | <= 10 % | 6.63 | 5.412 | 8.937 | schematic | met |
-| tracking_mdac1 | <= 0.5 ns | 0.04756 | 0.07121 | 0.03752 | schematic | met |
-| tracking_hold | <= 0.5 ns | 0.04801 | 0.06904 | 0.03965 | schematic | met |
+| sleep_leakage_estimate | <= 5 uA |  |  | 4.08 | schematic | met |
+| bootstrap_vgs | <= 1.32 V | 1.224 | 1.246 | 1.345 | schematic | **missed** |
+| bootstrap_vgd | <= 1.32 V | 1.235 | 1.249 | 1.344 | schematic | **missed** |
+| hold_off_before_latch | >= 0 ns | 0.4106 | 0.6956 | 0.2743 | schematic | met |
+| tracking_match | <= 10 % | 13.13 | 7.256 | 26.93 | schematic | **missed** |
+| tracking_mdac1 | <= 0.5 ns | 0.09413 | 0.152 | 0.07473 | schematic | met |
+| tracking_hold | <= 0.5 ns | 0.1055 | 0.141 | 0.09432 | schematic | met |
 | comparator_offset_sigma | <= 8 mV | 10.5 (sigma of 30 samples) |  |  | schematic | **missed** |
 | comparator_decide | <= 1 ns | 0.6718 | 1.091 | 0.5103 | schematic | **missed** |
 | comparator_freeze | <= 0 |  | 0 |  | schematic | met |
 | comparator_freeze_window | <= 10 uV |  | 4.883 |  | schematic | met |
-| sub1_threshold | -16 to 16 mV | 3.781 | 4.328 | 0.6444 | schematic | met |
-| sub1_kick | -10 to 10 mV | -18.28 | -23.66 | -13.71 | schematic | **missed** |
-| sub1_cm | -6 to 6 mV | 24.21 | 19.35 | 22.35 | schematic | **missed** |
-| sub2_threshold | -16 to 16 mV | -0.7917 | 10.48 | 6.365 | schematic | met |
-| sub2_kick | -10 to 10 mV | -5.045 | -0.5161 | 12.55 | schematic | **missed** |
-| sub2_cm | -6 to 6 mV | 6.398 | 2.356 | 1.825 | schematic | **missed** |
-| sub2_mode | -3 to 3 mV | -6.575 | -1.743 | -2.639 | schematic | **missed** |
-| sub2_aperture | -5 to 5 mV | -0.1627 | 0.7193 | -0.0363 | schematic | met |
-| sub3_threshold | -16 to 16 mV | 17.56 | 6.045 | 29.37 | schematic | **missed** |
-| sub3_kick | -10 to 10 mV | 30.64 | 51.97 | 41.93 | schematic | **missed** |
-| sub3_cm | -6 to 6 mV | -10.93 | -54.56 | -4.552 | schematic | **missed** |
-| sub3_mode | -3 to 3 mV | 11.08 | 34.01 | 6.02 | schematic | **missed** |
-| sub3_aperture | -5 to 5 mV | 21.34 | 10.71 | 32.71 | schematic | **missed** |
-| flash_threshold | -16 to 16 mV | 2.162 | 1.135 | 35.89 | schematic | **missed** |
-| flash_kick | -10 to 10 mV | -7.72 | 3.917 | 30.38 | schematic | **missed** |
-| flash_cm | -6 to 6 mV | 17.9 | 1.581 | 13.52 | schematic | **missed** |
-| flash_mode | -3 to 3 mV | -15.28 | -2.098 | -15.2 | schematic | **missed** |
-| flash_aperture | -5 to 5 mV | -0.5321 | 1.13 | -0.08212 | schematic | met |
-| sub1_aperture | -10 to 10 mV | 16.11 | 28.71 | 12.53 | schematic | **missed** |
-| sub1_band_low | -16 to 16 mV | 14.18 | 14.94 | 15.95 | schematic | met |
-| sub1_band_high | -16 to 16 mV | -3.351 | -9.997 | 2.5 | schematic | met |
+| sub1_threshold | -16 to 16 mV |  |  |  | - | **no figure** |
+| sub1_kick | -10 to 10 mV |  |  |  | - | **missed** |
+| sub1_cm | -6 to 6 mV |  |  |  | - | **no figure** |
+| sub2_threshold | -16 to 16 mV |  |  |  | - | **missed** |
+| sub2_kick | -10 to 10 mV |  |  |  | - | **missed** |
+| sub2_cm | -6 to 6 mV |  |  |  | - | **no figure** |
+| sub2_mode | -3 to 3 mV |  |  |  | - | **no figure** |
+| sub2_aperture | -5 to 5 mV |  |  |  | - | **no figure** |
+| sub3_threshold | -16 to 16 mV |  |  |  | - | **missed** |
+| sub3_kick | -10 to 10 mV |  |  |  | - | **missed** |
+| sub3_cm | -6 to 6 mV |  |  |  | - | **no figure** |
+| sub3_mode | -3 to 3 mV |  |  |  | - | **no figure** |
+| sub3_aperture | -5 to 5 mV |  |  |  | - | **no figure** |
+| flash_threshold | -16 to 16 mV |  |  |  | - | **missed** |
+| flash_kick | -10 to 10 mV |  |  |  | - | **missed** |
+| flash_cm | -6 to 6 mV |  |  |  | - | **no figure** |
+| flash_mode | -3 to 3 mV |  |  |  | - | **no figure** |
+| flash_aperture | -5 to 5 mV |  |  |  | - | **no figure** |
+| sub1_aperture | -10 to 10 mV |  |  |  | - | **no figure** |
+| sub1_band_low | -16 to 16 mV |  |  |  | - | **no figure** |
+| sub1_band_high | -16 to 16 mV |  |  |  | - | **no figure** |
+| residue_held_at_latch | >= 0.2 ns | 1.256 | 1.901 | 0.9221 | schematic | met |
 
 <!-- end of rows of pearl_adc -->
 
@@ -140,7 +146,7 @@ extracted netlist):
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| mdac1_drawn_settling | <= 2 mV | 0.2318 | 0.4335 | 0.1644 | extracted layout | met |
+| mdac1_drawn_settling | <= 2 mV | 0.2056 | 0.4841 | 0.1375 | extracted layout | met |
 
 <!-- end of rows of mdac1 -->
 
