@@ -36,36 +36,46 @@ vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` started in a clean clone at the end of this
-work ("CI" below). Transistor figures are schematic (netlists with junction areas and estimated wire
-loads), except the drawn MDAC1's, which are extracted. Model figures come from the real-number model
-with parameters from schematic block runs at the same corner. Noise is not in the transistor figures,
-because ngspice devices are silent in transient, and the model's noise is an estimate. The datasheet
-(`doc/datasheet.md`) lists every row at every corner.
+The figures below come from the sign-off run that `.ci/run` made in a clean clone with an empty HOME on
+commit e4e94f6 ("CI" below). Every bench that holds MDAC1 ran its extracted netlist (capacitance only),
+and the other blocks ran as schematics (netlists with junction areas and estimated wire loads). Model
+figures come from the real-number model with parameters from block runs at the same corner. Noise is not
+in the transistor figures, because ngspice devices are silent in transient, and the model's noise is an
+estimate. The datasheet (`doc/datasheet.md`) lists every row at every corner. Bold figures miss their
+limit and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine) | 52 dB at tt, 51 dB elsewhere | 54.0 dB | 54.1 dB | 54.7 dB |
-| SFDR, same run | | 60.1 dB | 60.9 dB | 59.6 dB |
-| SNDR, three fixed-seed mismatch samples at tt | 51 dB | 54.1, 52.3, 53.7 dB | | |
-| Power while converting | 8 mW at tt | 1.57 mW | 0.95 mW | 2.47 mW |
-| Wake-up to 4 LSB of the steady code (adc_wake) | 1000 ns (300 ns stretch) | 185 ns | 288 ns | 184 ns |
-| Power-down current, clock running (adc_sleep, logic as kit cells) | 5 uA at ff_hot | | | 3.48 uA |
-| MDAC1 settling error at 20 ns (mdac1_settle) | 2 mV | 0.004 mV | 0.029 mV | 0.0008 mV |
-| MDAC1 settling error, drawn block (mdac1_step, extracted) | 2 mV | 0.23 mV | 0.43 mV | 0.16 mV |
-| MDAC1 phase margin, differential / common mode | 60 deg | 72.0 / 77.2 | 68.7 / 77.1 | 72.1 / 76.1 |
+| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine, extracted MDAC1) | 52 dB at tt, 51 dB elsewhere | 53.7 dB | 52.7 dB | 54.9 dB |
+| SFDR, same run | | 60.1 dB | 61.0 dB | 62.6 dB |
+| SNDR, three fixed-seed mismatch samples at tt (extracted MDAC1) | 51 dB | **49.9**, 54.2, 54.4 dB | | |
+| Power while converting | 8 mW at tt | 1.60 mW | 0.98 mW | 2.50 mW |
+| Wake-up to 4 LSB of the steady code (adc_wake, extracted MDAC1) | 1000 ns (300 ns stretch) | 235 ns | 338 ns | 184 ns |
+| Power-down current, clock running (adc_sleep, logic as kit cells) | 5 uA at ff_hot | | | 3.47 uA |
+| MDAC1 settling error at 20 ns (mdac1_settle, extracted) | 2 mV | 0.22 mV | 0.54 mV | 0.08 mV |
+| MDAC1 settling error, drawn block alone (mdac1_step, extracted, `signoff/mdac1.toml` on the merged tree) | 2 mV | 0.21 mV | 0.48 mV | 0.14 mV |
+| MDAC1 phase margin, differential / common mode (extracted) | 60 deg | 65.4 / 75.5 | 62.2 / 73.0 | 65.6 / 75.3 |
 | MDAC2 phase margin, differential / common mode | 60 deg | 68.3 / 78.2 | 65.7 / 77.4 | 68.6 / 78.2 |
 | MDAC3 phase margin, differential / common mode | 60 deg | 70.1 / 78.1 | 66.4 / 77.2 | 70.1 / 78.3 |
-| Bias start-up, worse of pd release and supply ramp (bias_start) | 300 ns | 34.5 ns | 22.7 ns | 22.9 ns |
-| Model SNDR / SFDR, 4096 points, noise on (estimate) | 51 dB (65 dB stretch) | 53.7 / 75.0 dB | 53.8 / 76.7 dB | 53.6 / 77.3 dB |
-| Model SNDR, noise off, the 64 conversions of adc_sine | 51 dB, and within 2 dB of sndr_tt | 53.93 dB (0.08 dB from 54.01) | | |
+| Bias start-up, worse of pd release and supply ramp (bias_start, amplifiers as loads) | 300 ns | 36.1 ns | 27.0 ns | 23.1 ns |
+| Model SNDR / SFDR, 4096 points, noise on (estimate) | 51 dB (65 dB stretch) | 53.8 / 76.8 dB | **no figure** | 53.7 / 77.4 dB |
+| Model SNDR, noise off, the 64 conversions of adc_sine | 51 dB, and within 2 dB of sndr_tt | 55.08 dB (1.41 dB from 53.68) | | |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Flow setup / hold slack, slow and fast Liberty, 5 % derate | 0 ns | slow 0.169 / 0.380 ns, fast 0.865 / 0.127 ns, no route violation | | |
-| Bootstrap gate-source / gate-drain, worst device and state (own rows) | 1.32 V | 1.223 / 1.243 V | 1.186 / 1.199 V | **1.352 / 1.356 V** |
-| Hold tracking against the MDAC1 plates (own row) | 10 % | 6.6 % | 5.4 % | 8.9 % |
+| Bootstrap gate-source / gate-drain, worst device and state (own rows, extracted MDAC1) | 1.32 V | 1.224 / 1.235 V | 1.246 / 1.249 V | **1.345 / 1.344 V** |
+| Hold tracking against the MDAC1 plates, across each capacitor (own row, extracted MDAC1) | 10 % | **13.1 %** | 7.3 % | **26.9 %** |
+| Latch edge ahead of the release of the residue it reads (own row, phase_timing) | at least 0.2 ns | 1.26 ns | 1.90 ns | 0.92 ns |
 | Comparator offset sigma, 30 samples (own row) | 8 mV | **10.5 mV** | | |
 | Comparator decision for 2 mV (own row) | 1 ns | 0.672 ns | **1.091 ns** | 0.510 ns |
-| sub-ADC1 outer threshold error (own row) | 16 mV | +3.8 mV | +4.3 mV | +0.6 mV |
+| sub-ADC1 outer threshold error (own row, extracted MDAC1) | 16 mV | +1.4 mV | **no figure** | -6.6 mV |
+
+The model gives no figure at ss_cold because its MDAC1 block run on the extracted netlist does not
+settle to its fitted transfer. comparator_threshold gives no figure at ss_cold because one flash
+evaluation's latch difference changed sign while regenerating, and at tt and ff_hot several of its
+searches did not bracket their trip points, which now leaves those figures out instead of printing the
+bracket. The drawn MDAC1's output common mode sits about 39 mV below vcm at the sub-ADC2 latch (6.6 mV
+on the schematic), which the two-pair comparators turn into threshold error. That is the open cause of
+the sub-ADC2 rows and of the mismatch sample at 49.9 dB. Each is in `signoff/pending` with its figure.
 
 The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
 and its planted fault is caught. `signoff/pearl_adc.toml` gives mdac1 its layout, so every bench that holds
