@@ -161,6 +161,7 @@ PSP evaluation costs about 10 us, and 85 % of the time goes into device evaluati
 | first cut, adc_sine at tt | 0.1 ns limit | 1,942 | 32 to 35 s on an idle core |
 | adc_sine at tt, last CI run | 0.5 ns limit, breakpoints over the phase edges | 1,431 | 18.9 s, eight simulations on eight cores |
 | adc_sine at tt, conversions 11 to 34 alone | same | 1,399 | 17.0 s on an idle core |
+| adc_sine at tt, CI on e4e94f6, extracted MDAC1 | same | 1,394 | 46.3 s, ten simulations on eight cores |
 
 The CI figure is ngspice's own analysis time for 72 conversions and the operating point, and the idle
 figure is the difference between the same deck cut at 505 ns and at 1,705 ns, both run with nothing else
@@ -169,33 +170,31 @@ but the 15 s a conversion of the plan is not met on an idle core. The whole-conv
 0.5 ns with breakpoints every 0.3 ns from 1.6 to 4.6 ns after each clock edge, because runs stopped with
 "Timestep too small" where the phase edges fell inside one step (see `doc/design_notes.md`).
 
-The last CI run (`.ci/run` on the model bench's refactoring commit, in a clean clone with an empty HOME,
-one configuration at a time and one job a core, on the 8-core machine) took 47.5 minutes of wall time and
-267 minutes of user CPU, build and unit tests included. Its sign-off runs took these times, each on a
-core of its own except the flow, which runs on two (minutes from the deck's or command's start to its
-last output, summed over corners and samples):
+The last CI run (`.ci/run` on e4e94f6 in a clean clone with an empty HOME, both configurations side by
+side, on the 8-core machine, which another sign-off run of `signoff/mdac1.toml` shared for about 25
+minutes) took 90 minutes of wall time and 563 minutes of user CPU, build and unit tests included. The
+drawn MDAC1 in every converter run keeps the Newton iterations of adc_sine where they were (100,357 at
+tt against 103,045 on the schematic) but nearly triples its analysis time (3,334 s against 1,085 s at
+tt), so the extracted netlist and the load on the machine, which we have not separated, set the cost.
+Its sign-off runs took these times (minutes from a run's first file to its last, summed over corners,
+samples and the faults' patched copies are left out):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| adc_sine (three corners and three mismatch samples) | 6 | 133.5 |
-| comparator_threshold | 3 | 22.3 |
-| adc_wake (one converter each) | 3 | 22.1 |
-| mdac1_settle | 3 | 21.3 |
-| model (block runs, then the model in Icarus) | 3 | 11.0 |
-| bootstrap_stress | 3 | 10.9 |
-| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 10.6 |
-| planted faults (three patched copies) | 3 | 4.2 |
-| adc_sleep | 1 | 2.6 |
-| flow (OpenROAD, two cores) | 1 | 1.8 |
-| loop benches, bias_start, logic | 13 | 1.5 |
-| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 25.9 |
+| adc_sine (three corners and three mismatch samples) | 6 | 338.3 |
+| adc_wake | 3 | 64.6 |
+| mdac1_settle | 3 | 48.4 |
+| comparator_threshold | 3 | 41.9 |
+| phase_timing (whole converter) | 3 | 29.2 |
+| bootstrap_stress | 3 | 28.5 |
+| model (block runs, then the model in Icarus) | 3 | 20.9 |
+| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 19.2 |
+| adc_sleep | 1 | 6.7 |
+| bias_start, loop benches, flow, logic | 14 | 8.6 |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 58.6 |
 
-The models configuration therefore cost about 244 core-minutes with the flow's second core, over the
-200 of the plan, and the drawn MDAC1 about 26 more; a 2-core machine would need about 135 minutes for
-both, over CI's 120. The run before it, on the same circuit and decks, took 37.8 minutes of wall time,
-about 199 core-minutes for the models configuration and 19 for the drawn MDAC1, with the same figures
-to the last digit, so these minutes move by a fifth with the load on the machine, and the 200
-core-minutes of the plan are not shown met.
+The 30 minutes and 200 core-minutes that CI aims at are far from met, and a 2-core machine would not fit
+CI's 120 minutes. The cost stands in `signoff/pending` (ci_cost).
 
 ## Layout of the repository
 
