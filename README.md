@@ -176,8 +176,8 @@ minutes) took 90 minutes of wall time and 563 minutes of user CPU, build and uni
 drawn MDAC1 in every converter run keeps the Newton iterations of adc_sine where they were (100,357 at
 tt against 103,045 on the schematic) but nearly triples its analysis time (3,334 s against 1,085 s at
 tt), so the extracted netlist and the load on the machine, which we have not separated, set the cost.
-Its sign-off runs took these times (minutes from a run's first file to its last, summed over corners,
-samples and the faults' patched copies are left out):
+Its sign-off runs took these times (minutes from a run's first file to its last, summed over corners and
+samples, with the faults' patched copies left out):
 
 | Bench | Runs | Minutes |
 |---|---|---|

@@ -1238,6 +1238,32 @@ the stage 3 gain error and the flash threshold error, and the present-layout run
 taken against the sub-ADC1 hold at lat1, which samples at another instant (review finding V1), so they
 are not MDAC1's transfer, and mdac_transfer gives that.
 
+### Sign-off run on the drawn MDAC1
+
+The CI run on e4e94f6 was the first sign-off run with mdac1's layout key and with the stage 1 sampling,
+MDAC2 and MDAC3 feedback and array changes together. Its findings, all in `signoff/pending`:
+
+- adc_sine gave 53.68, 52.66 and 54.94 dB at tt, ss_cold and ff_hot (extracted MDAC1), so sndr_tt and
+  sndr_corners are met. Mismatch sample 1 gave 49.86 dB against 51, with a stage-2 implied threshold
+  error of 80.8 mV and five over-range residues in stages 2 and 3 (samples 2 and 3: 54.23 and 54.42 dB).
+- comparator_threshold read MDAC1's output common mode 39.2 mV below vcm at the sub-ADC2 latch at tt
+  and ff_hot, against 6.6 mV on the schematic, and sub2_cm of +50.5 mV at tt. The model bench's block
+  runs saw the same offset (mdac1_mode_v -32 mV at tt). We have not found its cause in the drawn CMFB.
+  It is the likeliest cause of the mismatch sample's stage-2 errors.
+- Several threshold searches of comparator_threshold did not bracket their trip points at tt and
+  ff_hot (sub2 and flash above or below both evaluations, sub3 below its single evaluation, the cell's
+  own trip at ff_hot), so those figures are now left out and their rows fail. At ss_cold the script
+  stopped on a flash evaluation whose latch difference changed sign while regenerating, so no figure
+  exists there.
+- The model bench stopped at ss_cold: its MDAC1 static-transfer deck on the extracted netlist left a
+  residue 311.2 mV off the fitted transfer. adc_sine and mdac1_settle ran the same netlist at ss_cold
+  without trouble. The block deck's ideal phase sources (review V7) are suspected and were not changed.
+- The planted Miller-capacitor fault is caught again (mdac1_pm_diff on the extracted MDAC1, 62.2
+  degrees at ss_cold unpatched), so its pending row was removed. All five planted faults of the models
+  configuration are caught.
+- The run took 90 minutes of wall time, and adc_sine's analysis time at tt nearly tripled for the same
+  Newton iterations (README, CPU).
+
 ## Residue against the ideal transfer
 
 mdac1_settle and mdac1_step print, beside the settling error, the final residue's distance from four
