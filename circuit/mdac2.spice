@@ -52,7 +52,7 @@ XMtn sumn pse vcmi vssa sg13_lv_nmos w=0.5u l=0.13u
 
 * FEEDBACK AND OUTPUT RESET
 * The feedback switches close when the sampling phase ends and open when the next one begins, so the
-* loop still holds the residue when lat1 fires sub-ADC3, about 0.5 ns after the DAC switches open.
+* loop still holds the residue when lat1 fires sub-ADC3, 0.15 to 0.36 ns after the DAC switches open.
 * Opened with the DAC switches, they left the output open-loop with their own charge on the summing
 * node at that edge. Their overlap with the input switches at the end of the sampling phase comes after
 * pse has taken the sample, and at its start after lat1.

@@ -52,9 +52,9 @@ XMtn sumn pse vcmi vssa sg13_lv_nmos w=0.5u l=0.13u
 
 * FEEDBACK AND OUTPUT RESET
 * The feedback switches close when the sampling phase ends and open when the next one begins, so the
-* loop still holds the residue when lat2 fires the flash, about 0.5 ns after the DAC switches open.
-* Opened with the DAC switches, they left the output open-loop with their own charge on the summing
-* node at that edge. Their overlap with the input switches at the end of the sampling phase comes after
+* loop still holds the residue while the flash regenerates. lat2 fires 0.2 to 0.4 ns before the DAC
+* switches open, and the decision runs on past that edge. Opened with the DAC switches, they left the
+* output open-loop with their own charge on the summing node during it. Their overlap with the input switches at the end of the sampling phase comes after
 * pse has taken the sample, and at its start after lat2.
 Xfp bfp vfbp psb ps vdda vssa tgate wn=1u wp=2u l=0.3u   ; in the loop, pole far above crossover
 Xfn bfn vfbn psb ps vdda vssa tgate wn=1u wp=2u l=0.3u
