@@ -1,4 +1,8 @@
 PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+TMPDIR    ?= /tmp
+export PDK_ROOT FLOW_HOME TMPDIR
 KIT       := $(PDK_ROOT)/ihp-sg13g2
 LIBERTY   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLSPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -8,12 +12,27 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all netlists update-netlists logic layout test sine bench transfer crossed linearity spectra signoff plots clean
+.PHONY: all setup netlists update-netlists logic layout test sine bench transfer crossed linearity spectra signoff plots clean
 
 all: netlists logic
 
+# SET-UP
+# Tools the package manager cannot give are reported in one line each. The Python packages are
+# installed on first use and again when requirements.txt changes.
+SETUP := build/setup.stamp
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@for tool in ngspice iverilog vvp yosys klayout signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on the PATH (see Tools in README.md)"; exit 1; }; \
+	done
+	@test -d $(KIT) || { echo "missing kit: $(KIT) does not exist, so set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
 # SIZING TOOL
-netlists:
+netlists: $(SETUP)
 	$(PYTHON) -m pearl.sizing --tables build/tables --out build/netlists
 
 update-netlists: netlists
@@ -23,11 +42,11 @@ update-netlists: netlists
 # LOGIC
 logic: $(LOGIC)/pearl_correct_cosim.vvp $(LOGIC)/pearl_correct_gates.spice
 
-$(LOGIC)/pearl_correct_cosim.vvp: $(RTL) rtl/pearl_correct_cosim.sv
+$(LOGIC)/pearl_correct_cosim.vvp: $(RTL) rtl/pearl_correct_cosim.sv | $(SETUP)
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
 
-$(LOGIC)/pearl_correct_gates.v: $(RTL)
+$(LOGIC)/pearl_correct_gates.v: $(RTL) | $(SETUP)
 	mkdir -p $(LOGIC)
 	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -p "read_liberty -lib $(LIBERTY); \
 	  read_slang $(RTL); synth -top pearl_correct -flatten; \
@@ -54,28 +73,28 @@ flow-png:
 	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/pearl_correct_layout.png
 
 # MDAC1 LAYOUT
-layout:
+layout: $(SETUP)
 	mkdir -p build/layout
 	$(PYTHON) layout/mdac1.py build/layout/mdac1.gds
 
 # TESTS
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: 64-conversion sine at one corner
-sine: logic
+sine: logic layout
 	signoff sim signoff/pearl_adc.toml adc_sine --corner $(CORNER) --samples 0 --out build/sine
 
-bench: logic
+bench: logic layout
 	signoff sim signoff/pearl_adc.toml $(BENCH) --corner $(CORNER) --out build/bench-$(BENCH)
 
 # DESIGN BENCHES
-transfer: logic
+transfer: logic layout
 	signoff sim benches/design.toml mdac_transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/transfer
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_passives,sf_cold,fs_hot
-crossed: logic
+crossed: logic layout
 	signoff sim benches/crossed.toml bias_start mdac1_loop mdac2_loop mdac3_loop comparator_decide \
 	  mdac1_settle bootstrap_stress --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
