@@ -122,6 +122,10 @@ signed off.
 
 ## Use
 
+Both commands below set the project up on first use. `PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME`
+to `/opt/orfs/flow`, a missing tool or kit is reported in one line, and the Python packages of
+`requirements.txt` are installed with pip. `make setup` does only this.
+
 The main job, the 64-conversion sine on transistors at the typical corner, prints SNDR, SFDR and power,
 and each stage's residue and threshold figures:
 
