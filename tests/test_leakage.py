@@ -72,6 +72,14 @@ def test_interpolation_in_length_and_the_longest_row():
     assert leakage.ioff_per_um(TABLE, "pmos", 0.13) > leakage.ioff_per_um(TABLE, "pmos", 0.5)
 
 
+@pytest.mark.parametrize("kind, low, high", [("nmos", 2e-9, 1.3e-8), ("pmos", 4e-9, 3e-10)])
+def test_interpolation_is_logarithmic_in_current(kind, low, high):
+    # a third of the way from 0.13 to 0.5 um: the geometric, not the arithmetic, third
+    length = 0.13 + (0.5 - 0.13) / 3
+    expected = low * (high / low) ** (1 / 3)
+    assert leakage.ioff_per_um(TABLE, kind, length) == pytest.approx(expected, rel=1e-6)
+
+
 def test_a_missing_value_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         leakage.read_show(write(tmp_path, SHOW.replace("               1.3e-07               1.3e-07"

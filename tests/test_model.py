@@ -49,8 +49,8 @@ def test_settling_gives_slew_and_time_constant(final):
     assert tau == pytest.approx(1.5, rel=0.1)
 
 
-def synthetic_transfer(path, gain, cubic, step, offset, ramp_residue=None):
-    """Residue record of the measured cycles, each settling with 1.2 ns, and an optional ramp cycle."""
+def synthetic_transfer(path, gain, cubic, step, offset, ramp_residue=None, taus=None):
+    """Residue record of the measured cycles, each settling with 1.2 ns or its own tau, and an optional ramp cycle."""
     cases = list(blocks.TRANSFER_CASES)
     finals = [gain * volts + cubic * volts ** 3 - step * level + offset for volts, level in cases]
     if ramp_residue is not None:
@@ -61,7 +61,8 @@ def synthetic_transfer(path, gain, cubic, step, offset, ramp_residue=None):
     for cycle, final in enumerate(finals):
         start = 5 + 50 * cycle
         inside = (time >= start) & (time < start + 50)
-        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / 1.2))
+        tau = taus[cycle] if taus is not None and cycle < len(taus) else 1.2
+        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
         starts.append(start)
         ends.append(28 + 50 * cycle)
     write_wrdata(path, time * 1e-9, {"vres": residue, "vmode": np.full(time.size, -0.01)})
@@ -80,6 +81,21 @@ def test_transfer_fit_recovers_gain_step_and_offset(tmp_path):
     assert figures["offset_v"] == pytest.approx(offset, abs=2e-4)
     assert figures["tau_ns"] == pytest.approx(1.2, rel=0.1)
     assert figures["mode_v"] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transfer_takes_the_slowest_tau_and_the_steepest_slope(tmp_path, order):
+    gain, step, offset = 4.0, 0.5, 0.0
+    taus = list(np.linspace(0.8, 2.4, len(blocks.TRANSFER_CASES)))[::order]
+    schedule, _ = synthetic_transfer(tmp_path / "residue.txt", gain, 0.0, step, offset, taus=taus)
+    finals = [gain * volts - step * level + offset for volts, level in blocks.TRANSFER_CASES]
+    large = [(abs(final), tau) for final, tau in zip(finals, taus) if abs(final) > blocks.LARGE_STEP]
+    assert len(large) >= 2 and len({tau for _, tau in large}) >= 2
+    slopes = [final * (1 - math.exp(-0.5 / tau)) / 0.5 for final, tau in large]
+    figures = blocks.transfer_figures(tmp_path / "residue.txt", schedule)
+    assert figures["tau_ns"] == pytest.approx(max(tau for _, tau in large), rel=0.05)
+    assert figures["slew_v_per_ns"] == pytest.approx(max(slopes), rel=0.05)
+    assert max(slopes) > 1.2 * min(slopes)
 
 
 @pytest.mark.parametrize("early", [0.3, -0.2])
@@ -249,7 +265,8 @@ def test_transfer_fit_refuses_a_residue_off_the_line(tmp_path):
         start = 5 + 50 * cycle
         final = 4 * volts - 0.5 * level + (0.05 if cycle == 0 else 0.0)
         inside = (time >= start) & (time < start + 50)
-        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / 1.2))
+        tau = taus[cycle] if taus is not None and cycle < len(taus) else 1.2
+        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
         schedule[0].append(start)
         schedule[1].append(start + 23)
     write_wrdata(tmp_path / "residue.txt", time * 1e-9, {"vres": residue, "vmode": np.zeros(time.size)})
