@@ -37,7 +37,8 @@ module pearl_correct_tb;
   endtask
 
   // DIRECT PATH
-  logic       clk_direct = 1'b0;
+  logic       clk_source = 1'b0;
+  logic       clk_direct;
   logic       pd_direct = 1'b0;
   logic [5:0] s1 = '0, s2 = '0, s3 = '0;
   logic [6:0] fl = '0;
@@ -55,7 +56,9 @@ module pearl_correct_tb;
       .clk_dig(clk_direct), .pd(pd_direct), .code(code_direct), .valid(valid_direct)
   );
 
-  always #(PERIOD / 2) clk_direct = ~clk_direct;
+  // The phase generator holds clk_dig low in power-down, so no edge reaches the registers there.
+  always #(PERIOD / 2) clk_source = ~clk_source;
+  assign clk_direct = clk_source & ~pd_direct;
 
   // Stage 1 reaches the code two edges after it is sampled, stages 2 and 3 one edge after, and
   // the flash at the same edge. Levels before the release of pd count as zero.
@@ -87,7 +90,7 @@ module pearl_correct_tb;
 
   // Words change at the falling edge, half a cycle from the edge that samples them.
   task automatic apply(input int level1, level2, level3, level_flash);
-    @(negedge clk_direct);
+    @(negedge clk_source);
     s1 = 6'(thermometer(level1));
     s2 = 6'(thermometer(level2));
     s3 = 6'(thermometer(level3));
@@ -103,7 +106,8 @@ module pearl_correct_tb;
 
     // pd must rise after power-up to reset the logic, then falls in the middle of a cycle
     #1 pd_direct = 1'b1;
-    repeat (3) @(posedge clk_direct);
+    repeat (3) @(posedge clk_source);
+    @(negedge clk_source);
     #13 pd_direct = 1'b0;
     repeat (22) apply_random();
 
@@ -129,7 +133,7 @@ module pearl_correct_tb;
 
     // random words, some with bubbles
     repeat (300) begin
-      @(negedge clk_direct);
+      @(negedge clk_source);
       s1 = 6'($urandom);
       s2 = 6'($urandom);
       s3 = 6'($urandom);
@@ -143,7 +147,7 @@ module pearl_correct_tb;
     #11 pd_direct = 1'b0;
     repeat (60) apply_random();
 
-    repeat (2) @(posedge clk_direct);
+    repeat (2) @(posedge clk_source);
     direct_done = 1;
   end
 
