@@ -75,15 +75,20 @@ def read_stretch_status(path):
     return status
 
 
-def cell(entries, corner):
-    """Values at one corner; samples and statistics keep their own label."""
+def misses(row, number):
+    return ("min" in row and number < row["min"]) or ("max" in row and number > row["max"])
+
+
+def cell(row, entries, corner):
+    """Values at one corner, a value outside the limit in bold; samples and statistics keep their own label."""
     shown = []
     for where, number, _ in entries:
+        text = f"**{number:.4g}**" if misses(row, number) else f"{number:.4g}"
         if where == corner:
-            shown.append(f"{number:.4g}")
+            shown.append(text)
         elif where.startswith(corner + " ") or where.startswith(corner + ","):
             label = re.sub(r"^" + corner + r"[ ,]+", "", where)
-            shown.append(f"{number:.4g} ({label})")
+            shown.append(f"{text} ({label})")
     return ", ".join(shown)
 
 
@@ -98,13 +103,17 @@ def table(rows, values, status, stretch_status):
         if state is None:
             raise DatasheetError(f"row {name} is not in the report")
         entries = values.get(name, [])
+        missed = [number for _, number, _ in entries if misses(row, number)]
+        if missed and state.startswith("met"):
+            raise DatasheetError(f"row {name}: the run reports it met, but {missed[0]:.4g} lies outside "
+                                 f"{limit_text(row)}")
         bench = row["figure"].split(".")[0]
         if bench in SOURCES:
             netlists = [SOURCES[bench]]
         else:
             netlists = sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in entries}) or ["-"]
-        lines.append(f"| {name} | {limit_text(row)} | {cell(entries, 'tt')} | {cell(entries, 'ss_cold')} | "
-                     f"{cell(entries, 'ff_hot')} | {', '.join(netlists)} | {state} |")
+        lines.append(f"| {name} | {limit_text(row)} | {cell(row, entries, 'tt')} | "
+                     f"{cell(row, entries, 'ss_cold')} | {cell(row, entries, 'ff_hot')} | {', '.join(netlists)} | {state} |")
     return "\n".join(lines)
 
 

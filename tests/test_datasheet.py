@@ -28,12 +28,39 @@ def test_rows_come_in_file_order_with_every_corner(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
     lines = [line for line in sheet.read_text().splitlines() if line.startswith("| ")]
-    assert lines[1].startswith("| gain | >= 50 dB | 61.25 | 48.5 | 63 | schematic | **missed** |")
+    assert lines[1].startswith("| gain | >= 50 dB | 61.25 | **48.5** | 63 | schematic | **missed** |")
     assert lines[2] == "| spur | >= 70 dB | 72 |  |  | schematic | met (stretch) |"
-    assert lines[3] == "| offset | <= 8 mV | 10.5 (sigma of 30 samples) |  |  | schematic | met |"
+    assert lines[3] == "| offset | <= 8 mV | **10.5** (sigma of 30 samples) |  |  | schematic | **missed** |"
     assert lines[4] == "| model_gain | >= 50 dB | 55 |  |  | model (schematic block runs) | met |"
     assert "stale table" not in sheet.read_text()
     assert sheet.read_text().endswith("After.\n")
+
+
+@pytest.mark.parametrize("name, value", [("offset", "8.5"), ("gain", "49.9")])
+def test_a_value_outside_its_limit_cannot_read_met(tmp_path, monkeypatch, name, value):
+    sheet = write_project(tmp_path)
+    report = tmp_path / "build" / "signoff" / "demo" / "report.json"
+    report.write_text(report.read_text().replace('"status": "fail"', '"status": "pass"'))
+    values = tmp_path / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,61.25,dB,schematic\noffset,tt,7.5,mV,schematic\n"
+                      f"model_gain,tt,55.0,dB,schematic\n{name},ss_cold,{value},dB,schematic\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match=name):
+        datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
+
+
+def test_values_at_their_limit_read_met(tmp_path, monkeypatch):
+    sheet = write_project(tmp_path)
+    report = tmp_path / "build" / "signoff" / "demo" / "report.json"
+    report.write_text(report.read_text().replace('"status": "fail"', '"status": "pass"'))
+    values = tmp_path / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,50.0,dB,schematic\noffset,tt,8.0,mV,schematic\n"
+                      "model_gain,tt,55.0,dB,schematic\n")
+    monkeypatch.chdir(tmp_path)
+    datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
+    lines = [line for line in sheet.read_text().splitlines() if line.startswith("| ")]
+    assert lines[1] == "| gain | >= 50 dB | 50 |  |  | schematic | met |"
+    assert lines[3] == "| offset | <= 8 mV | 8 |  |  | schematic | met |"
 
 
 def test_a_row_missing_from_the_report_fails(tmp_path, monkeypatch):
