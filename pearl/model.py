@@ -162,14 +162,15 @@ def noisy_sine(folder, parameters, seed=NOISE_SEED, signal_bin=SIGNAL_BIN, ampli
 
 
 def quiet_sine(folder, parameters):
-    """The 64 conversions of adc_sine, model noise off: same input, clock, record and FFT."""
+    """The 64 conversions of adc_sine, model noise off: same input, clock, record and FFT; SNDR, SFDR and codes."""
     edges, codes, _ = simulate(folder, parameters, SINE_FREQUENCY, SINE_AMPLITUDE, SINE_STOP_NS,
                                sample_delay_of(parameters), False, 1, pd_release_ns=0.002)
     # as measure.code_updates, the last edge of the record is left out
     codes = codes[:-1]
     if codes.size < SINE_RECORD:
         raise ModelError(f"only {codes.size} codes, {SINE_RECORD} needed")
-    return measure.sndr_sfdr(codes[-SINE_RECORD:], SINE_BIN)
+    record = codes[-SINE_RECORD:]
+    return (*measure.sndr_sfdr(record, SINE_BIN), record)
 
 
 # BENCH
@@ -234,7 +235,7 @@ def bench():
     shutil.copyfile(parameters, kept)
 
     sndr, sfdr, _ = noisy_sine(folder / "noisy", parameters)
-    quiet_sndr, quiet_sfdr = quiet_sine(folder / "quiet", parameters)
+    quiet_sndr, quiet_sfdr, _ = quiet_sine(folder / "quiet", parameters)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, usage in cost.items():

@@ -309,3 +309,13 @@ def test_linearity_refuses_a_sine_inside_the_range():
     codes = np.clip(codes, 1, 30)
     with pytest.raises(measure.MeasureError):
         model_linearity.sine_histogram(codes, bits=5)
+
+
+def test_quiet_record_holds_the_samples_of_the_transistor_record(tmp_path):
+    # adc_sine's clock falls through half supply at 30.1 + 50 k ns, and a code leaves two periods
+    # after its sample, so the 64 codes of its record are the samples k = 5 to 68
+    _, _, codes = model.quiet_sine(tmp_path, None)
+    instants = 30.1 + 50.0 * np.arange(5, 69)
+    volts = model.SINE_AMPLITUDE * np.sin(2 * np.pi * model.SINE_FREQUENCY * instants * 1e-9)
+    ideal = np.clip(np.floor((volts / (2 * model.FULL_SCALE) + 0.5) * 512), 0, 511)
+    assert np.abs(codes - ideal).max() <= 1
