@@ -265,8 +265,7 @@ def test_transfer_fit_refuses_a_residue_off_the_line(tmp_path):
         start = 5 + 50 * cycle
         final = 4 * volts - 0.5 * level + (0.05 if cycle == 0 else 0.0)
         inside = (time >= start) & (time < start + 50)
-        tau = taus[cycle] if taus is not None and cycle < len(taus) else 1.2
-        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / tau))
+        residue[inside] = final * (1 - np.exp(-(time[inside] - start) / 1.2))
         schedule[0].append(start)
         schedule[1].append(start + 23)
     write_wrdata(tmp_path / "residue.txt", time * 1e-9, {"vres": residue, "vmode": np.zeros(time.size)})
