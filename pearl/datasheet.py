@@ -117,6 +117,42 @@ def table(rows, values, status, stretch_status):
     return "\n".join(lines)
 
 
+# REDUNDANCY BUDGET
+# Each sub-ADC's worst threshold error, its aperture and three sigma of the comparator offset must lie
+# inside +-50 mV of the +-62.5 mV redundancy. The offset is sampled at tt only, so its sigma stands at
+# every corner.
+FAMILIES = [("sub-ADC1", "sub1"), ("sub-ADC2", "sub2"), ("sub-ADC3", "sub3"), ("flash", "flash")]
+BUDGET_MV = 50.0
+SIGMA_ROW = "comparator_offset_sigma"
+
+
+def budget(values):
+    """Worst threshold error plus aperture plus 3 sigma of offset, per sub-ADC and corner."""
+    sigmas = [number for where, number, _ in values.get(SIGMA_ROW, []) if where.startswith("tt")]
+    if len(sigmas) != 1:
+        raise DatasheetError(f"{SIGMA_ROW}: {len(sigmas)} figures at tt, one needed")
+    sigma = sigmas[0]
+    lines = [f"| Sub-ADC | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    for label, family in FAMILIES:
+        cells = []
+        for corner in CORNERS:
+            terms = {}
+            for term in ("threshold", "aperture"):
+                found = [number for where, number, _ in values.get(f"{family}_{term}", []) if where == corner]
+                if len(found) > 1:
+                    raise DatasheetError(f"{family}_{term}: {len(found)} figures at {corner}")
+                terms[term] = found[0] if found else None
+            missing = [term for term, value in terms.items() if value is None]
+            if missing:
+                cells.append(f"no figure ({', '.join(missing)})")
+                continue
+            total = abs(terms["threshold"]) + abs(terms["aperture"]) + 3 * sigma
+            text = f"{total:.1f} mV"
+            cells.append(f"**{text}**" if total > BUDGET_MV else text)
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def replace_block(text, name, block):
     start, end = START.format(name=name), END.format(name=name)
     if text.count(start) != 1 or text.count(end) != 1:
@@ -141,6 +177,8 @@ def main(argv=None):
                       read_status(os.path.join(run, "report.json")),
                       read_stretch_status(os.path.join(run, "spec", "table.md")))
         text = replace_block(text, name, block)
+        if name == "pearl_adc":
+            text = replace_block(text, "budget", budget(read_values(os.path.join(run, "spec", "values.csv"))))
     with open(args.datasheet, "w") as handle:
         handle.write(text)
 

@@ -87,3 +87,29 @@ def test_a_datasheet_without_markers_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.main(["--configs", "demo", "--datasheet", str(sheet)])
+
+
+BUDGET_VALUES = """row,where,value,unit,netlist
+comparator_offset_sigma,"tt, sigma of 30 samples",10.0,mV,schematic
+sub1_threshold,tt,-4.0,mV,layout
+sub1_aperture,tt,6.0,mV,layout
+sub1_threshold,ss_cold,12.0,mV,layout
+sub1_aperture,ss_cold,-9.5,mV,layout
+sub2_threshold,tt,2.0,mV,layout
+"""
+
+
+def test_budget_adds_error_aperture_and_three_sigma():
+    values = {}
+    for line in BUDGET_VALUES.splitlines()[1:]:
+        row, rest = line.split(",", 1)
+        where, number, _, netlist = rest.rsplit(",", 3)
+        values.setdefault(row, []).append((where.strip('"'), float(number), netlist))
+    lines = datasheet.budget(values).splitlines()
+    assert lines[2] == "| sub-ADC1 | 40.0 mV | **51.5 mV** | no figure (threshold, aperture) |"
+    assert lines[3] == "| sub-ADC2 | no figure (aperture) | no figure (threshold, aperture) | no figure (threshold, aperture) |"
+
+
+def test_budget_refuses_a_missing_offset_sigma():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.budget({"sub1_threshold": [("tt", 1.0, "layout")]})

@@ -150,6 +150,19 @@ extracted netlist):
 
 <!-- end of rows of mdac1 -->
 
+## Redundancy budget
+
+Each MDAC has +-62.5 mV of redundancy at its sub-ADC. The table gives, for each sub-ADC at each corner,
+its worst threshold error (offset of the cell, kickback and common-mode term, as measured in the
+converter's drive), plus its aperture, plus three sigma of the comparator offset, against 50 mV. The
+offset sigma is sampled at tt only and stands at every corner.
+
+<!-- rows of budget: written by `python3 -m pearl.datasheet` from its sign-off run; edit the generator, not this table -->
+
+(not written yet)
+
+<!-- end of rows of budget -->
+
 ## Power
 
 Power is the sum over vdda, vddd, vrefp, vrefn and vcm, averaged over the 64 conversions of adc_sine
