@@ -1280,29 +1280,36 @@ loop gain, and no row judges it.
 `make crossed` runs each block's shortest bench at six corners beyond the three locked ones
 (`benches/crossed.toml`): ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with fast
 passives, ff at 85 C with slow passives, sf at -20 C and 1.08 V, and fs at 85 C and 1.32 V. It is run by
-hand, not in CI. The first run held the circuit before the split phase drivers and the resized ota1;
-bootstrap_stress was run again on the split drivers (both schematic).
+hand, not in CI. The last run was `make crossed JOBS=2` on c08da86, with MDAC1 extracted in mdac1_settle,
+mdac1_loop and bootstrap_stress and every other block as schematic. The sampling network and the MDAC1
+common-mode changes described after it were not run at the crossed corners.
 
 | Bench | Worst crossed corner | Figure | Status |
 |---|---|---|---|
-| bias_start | ff at 1.08 V | 38.0 ns | met (300 ns) |
-| mdac1_loop, differential / common mode | ss with fast passives | 62.6 / 75.6 deg | met (60 deg) |
-| mdac2_loop, differential / common mode | ss with fast passives | 64.2 / 75.3 deg | met |
-| mdac3_loop, differential / common mode | ss with fast passives | 66.2 / 76.5 deg | met |
-| mdac1_settle | ss with fast passives | 0.105 mV | met (2 mV) |
-| comparator_decide | ss with fast passives | 1.078 ns | missed (1 ns), as at ss_cold |
-| bootstrap_stress, gate-source / gate-drain | ff with slow passives | 1.353 / 1.506 V | missed (1.32 V), as at ff_hot |
-| bootstrap_stress, gate-source / gate-drain | ss at 1.32 V | 1.343 / 1.377 V | missed |
-| bootstrap_stress, gate-source / gate-drain | fs at 1.32 V | 1.344 / 1.351 V | missed |
-| bootstrap_stress, hold off before lat1 | ff at 1.08 V | +0.335 ns | met |
-| bootstrap_stress, tracking match | ff with slow passives | 7.2 % | met (10 %) |
+| bias_start | ss at 1.32 V | 36.9 ns | met (300 ns) |
+| mdac1_loop, differential / common mode | ss with fast passives | 58.3 / 70.0 deg | **missed** (60 deg) |
+| mdac2_loop, differential / common mode | ss with fast passives | 62.5 / 75.0 deg | met |
+| mdac3_loop, differential / common mode | ss with fast passives | 61.8 / 74.3 deg | met |
+| mdac1_settle | ss with fast passives | 0.96 mV | met (2 mV) |
+| mdac1_settle | ss at 1.32 V | no figure | **stopped**: "Timestep too small" at 182 ns, node refp_l |
+| comparator_decide | ss with fast passives | 1.098 ns | missed (1 ns), as at ss_cold |
+| bootstrap_stress, gate-source / gate-drain | ss at 1.32 V | 1.359 / 1.371 V | missed (1.32 V), as at ff_hot |
+| bootstrap_stress, gate-source / gate-drain | ff with slow passives | 1.344 / 1.344 V | missed |
+| bootstrap_stress, gate-source / gate-drain | fs at 1.32 V | 1.343 / 1.347 V | missed |
+| bootstrap_stress, hold off before lat1 | ff at 1.08 V | +0.337 ns | met |
+| bootstrap_stress, tracking match | ff with slow passives | 35.3 % | **missed** (10 %), 26.9 % at ff_hot |
 
+- The drawn MDAC1 loses 4 degrees of differential margin at ss with fast passives against the earlier
+  schematic run (62.6 degrees). Smaller capacitors there raise the crossover to 63 MHz while the slow
+  devices keep the second pole low. The locked corners keep 62.2 degrees or more (ss_cold, extracted).
+- mdac1_settle at ss and 1.32 V stopped at the 1 nH reference pin model while the DAC switches moved,
+  the same node where mdac_transfer stopped at ff_hot on the schematic. No figure exists there.
 - Every corner at 1.32 V misses the stress rows, because the gates already swing the full supply and
-  any overshoot of the phases or the plates goes beyond the 1.32 V limit. At 1.08 V the same bench gives
-  1.10 V gate-source and 1.24 V gate-drain. The cause and the attempts are those of ff_hot above.
-- The first run of bootstrap_stress at sf_cold stopped in its operating point (gmin and source stepping
-  both failed). On the split phase drivers the same corner converged and met every row.
-- comparator_decide misses at ss_cold with fast passives by the same margin as at ss_cold, since the
+  any overshoot of the phases goes beyond the 1.32 V limit. At 1.08 V the same bench gives 1.10 V
+  gate-source and 1.12 V gate-drain.
+- The tracking match widens with fast devices and slow passives, because the hold's ground return and
+  MDAC1's summing-node switch see different gate drive (see Stage 1 sampling).
+- comparator_decide misses at ss with fast passives by the same margin as at ss_cold, since the
   passives barely load the latch.
 
 ## Logic
@@ -1317,7 +1324,7 @@ real numbers, and the flow times its own slow and fast corners.
 Two instances of pearl_correct run side by side in `tb/pearl_correct_tb.sv`:
 
 - The direct instance reads thermometer words that the bench changes at the falling edge of its own
-  20 MHz clk_dig. A reference adds the stage 1 level of two edges before, the stage 2 and stage 3
+  20 MHz clk_dig, which is held low while pd is high, as the phase generator holds it. A reference adds the stage 1 level of two edges before, the stage 2 and stage 3
   levels of one edge before and the flash level of the same edge (64, 16, 4 and 1 per level, each level
   the count of ones of its word, and zero before pd is released). The words sweep every level of each
   stage with the others held mid-scale, move one stage alone for one cycle, sit at both ends of the
