@@ -23,8 +23,9 @@ FLASH_THRESHOLDS = [(k - 4) * FULL_SCALE / 4 for k in range(1, 8)]
 # both signs up to 0.45 V set the cubic term.
 TRANSFER_CASES = [(0.24, 1), (-0.24, -1), (0.45, 3), (-0.40, -3), (0.0, 0), (0.29, 2),
                   (0.35, 2), (-0.35, -2), (0.10, 0), (-0.15, -1)]
-# At ss_cold the output common mode of MDAC1 was still 0.47 V above vcm after two cycles.
-WARM_CYCLES = 3
+# Every deck starts from power-down, as the converter wakes up. At ss_cold the extracted MDAC1 still
+# had its outputs at the rail in the fourth cycle, and adc_wake gives up to 338 ns.
+WARM_CYCLES = 8
 # MDAC1 takes one more cycle with its input on a ramp through zero at the phi1e crossing. The
 # residue then gives the instant that it actually sampled, which sets the model's sampling instant.
 RAMP_SLOPE = 0.028             # V/ns, the aperture budget's input slope
@@ -102,16 +103,10 @@ def preamble(title, header, netlist, files):
 PHASE_EDGES = ["phi1", "phi1e", "phi2", "phi2e", "lat1", "lat2", "clk_dig"]
 
 
-def phase_deck(title_and_includes):
-    lines = [title_and_includes, """
-* CLOCK AND POWER-DOWN
+# Each line carries the 0.5 pF its drivers are sized for, an estimate of the converter's switches.
+PHASE_GENERATOR = """* CLOCK AND PHASE GENERATOR
 Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
 Rclk clk_src clk 50
-Vpd pd_src 0 0
-Rpd pd_src pd 50
-
-* PHASE GENERATOR
-* Each line carries the 0.5 pF its drivers are sized for, an estimate of the converter's switches.
 Xphase clk pd phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb lat1 lat2 clk_dig vddd 0 phase_gen
 Cphi1 phi1 0 0.5p
 Cphi1b phi1b 0 0.5p
@@ -123,7 +118,12 @@ Cphi2e phi2e 0 0.5p
 Cphi2eb phi2eb 0 0.5p
 Clat1 lat1 0 0.5p
 Clat2 lat2 0 0.5p
-Cclk_dig clk_dig 0 75f
+Cclk_dig clk_dig 0 75f"""
+
+
+def phase_deck(title_and_includes):
+    lines = [title_and_includes, PHASE_GENERATOR, """Vpd pd_src 0 0
+Rpd pd_src pd 50
 
 .options method=gear reltol=1e-3
 .control
@@ -185,18 +185,10 @@ XMpdn pdb pd 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XMpdp pdb pd vddd vddd sg13_lv_pmos w=1u l=0.13u"""
 
 
-def pulse(name, high_at, low_at, vdd, inverted=False):
-    """A phase as a pulse source: high from high_at to low_at (ns from time zero, one period)."""
-    width = (low_at - high_at) % PERIOD - EDGE
-    start = high_at % PERIOD
-    low, high = (vdd, 0) if inverted else (0, vdd)
-    return f"V{name} {name} 0 pulse({low} {high} {start:.4f}n {EDGE}n {EDGE}n {width:.4f}n {PERIOD}n)"
-
-
-def phase_sources(timing, vdd):
-    """Ideal phase lines with the edges of the phase run, clock crossings as in the converter's bench."""
+def phase_edges(timing):
+    """Rising and falling half-crossings (ns from time zero) of each phase in the first period."""
     rise, fall = CLOCK_RISE, CLOCK_RISE + PERIOD / 2
-    edges = {
+    return {
         "phi1": (rise + timing["phi1_rise"], fall + timing["phi1_fall"]),
         "phi1e": (rise + timing["phi1e_rise"], fall + timing["phi1e_fall"]),
         "phi2": (fall + timing["phi2_rise"], rise + PERIOD + timing["phi2_fall"]),
@@ -204,13 +196,6 @@ def phase_sources(timing, vdd):
         "lat1": (fall + timing["lat1_rise"], fall + timing["lat1_fall"]),
         "lat2": (rise + timing["lat2_rise"], rise + timing["lat2_fall"]),
     }
-    lines = []
-    for name, (high_at, low_at) in edges.items():
-        # the half-crossing is the middle of the source's edge
-        lines.append(pulse(name, high_at - EDGE / 2, low_at - EDGE / 2, vdd))
-        if not name.startswith("lat"):
-            lines.append(pulse(name + "b", high_at - EDGE / 2, low_at - EDGE / 2, vdd, inverted=True))
-    return "\n".join(lines), edges
 
 
 # MDAC TRANSFER AND STEP
@@ -288,7 +273,7 @@ def ramp_input(changes, inputs, sample):
 
 def transfer_deck(stage, preamble_text, timing, vdd):
     """MDAC transfer deck; returns the deck, the measured phases (starts, ends) and MDAC1's ramp phase."""
-    sources, edges = phase_sources(timing, vdd)
+    edges = phase_edges(timing)
     ramped = stage == 1
     cases = [(0.0, 0)] * WARM_CYCLES + TRANSFER_CASES + ([(0.0, 0)] if ramped else [])
     changes, starts, ends, samples = transfer_schedule(stage, edges, len(cases))
@@ -306,8 +291,7 @@ def transfer_deck(stage, preamble_text, timing, vdd):
     source_resistance = 50 if stage == 1 else 100
     stop = ends[-1] + 2.0
     deck = f"""{preamble_text}
-* PHASES FROM THE PHASE RUN
-{sources}
+{PHASE_GENERATOR}
 {POWER_DOWN}
 
 * BIAS AND REFERENCES
@@ -530,7 +514,7 @@ def threshold_deck(preamble_text, timing, vdd, modes):
     Sub-ADC1 reads the sample-and-hold cell fed through the 50 ohm pins. The later families read
     a source at the output common mode that the MDAC runs gave at the latch instant.
     """
-    sources, edges = phase_sources(timing, vdd)
+    edges = phase_edges(timing)
     latch_at = {"lat1": edges["lat1"][0], "lat2": edges["lat2"][0]}
     lines, reads = [], {}
     count = len(STAIRCASE_MV) + WARM_CYCLES
@@ -560,8 +544,7 @@ def threshold_deck(preamble_text, timing, vdd, modes):
     stop = max(max(times) for times in reads.values()) + 1.0
     names = [f"q_{family}_{polarity}" for family in FAMILIES for polarity in ("up", "down")]
     deck = f"""{preamble_text}
-* PHASES FROM THE PHASE RUN
-{sources}
+{PHASE_GENERATOR}
 {POWER_DOWN}
 Xladder vrefp vrefn pd t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdda 0 ladder
 Xdecp vrefp 0 cap_cmim w=80u l=80u

@@ -1455,18 +1455,18 @@ that signoff passes and the levels above it from `circuit/`.
 | Deck | Circuit | Parameters |
 |---|---|---|
 | model_phases | phase generator, 0.5 pF on each phase line as in phase_timing | edges of every phase, amplification time |
-| model_mdac1 to 3 | MDAC with its next stage (MDAC and sub-ADC, or the flash), bias, ladder and references; ideal phase sources with the edges of the phase run; three warm-up cycles and ten inputs with set decisions | gain, cubic term, DAC step and offset by least squares; slew rate and time constant from the steps over 0.35 V; output common mode at the handover |
+| model_mdac1 to 3 | MDAC with its next stage (MDAC and sub-ADC, or the flash), bias, ladder and references, all clocked by the phase generator with 0.5 pF on each phase line; eight warm-up cycles from power-down and ten inputs with set decisions | gain, cubic term, DAC step and offset by least squares; slew rate and time constant from the steps over 0.35 V; output common mode at the handover |
 | model_mdac1, one more cycle | input on a 28 mV/ns ramp through zero at the phi1e crossing | sampling instant |
 | model_noise1 to 3 | the amplification-phase network of the loop benches without probes, `.noise` from 10 kHz to 10 GHz (no KLU); one unit and one half capacitor alone at 1 MHz | output noise, capacitance of the sampling array |
-| model_thresholds | the two outer comparators of each family on a staircase from -30 to +96 mV outwards in 6 mV steps; sub-ADC1 through the sample-and-hold cell and 50 ohm pins, the others from 100 ohm at the output common mode of the MDAC ahead | threshold of each outer comparator, the inner ones interpolated linearly |
+| model_thresholds | the two outer comparators of each family on a staircase from -30 to +96 mV outwards in 6 mV steps, clocked by the phase generator; sub-ADC1 through the sample-and-hold cell and 50 ohm pins, the others from 100 ohm at the output common mode of the MDAC ahead | threshold of each outer comparator, the inner ones interpolated linearly |
 
 The noise is an estimate: per stage, 2kT/C of one side's sampling array (a unit and six halves) plus the
 `.noise` output of the amplification phase divided by the square of the gain. The comparators' own noise
 is not in it. The thresholds of sub-ADC2, sub-ADC3 and the flash are taken from a 100 ohm source, so
 they leave out the kickback into a driving amplifier, and the model has no aperture difference between
-sub-ADC1 and MDAC1. The MDAC and threshold decks drive the phase lines from pulse sources with no
-driver resistance, timed from the phase run, so the phase generator's own edge shapes under the real
-switch loads are not in the parameters; a deck driven by phase_gen itself would remove that gap.
+sub-ADC1 and MDAC1. The MDAC and threshold decks are clocked by phase_gen itself, so no ideal source
+lies between blocks. The phase run still gives the edges that place each input change and each
+measured phase.
 
 | Corner | sndr_db | sfdr_db | sndr64_quiet_db | ngspice analysis CPU | Newton iterations | whole command, user CPU |
 |---|---|---|---|---|---|---|
@@ -1505,6 +1505,15 @@ redundancy. MDAC1 samples 0.57 ns before the phi1e crossing at tt, 0.97 ns at ss
 - **Common mode not settled.** At ss_cold the MDAC1 output common mode was still 0.47 V above vcm at the
   first measured handover after two cycles, and the fit gave a gain of 1.94. The decks now run three
   warm-up cycles, and the fit refuses any residue more than 10 mV from its line.
+- **Common mode at the rail on the drawn MDAC1.** At ss_cold on the extracted MDAC1 the same deck
+  stopped with a residue 311 mV off the fitted transfer (last CI run). Its output common mode sat 478 mV
+  above vcm with no residue at the first measured handover. A run with the phase generator in the deck
+  showed the outputs 330 and 477 mV above vcm in the third and fourth cycles after power-down, back to
+  -16 mV in the fifth and -34 mV from the seventh. The decks now start from power-down with eight
+  warm-up cycles, beyond the 338 ns that adc_wake gives at ss_cold. The model bench then gave 53.27 dB
+  at ss_cold and 53.85 dB at tt (sndr_db, with the noise estimate; sndr64_quiet_db 53.45 and 55.88 dB),
+  at about 1,000 s of ngspice analysis and 186,000 Newton iterations a corner, against about 200 s and
+  77,000 before, because each deck now holds the phase generator and five more cycles.
 - **Input time rounded.** The testbench first waited a computed delay before writing each input, which
   Icarus rounds to the 1 ps step, so the sampled value moved by a fraction of a picosecond of slope. That
   flipped enough codes to move sndr64_quiet_db from 53.61 to 53.72 dB at tt. The input is now written at
