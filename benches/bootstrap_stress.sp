@@ -50,7 +50,7 @@ Xdecm vcm 0 cap_cmim w=40u l=40u
 * STAGE 1
 Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 phi1 phi1b phi1e phi1eb phi2 phi2b ib1 pd pdb vdda 0 vddd 0 mdac1
-Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vdda 0 sample_hold
+Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vcmi vdda 0 sample_hold
 Xsub1 holdp holdn t3 t5 t7 t9 t11 t13 lat1 phi2 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 vdda 0 vddd 0 sub_adc
 
@@ -261,7 +261,7 @@ end
 * Least-squares fit of the lag against the slope of the voltage across each capacitor, sample by
 * sample, over both sides and the settled part of each tracking phase, which ends 0.5 ns before phi1e
 * falls. An MDAC1 plate is taken against its summing node, whose switch to vcmi carries the charge of
-* all seven plates of a side, and the hold plate against its ground return.
+* all seven plates of a side, and the hold plate against its own return device to vcmi.
 meas tran phase_rise when v(phi1)=half rise=1 td=60n
 meas tran phase_end when v(phi1e)=half fall=1 td=phase_rise
 let since_rise = time - phase_rise - period*floor((time - phase_rise)/period)
@@ -283,11 +283,7 @@ while kindnumber le 3
     set plate = $plates[$&position]
     set reference = $returns[$&position]
     let across = v($plate) - v($reference)
-    if kindnumber lt 3
-      let driven = v($inputs[$side]) - v(vcmi)
-    else
-      let driven = v($inputs[$side])
-    end
+    let driven = v($inputs[$side]) - v(vcmi)
     let step = across[1,$&last] - across[0,$&before]
     let lag = driven[1,$&last] - across[1,$&last]
     let numerator = numerator + mean(weight*lag*step)

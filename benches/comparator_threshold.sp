@@ -147,7 +147,7 @@ Xdecm vcm 0 cap_cmim w=40u l=40u
 * STAGE 1
 Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm e1_1 e1_2 e1_3 e1_4 e1_5 e1_6
 + f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 phi1 phi1b phi1e phi1eb phi2 phi2b ib1 pd pdb vdda 0 vddd 0 mdac1
-Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vdda 0 sample_hold
+Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vcmi vdda 0 sample_hold
 Xsub1 holdp holdn t3 t5 t7 t9 t11 t13 lat1 phi2 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 vdda 0 vddd 0 sub_adc
 

@@ -14,7 +14,7 @@ Rinn inn_src vinn 50
 .include $ROOT/benches/stage1_setting.inc
 
 * STAGE 1
-Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vdda 0 sample_hold
+Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vcmi vdda 0 sample_hold
 Xsub1 holdp holdn t3 t5 t7 t9 t11 t13 lat1 phi2 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 vdda 0 vddd 0 sub_adc
 Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm s1_1 s1_2 s1_3 s1_4 s1_5 s1_6

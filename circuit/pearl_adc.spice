@@ -28,7 +28,7 @@ Xdecm vcm vssa cap_cmim w=40u l=40u       ; CMFB reference only
 * STAGE 1
 Xmdac1 vinp vinn r1p r1n r1p r1n cm1 cm1 vrefp vrefn vcmi vcm s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 phi1 phi1b phi1e phi1eb phi2 phi2b ib1 pd pdb vdda vssa vddd vssd mdac1
-Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vdda vssa sample_hold
+Xhold vinp vinn holdp holdn phi1e phi1eb lat1 vcmi vdda vssa sample_hold
 Xsub1 holdp holdn t3 t5 t7 t9 t11 t13 lat1 phi2 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6
 + s1b_1 s1b_2 s1b_3 s1b_4 s1b_5 s1b_6 vdda vssa vddd vssd sub_adc
 

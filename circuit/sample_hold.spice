@@ -1,6 +1,6 @@
 .include bootstrap_switch.spice
 
-.subckt sample_hold vinp vinn holdp holdn phi phib lat vdda vssa
+.subckt sample_hold vinp vinn holdp holdn phi phib lat vcmi vdda vssa
 
 * SWITCHES
 Xholdp vinp holdp vghp phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.3u ; boosts as the drawn MDAC1 booster does at every corner
@@ -10,12 +10,15 @@ Xholdn vinn holdn vghn phi phib vdda vssa bootstrap_switch wmain=24u cboot_w=15.
 Xchp holdp returnp cap_cmim w=26u l=26u       ; 1 pF: a 150 fF hold lost about 11 % to comparator kickback
 Xchn holdn returnn cap_cmim w=26u l=26u
 
-* GROUND RETURN
+* RETURN TO VCMI
 * MDAC1 charges its plates through the switch on its summing node as well, so each hold returns to
-* ground through an NMOS of the same length to carry that part of the time constant. The comparators
-* read the hold against ground, and the device leaves the return there once the switch is open.
-XMrp returnp vdda vssa vssa sg13_lv_nmos w=10u l=0.13u  ; hold and drawn full plate then track alike at ss_cold
-XMrn returnn vdda vssa vssa sg13_lv_nmos w=10u l=0.13u
+* vcmi through an NMOS at that switch's bias (gate at the phases' high level, source at vcmi, bulk
+* at vssa). Its resistance then moves with the corner as the summing-node switch's does. A return
+* to ground with the full supply on its gate moved only 15 % between ss_cold and tt, against 55 %
+* for the summing-node switch. No current flows once the hold switch is open, so the hold still
+* reads vin against ground when lat rises.
+XMrp returnp vdda vcmi vssa sg13_lv_nmos w=21u l=0.13u  ; with the 24u switch, the plates' 0.094 ns at tt
+XMrn returnn vdda vcmi vssa sg13_lv_nmos w=21u l=0.13u
 
 * TURN-OFF CHARGE RETURN
 * The switches leave their channel charge on the holds as they open, which takes the holds' common mode

@@ -550,7 +550,7 @@ def threshold_deck(preamble_text, timing, vdd, modes):
             if family == "sub1":
                 lines.append(f"R{node}p {node}_srcp {node}_pinp 50")
                 lines.append(f"R{node}n {node}_srcn {node}_pinn 50")
-                lines.append(f"Xhold_{node} {node}_pinp {node}_pinn {node}p {node}n phi1e phi1eb lat1 vdda 0 sample_hold")
+                lines.append(f"Xhold_{node} {node}_pinp {node}_pinn {node}p {node}n phi1e phi1eb lat1 vcmi vdda 0 sample_hold")
             else:
                 lines.append(f"R{node}p {node}_srcp {node}p 100")
                 lines.append(f"R{node}n {node}_srcn {node}n 100")
@@ -566,6 +566,7 @@ def threshold_deck(preamble_text, timing, vdd, modes):
 Xladder vrefp vrefn pd t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdda 0 ladder
 Xdecp vrefp 0 cap_cmim w=80u l=80u
 Xdecn vrefn 0 cap_cmim w=80u l=80u
+Vcmi vcmi 0 {{vdd/4}}
 
 * COMPARATORS
 {chr(10).join(lines)}

@@ -654,9 +654,11 @@ against vin, so it missed the summing-node term.
 The design now works as follows:
 
 - XMtp and XMtn are 16 um, which takes the summing-node term to about an eighth.
-- Each hold capacitor returns to ground through a 10 um NMOS held on by vdda (XMrp, XMrn in
-  sample_hold), which stands for the summing-node switch in the hold's charge path. Once the hold
-  switch is open no current flows, and the return sits at ground when lat1 fires.
+- Each hold capacitor returns to vcmi through a 21 um NMOS with its gate at vdda and its bulk at
+  vssa (XMrp, XMrn in sample_hold), which stands for the summing-node switch in the hold's charge
+  path at that switch's own bias. Once the hold switch is open no current flows, and the return sits
+  at vcmi when lat1 fires, so the hold still reads vin against ground. sample_hold has a vcmi pin
+  for it.
 - The MDAC1 boosters have a 22 um capacitor instead of 16 um, because the drawn vgp carries 64 fF
   of wiring that takes a share of the boost. With 16 um the drawn plates tracked with 0.238 ns at
   ss_cold against the hold's 0.139 ns.
@@ -667,7 +669,7 @@ The design now works as follows:
   longer sets an instant, and a fast fall left vg at ground while the top plate still stood at vin
   plus the boost (below).
 - bootstrap_stress fits each time constant across its capacitor: an MDAC1 plate less its summing
-  node against vin less vcmi, and the hold plate less its ground return against vin. It reads the
+  node and the hold plate less its return node, both against vin less vcmi. It reads the
   MDAC1 boosters' inner nets under the names of the flat extraction (xmdac1.xbsp_top and so on),
   so `--schematic` does not run it as it stands.
 - mdac1 has its layout key in `signoff/pearl_adc.toml`, so every bench that holds it runs on the
@@ -694,6 +696,7 @@ deck uses the bench's own fit over two tracking phases. Neither deck is kept.
 | half-plate devices 2.8 um | 0.143, 0.140, 0.141 ns (ss_cold) | tracking deck, extracted |
 | the same | 0.101, 0.088, 0.139 ns (ss_cold) | tracking deck, schematic |
 | MDAC1 boost capacitor back to 16 um | 0.238, 0.238, 0.139 ns (ss_cold), 0.087, 0.085, 0.094 ns (ff_hot) | tracking deck, extracted |
+| hold returned to vcmi through 21 um at XMtp's bias, 22 um MDAC1 boost capacitor | 0.094, 0.093, 0.091 ns (tt), 0.152, 0.151, 0.140 ns (ss_cold), 0.075, 0.074, 0.074 ns (ff_hot) | bootstrap_stress, extracted |
 
 On the turn-on dip, each at ff_hot on the stress deck (the tracking deck with a +1 dBFS tone), with
 the worst XM8 gate-source voltage of the MDAC1 and hold boosters and their bottom-plate dips:
@@ -723,16 +726,21 @@ on the tracking deck (ff_hot, extracted), reading the largest top-to-vg voltage 
 
 ### Figures
 
-Final design, `signoff sim`, no mismatch samples, extracted MDAC1:
+Final design, `signoff sim`, no mismatch samples, extracted MDAC1, with the hold returned to vcmi:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| vgs_max_v | 1.224 V | 1.246 V | 1.345 V | at most 1.32 V |
+| vgs_max_v | 1.224 V | 1.245 V | 1.345 V | at most 1.32 V |
 | vgd_max_v | 1.236 V | 1.248 V | 1.344 V | at most 1.32 V |
-| hold_off_margin_ns | +0.410 ns | +0.696 ns | +0.274 ns | at least 0 |
-| tau_mdac_ns, tau_half_ns | 0.094, 0.092 ns | 0.152, 0.150 ns | 0.075, 0.074 ns | at most 0.5 ns |
-| tau_hold_ns | 0.105 ns | 0.141 ns | 0.094 ns | at most 0.5 ns |
-| tau_mismatch_pct | 14.2 % | 7.4 % | 28.2 % | at most 10 % |
+| hold_off_margin_ns | +0.411 ns | +0.695 ns | +0.275 ns | at least 0 |
+| tau_mdac_ns, tau_half_ns | 0.094, 0.093 ns | 0.152, 0.151 ns | 0.075, 0.074 ns | at most 0.5 ns |
+| tau_hold_ns | 0.091 ns | 0.140 ns | 0.074 ns | at most 0.5 ns |
+| tau_mismatch_pct | 2.7 % | 7.8 % | 0.4 % | at most 10 % |
+
+With the 10 um return to ground, tau_hold_ns was 0.105, 0.141 and 0.094 ns and tau_mismatch_pct
+14.2, 7.4 and 28.2 % (13.1, 7.3 and 26.9 % in the last sign-off run), and the other rows were within
+1 mV and 1 ps of the figures above (bootstrap_stress, extracted MDAC1). phase_timing at tt on the
+new hold (extracted MDAC1) gave residue_lead_ns 1.256 ns against at least 0.2 ns.
 
 These are bootstrap_stress runs. At ff_hot both stress figures are now set by phi1e, which goes 33 mV
 below vssa and 11 mV above vdda (phase_floor_v, phase_peak_v), on XM9 and XM10 of the hold boosters in
@@ -758,13 +766,27 @@ mV on the schematic. These read MDAC1's output common mode at the sub-ADC2 latch
 separated the drawn MDAC1 from the changes here. mdac1_loop at ss_cold on the extracted MDAC1, before
 the half-plate and pull-down changes, gave 62.1 degrees differential and 72.9 degrees common mode.
 
-tracking_match misses at tt and ff_hot. The hold is 7 % faster than the plates at ss_cold and 12
-and 26 % slower at tt and ff_hot, so its time constant moves less over the corners. The summing-node
-switch has 0.75 vdd of gate drive above a source at vcmi, and its resistance moves more over the
-corners than that of the return NMOS, whose gate sees the full supply above ground. The hold cell has
-no vcmi pin, and a divider for the return device's gate would draw current in power-down. The row
-stays open with these figures. A wider summing-node switch, with the return device scaled to it,
-would shrink the term whose tracking differs, and has not been tried.
+tracking_match missed at tt and ff_hot with the return to ground (14.2 and 28.2 % above). The hold
+was 7 % faster than the plates at ss_cold and 12 and 26 % slower at tt and ff_hot, so its time
+constant moved less over the corners. A DC deck of single devices on the kit's corner models (not
+kept) gave the on-resistance of each part of the two paths:
+
+| Device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 16 um summing-node switch, gate at vdd, source at vdd/4 | 65 ohm | 101 ohm | 55 ohm |
+| 10 um return to ground, gate at vdd | 60 ohm | 69 ohm | 62 ohm |
+| 4 um booster main device, source at 0.6 V, 0.86 vdd above it | 241 ohm | 359 ohm | 209 ohm |
+
+The summing-node switch and the booster's main device both move by about 50 % between tt and
+ss_cold, because their overdrive is small against the threshold. The return to ground moved by
+15 %, since with the full supply on its gate its mobility sets most of the change. The return device now
+sits at the summing-node switch's bias, with its source at vcmi, so every part of the hold's path
+moves with the corner as the matching part of MDAC1's path does. Its width was chosen for the plates'
+0.094 ns at tt with the hold's 24 um switch left as it was, which leaves the hold's instant and the
+hold-off margin where they were. A 26 um return, scaled from XMtp by the capacitor alone, would have
+needed a narrower hold switch and a new boost capacitor.
+
+comparator_threshold and bias_start were not run on this change.
 
 The layout with these devices is 733.1 by 240.6 um, and `signoff run signoff/mdac1.toml -j 2` passed
 DRC, LVS, the planted fault and both settling rows on it. No edit of layout/mdac1.py was needed,
