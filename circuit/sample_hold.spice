@@ -11,14 +11,12 @@ Xchp holdp returnp cap_cmim w=26u l=26u       ; 1 pF: a 150 fF hold lost about 1
 Xchn holdn returnn cap_cmim w=26u l=26u
 
 * RETURN TO VCMI
-* MDAC1 charges its plates through the switch on its summing node as well, so each hold returns to
-* vcmi through an NMOS at that switch's bias (gate at the phases' high level, source at vcmi, bulk
-* at vssa). Its resistance then moves with the corner as the summing-node switch's does. A return
-* to ground with the full supply on its gate moved only 15 % between ss_cold and tt, against 55 %
-* for the summing-node switch. No current flows once the hold switch is open, so the hold still
-* reads vin against ground when lat rises.
-XMrp returnp vdda vcmi vssa sg13_lv_nmos w=21u l=0.13u  ; with the 24u switch, the plates' 0.094 ns at tt
-XMrn returnn vdda vcmi vssa sg13_lv_nmos w=21u l=0.13u
+* Each hold returns to vcmi through an NMOS biased as MDAC1's summing-node switch is, so that the two
+* time constants move together over the corners. A return to ground with the full supply on its gate
+* moved 15 % between tt and ss_cold, against 55 % for that switch. No current flows once the hold
+* switch is open, so the hold still reads vin against ground when lat rises.
+XMrp returnp vdda vcmi vssa sg13_lv_nmos w=20u l=0.13u  ; with the 24u switch, tracks the plates within 5 % at tt, ss_cold and ff_hot
+XMrn returnn vdda vcmi vssa sg13_lv_nmos w=20u l=0.13u
 
 * TURN-OFF CHARGE RETURN
 * The switches leave their channel charge on the holds as they open, which takes the holds' common mode

@@ -654,7 +654,7 @@ against vin, so it missed the summing-node term.
 The design now works as follows:
 
 - XMtp and XMtn are 16 um, which takes the summing-node term to about an eighth.
-- Each hold capacitor returns to vcmi through a 21 um NMOS with its gate at vdda and its bulk at
+- Each hold capacitor returns to vcmi through a 20 um NMOS with its gate at vdda and its bulk at
   vssa (XMrp, XMrn in sample_hold), which stands for the summing-node switch in the hold's charge
   path at that switch's own bias. Once the hold switch is open no current flows, and the return sits
   at vcmi when lat1 fires, so the hold still reads vin against ground. sample_hold has a vcmi pin
@@ -697,6 +697,7 @@ deck uses the bench's own fit over two tracking phases. Neither deck is kept.
 | the same | 0.101, 0.088, 0.139 ns (ss_cold) | tracking deck, schematic |
 | MDAC1 boost capacitor back to 16 um | 0.238, 0.238, 0.139 ns (ss_cold), 0.087, 0.085, 0.094 ns (ff_hot) | tracking deck, extracted |
 | hold returned to vcmi through 21 um at XMtp's bias, 22 um MDAC1 boost capacitor | 0.094, 0.093, 0.091 ns (tt), 0.152, 0.151, 0.140 ns (ss_cold), 0.075, 0.074, 0.074 ns (ff_hot) | bootstrap_stress, extracted |
+| the same with a 20 um return | 0.094, 0.093, 0.094 ns (tt), 0.152, 0.151, 0.144 ns (ss_cold), 0.075, 0.074, 0.076 ns (ff_hot) | bootstrap_stress, extracted |
 
 On the turn-on dip, each at ff_hot on the stress deck (the tracking deck with a +1 dBFS tone), with
 the worst XM8 gate-source voltage of the MDAC1 and hold boosters and their bottom-plate dips:
@@ -726,7 +727,8 @@ on the tracking deck (ff_hot, extracted), reading the largest top-to-vg voltage 
 
 ### Figures
 
-Final design, `signoff sim`, no mismatch samples, extracted MDAC1, with the hold returned to vcmi:
+Final design, `signoff sim`, no mismatch samples, extracted MDAC1, with the hold returned to vcmi
+through 20 um:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -734,17 +736,68 @@ Final design, `signoff sim`, no mismatch samples, extracted MDAC1, with the hold
 | vgd_max_v | 1.236 V | 1.248 V | 1.344 V | at most 1.32 V |
 | hold_off_margin_ns | +0.411 ns | +0.695 ns | +0.275 ns | at least 0 |
 | tau_mdac_ns, tau_half_ns | 0.094, 0.093 ns | 0.152, 0.151 ns | 0.075, 0.074 ns | at most 0.5 ns |
-| tau_hold_ns | 0.091 ns | 0.140 ns | 0.074 ns | at most 0.5 ns |
-| tau_mismatch_pct | 2.7 % | 7.8 % | 0.4 % | at most 10 % |
+| tau_hold_ns | 0.094 ns | 0.144 ns | 0.076 ns | at most 0.5 ns |
+| tau_mismatch_pct | 1.0 % | 4.9 % | 3.0 % | at most 10 % |
 
 With the 10 um return to ground, tau_hold_ns was 0.105, 0.141 and 0.094 ns and tau_mismatch_pct
 14.2, 7.4 and 28.2 % (13.1, 7.3 and 26.9 % in the last sign-off run), and the other rows were within
 1 mV and 1 ps of the figures above (bootstrap_stress, extracted MDAC1). phase_timing at tt on the
 new hold (extracted MDAC1) gave residue_lead_ns 1.256 ns against at least 0.2 ns.
 
-These are bootstrap_stress runs. At ff_hot both stress figures are now set by phi1e, which goes 33 mV
-below vssa and 11 mV above vdda (phase_floor_v, phase_peak_v), on XM9 and XM10 of the hold boosters in
-the off state. No booster device sets them.
+These are bootstrap_stress runs. At ff_hot the supply is 1.32 V, so both stress rows allow no
+excursion at all beyond a rail on any gate, drain or source of the devices they read.
+
+### Stress at ff_hot
+
+We saved the waveforms of bootstrap_stress at ff_hot (extracted MDAC1) and listed every device and
+state above 1.32 V. The worst, 1.3445 V gate-source, is XM9 and XM10 of the hold boosters in the off
+state, 0.1 ns before phi1e rises, where phi1e stands 24.4 mV below vssa. phase_floor_v (-32.7 mV) is
+phi1eb as pd rises at 461.3 ns, not phi1e. Four separate causes put devices above 1.32 V:
+
+- Each phase driver's final gates move first and pass their swing to the phase through their
+  gate-drain capacitance, while the device still holding the phase has not let go. This takes phi1,
+  phi1b, phi1e and phi1eb 22 to 27 mV below vssa ahead of each rising edge and 8 to 11 mV above vdda
+  ahead of each falling edge, and up to 33 mV at the pd edge. The bench's supplies are ideal, so no
+  supply wiring takes part.
+- The drawn MDAC1 couples pse to pab with 31 fF and pa to pab with 72 fF. In the converter and in
+  the bench pse is phi1e and pab is phi2b, so phi1e falls 12 mV below vssa as phi2b falls at the
+  start of phi2, and phi2b goes 42 mV beyond either rail. The extraction also gives ps 41 fF to ibias
+  and 43 fF to voutp against 5 fF to voutn.
+- At turn-on the MDAC1 booster's bottom plate dips 21 mV below vssa as XM6 shares the boost
+  capacitor's charge with vg through XM2, while phi1 stands 3 mV above vdda. XM8 then sees 1.344 V
+  gate-source, as the hold's XM9 does.
+- release rises 20 mV above vdda as phi rises, which puts 1.342 V on XM2 of the MDAC1 boosters.
+
+The first cause can be neutralized in phase_gen. Each phase took a MIM capacitor from the node that
+drives its final gates (phi1e_a for phi1e, phi1e_ngate for phi1eb and so on), which moves the other
+way at the same instant. On a bootstrap_stress deck cut at 180 ns (ff_hot, extracted MDAC1, phase 1
+only, not kept) the worst excursions below vssa were:
+
+| Capacitor | phi1 | phi1b | phi1e | phi1eb |
+|---|---|---|---|---|
+| none | -21.8 mV | -23.2 mV | -24.4 mV | -27.4 mV |
+| 10 fF | -18.4 mV | -18.4 mV | -20.5 mV | -22.4 mV |
+| 20 fF | -15.3 mV | -14.2 mV | -17.5 mV | -18.7 mV |
+| 50 fF | -8.7 mV | -2.4 mV | -11.9 mV | -6.5 mV |
+| 80 fF | -4.2 mV | -0.4 mV | -11.8 mV | -0.5 mV |
+
+From 50 fF on, phi1e is set by the MDAC1 coupling to pab. With 100 fF (8 um squares) on all eight
+phases, bootstrap_stress gave:
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| vgs_max_v | 1.241 V (hold XM4, tracking) | 1.342 V (MDAC1 XM8, turn-on) |
+| vgd_max_v | 1.241 V | 1.340 V |
+| phase_floor_v, phase_peak_v | -9.4 mV, +2.7 mV from the rails | -11.9 mV, +2.1 mV from the rails |
+| hold_off_margin_ns | +0.205 ns | +0.147 ns |
+| tau_mismatch_pct | 2.0 % | 1.0 % |
+
+These runs had the 21 um return. The capacitors load the predrivers and delay every phase edge by 0.1
+to 0.2 ns, but not lat1, so the hold-off margin fell by 0.13 to 0.21 ns. vgs_max_v at ff_hot fell by
+only 2 mV, because the bottom-plate dip now sets it, and the figure at tt rose by 17 mV. The
+capacitors were not kept. The rows stay open. The coupling to pab needs an MDAC1 layout that keeps
+pse away from pab, and the bottom-plate dip needs a booster change that the sizing attempts under
+"Bottom plate at turn-on" (Phase generator, bootstrapped switch and bias) did not find.
 
 comparator_threshold at ss_cold on the extracted MDAC1, with the sampling network as above but the
 MDAC1 boosters still on the 6 um pull-down, which opens only after the summing-node switches:
@@ -781,12 +834,17 @@ The summing-node switch and the booster's main device both move by about 50 % be
 ss_cold, because their overdrive is small against the threshold. The return to ground moved by
 15 %, since with the full supply on its gate its mobility sets most of the change. The return device now
 sits at the summing-node switch's bias, with its source at vcmi, so every part of the hold's path
-moves with the corner as the matching part of MDAC1's path does. Its width was chosen for the plates'
-0.094 ns at tt with the hold's 24 um switch left as it was, which leaves the hold's instant and the
-hold-off margin where they were. A 26 um return, scaled from XMtp by the capacitor alone, would have
-needed a narrower hold switch and a new boost capacitor.
+moves with the corner as the matching part of MDAC1's path does. The hold's 24 um switch was left as
+it was, which leaves the hold's instant and the hold-off margin where they were, and the return's
+width centres the hold on the plates over the three corners. With 21 um the hold was faster at every
+corner (2.7, 7.8 and 0.4 % at tt, ss_cold and ff_hot), so 20 um was kept. A 26 um return, scaled
+from XMtp by the capacitor alone, would have needed a narrower hold switch and a new boost capacitor.
 
-comparator_threshold and bias_start were not run on this change.
+vcmi now also carries the charge of the two hold capacitors. On a bootstrap_stress deck cut at 180
+ns (ff_hot, extracted MDAC1, not kept) the hold's common mode 0.3 ns after lat1 rose was 0.597 V
+against 0.600 V with the return to ground. vcmi, which is still settling from power-down there, was
+10 mV lower over 100 to 150 ns, because the holds add 2 pF to its 7.8 pF.
+comparator_threshold and adc_wake were not run on this change.
 
 The layout with these devices is 733.1 by 240.6 um, and `signoff run signoff/mdac1.toml -j 2` passed
 DRC, LVS, the planted fault and both settling rows on it. No edit of layout/mdac1.py was needed,
