@@ -52,7 +52,7 @@ XMs6n b6n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
 * TOP-PLATE SWITCHES
 * These open on pse and set the sampling instant. At vcmi an NMOS has 0.9 V of drive. All seven
 * plates of a side charge through this one device, so its resistance adds to every plate's own time
-* constant, and the sub-ADC1 hold copies it with a series device to ground.
+* constant, and the sub-ADC1 hold copies it with a series device to vcmi.
 XMtp sump pse vcmi vssa sg13_lv_nmos w=16u l=0.13u    ; 80 ohm at tt on 608 fF, 0.05 ns
 XMtn sumn pse vcmi vssa sg13_lv_nmos w=16u l=0.13u
 
