@@ -840,12 +840,31 @@ width centres the hold on the plates over the three corners. With 21 um the hold
 corner (2.7, 7.8 and 0.4 % at tt, ss_cold and ff_hot), so 20 um was kept. A 26 um return, scaled
 from XMtp by the capacitor alone, would have needed a narrower hold switch and a new boost capacitor.
 
-vcmi now also carries the charge of the two hold capacitors. On a bootstrap_stress deck cut at 180
-ns (ff_hot, extracted MDAC1, not kept) the hold's common mode 0.3 ns after lat1 rose was 0.597 V
-against 0.600 V with the return to ground. vcmi, which is still settling from power-down there, was
-10 mV lower over 100 to 150 ns, because the holds add 2 pF to its 7.8 pF. The converter's wake-up
-did not move: adc_wake at tt gave 235.1 ns against at most 300 ns (extracted MDAC1), the figure of the
-last sign-off run.
+vcmi now also carries the charge of the two hold capacitors, and the held voltage follows vcmi
+until the comparators decide. vcmi falls as the summing-node switches and the hold switches open, so
+the hold's common mode at the latch is lower than with the return to ground. On a bootstrap_stress
+deck cut at 180 ns (ff_hot, extracted MDAC1, not kept), between 0.3 ns before phi1e falls and 0.1 ns
+before lat1 rises, vcmi fell by 15.2 mV against 9.5 mV with the return to ground, and the hold's
+common mode by 39.3 mV against 28.5 mV. comparator_threshold at tt (extracted MDAC1) on the design
+before and after the change gave:
+
+| Figure | Return to ground | Return to vcmi, 20 um | Limit |
+|---|---|---|---|
+| sub1_mode_mv | -23.5 mV | -32.0 mV | |
+| sub1_error_mv | +1.4 mV | +11.3 mV | +-16 mV |
+| sub1_aperture_mv | +3.6 mV | +3.9 mV | +-10 mV |
+| sub1_kick_mv | -27.6 mV | -6.5 mV | +-10 mV |
+| sub1_cm_mv | +30.3 mV | +20.9 mV | +-6 mV |
+| sub1_band_low_mv | +17.1 mV | +13.3 mV | +-16 mV |
+| sub1_band_high_mv | -6.0 mV | +1.6 mV | +-16 mV |
+
+The hold's instant still lines up with MDAC1's. The 8.4 mV lower common mode moved sub1_error_mv by
+10 mV, which stays within its row at tt. The kick and common-mode split is fitted over all four
+families, and its common-mode slope went from -0.41 to -0.21 %/mV, so the split moved in every family
+(flash_cm_mv +18.5 to +9.5 mV, sub2_cm_mv +50.5 to +25.9 mV) while the modes of the other families
+stayed within 0.1 mV. comparator_threshold was not run at ss_cold or ff_hot. The 2 pF on vcmi also
+slows its wake-up (10 mV lower over 100 to 150 ns on the same deck), but adc_wake at tt gave 235.1 ns
+against at most 300 ns (extracted MDAC1), the figure of the last sign-off run.
 
 The layout with these devices is 733.1 by 240.6 um, and `signoff run signoff/mdac1.toml -j 2` passed
 DRC, LVS, the planted fault and both settling rows on it. No edit of layout/mdac1.py was needed,
