@@ -204,7 +204,7 @@ def block_parameters(folder, env):
         log, cost[f"noise{stage}"] = blocks.run_deck(folder, f"model_noise{stage}", blocks.noise_deck(stage, text))
         noise[stage] = blocks.noise_figures(log, stages[stage]["gain"], temp)
 
-    files = ["sample_hold.spice", "ladder.spice", "phase_gen.spice"]
+    files = ["sample_hold.spice", "ladder.spice", "bias.spice", "phase_gen.spice"]
     text = blocks.preamble("model_thresholds: outer comparators of each family on a staircase", header, netlist,
                            files)
     modes = {"sub2": stages[1]["mode_v"], "sub3": stages[2]["mode_v"], "flash": stages[3]["mode_v"]}

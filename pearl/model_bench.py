@@ -549,7 +549,8 @@ def threshold_deck(preamble_text, timing, vdd, modes):
 Xladder vrefp vrefn pd t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdda 0 ladder
 Xdecp vrefp 0 cap_cmim w=80u l=80u
 Xdecn vrefn 0 cap_cmim w=80u l=80u
-Vcmi vcmi 0 {{vdd/4}}
+Xbias pd pdb ib1 ib2 ib3 vcmi vdda 0 bias
+Xwcmi vcmi 0 cparasitic c=30f
 
 * COMPARATORS
 {chr(10).join(lines)}
