@@ -1,6 +1,7 @@
 """Comparator thresholds in the converter's own drive, from the comparator_threshold bench."""
 
 import argparse
+import collections
 import os
 import sys
 
@@ -19,7 +20,9 @@ WATCHED = [
 ]
 FAMILIES = ["sub1", "sub2", "sub3", "flash"]
 
-WINDOW = 0.045              # events within this of the ideal threshold take part in the fit
+LEVELS = (-0.024, -0.008, 0.008, 0.024, 0.040)   # search levels about each ideal threshold
+WINDOW = 0.06               # evaluations within this of the ideal threshold take part in its search
+NEIGHBOUR = 0.004           # evaluations this close to either end of the bracket join the interpolation
 INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
 PIN_LEAD = 1.5e-9           # the pins' common mode is read while the switches still track
 DECIDED = 2e-9              # the latch has settled this long after its clock edge
@@ -28,9 +31,10 @@ REGENERATION = 0.8          # regeneration is timed from where the latch outputs
 SEARCH = 3e-9               # the growth window lies within this time of that instant
 GROWTH_LOW = 1e-3           # growth window, V of latch output difference
 GROWTH_HIGH = 0.1           # top of the growth window, share of vdd
+RECOVERY = 4                # after a sign change the fit starts this far above the other sign's peak
 PERIOD = 50e-9
 CLOCK_START = 10e-9         # first rising clock edge of the deck
-RAMP_PERIOD = 8             # the deck's period with the input ramp
+RAMP_PERIOD = 17            # the deck's period with the input ramp
 BAND = 0.009                # common-mode band of the input pins
 BAND_TOLERANCE = 0.003
 VCM = 0.6
@@ -62,23 +66,36 @@ def regeneration_imbalance(time, outa, outb, start, vdd):
     reference = float(time[begin - 1] + (mean[begin - 1] - level) / (mean[begin - 1] - mean[begin])
                       * (time[begin] - time[begin - 1]))
     size = np.abs(difference)
-    # the growth window ends where the difference leaves the small-signal range and reaches back over
-    # the points of the same sign above the floor, which at ss_cold may begin before the reference
     beyond = np.nonzero((time >= reference) & (time < reference + SEARCH) & (size >= GROWTH_HIGH * vdd))[0]
     if beyond.size == 0:
         raise measure.MeasureError(f"no growth window after {start * 1e9:.2f} ns")
-    last = beyond[0] - 1
-    first = last
-    while (first - 1 >= 0 and time[first - 1] > start and size[first - 1] > GROWTH_LOW
-           and np.sign(difference[first - 1]) == np.sign(difference[last])):
+    top = beyond[0]
+    sign = np.sign(difference[top])
+    signed = sign * difference
+
+    # growth of the decided sign
+    # It may begin before the reference at ss_cold, so it is traced back from the top of the window.
+    first = top
+    while first - 1 >= 0 and time[first - 1] > start and signed[first - 1] > GROWTH_LOW:
         first -= 1
-    window = np.arange(first, last + 1)
-    if window.size < 2 or size[last] <= GROWTH_LOW:
+
+    # excursion of the other sign
+    # Near the threshold the integrating phase can leave the difference of the other sign when the
+    # latch takes over. Its forced part still decays after the crossing, so the fit starts only where
+    # the growth has left it well behind.
+    before = first - 1
+    excursion = 0.0
+    while before >= 0 and time[before] > start and signed[before] <= GROWTH_LOW:
+        excursion = max(excursion, -signed[before])
+        before -= 1
+    floor = max(GROWTH_LOW, RECOVERY * excursion)
+    window = np.arange(first, top)
+    window = window[signed[window] > floor]
+    if window.size < 2:
         raise measure.MeasureError(f"growth window too short after {start * 1e9:.2f} ns")
-    rate, intercept = np.polyfit(time[window], np.log(size[window]), 1)
+    rate, intercept = np.polyfit(time[window], np.log(signed[window]), 1)
     if rate <= 0:
         raise measure.MeasureError("the latch difference does not grow")
-    sign = np.sign(difference[window[-1]])
     return float(sign * np.exp(intercept + rate * reference))
 
 
@@ -99,11 +116,15 @@ def zero_crossing(points):
     return float(-offset / slope)
 
 
+Evaluation = collections.namedtuple("Evaluation", "input mode moved imbalance pins high edge note")
+
+
 def evaluations(data, name, clock, pair, ideal, vdd):
-    """(input, common mode, residue movement, imbalance, pin common mode, decision) at every clock edge.
+    """Input, common mode, residue movement, imbalance, pin common mode and decision at every clock edge.
 
     The imbalance is read only near the ideal threshold, since a large overdrive saturates the latch
-    before its growth can be fitted.
+    before its growth can be fitted. An imbalance that cannot be read is left as None with its reason
+    in note, and the evaluation's decision still counts.
     """
     time = data["time"]
     edges = measure.rising_edges(time, data[clock], vdd / 2)
@@ -118,16 +139,23 @@ def evaluations(data, name, clock, pair, ideal, vdd):
     moved = inputs - measure.sample_at(time, difference, before - SETTLE_SPAN)
     pins = measure.sample_at(time, data["pincm"], edges - PIN_LEAD)
     outa, outb = data[f"{name}_outa"], data[f"{name}_outb"]
-    imbalances = [regeneration_imbalance(time, outa, outb, edge, vdd) if abs(x - ideal) < WINDOW else None
-                  for edge, x in zip(edges, inputs)]
     highs = measure.sample_at(time, outb - outa, edges + DECIDED) > vdd / 2
-    return list(zip(inputs, modes, moved, imbalances, pins, highs))
+    rows = []
+    for edge, x, mode, move, pin, high in zip(edges, inputs, modes, moved, pins, highs):
+        imbalance, note = None, None
+        if abs(x - ideal) < WINDOW:
+            try:
+                imbalance = regeneration_imbalance(time, outa, outb, edge, vdd)
+            except measure.MeasureError as error:
+                note = str(error)
+        rows.append(Evaluation(x, mode, move, imbalance, pin, bool(high), edge, note))
+    return rows
 
 
 def near(rows, ideal, pins=None):
     """Evaluations within the window of a threshold, optionally at one common mode of the pins."""
-    return [row for row in rows if abs(row[0] - ideal) < WINDOW
-            and (pins is None or abs(row[4] - pins) < BAND_TOLERANCE)]
+    return [row for row in rows if abs(row.input - ideal) < WINDOW
+            and (pins is None or abs(row.pins - pins) < BAND_TOLERANCE)]
 
 
 class NotBracketed(measure.MeasureError):
@@ -135,20 +163,42 @@ class NotBracketed(measure.MeasureError):
 
 
 def threshold(rows, ideal, pins=None):
-    """Trip point from the evaluations near a threshold, which must lie between two of them."""
+    """Trip point between the highest input that decided low and the lowest that decided high.
+
+    The imbalances read nearest to either end of that bracket are interpolated to zero, and a zero
+    outside the bracket means that imbalance and decisions disagree.
+    """
     used = near(rows, ideal, pins)
-    if not used:
-        raise measure.MeasureError("no evaluation near the threshold")
-    highs = [row[0] for row in used if row[5]]
-    lows = [row[0] for row in used if not row[5]]
+    if len(used) < len(LEVELS):
+        raise measure.MeasureError(f"{len(used)} evaluation(s) near {ideal * 1e3:.1f} mV, "
+                                   f"the deck places {len(LEVELS)}")
+    highs = [row.input for row in used if row.high]
+    lows = [row.input for row in used if not row.high]
     if not highs or not lows:
         way = "low" if not highs else "high"
-        inputs = ", ".join(f"{row[0] * 1e3:.1f}" for row in used)
-        raise NotBracketed(f"every evaluation near {ideal * 1e3:.1f} mV decided {way} (inputs {inputs} mV)")
-    if max(lows) > min(highs):
-        raise measure.MeasureError("decisions do not follow the input")
-    found = zero_crossing([(row[0], row[3]) for row in used])
-    return min(max(found, max(lows)), min(highs))
+        inputs = ", ".join(f"{row.input * 1e3:.1f}" for row in sorted(used, key=lambda row: row.input))
+        raise NotBracketed(f"not bracketed, every evaluation near {ideal * 1e3:.1f} mV decided {way} "
+                           f"(inputs {inputs} mV)")
+    low, high = max(lows), min(highs)
+    if low > high:
+        raise measure.MeasureError(f"decisions near {ideal * 1e3:.1f} mV do not follow the input")
+
+    # interpolation
+    # An evaluation whose imbalance was not read still bounds the bracket by its decision, and the
+    # next one read on its side takes its place in the interpolation.
+    read = [row for row in used if row.imbalance is not None]
+    read_lows = [row.input for row in read if not row.high]
+    read_highs = [row.input for row in read if row.high]
+    if not read_lows or not read_highs:
+        side = "low" if not read_lows else "high"
+        raise measure.MeasureError(f"no imbalance read on the {side} side of {ideal * 1e3:.1f} mV")
+    ends = [row for row in read if (row.input >= max(read_lows) - NEIGHBOUR if not row.high
+                                    else row.input <= min(read_highs) + NEIGHBOUR)]
+    found = zero_crossing([(row.input, row.imbalance) for row in ends])
+    if not low <= found <= high:
+        raise measure.MeasureError(f"imbalance gives {found * 1e3:.1f} mV, outside the decisions' bracket "
+                                   f"{low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    return found
 
 
 def aperture(data, vdd):
@@ -173,38 +223,44 @@ def aperture(data, vdd):
     return float(hold - residue / 4)
 
 
-def figures(data, vdd, misses=None):
-    """Every figure whose threshold search brackets its trip point.
+def figures(data, vdd, misses=None, notes=None):
+    """Every figure whose threshold searches found their trip points.
 
-    A figure fed by a search that every evaluation decided one way is left out, and its reason is
-    appended to misses, so that its row reads as not measured.
+    A figure fed by a search that failed, for example one that every evaluation decided one way, is
+    left out, and the reason is appended to misses, so that its row reads as not measured. Every
+    evaluation near a threshold whose imbalance could not be read is appended to notes.
     """
     misses = [] if misses is None else misses
+    notes = [] if notes is None else notes
     rows = {name: evaluations(data, name, clock, pair, ideal, vdd) for name, clock, pair, ideal in WATCHED}
     ideal = {name: value for name, _, _, value in WATCHED}
+    for name in rows:
+        for row in near(rows[name], ideal[name]):
+            if row.note is not None:
+                notes.append(f"{name} at {row.edge * 1e9:.2f} ns, input {row.input * 1e3:.1f} mV: {row.note}")
     out = {}
 
     def searched(name, pins=None):
         try:
             return threshold(rows[name], ideal[name], pins)
-        except NotBracketed as error:
+        except measure.MeasureError as error:
             misses.append(f"{name}: {error}")
             return None
 
     # sub-ADC1 at both ends of the pins' common-mode band gives the slope against the hold's mode
     target = ideal["sub1_high"]
-    for key, pins in (("sub1_band_low_mv", VCM - BAND), ("sub1_band_high_mv", VCM + BAND)):
-        found = searched("sub1_high", pins)
-        if found is not None:
-            out[key] = (found - target) * 1e3
-    # the slope is fitted to the imbalance even where the decisions do not straddle the threshold
-    low_end, high_end = (zero_crossing([(row[0], row[3]) for row in near(rows["sub1_high"], target, pins)])
-                         for pins in (VCM - BAND, VCM + BAND))
-    low_mode = np.mean([row[1] for row in near(rows["sub1_high"], target, VCM - BAND)])
-    high_mode = np.mean([row[1] for row in near(rows["sub1_high"], target, VCM + BAND)])
-    if high_mode - low_mode < BAND:
-        raise measure.MeasureError("the hold's common mode does not follow the pins")
-    slope = (high_end - low_end) / (high_mode - low_mode) / target
+    band = {}
+    for key, pins in (("low", VCM - BAND), ("high", VCM + BAND)):
+        band[key] = searched("sub1_high", pins)
+        if band[key] is not None:
+            out[f"sub1_band_{key}_mv"] = (band[key] - target) * 1e3
+    slope = None
+    if band["low"] is not None and band["high"] is not None:
+        low_mode = np.mean([row.mode for row in near(rows["sub1_high"], target, VCM - BAND)])
+        high_mode = np.mean([row.mode for row in near(rows["sub1_high"], target, VCM + BAND)])
+        if high_mode - low_mode < BAND:
+            raise measure.MeasureError("the hold's common mode does not follow the pins")
+        slope = (band["high"] - band["low"]) / (high_mode - low_mode) / target
 
     offset = {}
     for family, name in (("sub", "quiet_sub"), ("flash", "quiet_flash")):
@@ -212,20 +268,24 @@ def figures(data, vdd, misses=None):
         offset[family] = None if found is None else found - ideal[name]
 
     for family in FAMILIES:
-        worst = {"offset": 0.0, "cm": 0.0, "kick": 0.0, "aperture": 0.0, "error": 0.0}
+        worst = {}
         lost = set()
-        mode = 0.0
+        mode = None
         for name in [watched[0] for watched in WATCHED if watched[0].startswith(family + "_")]:
             target = ideal[name]
             pins = VCM if family == "sub1" else None
             found = searched(name, pins)
             used = near(rows[name], target, pins)
             if not used:
-                raise measure.MeasureError(f"{name}: no evaluation near the threshold")
-            common = float(np.mean([row[1] for row in used]))
+                lost |= {"offset", "cm", "kick", "aperture", "error", "mode"}
+                continue
+            common = float(np.mean([row.mode for row in used]))
             cell = offset["flash" if family == "flash" else "sub"]
-            shift = slope * target * (common - VCM)
-            terms = {"cm": shift}
+            terms = {}
+            if slope is None:
+                lost |= {"cm", "kick"}
+            else:
+                terms["cm"] = slope * target * (common - VCM)
             if cell is None:
                 lost |= {"offset", "kick"}
             else:
@@ -234,23 +294,21 @@ def figures(data, vdd, misses=None):
                 lost |= {"kick", "error"}
             else:
                 terms["error"] = found - target
-                if cell is not None:
-                    terms["kick"] = found - target - terms["offset"] - shift
+                if "offset" in terms and "cm" in terms:
+                    terms["kick"] = found - target - terms["offset"] - terms["cm"]
             if family != "sub1":
-                terms["aperture"] = max((row[2] for row in used), key=abs)
-            worst_mode = max((row[1] - VCM for row in used), key=abs)
-            if abs(worst_mode) > abs(mode):
-                mode = worst_mode
+                terms["aperture"] = max((row.moved for row in used), key=abs)
+            terms["mode"] = max((row.mode - VCM for row in used), key=abs)
             for key, value in terms.items():
-                if abs(value) > abs(worst[key]):
+                if key not in worst or abs(value) > abs(worst[key]):
                     worst[key] = value
         if family == "sub1":
             worst["aperture"] = aperture(data, vdd)
-        for key, value in worst.items():
-            if key not in lost:
-                out[f"{family}_{key}_mv"] = value * 1e3
-        out[f"{family}_mode_mv"] = mode * 1e3
-    out["cm_slope_pct_per_mv"] = slope * 1e-3 * 100
+        for key in ("offset", "cm", "kick", "aperture", "error", "mode"):
+            if key in worst and key not in lost:
+                out[f"{family}_{key}_mv"] = worst[key] * 1e3
+    if slope is not None:
+        out["cm_slope_pct_per_mv"] = slope * 1e-3 * 100
     return out
 
 
@@ -259,15 +317,17 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     args = parser.parse_args(argv)
-    misses = []
+    misses, notes = [], []
     try:
         data = measure.read_wrdata(os.path.join(args.dir, "threshold.txt"), columns())
-        result = figures(data, args.vdd, misses)
+        result = figures(data, args.vdd, misses, notes)
     except measure.MeasureError as error:
         print(f"comparator_threshold: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"comparator_threshold: imbalance not read, decision kept: {note}", file=sys.stderr)
     for miss in misses:
-        print(f"comparator_threshold: not bracketed, its figures are left out: {miss}", file=sys.stderr)
+        print(f"comparator_threshold: search failed, the figures it feeds are left out: {miss}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,39 +6,42 @@ from pearl import measure, threshold
 VDD = 1.2
 PERIOD = 50e-9
 STEP = 0.05e-9
-PERIODS = 17
+PERIODS = 35
 FALL = 1.2e9                 # V/s of the latch outputs' mean after the clock rises
 TAU = 0.1e-9                 # regeneration time constant
 GAIN = 0.05                  # latch difference per volt of overdrive where the outputs' mean crosses 0.8 vdd
+DECAY = 0.15e-9              # decay of the latch difference that the integrating phase leaves behind
 
 
 def schedule():
     """Per period: input of each watched comparator and the common modes, as in the deck."""
+    sub, flash = 0.3125, 0.375
     rows = []
     for n in range(PERIODS):
         row = {"hold": 0.0, "pincm": 0.6, "r1": 0.0, "r2": 0.0, "r3": 0.0, "quiet": 0.0}
-        if 2 <= n <= 7:
-            row["hold"] = 0.3045 + 0.040 * (n % 2 == 1)
-            row["pincm"] = {2: 0.6, 3: 0.6, 4: 0.591, 5: 0.591, 6: 0.609, 7: 0.609}[n]
-        if n in (9, 10):
-            row["r1"] = 0.3045 + 0.040 * (n - 9)
+        if 2 <= n <= 16:
+            row["hold"] = sub + threshold.LEVELS[(n - 2) % 5]
+            row["pincm"] = (0.6, 0.591, 0.609)[(n - 2) // 5]
+        if 18 <= n <= 22:
+            row["r1"] = sub + threshold.LEVELS[n - 18]
             row["quiet"] = row["r1"]
-        if n in (11, 12):
-            row["r2"] = 0.3045 + 0.040 * (n - 11)
-        if n in (13, 14):
-            row["r3"] = 0.367 + 0.040 * (n - 13)
+        if 23 <= n <= 27:
+            row["r2"] = sub + threshold.LEVELS[n - 23]
+        if 28 <= n <= 32:
+            row["r3"] = flash + threshold.LEVELS[n - 28]
             row["quiet"] = row["r3"]
         rows.append(row)
     return rows
 
 
 def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None, mode_steps=None,
-                 pin_kick=0.0):
+                 pin_kick=0.0, reversal=None, flat=None):
     """A wrdata record of the threshold bench with known trip points.
 
     trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
     fractional trip shift per volt of the comparator's input common mode, and mode_offset moves every
-    MDAC output's common mode.
+    MDAC output's common mode. reversal maps a comparator to the start of a decaying latch difference
+    against its decision, and the latch outputs of the comparator named flat never part.
     """
     time = np.arange(0, PERIODS * PERIOD + 12e-9, STEP)
     n = np.minimum((time // PERIOD).astype(int), PERIODS - 1)
@@ -62,8 +65,8 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
     for stage in ("r1", "r2", "r3"):
         columns[f"{stage}p"] = 0.6 + mode_offset + extra + value[stage] / 2
         columns[f"{stage}n"] = 0.6 + mode_offset + extra - value[stage] / 2
-    # period 8 ramps the hold against a still MDAC1 residue
-    last = n == 8
+    # the ramp period holds the hold against a still MDAC1 residue
+    last = n == threshold.RAMP_PERIOD
     columns["holdp"] = np.where(last, 0.6 + aperture / 2, columns["holdp"])
     columns["holdn"] = np.where(last, 0.6 - aperture / 2, columns["holdn"])
     sources = {"sub1": ("holdp", "holdn", lat1), "sub2": ("r1p", "r1n", lat2),
@@ -82,7 +85,10 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
             since[k] = time[k] - started if started >= 0 and clock[k] > 0 else 0.0
         # the outputs' mean crosses 0.8 vdd 0.2 ns after the edge, and their difference grows from there
         growth = GAIN * (x - shifted_trip) * np.exp((since - 0.2e-9) / TAU)
-        difference = np.where(since > 0, np.clip(growth, -VDD, VDD), 0.0)
+        against = -np.sign(x - shifted_trip) * (reversal or {}).get(name, 0.0) * np.exp(-since / DECAY)
+        difference = np.where(since > 0, np.clip(growth + against, -VDD, VDD), 0.0)
+        if name == flat:
+            difference = np.zeros_like(time)
         mean = np.where(since > 0, np.maximum(VDD - FALL * since, VDD / 2), VDD)
         columns[f"{name}_outa"] = mean - difference / 2
         columns[f"{name}_outb"] = mean + difference / 2
@@ -138,6 +144,100 @@ def test_imbalance_needs_growth():
         threshold.regeneration_imbalance(time, mean, mean, 0.0, VDD)
 
 
+def latch(time, imbalance, against):
+    """Latch outputs whose growing part starts from imbalance at 0.2 ns, beside a decaying part."""
+    mean = np.maximum(VDD - 1.2e9 * time, 0.6)
+    difference = imbalance * np.exp((time - 0.2e-9) / 0.1e-9) + against * np.exp(-time / DECAY)
+    difference = np.clip(difference, -VDD, VDD)
+    return mean - difference / 2, mean + difference / 2
+
+
+def test_imbalance_after_a_sign_change_while_regenerating():
+    # 3 mV against the decision at the edge, 0.5 mV for it in the growing part: the difference
+    # crosses zero about 0.17 ns after the edge
+    time = np.linspace(0, 2e-9, 4001)
+    outa, outb = latch(time, 0.5e-3, -3e-3)
+    difference = outb - outa
+    assert difference[time < 0.1e-9].max() < 0 < difference[-1]
+    assert threshold.regeneration_imbalance(time, outa, outb, 0.0, VDD) == pytest.approx(0.5e-3, rel=0.05)
+    assert threshold.regeneration_imbalance(time, outb, outa, 0.0, VDD) == pytest.approx(-0.5e-3, rel=0.05)
+
+
+def test_imbalance_without_a_growth_window_fails():
+    # the difference leaps from 0.2 mV against the decision to 0.2 V in one step
+    time = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6]) * 1e-9
+    mean = np.array([1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6])
+    difference = np.array([0.0, -1e-4, -2e-4, -2e-4, 0.2, 0.6, 1.0])
+    with pytest.raises(measure.MeasureError):
+        threshold.regeneration_imbalance(time, mean - difference / 2, mean + difference / 2, 0.0, VDD)
+
+
+def evaluation(x, trip, unread=False):
+    imbalance = None if unread else GAIN * (x - trip)
+    return threshold.Evaluation(x, 0.6, 0.0, imbalance, 0.6, x > trip, 0.0, "no growth" if unread else None)
+
+
+def search(trip, ideal=0.3125, order=1, unread=()):
+    rows = [evaluation(ideal + level, trip, level in unread) for level in threshold.LEVELS]
+    return threshold.threshold(rows[::order], ideal)
+
+
+def test_search_finds_a_trip_near_either_end_in_either_order():
+    for order in (1, -1):
+        assert search(0.3125 - 0.0215, order=order) == pytest.approx(0.3125 - 0.0215, abs=1e-9)
+        assert search(0.3125 + 0.0385, order=order) == pytest.approx(0.3125 + 0.0385, abs=1e-9)
+        assert search(0.375 + 0.003, 0.375, order) == pytest.approx(0.375 + 0.003, abs=1e-9)
+
+
+def test_search_beyond_the_bracket_fails_in_either_order():
+    for order in (1, -1):
+        for trip in (0.3125 - 0.025, 0.3125 + 0.041):
+            with pytest.raises(threshold.NotBracketed):
+                search(trip, order=order)
+
+
+def test_search_replaces_an_unread_imbalance_by_the_next_on_its_side():
+    # the trip lies between the 8 and 24 mV levels, and the 8 mV evaluation has no imbalance
+    assert search(0.3125 + 0.012, unread=(0.008,)) == pytest.approx(0.3125 + 0.012, abs=1e-9)
+    assert search(0.3125 + 0.012, order=-1, unread=(0.024,)) == pytest.approx(0.3125 + 0.012, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        search(0.3125 - 0.012, unread=(-0.024,))
+
+
+def test_search_refuses_imbalances_against_the_decisions():
+    rows = [evaluation(0.3125 + level, 0.3125) for level in threshold.LEVELS]
+    # the evaluation 8 mV above decided high, but every imbalance says the trip is 30 mV up
+    rows = [row._replace(imbalance=GAIN * (row.input - 0.3425)) for row in rows]
+    with pytest.raises(measure.MeasureError) as error:
+        threshold.threshold(rows, 0.3125)
+    assert not isinstance(error.value, threshold.NotBracketed)
+
+
+def test_search_needs_every_level_of_the_deck():
+    rows = [evaluation(0.3125 + level, 0.3125) for level in threshold.LEVELS[:-1]]
+    with pytest.raises(measure.MeasureError):
+        threshold.threshold(rows, 0.3125)
+
+
+def test_sign_change_in_every_evaluation_keeps_the_figures(tmp_path):
+    write_record(tmp_path / "threshold.txt", ideal_trips(error=0.012), reversal={"sub3_high": 3e-3})
+    misses, notes = [], []
+    figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD,
+                                misses, notes)
+    assert not misses and not notes
+    assert figures["sub3_error_mv"] == pytest.approx(12.0, abs=0.2)
+    assert figures["sub2_error_mv"] == pytest.approx(12.0, abs=0.2)
+
+
+def test_latch_that_never_parts_leaves_out_its_own_figures(tmp_path, capsys):
+    write_record(tmp_path / "threshold.txt", ideal_trips(), flat="quiet_flash")
+    assert threshold.main(["--dir", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "flash_offset_mv" not in captured.out and "flash_kick_mv" not in captured.out
+    assert "flash_error_mv" in captured.out and "sub2_kick_mv" in captured.out
+    assert "imbalance not read" in captured.err and "quiet_flash" in captured.err
+
+
 def test_exact_trip_points_give_zero_terms(tmp_path):
     write_record(tmp_path / "threshold.txt", ideal_trips())
     figures = run(tmp_path / "threshold.txt")
@@ -168,17 +268,29 @@ def test_common_mode_term_follows_the_mdac_output(tmp_path):
 
 
 def test_worst_mode_is_kept_in_either_order(tmp_path):
-    # sub-ADC3 reads residue 2 in periods 11 and 12
-    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={11: -0.004, 12: 0.011})
-    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={11: -0.011, 12: 0.004})
+    # sub-ADC3 reads residue 2 in periods 23 to 27
+    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={24: -0.004, 26: 0.011})
+    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={24: -0.011, 26: 0.004})
     assert run(tmp_path / "a.txt")["sub3_mode_mv"] == pytest.approx(11.0, abs=0.1)
     assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
 
 
+def test_trip_inside_the_bracket_is_found_at_either_end(tmp_path):
+    for shift in (0.036, -0.020):
+        trips = ideal_trips()
+        trips["sub2_high"] = 0.3125 + shift
+        write_record(tmp_path / "threshold.txt", trips)
+        misses = []
+        figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD,
+                                    misses)
+        assert not misses
+        assert figures["sub2_error_mv"] == pytest.approx(shift * 1e3, abs=0.1)
+
+
 def test_trip_beyond_either_bracket_fails(tmp_path):
-    # the sub-ADC2 evaluations sit 8 mV below and 32 mV above 312.5 mV: a trip 40 mV high or 20 mV
-    # low leaves both on one side, so no sub-ADC2 threshold figure may be printed
-    for shift in (0.040, -0.020):
+    # the sub-ADC2 evaluations sit from 24 mV below to 40 mV above 312.5 mV: a trip 44 mV high or
+    # 28 mV low leaves them all on one side, so no sub-ADC2 threshold figure may be printed
+    for shift in (0.044, -0.028):
         trips = ideal_trips()
         trips["sub2_high"] = 0.3125 + shift
         write_record(tmp_path / "threshold.txt", trips)
@@ -195,7 +307,7 @@ def test_trip_beyond_either_bracket_fails(tmp_path):
 
 def test_unbracketed_cell_offset_leaves_out_every_kick_term(tmp_path):
     trips = ideal_trips()
-    trips["quiet_sub"] = 0.3125 + 0.040
+    trips["quiet_sub"] = 0.3125 - 0.028
     write_record(tmp_path / "threshold.txt", trips)
     figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD)
     for family in ("sub1", "sub2", "sub3"):
@@ -206,7 +318,7 @@ def test_unbracketed_cell_offset_leaves_out_every_kick_term(tmp_path):
 
 def test_unbracketed_figure_is_not_printed(tmp_path, capsys):
     trips = ideal_trips()
-    trips["sub2_high"] = 0.3125 + 0.040
+    trips["sub2_high"] = 0.3125 + 0.044
     write_record(tmp_path / "threshold.txt", trips)
     assert threshold.main(["--dir", str(tmp_path)]) == 0
     captured = capsys.readouterr()
