@@ -17,50 +17,56 @@ Vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 Rpd pd_src pd 50
 
 * SCHEDULE
-* One sample a period, n = 0 to 32, taken on phi1e falling near 35 + 50 n ns. Each stage's decisions
+* One sample a period, n = 0 to 44, taken on phi1e falling near 35 + 50 n ns. Each stage's decisions
 * are set by the bench rather than by its sub-ADC, so that the next residue can be placed beside the
-* upper outer threshold of the next sub-ADC. Each threshold is searched by five samples, 24 and 8 mV
-* below and 8, 24 and 40 mV above its ideal value, because kickback mostly raises it, and every other
-* residue of a sample is kept at least 90 mV from every watched threshold. The lower outer comparators
-* mirror the upper ones and are not run, to keep the bench short. The MDAC tests come last, because the
-* bias and the refresh capacitors of the CMFB need a few periods after power-down.
+* upper outer threshold of the next sub-ADC. Each threshold is searched by seven samples, from 56 mV
+* below to 40 mV above its ideal value in steps of 16 mV. The search reaches further down because the
+* residues of the later stages land up to 20 mV above their set values in the converter's drive.
+* Every other residue of a sample is kept at least 90 mV from every watched threshold. The lower outer
+* comparators mirror the upper ones and are not run, to keep the bench short. The MDAC tests come
+* last, because the bias and the refresh capacitors of the CMFB need a few periods after power-down.
 *   n 0-1    warm-up at zero
-*   n 2-16   input at 288.5, 304.5, 320.5, 336.5 and 352.5 mV (sub-ADC1), input common mode 0.6,
-*            0.591 and 0.609 V
-*   n 17     input ramp of 28 mV/ns through zero at the sampling edge (sub-ADC1 aperture)
-*   n 18-22  residue 1 at the same five levels (sub-ADC2), quiet pair at the same levels
-*   n 23-27  residue 2 at the same five levels (sub-ADC3)
-*   n 28-32  residue 3 at 351, 367, 383, 399 and 415 mV (flash), quiet pair at the same levels
-Vdiff diff 0 pwl(0 0 112n 0 112.5n 288.5m 162n 288.5m 162.5n 304.5m 212n 304.5m 212.5n 320.5m
-+ 262n 320.5m 262.5n 336.5m 312n 336.5m 312.5n 352.5m 362n 352.5m 362.5n 288.5m 412n 288.5m
-+ 412.5n 304.5m 462n 304.5m 462.5n 320.5m 512n 320.5m 512.5n 336.5m 562n 336.5m 562.5n 352.5m
-+ 612n 352.5m 612.5n 288.5m 662n 288.5m 662.5n 304.5m 712n 304.5m 712.5n 320.5m 762n 320.5m
-+ 762.5n 336.5m 812n 336.5m 812.5n 352.5m 862n 352.5m 862.5n -0.28 875n -0.28 895n 0.28 912n 0.28
-+ 912.5n 72.125m 962n 72.125m 962.5n 76.125m 1012n 76.125m 1012.5n 80.125m 1062n 80.125m
-+ 1062.5n 84.125m 1112n 84.125m 1112.5n 88.125m 1162n 88.125m 1162.5n 18.03125m 1212n 18.03125m
-+ 1212.5n 19.03125m 1262n 19.03125m 1262.5n 20.03125m 1312n 20.03125m 1312.5n 21.03125m
-+ 1362n 21.03125m 1362.5n 22.03125m 1412n 22.03125m 1412.5n 5.484375m 1462n 5.484375m
-+ 1462.5n 5.734375m 1512n 5.734375m 1512.5n 5.984375m 1562n 5.984375m 1562.5n 6.234375m
-+ 1612n 6.234375m 1612.5n 6.484375m 1662n 6.484375m 1662.5n 0)
-Vmode mode 0 pwl(0 0.6 362n 0.6 362.5n 0.591 612n 0.591 612.5n 0.609 862n 0.609 862.5n 0.6)
-Vquiet quiet 0 pwl(0 0 912n 0 912.5n 288.5m 962n 288.5m 962.5n 304.5m 1012n 304.5m 1012.5n 320.5m
-+ 1062n 320.5m 1062.5n 336.5m 1112n 336.5m 1112.5n 352.5m 1162n 352.5m 1162.5n 0 1412n 0
-+ 1412.5n 351m 1462n 351m 1462.5n 367m 1512n 367m 1512.5n 383m 1562n 383m 1562.5n 399m
-+ 1612n 399m 1612.5n 415m 1662n 415m 1662.5n 0)
+*   n 2-22   input at 256.5 to 352.5 mV (sub-ADC1), input common mode 0.6, 0.591 and 0.609 V
+*   n 23     input ramp of 28 mV/ns through zero at the sampling edge (sub-ADC1 aperture)
+*   n 24-30  residue 1 at 256.5 to 352.5 mV (sub-ADC2), quiet pair at the same levels
+*   n 31-37  residue 2 at 256.5 to 352.5 mV (sub-ADC3)
+*   n 38-44  residue 3 at 319 to 415 mV (flash), quiet pair at the same levels
+Vdiff diff 0 pwl(0 0 112n 0 112.5n 256.5m 162n 256.5m 162.5n 272.5m 212n 272.5m 212.5n 288.5m
++ 262n 288.5m 262.5n 304.5m 312n 304.5m 312.5n 320.5m 362n 320.5m 362.5n 336.5m 412n 336.5m
++ 412.5n 352.5m 462n 352.5m 462.5n 256.5m 512n 256.5m 512.5n 272.5m 562n 272.5m 562.5n 288.5m
++ 612n 288.5m 612.5n 304.5m 662n 304.5m 662.5n 320.5m 712n 320.5m 712.5n 336.5m 762n 336.5m
++ 762.5n 352.5m 812n 352.5m 812.5n 256.5m 862n 256.5m 862.5n 272.5m 912n 272.5m 912.5n 288.5m
++ 962n 288.5m 962.5n 304.5m 1012n 304.5m 1012.5n 320.5m 1062n 320.5m 1062.5n 336.5m 1112n 336.5m
++ 1112.5n 352.5m 1162n 352.5m 1162.5n -0.28 1175n -0.28 1195n 0.28 1212n 0.28 1212.5n 64.125m
++ 1262n 64.125m 1262.5n 68.125m 1312n 68.125m 1312.5n 72.125m 1362n 72.125m 1362.5n 76.125m
++ 1412n 76.125m 1412.5n 80.125m 1462n 80.125m 1462.5n 84.125m 1512n 84.125m 1512.5n 88.125m
++ 1562n 88.125m 1562.5n 16.03125m 1612n 16.03125m 1612.5n 17.03125m 1662n 17.03125m
++ 1662.5n 18.03125m 1712n 18.03125m 1712.5n 19.03125m 1762n 19.03125m 1762.5n 20.03125m
++ 1812n 20.03125m 1812.5n 21.03125m 1862n 21.03125m 1862.5n 22.03125m 1912n 22.03125m
++ 1912.5n 4.984375m 1962n 4.984375m 1962.5n 5.234375m 2012n 5.234375m 2012.5n 5.484375m
++ 2062n 5.484375m 2062.5n 5.734375m 2112n 5.734375m 2112.5n 5.984375m 2162n 5.984375m
++ 2162.5n 6.234375m 2212n 6.234375m 2212.5n 6.484375m 2262n 6.484375m 2262.5n 0)
+Vmode mode 0 pwl(0 0.6 462n 0.6 462.5n 0.591 812n 0.591 812.5n 0.609 1162n 0.609 1162.5n 0.6)
+Vquiet quiet 0 pwl(0 0 1212n 0 1212.5n 256.5m 1262n 256.5m 1262.5n 272.5m 1312n 272.5m
++ 1312.5n 288.5m 1362n 288.5m 1362.5n 304.5m 1412n 304.5m 1412.5n 320.5m 1462n 320.5m
++ 1462.5n 336.5m 1512n 336.5m 1512.5n 352.5m 1562n 352.5m 1562.5n 0 1912n 0 1912.5n 319m 1962n 319m
++ 1962.5n 335m 2012n 335m 2012.5n 351m 2062n 351m 2062.5n 367m 2112n 367m 2112.5n 383m 2162n 383m
++ 2162.5n 399m 2212n 399m 2212.5n 415m 2262n 415m 2262.5n 0)
 
 * Stage codes, each from -3 to 3. MDAC1 takes code 1 in phi2 of period n, MDAC2 code 2 in phi1 of
 * period n + 1 and MDAC3 code 3 in phi2 of period n + 1, so each changes while its MDAC samples.
-Vcode1 code1 0 pwl(0 0 120n 0 120.5n 2 220n 2 220.5n 3 370n 3 370.5n 2 470n 2 470.5n 3 620n 3
-+ 620.5n 2 720n 2 720.5n 3 870n 3 870.5n 0)
-Vcode2 code2 0 pwl(0 0 145n 0 145.5n 1 195n 1 195.5n 2 245n 2 245.5n -2 295n -2 295.5n -1 395n -1
-+ 395.5n 1 445n 1 445.5n 2 495n 2 495.5n -2 545n -2 545.5n -1 645n -1 645.5n 1 695n 1 695.5n 2
-+ 745n 2 745.5n -2 795n -2 795.5n -1 895n -1 895.5n 0 945n 0 945.5n 2 1045n 2 1045.5n 3 1195n 3
-+ 1195.5n 0)
+Vcode1 code1 0 pwl(0 0 120n 0 120.5n 2 320n 2 320.5n 3 470n 3 470.5n 2 670n 2 670.5n 3 820n 3
++ 820.5n 2 1020n 2 1020.5n 3 1170n 3 1170.5n 0)
+Vcode2 code2 0 pwl(0 0 195n 0 195.5n 1 295n 1 295.5n 2 345n 2 345.5n -2 395n -2 395.5n -1 495n -1
++ 495.5n 0 545n 0 545.5n 1 645n 1 645.5n 2 695n 2 695.5n -2 745n -2 745.5n -1 845n -1 845.5n 0
++ 895n 0 895.5n 1 995n 1 995.5n 2 1045n 2 1045.5n -2 1095n -2 1095.5n -1 1195n -1 1195.5n 0 1245n 0
++ 1245.5n 2 1445n 2 1445.5n 3 1595n 3 1595.5n 0)
 Vcode3 code3 0 pwl(0 0 170n 0 170.5n 1 220n 1 220.5n -1 270n -1 270.5n 1 320n 1 320.5n -1 370n -1
-+ 370.5n 1 470n 1 470.5n -1 520n -1 520.5n 1 570n 1 570.5n -1 620n -1 620.5n 1 720n 1 720.5n -1
-+ 770n -1 770.5n 1 820n 1 820.5n -1 870n -1 870.5n 1 920n 1 920.5n 0 970n 0 970.5n 1 1020n 1
-+ 1020.5n 2 1070n 2 1070.5n -2 1120n -2 1120.5n -1 1220n -1 1220.5n 2 1320n 2 1320.5n 3 1470n 3
-+ 1470.5n 0)
++ 370.5n 1 420n 1 420.5n -1 470n -1 470.5n 1 570n 1 570.5n -1 620n -1 620.5n 1 670n 1 670.5n -1
++ 720n -1 720.5n 1 770n 1 770.5n -1 820n -1 820.5n 1 920n 1 920.5n -1 970n -1 970.5n 1 1020n 1
++ 1020.5n -1 1070n -1 1070.5n 1 1120n 1 1120.5n -1 1170n -1 1170.5n 1 1220n 1 1220.5n 0 1320n 0
++ 1320.5n 1 1420n 1 1420.5n 2 1470n 2 1470.5n -2 1520n -2 1520.5n -1 1620n -1 1620.5n 2 1820n 2
++ 1820.5n 3 1970n 3 1970.5n 0)
 
 * INPUT PINS
 * 50 ohm a side, as the converter's bench source.
@@ -267,7 +273,7 @@ save v(lat1) v(lat2) v(phi2) v(vinp) v(vinn) v(holdp) v(holdn) v(r1p) v(r1n) v(r
 + v(qp) v(qn) v(xsub1.xcomp6.outa) v(xsub1.xcomp6.outb) v(xsub2.xcomp6.outa) v(xsub2.xcomp6.outb)
 + v(xsub3.xcomp6.outa) v(xsub3.xcomp6.outb) v(xflash.xcomp7.outa) v(xflash.xcomp7.outb)
 + v(xquiet_sub.outa) v(xquiet_sub.outb) v(xquiet_flash.outa) v(xquiet_flash.outb)
-tran 0.2n 1765n 0 0.5n
+tran 0.2n 2365n 0 0.5n
 
 let lat1 = v(lat1)
 let lat2 = v(lat2)

@@ -20,8 +20,8 @@ WATCHED = [
 ]
 FAMILIES = ["sub1", "sub2", "sub3", "flash"]
 
-LEVELS = (-0.024, -0.008, 0.008, 0.024, 0.040)   # search levels about each ideal threshold
-WINDOW = 0.06               # evaluations within this of the ideal threshold take part in its search
+LEVELS = (-0.056, -0.040, -0.024, -0.008, 0.008, 0.024, 0.040)   # search levels about each ideal
+WINDOW = 0.075              # evaluations within this of the ideal threshold take part in its search
 NEIGHBOUR = 0.004           # evaluations this close to either end of the bracket join the interpolation
 INPUT_LEAD = 0.1e-9         # the input is read this long before the latch edge, ahead of the kick
 PIN_LEAD = 1.5e-9           # the pins' common mode is read while the switches still track
@@ -31,10 +31,9 @@ REGENERATION = 0.8          # regeneration is timed from where the latch outputs
 SEARCH = 3e-9               # the growth window lies within this time of that instant
 GROWTH_LOW = 1e-3           # growth window, V of latch output difference
 GROWTH_HIGH = 0.1           # top of the growth window, share of vdd
-RECOVERY = 4                # after a sign change the fit starts this far above the other sign's peak
 PERIOD = 50e-9
 CLOCK_START = 10e-9         # first rising clock edge of the deck
-RAMP_PERIOD = 17            # the deck's period with the input ramp
+RAMP_PERIOD = 23            # the deck's period with the input ramp
 BAND = 0.009                # common-mode band of the input pins
 BAND_TOLERANCE = 0.003
 VCM = 0.6
@@ -74,23 +73,14 @@ def regeneration_imbalance(time, outa, outb, start, vdd):
     signed = sign * difference
 
     # growth of the decided sign
-    # It may begin before the reference at ss_cold, so it is traced back from the top of the window.
+    # The fit takes the points above the floor after the difference last changed sign, which at ss_cold
+    # may begin before the reference. Near the threshold the integrating phase can leave the difference
+    # of the other sign when the latch takes over, and the growth after the crossing then gives the
+    # small imbalance that decides.
     first = top
     while first - 1 >= 0 and time[first - 1] > start and signed[first - 1] > GROWTH_LOW:
         first -= 1
-
-    # excursion of the other sign
-    # Near the threshold the integrating phase can leave the difference of the other sign when the
-    # latch takes over. Its forced part still decays after the crossing, so the fit starts only where
-    # the growth has left it well behind.
-    before = first - 1
-    excursion = 0.0
-    while before >= 0 and time[before] > start and signed[before] <= GROWTH_LOW:
-        excursion = max(excursion, -signed[before])
-        before -= 1
-    floor = max(GROWTH_LOW, RECOVERY * excursion)
     window = np.arange(first, top)
-    window = window[signed[window] > floor]
     if window.size < 2:
         raise measure.MeasureError(f"growth window too short after {start * 1e9:.2f} ns")
     rate, intercept = np.polyfit(time[window], np.log(signed[window]), 1)
@@ -327,7 +317,7 @@ def main(argv=None):
     for note in notes:
         print(f"comparator_threshold: imbalance not read, decision kept: {note}", file=sys.stderr)
     for miss in misses:
-        print(f"comparator_threshold: search failed, the figures it feeds are left out: {miss}", file=sys.stderr)
+        print(f"comparator_threshold: search failed, its figures are left out: {miss}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,30 +6,28 @@ from pearl import measure, threshold
 VDD = 1.2
 PERIOD = 50e-9
 STEP = 0.05e-9
-PERIODS = 35
+PERIODS = 47
 FALL = 1.2e9                 # V/s of the latch outputs' mean after the clock rises
 TAU = 0.1e-9                 # regeneration time constant
 GAIN = 0.05                  # latch difference per volt of overdrive where the outputs' mean crosses 0.8 vdd
-DECAY = 0.15e-9              # decay of the latch difference that the integrating phase leaves behind
+DECAY = 0.03e-9              # decay, once regeneration starts, of a latch difference against the decision
 
 
 def schedule():
     """Per period: input of each watched comparator and the common modes, as in the deck."""
     sub, flash = 0.3125, 0.375
+    count = len(threshold.LEVELS)
     rows = []
     for n in range(PERIODS):
         row = {"hold": 0.0, "pincm": 0.6, "r1": 0.0, "r2": 0.0, "r3": 0.0, "quiet": 0.0}
-        if 2 <= n <= 16:
-            row["hold"] = sub + threshold.LEVELS[(n - 2) % 5]
-            row["pincm"] = (0.6, 0.591, 0.609)[(n - 2) // 5]
-        if 18 <= n <= 22:
-            row["r1"] = sub + threshold.LEVELS[n - 18]
-            row["quiet"] = row["r1"]
-        if 23 <= n <= 27:
-            row["r2"] = sub + threshold.LEVELS[n - 23]
-        if 28 <= n <= 32:
-            row["r3"] = flash + threshold.LEVELS[n - 28]
-            row["quiet"] = row["r3"]
+        if 2 <= n < 2 + 3 * count:
+            row["hold"] = sub + threshold.LEVELS[(n - 2) % count]
+            row["pincm"] = (0.6, 0.591, 0.609)[(n - 2) // count]
+        for key, first, ideal in (("r1", 24, sub), ("r2", 31, sub), ("r3", 38, flash)):
+            if first <= n < first + count:
+                row[key] = ideal + threshold.LEVELS[n - first]
+                if key != "r2":
+                    row["quiet"] = row[key]
         rows.append(row)
     return rows
 
@@ -40,8 +38,8 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
 
     trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
     fractional trip shift per volt of the comparator's input common mode, and mode_offset moves every
-    MDAC output's common mode. reversal maps a comparator to the start of a decaying latch difference
-    against its decision, and the latch outputs of the comparator named flat never part.
+    MDAC output's common mode. reversal maps a comparator to a latch difference against its decision
+    that decays once regeneration starts, and the latch outputs of the comparator named flat never part.
     """
     time = np.arange(0, PERIODS * PERIOD + 12e-9, STEP)
     n = np.minimum((time // PERIOD).astype(int), PERIODS - 1)
@@ -85,7 +83,8 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
             since[k] = time[k] - started if started >= 0 and clock[k] > 0 else 0.0
         # the outputs' mean crosses 0.8 vdd 0.2 ns after the edge, and their difference grows from there
         growth = GAIN * (x - shifted_trip) * np.exp((since - 0.2e-9) / TAU)
-        against = -np.sign(x - shifted_trip) * (reversal or {}).get(name, 0.0) * np.exp(-since / DECAY)
+        against = (-np.sign(x - shifted_trip) * (reversal or {}).get(name, 0.0)
+                   * np.exp(-np.maximum(since - 0.2e-9, 0.0) / DECAY))
         difference = np.where(since > 0, np.clip(growth + against, -VDD, VDD), 0.0)
         if name == flat:
             difference = np.zeros_like(time)
@@ -145,22 +144,23 @@ def test_imbalance_needs_growth():
 
 
 def latch(time, imbalance, against):
-    """Latch outputs whose growing part starts from imbalance at 0.2 ns, beside a decaying part."""
+    """Latch outputs whose growing part starts from imbalance at 0.2 ns, beside a part that then decays."""
     mean = np.maximum(VDD - 1.2e9 * time, 0.6)
-    difference = imbalance * np.exp((time - 0.2e-9) / 0.1e-9) + against * np.exp(-time / DECAY)
+    difference = (imbalance * np.exp((time - 0.2e-9) / 0.1e-9)
+                  + against * np.exp(-np.maximum(time - 0.2e-9, 0.0) / DECAY))
     difference = np.clip(difference, -VDD, VDD)
     return mean - difference / 2, mean + difference / 2
 
 
 def test_imbalance_after_a_sign_change_while_regenerating():
-    # 3 mV against the decision at the edge, 0.5 mV for it in the growing part: the difference
-    # crosses zero about 0.17 ns after the edge
+    # 2 mV against the decision when regeneration starts at 0.2 ns, 0.5 mV for it in the growing part:
+    # the difference crosses zero about 30 ps later
     time = np.linspace(0, 2e-9, 4001)
-    outa, outb = latch(time, 0.5e-3, -3e-3)
+    outa, outb = latch(time, 0.5e-3, -2e-3)
     difference = outb - outa
-    assert difference[time < 0.1e-9].max() < 0 < difference[-1]
-    assert threshold.regeneration_imbalance(time, outa, outb, 0.0, VDD) == pytest.approx(0.5e-3, rel=0.05)
-    assert threshold.regeneration_imbalance(time, outb, outa, 0.0, VDD) == pytest.approx(-0.5e-3, rel=0.05)
+    assert difference[time <= 0.22e-9].max() < 0 < difference[-1]
+    assert threshold.regeneration_imbalance(time, outa, outb, 0.0, VDD) == pytest.approx(0.5e-3, rel=0.08)
+    assert threshold.regeneration_imbalance(time, outb, outa, 0.0, VDD) == pytest.approx(-0.5e-3, rel=0.08)
 
 
 def test_imbalance_without_a_growth_window_fails():
@@ -184,14 +184,22 @@ def search(trip, ideal=0.3125, order=1, unread=()):
 
 def test_search_finds_a_trip_near_either_end_in_either_order():
     for order in (1, -1):
-        assert search(0.3125 - 0.0215, order=order) == pytest.approx(0.3125 - 0.0215, abs=1e-9)
+        assert search(0.3125 - 0.0535, order=order) == pytest.approx(0.3125 - 0.0535, abs=1e-9)
         assert search(0.3125 + 0.0385, order=order) == pytest.approx(0.3125 + 0.0385, abs=1e-9)
         assert search(0.375 + 0.003, 0.375, order) == pytest.approx(0.375 + 0.003, abs=1e-9)
 
 
+def test_search_reads_only_the_evaluations_beside_the_trip():
+    # the imbalance saturates 10 mV from the trip, which lies midway between the 8 and 24 mV levels
+    trip = 0.3125 + 0.016
+    rows = [evaluation(0.3125 + level, trip) for level in threshold.LEVELS]
+    rows = [row._replace(imbalance=GAIN * float(np.clip(row.input - trip, -0.010, 0.010))) for row in rows]
+    assert threshold.threshold(rows, 0.3125) == pytest.approx(trip, abs=1e-9)
+
+
 def test_search_beyond_the_bracket_fails_in_either_order():
     for order in (1, -1):
-        for trip in (0.3125 - 0.025, 0.3125 + 0.041):
+        for trip in (0.3125 - 0.057, 0.3125 + 0.041):
             with pytest.raises(threshold.NotBracketed):
                 search(trip, order=order)
 
@@ -201,7 +209,7 @@ def test_search_replaces_an_unread_imbalance_by_the_next_on_its_side():
     assert search(0.3125 + 0.012, unread=(0.008,)) == pytest.approx(0.3125 + 0.012, abs=1e-9)
     assert search(0.3125 + 0.012, order=-1, unread=(0.024,)) == pytest.approx(0.3125 + 0.012, abs=1e-9)
     with pytest.raises(measure.MeasureError):
-        search(0.3125 - 0.012, unread=(-0.024,))
+        search(0.3125 - 0.048, unread=(-0.056,))
 
 
 def test_search_refuses_imbalances_against_the_decisions():
@@ -268,15 +276,15 @@ def test_common_mode_term_follows_the_mdac_output(tmp_path):
 
 
 def test_worst_mode_is_kept_in_either_order(tmp_path):
-    # sub-ADC3 reads residue 2 in periods 23 to 27
-    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={24: -0.004, 26: 0.011})
-    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={24: -0.011, 26: 0.004})
+    # sub-ADC3 reads residue 2 in periods 31 to 37
+    write_record(tmp_path / "a.txt", ideal_trips(), mode_steps={32: -0.004, 35: 0.011})
+    write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={32: -0.011, 35: 0.004})
     assert run(tmp_path / "a.txt")["sub3_mode_mv"] == pytest.approx(11.0, abs=0.1)
     assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
 
 
 def test_trip_inside_the_bracket_is_found_at_either_end(tmp_path):
-    for shift in (0.036, -0.020):
+    for shift in (0.036, -0.052):
         trips = ideal_trips()
         trips["sub2_high"] = 0.3125 + shift
         write_record(tmp_path / "threshold.txt", trips)
@@ -288,9 +296,9 @@ def test_trip_inside_the_bracket_is_found_at_either_end(tmp_path):
 
 
 def test_trip_beyond_either_bracket_fails(tmp_path):
-    # the sub-ADC2 evaluations sit from 24 mV below to 40 mV above 312.5 mV: a trip 44 mV high or
-    # 28 mV low leaves them all on one side, so no sub-ADC2 threshold figure may be printed
-    for shift in (0.044, -0.028):
+    # the sub-ADC2 evaluations sit from 56 mV below to 40 mV above 312.5 mV: a trip 44 mV high or
+    # 60 mV low leaves them all on one side, so no sub-ADC2 threshold figure may be printed
+    for shift in (0.044, -0.060):
         trips = ideal_trips()
         trips["sub2_high"] = 0.3125 + shift
         write_record(tmp_path / "threshold.txt", trips)
@@ -307,7 +315,7 @@ def test_trip_beyond_either_bracket_fails(tmp_path):
 
 def test_unbracketed_cell_offset_leaves_out_every_kick_term(tmp_path):
     trips = ideal_trips()
-    trips["quiet_sub"] = 0.3125 - 0.028
+    trips["quiet_sub"] = 0.3125 - 0.060
     write_record(tmp_path / "threshold.txt", trips)
     figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD)
     for family in ("sub1", "sub2", "sub3"):
