@@ -260,7 +260,6 @@ def figures(data, vdd, misses=None, notes=None):
     for family in FAMILIES:
         worst = {}
         lost = set()
-        mode = None
         for name in [watched[0] for watched in WATCHED if watched[0].startswith(family + "_")]:
             target = ideal[name]
             pins = VCM if family == "sub1" else None

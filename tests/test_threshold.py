@@ -324,6 +324,19 @@ def test_unbracketed_cell_offset_leaves_out_every_kick_term(tmp_path):
     assert figures["flash_kick_mv"] == pytest.approx(0.0, abs=0.05)
 
 
+def test_unbracketed_band_leaves_out_every_cm_and_kick_term(tmp_path):
+    # 25 % a volt moves sub-ADC1's trip 70 mV at either end of the band, beyond both ends of the search
+    write_record(tmp_path / "threshold.txt", ideal_trips(), slope=25.0)
+    misses = []
+    figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD,
+                                misses)
+    assert len(misses) == 2 and all(miss.startswith("sub1_high") for miss in misses)
+    assert "cm_slope_pct_per_mv" not in figures
+    for family in threshold.FAMILIES:
+        assert f"{family}_cm_mv" not in figures and f"{family}_kick_mv" not in figures
+        assert figures[f"{family}_error_mv"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_unbracketed_figure_is_not_printed(tmp_path, capsys):
     trips = ideal_trips()
     trips["sub2_high"] = 0.3125 + 0.044
