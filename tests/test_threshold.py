@@ -63,7 +63,7 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
     for stage in ("r1", "r2", "r3"):
         columns[f"{stage}p"] = 0.6 + mode_offset + extra + value[stage] / 2
         columns[f"{stage}n"] = 0.6 + mode_offset + extra - value[stage] / 2
-    # the ramp period holds the hold against a still MDAC1 residue
+    # the ramp period moves the hold against a still MDAC1 residue
     last = n == threshold.RAMP_PERIOD
     columns["holdp"] = np.where(last, 0.6 + aperture / 2, columns["holdp"])
     columns["holdn"] = np.where(last, 0.6 - aperture / 2, columns["holdn"])
@@ -227,7 +227,7 @@ def test_search_needs_every_level_of_the_deck():
         threshold.threshold(rows, 0.3125)
 
 
-def test_sign_change_in_every_evaluation_keeps_the_figures(tmp_path):
+def test_sign_change_while_regenerating_keeps_the_figures(tmp_path):
     write_record(tmp_path / "threshold.txt", ideal_trips(error=0.012), reversal={"sub3_high": 3e-3})
     misses, notes = [], []
     figures = threshold.figures(measure.read_wrdata(tmp_path / "threshold.txt", threshold.columns()), VDD,
