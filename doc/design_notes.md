@@ -185,9 +185,63 @@ schematic simulation unless a note says otherwise.
   on the flash at tt, an extrapolation from evaluations that had all decided low. The trip point now
   comes from the latch outputs' regeneration, extrapolated back to its start, between two evaluations that
   decided differently. Where every evaluation decided the same way, the trip point lies outside the
-  bench's bracket (8 mV below and 32 mV above the ideal threshold) and is not known. The script then
-  leaves out that comparator's error and kick figures, with a line on stderr, so their rows read as not
-  measured. It used to print the bracket's end, which let a trip 20 mV low read as -8 mV (review V6).
+  bench's search and is not known. The script then leaves out that comparator's error and kick figures,
+  with a line on stderr, so their rows read as not measured. It used to print the bracket's end, which
+  let a trip 20 mV low read as -8 mV (review V6). The search was 8 mV below and 32 mV above the ideal
+  threshold until the change below.
+- **Wider searches and sign changes in the latch.** On the extracted MDAC1 the two-level searches left
+  sub-ADC2, sub-ADC3, the flash and the quiet cell without a bracket at tt or ff_hot, and at ss_cold one
+  flash evaluation stopped the script with "growth window too short", so no figure came out at all. We
+  changed the measurement, not the circuits:
+  - Each threshold is searched at seven levels, from 56 mV below to 40 mV above its ideal value in
+    16 mV steps. A first version with five levels (24 mV below to 40 mV above) still left sub-ADC3 at
+    tt and ss_cold and the flash at ss_cold with every evaluation high, because residues 2 and 3 land
+    12 to 20 mV above their set values on the extracted MDAC1 (sub-ADC3 read -7.1 mV at tt for a level
+    set 24 mV below its threshold). The search now reaches about 40 mV either side at the comparator.
+  - The trip point is interpolated between the evaluations on either side of it, the highest input that
+    decided low and the lowest that decided high. With seven levels a line through every evaluation near
+    the threshold would be biased by the imbalance saturating at large overdrive. A zero crossing outside
+    that bracket is an error and is no longer clamped to the bracket's end.
+  - The latch difference changes sign in nearly every evaluation at both corners. It starts with up to
+    13 mV of the other sign and crosses over as the cross-coupled pair takes over. The regeneration fit
+    uses the growth of the decided sign after the last crossing, which extrapolates to the small
+    imbalance that decides, signed as the decision. At ss_cold ngspice steps 60 to 80 ps through
+    regeneration, so that growth can hold a single output point. Such an evaluation keeps its decision,
+    which still bounds the search, and the next evaluation on its side takes its place in the
+    interpolation. The script lists it on stderr. A search that cannot be read leaves out only the
+    figures it feeds.
+  - The common-mode slope comes from the two band searches. Without both of them every cm and kick figure
+    is left out, where it used to be fitted to evaluations that did not bracket their trip.
+
+  comparator_threshold on 695118c (extracted MDAC1, one run a corner, ff_hot not run), all in mV except
+  the slope:
+
+  | Figure | tt | ss_cold |
+  |---|---|---|
+  | sub-ADC1 threshold error, pins at vcm | -7.42 | +1.16 |
+  | sub-ADC1 threshold error, pins 9 mV below / above vcm | +3.61 / -19.32 | +17.05 / -14.20 |
+  | sub-ADC1 kick / cm / aperture / mode | -34.31 / +30.63 / +3.58 / -24.06 | -7.21 / +6.25 / +7.10 / -3.71 |
+  | sub-ADC2 threshold error | +39.89 | above +41.3 (not bracketed) |
+  | sub-ADC2 kick / cm / aperture / mode | -7.43 / +51.05 / -0.16 / -39.89 | not bracketed / +64.34 / +0.62 / -37.23 |
+  | sub-ADC3 threshold error | -24.53 | -38.79 |
+  | sub-ADC3 kick / cm / aperture / mode | -15.73 / -5.06 / +16.29 / +4.09 | +14.84 / -55.74 / +8.96 / +32.17 |
+  | flash threshold error | -10.20 | -45.68 |
+  | flash kick / cm / aperture / mode | -22.05 / +17.31 / -0.54 / -11.79 | -34.30 / -9.68 / +0.87 / +7.26 |
+  | cell trip on quiet sources, sub-ADC / flash taps | -3.73 / -5.45 | +2.12 / -1.69 |
+  | common-mode slope | -0.411 %/mV | -0.557 %/mV |
+
+  At ss_cold sub-ADC2 decided low at every level up to +41.3 mV, in line with its cm term of +64 mV from
+  MDAC1's output common mode 37 mV below vcm, so its threshold and kick rows stay without a figure. The
+  flash's -45.7 mV at ss_cold lies 1 mV inside its lowest evaluation. Five evaluations at ss_cold, all
+  16 mV or more from their trip points, kept only their decisions. The deck grew from 15 to 45 samples
+  and from 865 to 2365 ns. Its cost in CPU seconds on one core, with every core of the machine busy
+  (the seven- and five-level runs include MDAC1's extraction and the script, a few seconds):
+
+  | Deck | tt | ss_cold |
+  |---|---|---|
+  | two levels, before (same netlists) | 584 | not run |
+  | five levels, not kept | 1022 | 1122 |
+  | seven levels | 1491 | 1566 |
 - **Kickback by the input channel charge (open).** In the converter every outer comparator decided low
   at 12 mV above its threshold at tt. A sub-ADC1 hold lost 9 % of its differential value and 68 mV of
   common mode within 0.5 ns of the latch edge, and residue 3 lost up to 20 %. The input devices draw their
