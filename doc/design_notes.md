@@ -213,35 +213,35 @@ schematic simulation unless a note says otherwise.
   - The common-mode slope comes from the two band searches. Without both of them every cm and kick figure
     is left out, where it used to be fitted to evaluations that did not bracket their trip.
 
-  comparator_threshold on 695118c (extracted MDAC1, one run a corner, ff_hot not run), all in mV except
-  the slope:
+  comparator_threshold on 695118c (extracted MDAC1, one run a corner), all in mV except the slope:
 
-  | Figure | tt | ss_cold |
-  |---|---|---|
-  | sub-ADC1 threshold error, pins at vcm | -7.42 | +1.16 |
-  | sub-ADC1 threshold error, pins 9 mV below / above vcm | +3.61 / -19.32 | +17.05 / -14.20 |
-  | sub-ADC1 kick / cm / aperture / mode | -34.31 / +30.63 / +3.58 / -24.06 | -7.21 / +6.25 / +7.10 / -3.71 |
-  | sub-ADC2 threshold error | +39.89 | above +41.3 (not bracketed) |
-  | sub-ADC2 kick / cm / aperture / mode | -7.43 / +51.05 / -0.16 / -39.89 | not bracketed / +64.34 / +0.62 / -37.23 |
-  | sub-ADC3 threshold error | -24.53 | -38.79 |
-  | sub-ADC3 kick / cm / aperture / mode | -15.73 / -5.06 / +16.29 / +4.09 | +14.84 / -55.74 / +8.96 / +32.17 |
-  | flash threshold error | -10.20 | -45.68 |
-  | flash kick / cm / aperture / mode | -22.05 / +17.31 / -0.54 / -11.79 | -34.30 / -9.68 / +0.87 / +7.26 |
-  | cell trip on quiet sources, sub-ADC / flash taps | -3.73 / -5.45 | +2.12 / -1.69 |
-  | common-mode slope | -0.411 %/mV | -0.557 %/mV |
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | sub-ADC1 threshold error, pins at vcm | -7.42 | +1.16 | -8.26 |
+  | sub-ADC1 threshold error, pins 9 mV below / above vcm | +3.61 / -19.32 | +17.05 / -14.20 | -0.63 / -16.88 |
+  | sub-ADC1 kick / cm / aperture / mode | -34.31 / +30.63 / +3.58 / -24.06 | -7.21 / +6.25 / +7.10 / -3.71 | -22.85 / +26.36 / +2.94 / -28.90 |
+  | sub-ADC2 threshold error | +39.89 | above +41.3 (not bracketed) | +35.62 |
+  | sub-ADC2 kick / cm / aperture / mode | -7.43 / +51.05 / -0.16 / -39.89 | not bracketed / +64.34 / +0.62 / -37.23 | +10.11 / +37.28 / +0.07 / -40.88 |
+  | sub-ADC3 threshold error | -24.53 | -38.79 | +9.56 |
+  | sub-ADC3 kick / cm / aperture / mode | -15.73 / -5.06 / +16.29 / +4.09 | +14.84 / -55.74 / +8.96 / +32.17 | +24.00 / -2.68 / +26.39 / +3.13 |
+  | flash threshold error | -10.20 | -45.68 | +28.37 |
+  | flash kick / cm / aperture / mode | -22.05 / +17.31 / -0.54 / -11.79 | -34.30 / -9.68 / +0.87 / +7.26 | +25.51 / +10.80 / -0.09 / -10.96 |
+  | cell trip on quiet sources, sub-ADC / flash taps | -3.73 / -5.45 | +2.12 / -1.69 | -11.76 / -7.95 |
+  | common-mode slope | -0.411 %/mV | -0.557 %/mV | -0.293 %/mV |
 
   At ss_cold sub-ADC2 decided low at every level up to +41.3 mV, in line with its cm term of +64 mV from
   MDAC1's output common mode 37 mV below vcm, so its threshold and kick rows stay without a figure. The
-  flash's -45.7 mV at ss_cold lies 1 mV inside its lowest evaluation. Five evaluations at ss_cold, all
-  16 mV or more from their trip points, kept only their decisions. The deck grew from 15 to 45 samples
+  flash's -45.7 mV at ss_cold lies 1 mV inside its lowest evaluation, and the sub-ADC cell on quiet
+  sources trips at -11.8 mV at ff_hot, below the old search. Five evaluations at ss_cold, all 16 mV or
+  more from their trip points, kept only their decisions, and none at tt or ff_hot. The deck grew from 15 to 45 samples
   and from 865 to 2365 ns. Its cost in CPU seconds on one core, with every core of the machine busy
   (the seven- and five-level runs include MDAC1's extraction and the script, a few seconds):
 
-  | Deck | tt | ss_cold |
-  |---|---|---|
-  | two levels, before (same netlists) | 584 | not run |
-  | five levels, not kept | 1022 | 1122 |
-  | seven levels | 1491 | 1566 |
+  | Deck | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | two levels, before (same netlists) | 584 | not run | not run |
+  | five levels, not kept | 1022 | 1122 | not run |
+  | seven levels | 1491 | 1566 | 1381 |
 - **Kickback by the input channel charge (open).** In the converter every outer comparator decided low
   at 12 mV above its threshold at tt. A sub-ADC1 hold lost 9 % of its differential value and 68 mV of
   common mode within 0.5 ns of the latch edge, and residue 3 lost up to 20 %. The input devices draw their
