@@ -736,7 +736,7 @@ with vg. XM6 is now 1 um, which halves that current.
 
 The reduced deck below holds phase_gen, bias, the ladder, MDAC1, the hold with sub-ADC1, MDAC2 and
 sub-ADC2, and ramps the input at 28 mV/ns through zero at the fourth sampling edge, as
-comparator_threshold does at its ninth. Its aperture is the hold at lat1 less a quarter of the
+comparator_threshold then did at its ninth (its 24th since the wider searches). Its aperture is the hold at lat1 less a quarter of the
 residue. It gave 15.1 mV at tt on the design as it was (16.1 mV in comparator_threshold). The tracking
 deck uses the bench's own fit over two tracking phases. Neither deck is kept.
 
