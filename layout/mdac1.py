@@ -653,6 +653,21 @@ def build(out_path):
     for shielded, x, top_y in drop_shields:
         box(top, M5, x - 0.18, max(track_y[net] for net in shielded) + 0.5, x + 0.18, top_y)
 
+    # A guarded net that comes down from the upper row gets a vssa line beside its Metal5 drop on each
+    # side without a column, down to the group's outer shield. A refresh plate takes the charge of its
+    # coupling to pa and psb on every cycle, and each fF moved the output common mode by about 30 mV.
+    taken_x = [px for _, px, _, upper in terminals if upper] + [px for _, px, _ in drops] + [x for _, x, _ in drop_shields]
+    for group in GUARDED:
+        outer = max(track_y[shield] for shield in shields(group))
+        for net, px, _, upper in terminals:
+            if not upper or net not in group:
+                continue
+            for x in (px - COLUMN, px + COLUMN):
+                if all(abs(x - other) >= COLUMN - 0.1 for other in taken_x):
+                    box(top, M5, x - 0.18, outer - 0.18, x + 0.18, edge + 0.18)
+                    square(top, V4, x, outer, CUT)
+                    taken_x.append(x)
+
     # The channel's are strapped to vssa on Metal5 left of every column.
     strap = min(min(xs) for xs in reach.values() if xs) - 2.0
     ends = [track_y["vssa"]]
