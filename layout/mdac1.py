@@ -305,17 +305,17 @@ def bootstrap_order(devices):
 def ota_order(devices, pairs):
     """The amplifier's p half, outer to inner, with the CMFB sense parts innermost so that the sense
     node stays short. The n half mirrors it, so no internal net of one half runs beside its twin. The
-    devices on the tail and header share the middle; the other shared devices (bias, power-down cuts)
-    and the CMFB switches go to the upper row."""
-    inner = ["xcsp", "xmdp", "xminp", "xcrp", "xmfp", "xmstp", "xmsp", "xmcnp", "xmcpp", "xmtp",
-             "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
+    devices on the tail and header and the sense node's hold share the middle; the other shared
+    devices (bias, power-down cuts) and the output-side CMFB switches go to the upper row."""
+    inner = ["xcsp", "xmdp", "xminp", "xsaps", "xcrp", "xssps", "xmfp", "xmstp", "xmsp", "xmcnp",
+             "xmcpp", "xmtp", "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
     names = [name for name in devices if name.startswith("xamp.")]
     left = [name for name in names if name in pairs and names.index(pairs[name]) > names.index(name)]
-    switches = [name for name in left if name.startswith("xamp.xs")]
+    switches = [name for name in left if name.startswith("xamp.xs") and name[5:] not in inner]
     rank = lambda name: -inner.index(name[5:]) if name[5:] in inner else -len(inner)
     left = sorted((name for name in left if name not in switches), key=rank)
     shared = [name for name in names if name not in pairs]
-    core = [name for name in shared if name in ("xamp.xmtail", "xamp.xmhead")]
+    core = [name for name in shared if name in ("xamp.xmtail", "xamp.xmhead", "xamp.xhs")]
     return left, core, switches, [name for name in shared if name not in core]
 
 
