@@ -307,7 +307,7 @@ def ota_order(devices, pairs):
     node stays short. The n half mirrors it, so no internal net of one half runs beside its twin. The
     devices on the tail and header and the sense node's hold share the middle; the other shared
     devices (bias, power-down cuts) and the output-side CMFB switches go to the upper row."""
-    inner = ["xcsp", "xmdp", "xminp", "xsaps", "xcrp", "xssps", "xmfp", "xmstp", "xmsp", "xmcnp",
+    inner = ["xcsp", "xmdp", "xminp", "xssps", "xcrp", "xsaps", "xmfp", "xmstp", "xmsp", "xmcnp",
              "xmcpp", "xmtp", "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
     names = [name for name in devices if name.startswith("xamp.")]
     left = [name for name in names if name in pairs and names.index(pairs[name]) > names.index(name)]
@@ -654,8 +654,8 @@ def build(out_path):
         box(top, M5, x - 0.18, max(track_y[net] for net in shielded) + 0.5, x + 0.18, top_y)
 
     # A guarded net that comes down from the upper row gets a vssa line beside its Metal5 drop on each
-    # side without a column, down to the group's outer shield. A refresh plate takes the charge of its
-    # coupling to pa and psb on every cycle, and each fF moved the output common mode by about 30 mV.
+    # side without a column, down to the group's outer shield. A clock drop 4 um away gave a refresh
+    # plate 0.6 to 0.8 fF, and each fF there moves the output common mode by about 30 mV.
     taken_x = [px for _, px, _, upper in terminals if upper] + [px for _, px, _ in drops] + [x for _, x, _ in drop_shields]
     for group in GUARDED:
         outer = max(track_y[shield] for shield in shields(group))
