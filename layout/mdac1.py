@@ -307,6 +307,9 @@ def ota_order(devices, pairs):
     node stays short. The n half mirrors it, so no internal net of one half runs beside its twin. The
     devices on the tail and header and the sense node's hold share the middle; the other shared
     devices (bias, power-down cuts) and the output-side CMFB switches go to the upper row."""
+    # The gate column of the outer refresh switch crosses the plate's track. With the reset switch
+    # innermost that column is pa rather than ps, which lowers the output common mode by about 2 mV
+    # instead of raising it, against a rise of 4 to 5 mV that the extraction shows elsewhere.
     inner = ["xcsp", "xmdp", "xminp", "xssps", "xcrp", "xsaps", "xmfp", "xmstp", "xmsp", "xmcnp",
              "xmcpp", "xmtp", "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
     names = [name for name in devices if name.startswith("xamp.")]
