@@ -995,17 +995,21 @@ The floorplan has two rows of devices on either side of a channel of Metal4 trac
 the capacitor array on top:
 
 - The lower row holds the bootstrapped switches, the six half-plate sampling devices beside each booster
-  that drives their gates, and the amplifier core with all its capacitors and resistors. Its terminals
-  rise to the tracks on Metal3.
-- The upper row is turned over and holds the feedback gates, the DAC, CMFB and top-plate switches, the
-  amplifier bias and the output reset. Its terminals come down to the channel edge on Metal3 and cross the
-  channel on Metal5, so they never meet the lower row's columns. It holds no capacitor, because the
+  that drives their gates, and the amplifier core with all its capacitors and resistors, the CMFB
+  switches on the sense side and the sense node's power-down hold. Its terminals rise to the tracks on
+  Metal3.
+- The upper row is turned over and holds the feedback gates, the DAC switches, the output-side CMFB
+  switches, the top-plate switches, the amplifier bias and the output reset. Its terminals come down to
+  the channel edge on Metal3 and cross the channel on Metal5, so they never meet the lower row's columns. It holds no capacitor, because the
   array's Metal5 drops pass over it, and its slots move sideways to stay clear of those drops.
 - Each row is mirror-symmetric. Devices pair up by name (one p for an n) and size, the p device goes
   left, its twin is drawn as the mirror image on the right, and shared devices sit in the middle.
-  Within the amplifier the CMFB sense parts are innermost, so the sense node stays short.
+  Within the amplifier the CMFB sense parts are innermost, and the two sense-side switches of each
+  refresh capacitor sit on either side of it, so the sense node and the refresh plates stay short.
 - Tracks are ordered by the share of a net's terminals in each row, twins side by side. The summing
-  nodes, and the CMFB sense node with both refresh plates, run between vssa shield tracks.
+  nodes, and the CMFB sense node with both refresh plates, run between vssa shield tracks. Where one
+  of them comes down from the upper row, a vssa line runs beside its Metal5 drop on each side that has
+  no column of its own.
 - In each MOS slot the columns run drain, source, bulk, gate from the left, so the bulk column stands
   between a switch's clock and its drain and source.
 
@@ -1049,11 +1053,72 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
   the transient fallback), while the later inputs converged. With `rshunt=1e9` instead of 1e12 it
   converges by dynamic gmin stepping in 10 s. The summing nodes leak equally through the shunt, so the
   error is common mode, and the loop benches already hold those nodes with 1 Gohm.
+- **Output common mode low at the sub-ADC2 latch.** With mdac1's layout key, comparator_threshold read
+  MDAC1's output common mode 39.2 mV below vcm at the sub-ADC2 latch (sub2_mode, tt and ff_hot,
+  extracted), against 6.6 mV below on the schematic. A diagnostic deck (MDAC1 with the phase generator,
+  bias, ladder, MDAC2 and sub-ADC2, both stage codes 0, 100 mV input, wake-up from power-down at 5 ns)
+  read the output common mode and cms 0.1 ns before each lat2 edge, as comparator_threshold does. On
+  the extracted MDAC1 it settled 38.7 mV below vcm at 560 ns and stayed there from period to period,
+  with cms within 2.2 mV of the schematic's. The CM loop was not slow. It settled at the wrong level.
+  - Cause. A refresh plate (ris, rin) is reset to vssa in ps and joined to cms in pa, so in the steady
+    state it carries the same charge at the end of both phases. Its coupling C to a line that stands
+    at another level at those two instants therefore moves the voltage across the sense capacitors,
+    and the output common mode, by C times the step over the 38 fF refresh capacitor, about 30 mV per
+    fF of clock. Each plate had 0.83 fF to psb and 0.58 fF to pa, which rise into pa, against 0.12 to
+    0.16 fF to ps and 0.08 fF to pab, which fall. The plates came down from their switches in the upper
+    row on Metal5, and the psb and pa drops of the neighbouring switches ran 4 um beside them with
+    nothing between.
+  - Schematic tests (diagnostic deck, tt). Those eight couplings added to ota1 put the output common
+    mode 42.7 mV below vcm at 560 ns, against 7.35 mV on the plain schematic. The wiring to vssa added
+    instead (109 fF on cms, 36 fF on each plate, 9 fF from cms to each plate) gave 7.19 mV below vcm,
+    so the capacitance on the sense node does not move the level.
+  - vssa lines beside the upper row's Metal5 drops of the shielded nets, on every side without a
+    column: the plates kept 0.14 fF to pa and 0.09 fF to psb, and comparator_threshold gave sub2_mode
+    -5.46 mV at tt (extracted). The same lines beside the summing drops from the top-plate switches took
+    sump and sumn from 0.84 to 0.08 fF to ps. Each plate gained 15 fF to vssa.
+  - The sense-side switches (XSaps, XSsps and their twins) moved into the lower row on either side of
+    their refresh capacitor, and the sense node's hold XHs into the middle of that row. Each plate then
+    carries 18 fF of wiring instead of 52 fF, cms 62 fF instead of 138 fF, and the upper row no longer
+    holds any of these nets. With XSaps innermost, the ps column of XSsps crossed the plate's track
+    (0.127 fF to ps, 0.059 fF to pa), and comparator_threshold gave sub2_mode -1.52 mV at tt and +7.58
+    mV at ff_hot (extracted). In the diagnostic deck the output common mode settled 0.77 mV below vcm
+    at tt, against 6.95 mV on the schematic after 1.5 us.
+  - With XSsps innermost, the pa column of XSaps crosses the plate's track instead (0.127 fF to pa,
+    0.059 fF to ps), and the diagnostic deck gives 4.71 mV below vcm after 1 us at tt, 2.2 mV from the
+    schematic. This is the present layout (figures below).
+  - The diagnostic deck also put the present wiring of the sense node, the plates and cmg on the
+    schematic (tt). It settled 5.45 mV below vcm, 1.5 mV above the plain schematic, and 150 to 260 fF
+    on ps, psb, pa and pab (their extracted wiring) moved the schematic by 0.3 mV. The extracted MDAC1
+    with XSaps innermost sits a further 4.7 mV higher, which neither explains. The pa crossing of the present
+    order takes about 2 mV of it back. Its source was not found.
+  - A track order that kept the CMFB group above the other lower-row nets restored vgp and vinp to
+    their earlier wiring (63 and 77 fF) but left voutp with 186 fF against 150 fF on voutn. It was
+    only extracted, not simulated, and was not kept.
 
-The CMFB of ota1 stays sensitive to wiring. Its 34 fF sense and 17 fF refresh capacitors were of the
-order of the wiring on those nodes, and on the schematic the output common mode was still rising at the
-stretched phase (0.455 V at 295 ns, 0.498 V at 320 ns, diagnostic run at tt). The present amplifier has
-76 fF and 38 fF against 134 fF of wiring on the sense node, and that diagnostic run was not repeated.
+The present layout is 763.7 by 240.6 um (mdac1.area_um2 183,730), 30.6 um wider than before because
+the lower row holds five more devices. It passed DRC and LVS in `signoff run signoff/mdac1.toml --only drc,lvs`.
+
+| Wiring, present layout | Before | Present |
+|---|---|---|
+| CMFB sense node cms, link cmg | 138, 15 fF | 71, 24 fF |
+| Refresh plates ris, rin | 52, 51 fF | 18, 19 fF |
+| Refresh plate to pa, psb, ps, pab | 0.58, 0.83, 0.12, 0.08 fF | 0.127, 0, 0.059, 0 fF |
+| Summing nodes sump, sumn | 103.5, 103.1 fF | 109.5, 109.0 fF |
+| Bootstrapped gates vgp, vgn | 63, 62 fF | 74, 69 fF |
+| Inputs vinp, vinn | 77, 76 fF | 86, 84 fF |
+| Amplifier outputs voutp, voutn | 168, 156 fF | 170, 158 fF |
+| Total (wiring_fF) | 4,955 fF | 4,903 fF |
+
+The bootstrapped gates and the inputs gained 7 to 11 fF, most likely because the CMFB group now takes
+the lowest tracks and the other lower-row nets moved up by seven. The boost capacitor was matched to
+64 fF on vgp (Stage 1 sampling), and bootstrap_stress has not been run on this layout.
+
+The CMFB of ota1 stays sensitive to the wiring of its refresh plates, at about 30 mV for each fF that
+couples them to a clock. With 76 fF sense and 38 fF refresh capacitors, the error of the output common
+mode falls by about a third each period after wake-up on both the schematic and the extraction
+(diagnostic deck, tt), so comparator_threshold still reads it 1 to 2 mV short of its final value at
+its sub-ADC2 samples. Larger refresh capacitors would cut both effects. They load the outputs in pa
+and were not tried.
 
 ### Figures
 
@@ -1248,8 +1313,9 @@ MDAC2 and MDAC3 feedback and array changes together. Its findings, all in `signo
   error of 80.8 mV and five over-range residues in stages 2 and 3 (samples 2 and 3: 54.23 and 54.42 dB).
 - comparator_threshold read MDAC1's output common mode 39.2 mV below vcm at the sub-ADC2 latch at tt
   and ff_hot, against 6.6 mV on the schematic, and sub2_cm of +50.5 mV at tt. The model bench's block
-  runs saw the same offset (mdac1_mode_v -32 mV at tt). We have not found its cause in the drawn CMFB.
-  It is the likeliest cause of the mismatch sample's stage-2 errors.
+  runs saw the same offset (mdac1_mode_v -32 mV at tt). It is the likeliest cause of the mismatch
+  sample's stage-2 errors. Its cause was the refresh plates' coupling to the clocks (Failures met,
+  Output common mode low at the sub-ADC2 latch).
 - Several threshold searches of comparator_threshold did not bracket their trip points at tt and
   ff_hot (sub2 and flash above or below both evaluations, sub3 below its single evaluation, the cell's
   own trip at ff_hot), so those figures are now left out and their rows fail. At ss_cold the script
