@@ -657,9 +657,11 @@ def build(out_path):
         box(top, M5, x - 0.18, max(track_y[net] for net in shielded) + 0.5, x + 0.18, top_y)
 
     # A guarded net that comes down from the upper row gets a vssa line beside its Metal5 drop on each
-    # side without a column, down to the group's outer shield. A clock drop 4 um away gave a refresh
-    # plate 0.6 to 0.8 fF, and each fF there moves the output common mode by about 30 mV.
-    taken_x = [px for _, px, _, upper in terminals if upper] + [px for _, px, _ in drops] + [x for _, x, _ in drop_shields]
+    # side without a column, down to the group's outer shield. Clock drops 4 um away gave each summing
+    # node 0.84 fF to ps and each refresh plate 0.6 to 0.8 fF to pa and psb. On a refresh plate every
+    # fF to a clock moves the output common mode by about 30 mV.
+    taken_x = ([px for _, px, _, upper in terminals if upper] + [px for _, px, _ in drops]
+               + [x for _, x, _ in drop_shields])
     for group in GUARDED:
         outer = max(track_y[shield] for shield in shields(group))
         for net, px, _, upper in terminals:
