@@ -1085,7 +1085,7 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
     at tt, against 6.95 mV on the schematic after 1.5 us.
   - With XSsps innermost, the pa column of XSaps crosses the plate's track instead (0.127 fF to pa,
     0.059 fF to ps), and the diagnostic deck gives 4.71 mV below vcm after 1 us at tt, 2.2 mV from the
-    schematic. This is the present layout (figures below).
+    schematic. This is the present layout (table below).
   - The diagnostic deck also put the present wiring of the sense node, the plates and cmg on the
     schematic (tt). It settled 5.45 mV below vcm, 1.5 mV above the plain schematic, and 150 to 260 fF
     on ps, psb, pa and pab (their extracted wiring) moved the schematic by 0.3 mV. The extracted MDAC1
@@ -1095,8 +1095,32 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
     their earlier wiring (63 and 77 fF) but left voutp with 186 fF against 150 fF on voutn. It was
     only extracted, not simulated, and was not kept.
 
+| sub2_mode, comparator_threshold (limit 3 mV) | tt | ff_hot |
+|---|---|---|
+| Schematic | -6.6 mV (last CI run) | -3.44 mV |
+| First drawn layout, extracted (last CI run) | -39.2 mV | -39.2 mV |
+| vssa lines beside the drops, extracted | -5.46 mV | not run |
+| Sense-side switches in the lower row, XSaps innermost, extracted | -1.52 mV | +7.58 mV |
+| Present layout, extracted | -5.55 mV | +3.17 mV |
+
+The extracted output common mode is 1.0 mV from the schematic's at tt and 6.6 mV at ff_hot, so the
+3 mV aimed at is met at tt only. ss_cold has no comparator_threshold figure (the script stopped there in
+the last CI run, and it was not run again). In the diagnostic deck at ss_cold the present layout reads
+12.3 mV below vcm at 561 ns against 9.45 mV on the schematic, and its common mode was still rising,
+because the extracted MDAC1 woke one period later. On the present layout the other sub-ADC2 rows read
+-0.50, -2.89, +3.50 and -0.10 mV at tt (sub2_threshold, sub2_kick, sub2_cm, sub2_aperture, extracted),
+and -5.20, -2.24 and -0.02 mV at ff_hot for sub2_threshold, sub2_cm and sub2_aperture. sub2_kick gave no
+figure at ff_hot, on the schematic as well. The schematic at ff_hot gives +10.18 and +2.23 mV for
+sub2_threshold and sub2_cm.
+
+mdac1_loop gives 65.3 and 72.5 degrees (differential and common mode) at tt and 62.1 and 70.2 degrees
+at ss_cold on the present layout (extracted), against 65.4 and 75.5 degrees at tt on the first drawn
+layout. The common-mode crossover rose from 23 to 29 MHz at tt, because the sense node carries less
+wiring.
+
 The present layout is 763.7 by 240.6 um (mdac1.area_um2 183,730), 30.6 um wider than before because
-the lower row holds five more devices. It passed DRC and LVS in `signoff run signoff/mdac1.toml --only drc,lvs`.
+the lower row holds five more devices. It passed DRC and LVS in `signoff run signoff/mdac1.toml --only
+drc,lvs`.
 
 | Wiring, present layout | Before | Present |
 |---|---|---|
