@@ -1089,8 +1089,8 @@ unconnected ports of the schematic. Every port is labelled on its Metal4 track i
   - The diagnostic deck also put the present wiring of the sense node, the plates and cmg on the
     schematic (tt). It settled 5.45 mV below vcm, 1.5 mV above the plain schematic, and 150 to 260 fF
     on ps, psb, pa and pab (their extracted wiring) moved the schematic by 0.3 mV. The extracted MDAC1
-    with XSaps innermost sits a further 4.7 mV higher, which neither explains. The pa crossing of the present
-    order takes about 2 mV of it back. Its source was not found.
+    with XSaps innermost sits a further 4.7 mV higher, which neither explains. The pa crossing of the
+    present order takes about 2 mV of it back. Its source was not found.
   - A track order that kept the CMFB group above the other lower-row nets restored vgp and vinp to
     their earlier wiring (63 and 77 fF) but left voutp with 186 fF against 150 fF on voutn. It was
     only extracted, not simulated, and was not kept.
@@ -1116,7 +1116,7 @@ sub2_threshold and sub2_cm.
 mdac1_loop gives 65.3 and 72.5 degrees (differential and common mode) at tt and 62.1 and 70.2 degrees
 at ss_cold on the present layout (extracted), against 65.4 and 75.5 degrees at tt on the first drawn
 layout. The common-mode crossover rose from 23 to 29 MHz at tt, because the sense node carries less
-wiring.
+wiring. mdac1_settle gives 0.136 mV at tt (extracted, limit 2 mV).
 
 The present layout is 763.7 by 240.6 um (mdac1.area_um2 183,730), 30.6 um wider than before because
 the lower row holds five more devices. It passed DRC and LVS in `signoff run signoff/mdac1.toml --only
