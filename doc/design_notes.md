@@ -1116,8 +1116,8 @@ sub2_threshold and sub2_cm.
 mdac1_loop gives 65.3 and 72.5 degrees (differential and common mode) at tt and 62.1 and 70.2 degrees
 at ss_cold on the present layout (extracted), against 65.4 and 75.5 degrees at tt on the first drawn
 layout. The common-mode crossover rose from 23 to 29 MHz at tt, because the sense node carries less
-wiring. mdac1_settle gives 0.136 mV at tt and mdac1_step 0.193 mV at ss_cold (extracted, limit 2 mV
-for both).
+wiring. mdac1_settle gives 0.136 mV at tt and 0.609 mV at ss_cold (0.54 mV on the first drawn layout,
+last CI run), and mdac1_step 0.193 mV at ss_cold (extracted, limit 2 mV for both).
 
 The present layout is 763.7 by 240.6 um (mdac1.area_um2 183,730), 30.6 um wider than before because
 the lower row holds five more devices. It passed DRC and LVS in `signoff run signoff/mdac1.toml --only
