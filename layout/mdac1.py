@@ -305,17 +305,20 @@ def bootstrap_order(devices):
 def ota_order(devices, pairs):
     """The amplifier's p half, outer to inner, with the CMFB sense parts innermost so that the sense
     node stays short. The n half mirrors it, so no internal net of one half runs beside its twin. The
-    devices on the tail and header share the middle; the other shared devices (bias, power-down cuts)
-    and the CMFB switches go to the upper row."""
-    inner = ["xcsp", "xmdp", "xminp", "xcrp", "xmfp", "xmstp", "xmsp", "xmcnp", "xmcpp", "xmtp",
-             "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
+    devices on the tail and header and the sense node's hold share the middle; the other shared
+    devices (bias, power-down cuts) and the output-side CMFB switches go to the upper row."""
+    # The gate column of the outer refresh switch crosses the plate's track. With the reset switch
+    # innermost that column is pa rather than ps, which lowers the output common mode by about 2 mV
+    # instead of raising it, against a rise of 4 to 5 mV that the extraction shows elsewhere.
+    inner = ["xcsp", "xmdp", "xminp", "xssps", "xcrp", "xsaps", "xmfp", "xmstp", "xmsp", "xmcnp",
+             "xmcpp", "xmtp", "xmop", "xmlp", "xrzp", "xccp", "xmxpd"]
     names = [name for name in devices if name.startswith("xamp.")]
     left = [name for name in names if name in pairs and names.index(pairs[name]) > names.index(name)]
-    switches = [name for name in left if name.startswith("xamp.xs")]
+    switches = [name for name in left if name.startswith("xamp.xs") and name[5:] not in inner]
     rank = lambda name: -inner.index(name[5:]) if name[5:] in inner else -len(inner)
     left = sorted((name for name in left if name not in switches), key=rank)
     shared = [name for name in names if name not in pairs]
-    core = [name for name in shared if name in ("xamp.xmtail", "xamp.xmhead")]
+    core = [name for name in shared if name in ("xamp.xmtail", "xamp.xmhead", "xamp.xhs")]
     return left, core, switches, [name for name in shared if name not in core]
 
 
@@ -652,6 +655,23 @@ def build(out_path):
     # The summing drops' own shields reach down to the summing tracks and up to the dummy ring.
     for shielded, x, top_y in drop_shields:
         box(top, M5, x - 0.18, max(track_y[net] for net in shielded) + 0.5, x + 0.18, top_y)
+
+    # A guarded net that comes down from the upper row gets a vssa line beside its Metal5 drop on each
+    # side without a column, down to the group's outer shield. Clock drops 4 um away gave each summing
+    # node 0.84 fF to ps and each refresh plate 0.6 to 0.8 fF to pa and psb. On a refresh plate every
+    # fF to a clock moves the output common mode by about 30 mV.
+    taken_x = ([px for _, px, _, upper in terminals if upper] + [px for _, px, _ in drops]
+               + [x for _, x, _ in drop_shields])
+    for group in GUARDED:
+        outer = max(track_y[shield] for shield in shields(group))
+        for net, px, _, upper in terminals:
+            if not upper or net not in group:
+                continue
+            for x in (px - COLUMN, px + COLUMN):
+                if all(abs(x - other) >= COLUMN - 0.1 for other in taken_x):
+                    box(top, M5, x - 0.18, outer - 0.18, x + 0.18, edge + 0.18)
+                    square(top, V4, x, outer, CUT)
+                    taken_x.append(x)
 
     # The channel's are strapped to vssa on Metal5 left of every column.
     strap = min(min(xs) for xs in reach.values() if xs) - 2.0
