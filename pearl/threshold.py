@@ -19,6 +19,12 @@ WATCHED = [
     ("quiet_flash", "lat1", ("qp", "qn"), 0.375),
 ]
 FAMILIES = ["sub1", "sub2", "sub3", "flash"]
+# Sample periods of the deck that set each comparator's input. A residue that passes near a threshold
+# elsewhere, as in the periods after power-down while the MDAC common modes still settle, is not used.
+SAMPLES = {"sub1_high": (2, 22), "sub2_high": (24, 30), "sub3_high": (31, 37), "flash_high": (38, 44),
+           "quiet_sub": (24, 30), "quiet_flash": (38, 44)}
+FIRST_CHANGE = 12.5e-9      # the input of sample n changes at this time plus n periods
+READ_SPAN = 2.5             # periods from a sample's change to the last latch edge that reads it
 
 LEVELS = (-0.056, -0.040, -0.024, -0.008, 0.008, 0.024, 0.040)   # search levels about each ideal
 WINDOW = 0.075              # evaluations within this of the ideal threshold take part in its search
@@ -119,8 +125,10 @@ def evaluations(data, name, clock, pair, ideal, vdd):
     time = data["time"]
     edges = measure.rising_edges(time, data[clock], vdd / 2)
     edges = edges[edges + DECIDED <= time[-1]]
+    first, last = SAMPLES[name]
+    edges = edges[(edges >= FIRST_CHANGE + first * PERIOD) & (edges <= FIRST_CHANGE + (last + READ_SPAN) * PERIOD)]
     if edges.size == 0:
-        raise measure.MeasureError(f"{name}: its clock never rises")
+        raise measure.MeasureError(f"{name}: its clock never rises in samples {first} to {last}")
     plus, minus = data[pair[0]], data[pair[1]]
     difference = plus - minus
     before = edges - INPUT_LEAD

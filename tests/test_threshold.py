@@ -33,7 +33,7 @@ def schedule():
 
 
 def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None, mode_steps=None,
-                 pin_kick=0.0, reversal=None, flat=None):
+                 pin_kick=0.0, reversal=None, flat=None, early=None):
     """A wrdata record of the threshold bench with known trip points.
 
     trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
@@ -48,6 +48,8 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
     lat2 = np.where((phase >= 11e-9) & (phase < 21e-9), VDD, 0.0)
     phi2 = np.where((phase >= 38e-9) | (phase < 11e-9), VDD, 0.0)
     rows = schedule()
+    for period, residue in (early or {}).items():
+        rows[period]["r3"] = residue
     value = {key: np.array([rows[k][key] for k in n]) for key in rows[0]}
     # stage 2 and later read the residue of the previous period after the half-period edge
     shifted = {key: np.array([rows[max(k - (1 if phase_k < 36e-9 else 0), 0)][key]
@@ -281,6 +283,15 @@ def test_worst_mode_is_kept_in_either_order(tmp_path):
     write_record(tmp_path / "b.txt", ideal_trips(), mode_steps={32: -0.011, 35: 0.004})
     assert run(tmp_path / "a.txt")["sub3_mode_mv"] == pytest.approx(11.0, abs=0.1)
     assert run(tmp_path / "b.txt")["sub3_mode_mv"] == pytest.approx(-11.0, abs=0.1)
+
+
+def test_a_residue_near_a_threshold_outside_its_samples_is_not_used(tmp_path):
+    # in period 3, while the MDACs wake up, residue 3 passes the flash threshold 80 mV below vcm
+    write_record(tmp_path / "plain.txt", ideal_trips())
+    write_record(tmp_path / "woken.txt", ideal_trips(), mode_steps={3: -0.08}, early={3: 0.37})
+    plain, woken = run(tmp_path / "plain.txt"), run(tmp_path / "woken.txt")
+    assert woken["flash_mode_mv"] == pytest.approx(plain["flash_mode_mv"], abs=0.01)
+    assert woken["flash_error_mv"] == pytest.approx(plain["flash_error_mv"], abs=0.01)
 
 
 def test_trip_inside_the_bracket_is_found_at_either_end(tmp_path):
