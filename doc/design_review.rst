@@ -64,8 +64,9 @@ part stands in ``signoff/pending``.
        the amplifiers' output common mode is held at vcm at every corner (R4).
      - ``comparator_threshold`` at every corner, which names the common-mode term of each family's outer
        threshold (``sub2_cm_mv`` and the like) and the MDAC output common mode at the latch
-       (``sub2_mode_mv``). The outer thresholds are still outside the redundancy, mainly through the input
-       devices' channel charge, and these rows stand in ``signoff/pending``.
+       (``sub2_mode_mv``). Before CI on the extracted MDAC1, sub2_mode was -4.2, -6.2 and +1.4 mV and
+       sub3_mode +29 mV at ss_cold, and flash_mode -13.6 mV at tt. The rows that miss stand in
+       ``signoff/pending``.
    * - D6
      - The rule that no two terminals are more than 1.32 V apart cannot hold for a bootstrapped switch.
      - contradiction in the plan
@@ -139,8 +140,9 @@ part stands in ``signoff/pending``.
      - degrades SNDR
      - The pins' common mode must lie within 9 mV of the reference midpoint (vcm). The port table states it.
      - ``comparator_threshold`` at every corner gives sub-ADC1's +312.5 mV threshold with the pins' common
-       mode 9 mV below and above vcm (``sub1_band_low_mv``, ``sub1_band_high_mv``). The threshold moves
-       about 1.3 mV for each mV at tt, and the rows stand in ``signoff/pending``.
+       mode 9 mV below and above vcm (``sub1_band_low_mv``, ``sub1_band_high_mv``). Before CI on the extracted
+       MDAC1 they were +9.8 and -13.2 mV at tt and +17.9 and -12.1 mV at ss_cold, so the low end misses at
+       ss_cold and stands in ``signoff/pending``.
    * - R4
      - With the bias block, the MDAC1 output common mode sat 19 to 40 mV from vcm at ss_cold and ff_hot,
        because the common-mode loop had to supply the folding mirrors' corner-dependent imbalance through a
@@ -259,12 +261,13 @@ part stands in ``signoff/pending``.
        sub1_aperture 16.1, 28.7 and 12.5 mV at tt, ss_cold and ff_hot. bootstrap_stress fitted plate
        against vin and left that term out.
      - blocks the redundancy at 3 sigma
-     - The summing-node switches are 16 um (about an eighth of the old term), each hold capacitor returns
-       to ground through a 10 um NMOS held on, which stands for that switch in the hold's charge path, and
-       the MDAC1 boosters (22 um capacitor) and half-plate devices (2.8 um) are sized for the drawn
-       wiring. bootstrap_stress fits each time constant across its capacitor. sub1_aperture 7.4 mV at
-       ss_cold on the extracted MDAC1 (design notes, stage 1 sampling). tracking_match still misses at
-       tt and ff_hot, and stands in ``signoff/pending``.
+     - The summing-node switches are 16 um (about an eighth of the old term). Each hold capacitor returns
+       to vcmi through a 20 um NMOS with its gate at vdda, biased as that switch is, so the hold's charge
+       path moves with the corner as MDAC1's does (a 10 um return to ground moved 15 % from tt to
+       ss_cold against 50 % for the summing-node switch). The MDAC1 boosters (22 um capacitor) and
+       half-plate devices (2.8 um) are sized for the drawn wiring, and bootstrap_stress fits each time
+       constant across its capacitor. On the extracted MDAC1, before CI: tracking_match 1.4, 7.9 and
+       3.0 % and sub1_aperture 4.0, 7.2 and 3.5 mV at tt, ss_cold and ff_hot, both met.
      - ``comparator_threshold`` (``sub1_aperture_mv``) and ``bootstrap_stress`` (``tau_mismatch_pct``, each
        time constant fitted across its capacitor) at every corner, on the extracted MDAC1.
    * - V2
@@ -294,15 +297,22 @@ part stands in ``signoff/pending``.
      - XM6 is 1 um, which halves the bottom-plate dip, and the MDAC1 boosters pull their gates down through
        2 um so that vg no longer falls far ahead of the boost capacitor at turn-off. At ff_hot the figures
        are then set by phi1e itself, 33 mV below vssa and 11 mV above vdda, on the hold boosters' XM9 and
-       XM10 in the off state (1.345 V, bootstrap_stress, extracted). The rows stand in
-       ``signoff/pending`` until the phase drivers stop within the rails.
+       XM10 in the off state (1.345 V, bootstrap_stress, extracted). phi1e goes 24 mV below vssa before
+       each rising edge, kicked by the final driver gates. A cancelling capacitor on each driver took that
+       to 2 mV, but left 1.342 V from the MDAC1 booster's turn-on dip and cost hold-off margin, so it was
+       not kept. The rows stand in ``signoff/pending``.
      - ``bootstrap_stress`` at every corner on the extracted MDAC1.
    * - V5
      - MDAC1's layout key stayed out of the models configuration, so the locked MDAC1 rows were never
        judged extracted in CI.
      - hides the drawn block
      - ``signoff/pearl_adc.toml`` gives mdac1 its layout, so every bench that holds MDAC1 runs on its
-       extracted netlist, and an own row that the drawn block misses stands in ``signoff/pending``.
+       extracted netlist, and an own row that the drawn block misses stands in ``signoff/pending``. Put
+       there, the drawn MDAC1's output common mode sat 39 mV below vcm at the sub-ADC2 latch. Each CMFB
+       refresh plate had about 1.4 fF to psb and pa, which stand at other levels at the two instants when
+       the plate's charge is set, so the plates moved the common mode by about 30 mV a femtofarad. vssa
+       lines beside the upper row's drops and the sense-side switches moved beside their capacitors
+       brought it to -4.2 mV at tt (-6.6 mV on the schematic; comparator_threshold, extracted).
      - Every bench that holds mdac1, in the sign-off run.
    * - V6
      - comparator_freeze printed its window as 80 mV / 2^14 on every run, and the threshold script returned
@@ -318,14 +328,16 @@ part stands in ``signoff/pending``.
        and no residue movement at the later latches, and its block decks run on ideal phase sources with
        schematic kT/C.
      - the agreement proves little
-     - Open. The model gains the timing terms, its block decks run on the phase generator and the extracted
-       MDAC1, and agreement is shown at a second tone and code by code.
+     - Open in part. The block decks are clocked by the phase generator from power-down, so no ideal
+       source lies between blocks. The timing terms, the extracted kT/C and agreement at a second tone
+       code by code are still to be built.
      - Not built yet: its parts stand in ``signoff/pending``.
    * - V8
      - ``make test`` fails without PDK_ROOT and installs no Python package, .ci/run only checked for tools it
        could install, and one sign-off run cost about 244 core-minutes and 47.5 minutes.
      - set-up and CI cost
-     - Open in part. .ci/run installs missing Debian packages and runs the two configurations side by side.
-       The Makefile's defaults and the cost targets are still open.
+     - Open in part. The Makefile defaults PDK_ROOT and FLOW_HOME, checks its tools and installs the Python
+       packages on first use, and .ci/run installs every Debian-packaged tool it calls and runs the two
+       configurations side by side. The cost targets are still open.
      - The README's two commands in a clean clone, and CI's wall time in the README. The cost stands in
        ``signoff/pending``.
