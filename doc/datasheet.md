@@ -51,6 +51,49 @@ tt, schematic: the 64 codes fit a sine sampled 105 ns before their update with 0
 pd resets pearl_correct, so it must be held high for at least one clock period after the supplies are
 up before code or valid is used.
 
+## Connecting the macro
+
+### Capturing code and valid
+
+code and valid leave flip-flops of pearl_correct clocked by clk_dig, so they change only after a rising
+clk_dig edge and then hold for one clock period. The flow times them against 10 fF of load on each output
+and requires them to settle at least 10 ns before the next clk_dig edge (`flow/constraint.sdc`), and it
+closes with the slacks given under Correction logic. Register both on the rising edge of clk, which
+comes 25 ns after the falling edge, so 17.4 to 21.3 ns after the clk_dig edge that changed them and
+about 30 ns before the next one. A larger load than 10 fF a pin needs a buffer inside the integrating
+block, because the outputs were not timed for it.
+
+| Item | Value |
+|---|---|
+| Output load the flow assumes | 10 fF a pin |
+| Outputs change | after each rising clk_dig edge, 3.7 to 7.6 ns after the falling clk edge |
+| Outputs settled | at least 10 ns before the next clk_dig edge (flow constraint, met at the slow and fast corners) |
+| Recommended capture | rising edge of clk |
+
+### Driving the input
+
+Each input pin connects, while phi1 is high, to the hold capacitor of sub-ADC1 (1 pF) and to MDAC1's
+sampling array (608 fF at tt and 668 fF at ss_cold by the model bench's block runs, drawn wiring not
+counted), so at least 1.6 pF a side must be charged in the 24 ns tracking window. The switches open at the falling clk edge and return a charge kick to the pin. Every
+transistor figure in this datasheet was taken with 50 ohm in series with each pin from an ideal source.
+A driver must settle the pin to 0.1 LSB (0.2 mV) within the tracking window with that load, and hold the
+input common mode within 9 mV of vcm.
+
+### References and common mode
+
+vrefp, vrefn and vcm are decoupled on chip (10 pF each for vrefp and vrefn, 2.4 pF for vcm). The benches
+feed them through 20 ohm, 1 nH and 1 pF of pin each. The DAC switches draw their charge from the on-chip
+capacitors at each amplification phase, and the average power from the three sources is in the Power
+table. The ladder of 16 resistors of about 1.1 kohm between vrefp and vrefn draws a steady 28 uA at tt.
+
+### Area
+
+| Part | Size |
+|---|---|
+| MDAC1, drawn | 763.7 by 240.6 um (183,730 um^2, `signoff/mdac1.toml`) |
+| pearl_correct, routed by the stock flow | in the flow's report of the sign-off run |
+| Rest of the macro | not drawn: the figures of this datasheet take the other blocks as schematics with estimated wire loads |
+
 ## Operating conditions
 
 | Condition | Range |
