@@ -120,24 +120,24 @@ missed or "no figure" is not met and stands in `signoff/pending` with its reason
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| sndr_tt | >= 52 dB | 53.68 |  |  | schematic | met |
-| sndr_corners | >= 51 dB | 53.68 | 52.66 | 54.94 | schematic | met |
-| sndr_mismatch | >= 51 dB | 49.86 (sample 1), 54.23 (sample 2), 54.42 (sample 3) |  |  | schematic | **missed** |
-| power | <= 8 mW | 1.599 |  |  | schematic | met |
-| sleep_current | <= 5 uA |  |  | 3.466 | schematic | met |
-| wake | <= 1000 ns | 235.1 | 337.9 | 183.8 | schematic | met |
-| wake_fast | <= 300 ns | 235.1 | 337.9 | 183.8 | schematic | missed (stretch) |
-| mdac1_settling | <= 2 mV | 0.2235 | 0.5399 | 0.08004 | schematic | met |
-| mdac1_pm_diff | >= 60 deg | 65.45 | 62.17 | 65.59 | schematic | met |
-| mdac1_pm_cm | >= 60 deg | 75.52 | 73.01 | 75.26 | schematic | met |
+| sndr_tt | >= 52 dB | 54.12 |  |  | schematic | met |
+| sndr_corners | >= 51 dB | 54.12 | 53.25 | 55.04 | schematic | met |
+| sndr_mismatch | >= 51 dB | 54.29 (sample 1), 52.86 (sample 2), 54.3 (sample 3) |  |  | schematic | met |
+| power | <= 8 mW | 1.596 |  |  | schematic | met |
+| sleep_current | <= 5 uA |  |  | 3.474 | schematic | met |
+| wake | <= 1000 ns | 235.1 | 337.8 | 133.8 | schematic | met |
+| wake_fast | <= 300 ns | 235.1 | **337.8** | 133.8 | schematic | missed (stretch) |
+| mdac1_settling | <= 2 mV | 0.1363 | 0.8112 | 0.02435 | schematic | met |
+| mdac1_pm_diff | >= 60 deg | 65.35 | 62.13 | 65.48 | schematic | met |
+| mdac1_pm_cm | >= 60 deg | 72.49 | 70.2 | 71.91 | schematic | met |
 | mdac2_pm_diff | >= 60 deg | 68.3 | 65.67 | 68.59 | schematic | met |
 | mdac2_pm_cm | >= 60 deg | 78.17 | 77.41 | 78.22 | schematic | met |
 | mdac3_pm_diff | >= 60 deg | 70.09 | 66.39 | 70.1 | schematic | met |
 | mdac3_pm_cm | >= 60 deg | 78.13 | 77.15 | 78.31 | schematic | met |
 | bias_startup | <= 300 ns | 36.14 | 27.01 | 23.12 | schematic | met |
-| model_sndr | >= 51 dB |  |  |  | model (schematic block runs) | **no figure** |
-| model_sfdr | >= 65 dB |  |  |  | model (schematic block runs) | not measured (stretch) |
-| model_quiet_tt | >= 51 dB | 55.08 |  |  | model (schematic block runs) | met |
+| model_sndr | >= 51 dB | 53.83 | 53.24 | 53.52 | model (schematic block runs) | met |
+| model_sfdr | >= 65 dB | 76.13 | 68.92 | 77.39 | model (schematic block runs) | met (stretch) |
+| model_quiet_tt | >= 51 dB | 55.28 |  |  | model (schematic block runs) | met |
 | logic_bench | <= 0 | 0 |  |  | RTL and kit gates | met |
 | logic_reset | <= 0 | 0 |  |  | RTL and kit gates | met |
 | flow_setup_slow | >= 0 ns | 0.169 |  |  | routed logic | met |
@@ -147,38 +147,38 @@ missed or "no figure" is not met and stands in `signoff/pending` with its reason
 | flow_derate | >= 5 % | 5 |  |  | routed logic | met |
 | flow_routing | <= 0 | 0 |  |  | routed logic | met |
 | sleep_leakage_estimate | <= 5 uA |  |  | 4.08 | schematic | met |
-| bootstrap_vgs | <= 1.32 V | 1.224 | 1.246 | 1.345 | schematic | **missed** |
-| bootstrap_vgd | <= 1.32 V | 1.235 | 1.249 | 1.344 | schematic | **missed** |
-| hold_off_before_latch | >= 0 ns | 0.4106 | 0.6956 | 0.2743 | schematic | met |
-| tracking_match | <= 10 % | 13.13 | 7.256 | 26.93 | schematic | **missed** |
-| tracking_mdac1 | <= 0.5 ns | 0.09413 | 0.152 | 0.07473 | schematic | met |
-| tracking_hold | <= 0.5 ns | 0.1055 | 0.141 | 0.09432 | schematic | met |
-| comparator_offset_sigma | <= 8 mV | 10.5 (sigma of 30 samples) |  |  | schematic | **missed** |
-| comparator_decide | <= 1 ns | 0.6718 | 1.091 | 0.5103 | schematic | **missed** |
+| bootstrap_vgs | <= 1.32 V | 1.226 | 1.247 | **1.345** | schematic | **missed** |
+| bootstrap_vgd | <= 1.32 V | 1.236 | 1.249 | **1.344** | schematic | **missed** |
+| hold_off_before_latch | >= 0 ns | 0.4106 | 0.6955 | 0.2745 | schematic | met |
+| tracking_match | <= 10 % | 1.831 | 7.908 | 1.413 | schematic | met |
+| tracking_mdac1 | <= 0.5 ns | 0.09553 | 0.1568 | 0.07535 | schematic | met |
+| tracking_hold | <= 0.5 ns | 0.09378 | 0.1444 | 0.07636 | schematic | met |
+| comparator_offset_sigma | <= 8 mV | **10.5** (sigma of 30 samples) |  |  | schematic | **missed** |
+| comparator_decide | <= 1 ns | 0.6718 | **1.091** | 0.5103 | schematic | **missed** |
 | comparator_freeze | <= 0 |  | 0 |  | schematic | met |
 | comparator_freeze_window | <= 10 uV |  | 4.883 |  | schematic | met |
-| sub1_threshold | -16 to 16 mV |  |  |  | - | **no figure** |
-| sub1_kick | -10 to 10 mV |  |  |  | - | **missed** |
-| sub1_cm | -6 to 6 mV |  |  |  | - | **no figure** |
-| sub2_threshold | -16 to 16 mV |  |  |  | - | **missed** |
-| sub2_kick | -10 to 10 mV |  |  |  | - | **missed** |
-| sub2_cm | -6 to 6 mV |  |  |  | - | **no figure** |
-| sub2_mode | -3 to 3 mV |  |  |  | - | **no figure** |
-| sub2_aperture | -5 to 5 mV |  |  |  | - | **no figure** |
-| sub3_threshold | -16 to 16 mV |  |  |  | - | **missed** |
-| sub3_kick | -10 to 10 mV |  |  |  | - | **missed** |
-| sub3_cm | -6 to 6 mV |  |  |  | - | **no figure** |
-| sub3_mode | -3 to 3 mV |  |  |  | - | **no figure** |
-| sub3_aperture | -5 to 5 mV |  |  |  | - | **no figure** |
-| flash_threshold | -16 to 16 mV |  |  |  | - | **missed** |
-| flash_kick | -10 to 10 mV |  |  |  | - | **missed** |
-| flash_cm | -6 to 6 mV |  |  |  | - | **no figure** |
-| flash_mode | -3 to 3 mV |  |  |  | - | **no figure** |
-| flash_aperture | -5 to 5 mV |  |  |  | - | **no figure** |
-| sub1_aperture | -10 to 10 mV |  |  |  | - | **no figure** |
-| sub1_band_low | -16 to 16 mV |  |  |  | - | **no figure** |
-| sub1_band_high | -16 to 16 mV |  |  |  | - | **no figure** |
-| residue_held_at_latch | >= 0.2 ns | 1.256 | 1.901 | 0.9221 | schematic | met |
+| sub1_threshold | -16 to 16 mV | -0.7633 | 2.236 | -0.5516 | schematic | met |
+| sub1_kick | -10 to 10 mV | **-39.32** | **-13.33** | **-20.46** | schematic | **missed** |
+| sub1_cm | -6 to 6 mV | **41.18** | **13.3** | **31.85** | schematic | **missed** |
+| sub2_threshold | -16 to 16 mV | -3.723 | 1.888 | -3.116 | schematic | met |
+| sub2_kick | -10 to 10 mV | -6.46 | **-10.33** | 9.958 | schematic | **missed** |
+| sub2_cm | -6 to 6 mV | 5.365 | **9.953** | -1.141 | schematic | **missed** |
+| sub2_mode | -3 to 3 mV | **-4.185** | **-6.158** | 1.438 | schematic | **missed** |
+| sub2_aperture | -5 to 5 mV | -0.108 | 0.4185 | -0.0235 | schematic | met |
+| sub3_threshold | -16 to 16 mV | **-19.57** | **-31.74** | 10.4 | schematic | **missed** |
+| sub3_kick | -10 to 10 mV | **-13.74** | **14.14** | **23.04** | schematic | **missed** |
+| sub3_cm | -6 to 6 mV | -3.205 | **-48.14** | -0.7063 | schematic | **missed** |
+| sub3_mode | -3 to 3 mV | 2.699 | **29.15** | 0.9842 | schematic | **missed** |
+| sub3_aperture | -5 to 5 mV | **16.15** | **8.948** | **26.33** | schematic | **missed** |
+| flash_threshold | -16 to 16 mV | -11.24 | **-45.69** | **26.58** | schematic | **missed** |
+| flash_kick | -10 to 10 mV | **-25.68** | **-36.27** | **23.94** | schematic | **missed** |
+| flash_cm | -6 to 6 mV | **20.13** | **-7.207** | **10.64** | schematic | **missed** |
+| flash_mode | -3 to 3 mV | **-13.59** | **6.068** | **-12.14** | schematic | **missed** |
+| flash_aperture | -5 to 5 mV | -0.5457 | 0.7338 | -0.08719 | schematic | met |
+| sub1_aperture | -10 to 10 mV | 3.95 | 7.216 | 3.496 | schematic | met |
+| sub1_band_low | -16 to 16 mV | 9.767 | **17.87** | 4.8 | schematic | **missed** |
+| sub1_band_high | -16 to 16 mV | -13.2 | -12.05 | -9.481 | schematic | met |
+| residue_held_at_latch | >= 0.2 ns | 1.256 | 1.901 | 0.9217 | schematic | met |
 
 <!-- end of rows of pearl_adc -->
 
@@ -189,7 +189,7 @@ extracted netlist):
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| mdac1_drawn_settling | <= 2 mV | 0.2056 | 0.4841 | 0.1375 | extracted layout | met |
+| mdac1_drawn_settling | <= 2 mV | 0.06868 | 0.193 | 0.03962 | extracted layout | met |
 
 <!-- end of rows of mdac1 -->
 
@@ -202,7 +202,12 @@ offset sigma is sampled at tt only and stands at every corner.
 
 <!-- rows of budget: written by `python3 -m pearl.datasheet` from its sign-off run; edit the generator, not this table -->
 
-(not written yet)
+| Sub-ADC | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sub-ADC1 | 36.2 mV | 41.0 mV | 35.6 mV |
+| sub-ADC2 | 35.3 mV | 33.8 mV | 34.6 mV |
+| sub-ADC3 | **67.2 mV** | **72.2 mV** | **68.2 mV** |
+| flash | 43.3 mV | **77.9 mV** | **58.2 mV** |
 
 <!-- end of rows of budget -->
 
