@@ -37,7 +37,7 @@ vinp/n -+-+--------------+    +---------+    +---------+    +--------v+
 ## Results
 
 The figures below come from the sign-off run that `.ci/run` made in a clean clone with an empty HOME on
-commit e4e94f6 ("CI" below). Every bench that holds MDAC1 ran its extracted netlist (capacitance only),
+commit 96e37d7 ("CI" below). Every bench that holds MDAC1 ran its extracted netlist (capacitance only),
 and the other blocks ran as schematics (netlists with junction areas and estimated wire loads). Model
 figures come from the real-number model with parameters from block runs at the same corner. Noise is not
 in the transistor figures, because ngspice devices are silent in transient, and the model's noise is an
@@ -46,50 +46,53 @@ limit and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine, extracted MDAC1) | 52 dB at tt, 51 dB elsewhere | 53.7 dB | 52.7 dB | 54.9 dB |
-| SFDR, same run | | 60.1 dB | 61.0 dB | 62.6 dB |
-| SNDR, three fixed-seed mismatch samples at tt (extracted MDAC1) | 51 dB | **49.9**, 54.2, 54.4 dB | | |
-| Power while converting | 8 mW at tt | 1.60 mW | 0.98 mW | 2.50 mW |
-| Wake-up to 4 LSB of the steady code (adc_wake, extracted MDAC1) | 1000 ns (300 ns stretch) | 235 ns | 338 ns | 184 ns |
+| SNDR, 64 conversions at -1 dBFS, 9.06 MHz (adc_sine, extracted MDAC1) | 52 dB at tt, 51 dB elsewhere | 54.1 dB | 53.2 dB | 55.0 dB |
+| SFDR, same run | | 61.9 dB | 62.1 dB | 64.1 dB |
+| SNDR, three fixed-seed mismatch samples at tt (extracted MDAC1) | 51 dB | 54.3, 52.9, 54.3 dB | | |
+| Power while converting | 8 mW at tt | 1.60 mW | 0.97 mW | 2.50 mW |
+| Wake-up to 4 LSB of the steady code (adc_wake, extracted MDAC1) | 1000 ns (300 ns stretch) | 235 ns | 338 ns (stretch missed) | 134 ns |
 | Power-down current, clock running (adc_sleep, logic as kit cells) | 5 uA at ff_hot | | | 3.47 uA |
-| MDAC1 settling error at 20 ns (mdac1_settle, extracted) | 2 mV | 0.22 mV | 0.54 mV | 0.08 mV |
-| MDAC1 settling error, drawn block alone (mdac1_step, extracted, `signoff/mdac1.toml` on the merged tree) | 2 mV | 0.21 mV | 0.48 mV | 0.14 mV |
-| MDAC1 phase margin, differential / common mode (extracted) | 60 deg | 65.4 / 75.5 | 62.2 / 73.0 | 65.6 / 75.3 |
+| MDAC1 settling error at 20 ns (mdac1_settle, extracted) | 2 mV | 0.14 mV | 0.81 mV | 0.02 mV |
+| MDAC1 settling error, drawn block alone (mdac1_step, extracted, `signoff/mdac1.toml`) | 2 mV | 0.07 mV | 0.19 mV | 0.04 mV |
+| MDAC1 phase margin, differential / common mode (extracted) | 60 deg | 65.3 / 72.5 | 62.1 / 70.2 | 65.5 / 71.9 |
 | MDAC2 phase margin, differential / common mode | 60 deg | 68.3 / 78.2 | 65.7 / 77.4 | 68.6 / 78.2 |
 | MDAC3 phase margin, differential / common mode | 60 deg | 70.1 / 78.1 | 66.4 / 77.2 | 70.1 / 78.3 |
 | Bias start-up, worse of pd release and supply ramp (bias_start, amplifiers as loads) | 300 ns | 36.1 ns | 27.0 ns | 23.1 ns |
-| Model SNDR / SFDR, 4096 points, noise on (estimate) | 51 dB (65 dB stretch) | 53.8 / 76.8 dB | **no figure** | 53.7 / 77.4 dB |
-| Model SNDR, noise off, the 64 conversions of adc_sine | 51 dB, and within 2 dB of sndr_tt | 55.08 dB (1.41 dB from 53.68) | | |
+| Model SNDR / SFDR, 4096 points, noise on (estimate; block runs on the phase generator and the extracted MDAC1) | 51 dB (65 dB stretch) | 53.8 / 76.1 dB | 53.2 / 68.9 dB | 53.5 / 77.4 dB |
+| Model SNDR, noise off, the 64 conversions of adc_sine | 51 dB, and within 2 dB of sndr_tt | 55.28 dB (1.16 dB from 54.12) | | |
 | Logic testbench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Flow setup / hold slack, slow and fast Liberty, 5 % derate | 0 ns | slow 0.169 / 0.380 ns, fast 0.865 / 0.127 ns, no route violation | | |
-| Bootstrap gate-source / gate-drain, worst device and state (own rows, extracted MDAC1) | 1.32 V | 1.224 / 1.235 V | 1.246 / 1.249 V | **1.345 / 1.344 V** |
-| Hold tracking against the MDAC1 plates, across each capacitor (own row, extracted MDAC1) | 10 % | **13.1 %** | 7.3 % | **26.9 %** |
+| Bootstrap gate-source / gate-drain, worst device and state (own rows, extracted MDAC1) | 1.32 V | 1.226 / 1.236 V | 1.247 / 1.249 V | **1.345 / 1.344 V** |
+| Hold tracking against the MDAC1 plates, across each capacitor (own row, extracted MDAC1) | 10 % | 1.8 % | 7.9 % | 1.4 % |
 | Latch edge ahead of the release of the residue it reads (own row, phase_timing) | at least 0.2 ns | 1.26 ns | 1.90 ns | 0.92 ns |
 | Comparator offset sigma, 30 samples (own row) | 8 mV | **10.5 mV** | | |
 | Comparator decision for 2 mV (own row) | 1 ns | 0.672 ns | **1.091 ns** | 0.510 ns |
-| sub-ADC1 outer threshold error (own row, extracted MDAC1) | 16 mV | +1.4 mV | **no figure** | -6.6 mV |
+| sub-ADC1 outer threshold error / aperture (own rows, extracted MDAC1) | 16 / 10 mV | -0.8 / 4.0 mV | 2.2 / 7.2 mV | -0.6 / 3.5 mV |
+| sub-ADC2 outer threshold error / MDAC1 output common mode at its latch (own rows) | 16 / 3 mV | -3.7 / **-4.2** mV | 1.9 / **-6.2** mV | -3.1 / 1.4 mV |
 
-The model gives no figure at ss_cold because its MDAC1 block run on the extracted netlist does not
-settle to its fitted transfer. comparator_threshold gives no figure at ss_cold because one flash
-evaluation's latch difference changed sign while regenerating, and at tt and ff_hot several of its
-searches did not bracket their trip points, which now leaves those figures out instead of printing the
-bracket. The drawn MDAC1's output common mode sits about 39 mV below vcm at the sub-ADC2 latch (6.6 mV
-on the schematic), which the two-pair comparators turn into threshold error. That is the open cause of
-the sub-ADC2 rows and of the mismatch sample at 49.9 dB. Each is in `signoff/pending` with its figure.
+comparator_threshold gives a figure for every row at every corner. Its searches now place seven
+evaluations from 56 mV below to 40 mV above each threshold, and each comparator is judged only on the
+sample periods that the deck sets for it. The drawn MDAC1's output common mode, which sat 39 mV below
+vcm at the sub-ADC2 latch in the previous CI run, is within 6.2 mV of vcm, after the CMFB refresh plates
+were shielded from the clock lines in the layout. The sub-ADC3 and flash rows still miss, through MDAC2's
+output common mode at ss_cold, the DAC-switch step on residue 2 before lat1 and the comparator dummies at
+ff_hot. Each is in `signoff/pending` with its figure, and so is the redundancy budget of those two
+families (worst threshold error plus aperture plus three sigma of offset, 58 to 78 mV against 50 mV).
 
 The drawn MDAC1 passes DRC (KLayout deck, no error) and LVS (Magic and netgen) in `signoff/mdac1.toml`,
 and its planted fault is caught. `signoff/pearl_adc.toml` gives mdac1 its layout, so every bench that holds
-MDAC1 runs on its extracted netlist (capacitance only). Four of the five planted faults of the models
-configuration are caught: a feedback capacitor unit drawn one size off moves the model's figure, a stage
-aligned one cycle late fails the logic testbench, a bias start-up device whose gate is tied low misses
-the start-up row at ss_cold, and a comparator whose SR latch can never set q fails the freeze window.
-The Miller-capacitor fault is no longer caught by the phase margin row since the amplifiers were resized.
+MDAC1 runs on its extracted netlist (capacitance only). All six planted faults of the models configuration
+are caught: a feedback capacitor unit drawn one size off moves the model's figure, the Miller capacitor at
+the first stage fails the MDAC1 phase margin, a stage aligned one cycle late and alignment registers that
+reset only on a clock edge fail the logic testbench, a bias start-up device whose gate is tied low misses
+the start-up row, and a comparator whose SR latch can never set q fails the freeze window.
 
 Each block's shortest bench was also run by hand at six crossed corners (`make crossed`, see the design
-notes) on an earlier circuit, before the hold and stage 1 sampling changes. Every corner at 1.32 V
-missed the bootstrap stress rows as ff_hot does, and the comparator decision missed at ss with fast
-passives as at ss_cold. The other rows were met there. The crossed corners were not run again on the
-present circuit.
+notes) on c08da86, before the hold's return to vcmi and the CMFB layout change. Every corner at 1.32 V
+missed the bootstrap stress rows as ff_hot does, the tracking match reached 35 % at ff with slow passives
+on the old hold, MDAC1's differential margin fell to 58.3 degrees at ss with fast passives, mdac1_settle
+stopped with "Timestep too small" at ss and 1.32 V, and the comparator decision missed at ss with fast
+passives as at ss_cold.
 
 Figures that miss a limit stand in `signoff/pending` with their reason. Only the verdict
 `SIGNOFF PASS` on the last line of `signoff run` means signed off. The verdict of the models
@@ -174,31 +177,29 @@ but the 15 s a conversion of the plan is not met on an idle core. The whole-conv
 0.5 ns with breakpoints every 0.3 ns from 1.6 to 4.6 ns after each clock edge, because runs stopped with
 "Timestep too small" where the phase edges fell inside one step (see `doc/design_notes.md`).
 
-The last CI run (`.ci/run` on e4e94f6 in a clean clone with an empty HOME, both configurations side by
-side, on the 8-core machine, which another sign-off run of `signoff/mdac1.toml` shared for about 25
-minutes) took 90 minutes of wall time and 563 minutes of user CPU, build and unit tests included. The
-drawn MDAC1 in every converter run keeps the Newton iterations of adc_sine where they were (100,357 at
-tt against 103,045 on the schematic) but nearly triples its analysis time (3,334 s against 1,085 s at
-tt), so the extracted netlist and the load on the machine, which we have not separated, set the cost.
-Its sign-off runs took these times (minutes from a run's first file to its last, summed over corners and
-samples, with the faults' patched copies left out):
+The last CI run (`.ci/run` on 96e37d7 in a clean clone with an empty HOME, both configurations side by
+side, on the 8-core machine with nothing else running) took 88 minutes of wall time and 494 minutes of
+user CPU, build and unit tests included. adc_sine took 2,018 to 2,140 s of ngspice analysis a run and
+98,600 to 104,800 Newton iterations (101,355 at tt). Its sign-off runs took these times (minutes from a
+run's first file to its last, summed over corners and samples, with the faults' patched copies left out):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| adc_sine (three corners and three mismatch samples) | 6 | 338.3 |
-| adc_wake | 3 | 64.6 |
-| mdac1_settle | 3 | 48.4 |
-| comparator_threshold | 3 | 41.9 |
-| phase_timing (whole converter) | 3 | 29.2 |
-| bootstrap_stress | 3 | 28.5 |
-| model (block runs, then the model in Icarus) | 3 | 20.9 |
-| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 19.2 |
-| adc_sleep | 1 | 6.7 |
-| bias_start, loop benches, flow, logic | 14 | 8.6 |
-| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 58.6 |
+| adc_sine (three corners and three mismatch samples) | 6 | 209.1 |
+| comparator_threshold (seven evaluations a threshold) | 3 | 75.0 |
+| model (block runs on the phase generator, then the model in Icarus) | 3 | 49.5 |
+| adc_wake | 3 | 39.6 |
+| mdac1_settle | 3 | 30.9 |
+| phase_timing (whole converter) | 3 | 20.5 |
+| bootstrap_stress | 3 | 18.1 |
+| comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 11.3 |
+| adc_sleep | 1 | 4.4 |
+| bias_start, loop benches, flow, logic | 14 | 5.7 |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 23.3 |
 
-The 30 minutes and 200 core-minutes that CI aims at are far from met, and a 2-core machine would not fit
-CI's 120 minutes. The cost stands in `signoff/pending` (ci_cost).
+The planted faults took another 18 minutes of wall time. The 30 minutes and 200 core-minutes that CI
+aims at are far from met, and a 2-core machine would not fit CI's 120 minutes. The cost stands in
+`signoff/pending` (ci_cost).
 
 ## Layout of the repository
 
