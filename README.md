@@ -195,7 +195,7 @@ run's first file to its last, summed over corners and samples, with the faults' 
 | comparator_offset (30 samples), comparator_decide, comparator_freeze | 34 | 11.3 |
 | adc_sleep | 1 | 4.4 |
 | bias_start, loop benches, flow, logic | 14 | 5.7 |
-| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 23.3 |
+| mdac1_step, drawn MDAC1 (`signoff/mdac1.toml`) | 3 | 36.6 |
 
 The planted faults took another 18 minutes of wall time. The 30 minutes and 200 core-minutes that CI
 aims at are far from met, and a 2-core machine would not fit CI's 120 minutes. The cost stands in
