@@ -11,12 +11,12 @@ leakage, and a data-valid flag rises 20 clock cycles after wake-up.
 
 Figures below say where they come from: the schematic (transistor netlists with junction areas and
 estimated wire loads, simulated in ngspice), the extracted layout of MDAC1, or the real-number model.
-The table of rows was written by `python3 -m pearl.datasheet` from the sign-off run of `.ci/run` on
-commit e4e94f6, in a clean clone with an empty HOME. Every bench that holds MDAC1 ran its extracted
+The tables of rows and of the redundancy budget were written by `python3 -m pearl.datasheet` from the
+sign-off run of `.ci/run` on commit 96e37d7, in a clean clone with an empty HOME, and the figures in the
+text that name no other run come from the same run. Every bench that holds MDAC1 ran its extracted
 netlist (capacitance only) with the other blocks as schematics. The view column gives signoff's own
-label, which reads schematic wherever any block of the bench is a schematic. The curves and the
-figures in the text below that name no run come from the earlier CI run on the schematic MDAC1 and
-were not drawn again.
+label, which reads schematic wherever any block of the bench is a schematic. The curves were drawn from
+an earlier CI run on the schematic MDAC1 and were not drawn again, and each caption says so.
 
 ## Ports
 
@@ -214,14 +214,14 @@ offset sigma is sampled at tt only and stands at every corner.
 ## Power
 
 Power is the sum over vdda, vddd, vrefp, vrefn and vcm, averaged over the 64 conversions of adc_sine
-(schematic). The references count at the source voltage.
+(extracted MDAC1, CI run on 96e37d7). The references count at the source voltage.
 
 | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdda (amplifiers, bias, switches, comparator input stages) | 1.271 mW | 0.744 mW | 2.030 mW |
-| vddd (phase generator, comparator latches) | 0.286 mW | 0.195 mW | 0.423 mW |
-| vrefp, vrefn, vcm (ladder and reference charge) | 0.016 mW | 0.015 mW | 0.017 mW |
-| total | 1.573 mW | 0.953 mW | 2.470 mW |
+| vdda (amplifiers, bias, switches, comparator input stages) | 1.276 mW | 0.747 mW | 2.036 mW |
+| vddd (phase generator, comparator latches) | 0.304 mW | 0.212 mW | 0.441 mW |
+| vrefp, vrefn, vcm (ladder and reference charge) | 0.017 mW | 0.015 mW | 0.018 mW |
+| total | 1.596 mW | 0.974 mW | 2.495 mW |
 
 The three amplifiers take 0.74, 0.29 and 0.22 mW at tt by the sizing tool's sum of branch currents,
 most of the vdda share. The logic runs in the bench through d_cosim, so its switching power is not in
@@ -232,12 +232,14 @@ these figures. The limit is 8 mW at tt.
 While pd is high every bias current is cut, the clock stops at the first gate of the phase generator's
 receiver, and pearl_correct holds code and valid at 0. The common-mode loops keep
 their capacitors at their working charge, so they need no start-up after release. With the clock
-running, the macro draws 3.48 uA at ff_hot (adc_sleep, schematic, with pearl_correct as the kit's
-standard cells), against 5 uA, and the sizing tool's estimate from its off-current table is 4.10 uA.
+running, the macro draws 3.47 uA at ff_hot (adc_sleep, with pearl_correct as the kit's standard cells),
+against 5 uA, and the sizing tool's estimate from its off-current table is 4.08 uA.
 
-After pd falls, the bias block starts within 34.5 ns at every corner (bias_start), and with a DC input at
-0.8 of full scale the code is within 4 LSB of its steady value 185 ns (tt), 288 ns (ss_cold) and 184 ns
-(ff_hot) after release (adc_wake, schematic). valid rises at the 21st clk_dig edge, about 1 us after
+After pd falls, the bias block starts within 36.1 ns at every corner (bias_start, amplifiers as loads),
+and with a DC input at 0.8 of full scale the code is within 4 LSB of its steady value 235 ns (tt),
+338 ns (ss_cold) and 134 ns (ff_hot) after release (adc_wake, extracted MDAC1). The 300 ns stretch
+target is missed at ss_cold, where MDAC1's outputs sit at the rail for two periods after release before
+its common-mode loop takes hold. valid rises at the 21st clk_dig edge, about 1 us after
 release, after the code has settled.
 
 ![Code after wake-up at tt](wake_codes_tt.png)
@@ -245,24 +247,33 @@ release, after the code has settled.
 ## Dynamic performance
 
 The transistor-level figure is a 64-conversion record of a -1 dBFS, 9.0625 MHz sine at each corner
-(adc_sine, schematic, correction logic through d_cosim). ngspice devices are silent in transient, so
-these records hold no thermal noise.
+(adc_sine, extracted MDAC1, correction logic through d_cosim). ngspice devices are silent in transient,
+so these records hold no thermal noise.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, transistors | 54.12 dB | 53.25 dB | 55.04 dB |
+| SFDR, transistors | 61.93 dB | 62.13 dB | 64.06 dB |
+| SNDR, mismatch samples 1 to 3 at tt | 54.29, 52.86, 54.30 dB | | |
 
 ![Spectrum of the transistor run at tt](spectrum_transistor_tt.png)
 
 The model runs 4096 conversions near 9 MHz at -1 dBFS with its noise on, using parameters that the
 `model` bench takes from block simulations at the same corner. Its noise is an estimate: kT/C of each
-stage's sampling capacitors from the schematic netlist (MDAC1 is not yet simulated extracted in this
-configuration) plus the .noise output of each amplification-phase network, integrated from 10 kHz to
-10 GHz and referred to the stage input by its gain. The comparators' own noise is not in it.
+stage's sampling capacitors from the schematic's unit and half capacitors (not yet the extracted
+MDAC1's) plus the .noise output of each amplification-phase network, integrated from 10 kHz to
+10 GHz and referred to the stage input by its gain. The comparators' own noise is not in it. Its block
+runs are clocked by the phase generator and hold the extracted MDAC1.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, model with noise (estimate) | 53.72 dB | 53.79 dB | 53.58 dB |
-| SFDR, model with noise | 74.96 dB | 76.69 dB | 77.31 dB |
-| SNDR, model without noise, the 64 conversions of adc_sine | 53.93 dB | 53.84 dB | 54.42 dB |
-| stage 1 noise at the input, rms (estimate) | 245 uV | 221 uV | 281 uV |
-| all three stages referred to the input, rms (estimate) | 280 uV | 253 uV | 322 uV |
+| SNDR, model with noise (estimate) | 53.83 dB | 53.24 dB | 53.53 dB |
+| SFDR, model with noise | 76.13 dB | 68.92 dB | 77.39 dB |
+| SNDR, model without noise, the 64 conversions of adc_sine | 55.28 dB | 53.62 dB | 55.02 dB |
+
+The model has no tracking bandwidth and no timing difference between the sub-ADC1 hold and MDAC1, so
+its SNDR does not fall with input frequency except through the settling terms, and its 1.16 dB
+agreement with the transistors at tt is no proof that the timing terms are right.
 
 ![Model spectra at the three corners](spectrum_model.png)
 
