@@ -238,11 +238,13 @@ against 5 uA, and the sizing tool's estimate from its off-current table is 4.08 
 After pd falls, the bias block starts within 36.1 ns at every corner (bias_start, amplifiers as loads),
 and with a DC input at 0.8 of full scale the code is within 4 LSB of its steady value 235 ns (tt),
 338 ns (ss_cold) and 134 ns (ff_hot) after release (adc_wake, extracted MDAC1). The 300 ns stretch
-target is missed at ss_cold, where MDAC1's outputs sit at the rail for two periods after release before
-its common-mode loop takes hold. valid rises at the 21st clk_dig edge, about 1 us after
+target is missed at ss_cold. In the model bench's block run at ss_cold, MDAC1's outputs sat near the
+rail in the third and fourth periods after release before its common-mode loop took hold. valid rises at the 21st clk_dig edge, about 1 us after
 release, after the code has settled.
 
 ![Code after wake-up at tt](wake_codes_tt.png)
+
+*Drawn by `make plots` (`pearl/plots.py`) from the CI run that commit 9f22090 recorded, with MDAC1 as schematic; not drawn again since.*
 
 ## Dynamic performance
 
@@ -257,6 +259,8 @@ so these records hold no thermal noise.
 | SNDR, mismatch samples 1 to 3 at tt | 54.29, 52.86, 54.30 dB | | |
 
 ![Spectrum of the transistor run at tt](spectrum_transistor_tt.png)
+
+*Drawn by `make plots` (`pearl/plots.py`) from the CI run that commit 9f22090 recorded, with MDAC1 as schematic; not drawn again since.*
 
 The model runs 4096 conversions near 9 MHz at -1 dBFS with its noise on, using parameters that the
 `model` bench takes from block simulations at the same corner. Its noise is an estimate: kT/C of each
@@ -277,10 +281,14 @@ agreement with the transistors at tt is no proof that the timing terms are right
 
 ![Model spectra at the three corners](spectrum_model.png)
 
+*Drawn by `make plots` (`pearl/plots.py`) from the CI run that commit 9f22090 recorded, with MDAC1 as schematic; not drawn again since.*
+
 `make spectra` sweeps the model at tt: SNDR and SFDR against input frequency up to 10 MHz at -1 dBFS,
 and against amplitude from -60 to 0 dBFS at 9 MHz.
 
 ![SNDR and SFDR of the model against frequency and amplitude](model_spectra.png)
+
+*Drawn by `make spectra` (`pearl/model_spectra.py`) with the tt parameters of the CI run that commit 9f22090 recorded; not drawn again since. The curve against frequency is flat by construction, because the model has no tracking bandwidth.*
 
 ## Linearity
 
@@ -295,6 +303,8 @@ the model bench in the CI run. It took about 5 CPU minutes.
 | ff_hot | -0.17 LSB | +0.26 LSB | 0 |
 
 ![DNL and INL of the model](model_linearity.png)
+
+*Drawn by `make linearity` (`pearl/model_linearity.py`) with the parameters of the CI run that commit 9f22090 recorded; not drawn again since.*
 
 ## Correction logic
 
@@ -312,13 +322,18 @@ slow and fast Liberty corners and a 5 % derate:
 
 ![Routed pearl_correct](pearl_correct_layout.png)
 
+*Drawn by `make flow-png` (`flow/layout_png.py`) from the routed GDS of `make flow` at commit 82b8d43.*
+
 ## Layout
 
 MDAC1 is drawn (amplifier, bootstrapped switches and a common-centroid capacitor array with a ring of
-dummies), passes the kit's DRC and LVS, and settles within 0.43 mV at 20 ns on its extracted netlist at
-every corner. The rest of the macro is simulated from its schematic with estimated wire loads.
+dummies), 763.7 by 240.6 um, passes the kit's DRC and LVS, and settles within 0.19 mV at 20 ns on its
+extracted netlist at every corner (mdac1_step, `signoff/mdac1.toml`, CI run on 96e37d7). The rest of the
+macro is simulated from its schematic with estimated wire loads.
 
 ![MDAC1 layout](mdac1_layout.png)
+
+*Drawn by `layout/render.py` from `make layout` at commit a240016, the layout of the CI run on 96e37d7.*
 
 ## Limits not met
 
