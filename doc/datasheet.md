@@ -337,25 +337,26 @@ macro is simulated from its schematic with estimated wire loads.
 
 ## Limits not met
 
-The following rows are not met in the run above and stand in `signoff/pending` with their figures.
+The following rows are not met in the CI run on 96e37d7 and stand in `signoff/pending` with their
+figures. All come from the extracted MDAC1 with the other blocks as schematics, except the comparator
+rows, which are the comparator cell alone.
 
-| Row | Limit | Worst figure (schematic) | Cause, in short |
+| Row | Limit | Worst figure | Cause, in short |
 |---|---|---|---|
-| bootstrap_vgs, bootstrap_vgd | 1.32 V | 1.352 / 1.356 V at ff_hot | the booster's bottom plate dips below vssa at turn-on, and the phases overshoot the rails at 1.32 V |
-| comparator_offset_sigma | 8 mV | 10.5 mV (30 samples, tt) | larger input devices pull the held and residue nodes down further |
+| bootstrap_vgs, bootstrap_vgd | 1.32 V | 1.345 / 1.344 V at ff_hot | phi1e goes 24 mV below vssa before each rising edge, kicked by the final driver gates, on the hold boosters' XM9 and XM10 |
+| comparator_offset_sigma | 8 mV | 10.5 mV (30 samples, tt) | larger input devices met it but moved the outer thresholds in the converter |
 | comparator_decide | 1 ns | 1.091 ns at ss_cold | latch regeneration at 1.08 V and -20 C |
-| sub1_kick, sub1_cm | 10 / 6 mV | -23.7 / +24.2 mV | the fitted split of the threshold error reads the hold's common mode before lat1 returns the switch charge; the total is +4.3 mV at worst |
-| sub1_aperture | 10 mV | 28.7 mV at ss_cold | hold and MDAC1 sample at slightly different instants |
-| sub2_kick, sub2_cm, sub2_mode | 10 / 6 / 3 mV | +12.5 / +6.4 / -6.6 mV | MDAC1 output common mode at the latch and its rise just after the edge |
-| sub3_threshold, sub3_kick, sub3_cm, sub3_mode, sub3_aperture | 16 / 10 / 6 / 3 / 5 mV | +29.4 / +52.0 / -54.6 / +34.0 / 32.7 mV | residue 2 still moves when MDAC3 samples just before the latch |
-| flash_threshold, flash_kick, flash_cm, flash_mode | 16 / 10 / 6 / 3 mV | +35.9 / +30.4 / +17.9 / -15.3 mV | the comparator dummies return their charge late at ff_hot, and the MDAC3 output common mode sits 15 mV low |
+| sub1_kick, sub1_cm | 10 / 6 mV | -39.3 / +41.2 mV at tt | the fitted split of the threshold error, with the hold 32 to 40 mV below vcm at the latch; the sub-ADC1 error itself is within 2.3 mV |
+| sub1_band_low | 16 mV | +17.9 mV at ss_cold | the hold's common mode at the latch adds to the pins' 9 mV |
+| sub2_kick, sub2_cm, sub2_mode | 10 / 6 / 3 mV | -10.3 / +9.95 / -6.2 mV at ss_cold | MDAC1's output common mode at the latch; the sub-ADC2 error is within 3.8 mV |
+| sub3_threshold, sub3_kick, sub3_cm, sub3_mode, sub3_aperture | 16 / 10 / 6 / 3 / 5 mV | -31.7 / +23.0 / -48.1 / +29.1 / +26.3 mV | MDAC2's output common mode 29 mV above vcm at ss_cold and the DAC-switch step on residue 2 before lat1 |
+| flash_threshold, flash_kick, flash_cm, flash_mode | 16 / 10 / 6 / 3 mV | -45.7 / -36.3 / +20.1 / -13.6 mV | the comparator dummies at ff_hot and MDAC3's output common mode 12 to 14 mV below vcm |
 
-The total sub-ADC threshold errors (+4.3, +10.5 and +29.4 mV at worst for sub-ADC1 to sub-ADC3) stay
-inside the +-62.5 mV redundancy of their stages, leaving 33 mV or more for the comparator offset, and
-the flash's +35.9 mV at ff_hot is 0.29 LSB of the converter. The converter meets its SNDR rows at every
-corner and on the three mismatch samples.
+The redundancy budget above holds sub-ADC1 and sub-ADC2 within 41.0 mV of the 50 mV, and misses it for
+sub-ADC3 at every corner and for the flash at ss_cold and ff_hot. Even so, the converter meets its SNDR
+rows at every corner and on the three mismatch samples.
 
-The planted Miller-capacitor fault is not caught by the phase margin row (60.6 degrees at ss_cold
-against 60). MDAC1 is not yet simulated extracted inside the whole converter, because the drawn
-switches' wiring slows the plates and the hold no longer tracks them within 10 %. The CPU target of 15 s
-a conversion on an idle core is not shown met (17.0 s for conversions 11 to 34 of adc_sine at tt).
+A listed miss of the project's own: mdac1_settle stopped with "Timestep too small" at one crossed corner
+(ss at 1.32 V, outside CI), and MDAC1's differential margin fell to 58.3 degrees at ss with fast passives
+there (design notes, crossed corners). The CI run took 88 minutes of wall time and 494 core-minutes
+against the aims of 30 minutes and 200 core-minutes.
