@@ -1509,6 +1509,28 @@ MDAC2 and MDAC3 feedback and array changes together. Its findings, all in `signo
 - The run took 90 minutes of wall time, and adc_sine's analysis time at tt nearly tripled for the same
   Newton iterations (README, CPU).
 
+The next CI run, on 96e37d7, held the shielded CMFB refresh plates, the hold's return to vcmi, the wider
+threshold searches and the model decks on the phase generator. Its verdicts were `SIGNOFF OPEN` for
+the models configuration, with every failing item in `signoff/pending`, and `SIGNOFF PASS` for the drawn
+MDAC1.
+
+- adc_sine gave 54.12, 53.25 and 55.04 dB at tt, ss_cold and ff_hot and 54.29, 52.86 and 54.30 dB on
+  the mismatch samples, so every SNDR row is met on the extracted MDAC1.
+- sub2_mode was -4.2, -6.2 and +1.4 mV, and the sub-ADC2 error within 3.8 mV at every corner.
+- tracking_match was 1.8, 7.9 and 1.4 %, and sub1_aperture 4.0, 7.2 and 3.5 mV, both met.
+- The model bench gave a figure at every corner (53.83, 53.24 and 53.53 dB with its noise estimate),
+  and model_agreement_db was 1.16 dB.
+- All six planted faults were caught.
+- The threshold rows of sub-ADC3 and the flash, the split rows of sub-ADC1 and sub-ADC2, the stress
+  rows at ff_hot and the comparator cell rows stay open with their figures in `signoff/pending`.
+- The run took 88 minutes of wall time and 494 minutes of user CPU on an otherwise idle machine.
+
+A run of comparator_threshold on the merged tree before that CI run read flash_mode -78.9 mV at tt and
+sub3_mode -67.3 mV at ss_cold. Both came from single evaluations in the first periods after power-down,
+where a residue happened to pass near the threshold while the MDAC common modes still settled. The
+script now takes each comparator's evaluations only from the sample periods that the deck sets for it,
+which gave -13.6 and +29.1 mV from the same record, and a test plants such an evaluation.
+
 ## Residue against the ideal transfer
 
 mdac1_settle and mdac1_step print, beside the settling error, the final residue's distance from four
