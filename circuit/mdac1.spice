@@ -34,7 +34,7 @@ Xc6n sumn b6n mdac1_half
 * The summing-node switches set the sampling instant here, so the boosters can pull their gates down
 * slowly. Through 2 um, vg no longer reaches ground while the boost capacitor still stands at vin plus
 * the boost, which put 1.43 to 1.47 V across XM3 of the drawn booster at turn-off.
-Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u wpull=2u ; the hold's boost with the drawn vgp's 64 fF of wiring
+Xbsp vinp bfp vgp ps psb vdda vssa bootstrap_switch wmain=4u cboot_w=22u wpull=2u ; the hold's boost with 64 fF of drawn wiring on vgp (74 fF on the present layout)
 XMs1p b1p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u  ; drawn half plate has 70 fF of wiring beside its 75 fF, so more than half of 4u
 XMs2p b2p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
 XMs3p b3p vgp vinp vssa sg13_lv_nmos w=2.8u l=0.13u
@@ -53,7 +53,7 @@ XMs6n b6n vgn vinn vssa sg13_lv_nmos w=2.8u l=0.13u
 * These open on pse and set the sampling instant. At vcmi an NMOS has 0.9 V of drive. All seven
 * plates of a side charge through this one device, so its resistance adds to every plate's own time
 * constant, and the sub-ADC1 hold copies it with a series device to vcmi.
-XMtp sump pse vcmi vssa sg13_lv_nmos w=16u l=0.13u    ; 80 ohm at tt on 608 fF, 0.05 ns
+XMtp sump pse vcmi vssa sg13_lv_nmos w=16u l=0.13u    ; 65 ohm at tt on 608 fF, 0.04 ns
 XMtn sumn pse vcmi vssa sg13_lv_nmos w=16u l=0.13u
 
 * FEEDBACK AND OUTPUT RESET
