@@ -33,7 +33,7 @@ def schedule():
 
 
 def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=None, mode_steps=None,
-                 pin_kick=0.0, reversal=None, flat=None, early=None):
+                 pin_kick=0.0, reversal=None, flat=None, early=None, movement=None, input_kick=0.0):
     """A wrdata record of the threshold bench with known trip points.
 
     trips maps each watched comparator to its trip point at a 0.6 V common mode. slope is the
@@ -55,6 +55,11 @@ def write_record(path, trips, mode_offset=0.0, slope=0.0, aperture=0.0, drop=Non
     shifted = {key: np.array([rows[max(k - (1 if phase_k < 36e-9 else 0), 0)][key]
                               for k, phase_k in zip(n, phase)]) for key in ("r1", "r3")}
     value["r1"], value["r3"] = shifted["r1"], shifted["r3"]
+    # residue 2 steps by movement[n] in the nanosecond before lat1, and residue 1 is kicked for 0.15 ns
+    # after each lat2 edge, before the latch regenerates
+    step = np.array([(movement or {}).get(k, 0.0) for k in n])
+    value["r2"] = value["r2"] + step * ((phase >= 35.4e-9) & (phase < 46e-9))
+    value["r1"] = value["r1"] + input_kick * ((phase >= 11e-9) & (phase < 11.15e-9))
     hold_mode = value["pincm"]
     # the pins dip while the switches open, in the 0.5 ns before lat1
     pins = value["pincm"] - pin_kick * ((phase >= 35.5e-9) & (phase < 36e-9))
@@ -292,6 +297,17 @@ def test_a_residue_near_a_threshold_outside_its_samples_is_not_used(tmp_path):
     plain, woken = run(tmp_path / "plain.txt"), run(tmp_path / "woken.txt")
     assert woken["flash_mode_mv"] == pytest.approx(plain["flash_mode_mv"], abs=0.01)
     assert woken["flash_error_mv"] == pytest.approx(plain["flash_error_mv"], abs=0.01)
+
+
+@pytest.mark.parametrize("steps", [{32: 0.002, 35: 0.006}, {32: 0.006, 35: 0.002}])
+def test_aperture_is_the_largest_residue_movement_in_either_order(tmp_path, steps):
+    write_record(tmp_path / "threshold.txt", ideal_trips(), movement=steps)
+    assert run(tmp_path / "threshold.txt")["sub3_aperture_mv"] == pytest.approx(6.0, abs=0.1)
+
+
+def test_input_is_read_before_the_kick_of_the_latch_edge(tmp_path):
+    write_record(tmp_path / "threshold.txt", ideal_trips(), input_kick=0.02)
+    assert run(tmp_path / "threshold.txt")["sub2_error_mv"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_trip_inside_the_bracket_is_found_at_either_end(tmp_path):
