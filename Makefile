@@ -12,7 +12,7 @@ CORNER    ?= tt
 LOGIC := build/logic
 RTL   := rtl/pearl_correct.sv
 
-.PHONY: all setup netlists update-netlists logic layout test sine bench transfer crossed linearity spectra signoff plots clean
+.PHONY: all setup netlists update-netlists logic layout test sine bench transfer crossed linearity spectra agreement signoff plots clean
 
 all: netlists logic
 
@@ -110,6 +110,13 @@ linearity: $(foreach corner,$(MODEL_CORNERS),build/model/params_$(corner).txt)
 
 spectra: build/model/params_tt.txt
 	$(PYTHON) -m pearl.model_spectra --corner tt
+
+# model against transistors at tt, code by code, on adc_sine's tone and on adc_tone's
+agreement: logic layout build/model/params_tt.txt
+	signoff sim signoff/pearl_adc.toml adc_sine --corner tt --samples 0 -j 2 --out build/agreement/sine
+	signoff sim benches/design.toml adc_tone --corner tt --samples 0 -j 2 --out build/agreement/tone
+	$(PYTHON) -m pearl.agreement --runs build/agreement/sine/spec/adc_sine/tt build/agreement/tone/spec/adc_tone/tt \
+	  --params build/model/params_tt.txt
 
 signoff: netlists logic layout
 	signoff run signoff/mdac1.toml -j $(JOBS)

@@ -161,15 +161,20 @@ def noisy_sine(folder, parameters, seed=NOISE_SEED, signal_bin=SIGNAL_BIN, ampli
     return sndr, sfdr, codes
 
 
-def quiet_sine(folder, parameters):
-    """The 64 conversions of adc_sine, model noise off: same input, clock, record and FFT; SNDR, SFDR and codes."""
-    edges, codes, _ = simulate(folder, parameters, SINE_FREQUENCY, SINE_AMPLITUDE, SINE_STOP_NS,
+def quiet_record(folder, parameters, frequency, amplitude):
+    """The 64 codes of a transistor record's input, model noise off: same clock, stop time and edges."""
+    edges, codes, _ = simulate(folder, parameters, frequency, amplitude, SINE_STOP_NS,
                                sample_delay_of(parameters), False, 1, pd_release_ns=0.002)
     # as measure.code_updates, the last edge of the record is left out
     codes = codes[:-1]
     if codes.size < SINE_RECORD:
         raise ModelError(f"only {codes.size} codes, {SINE_RECORD} needed")
-    record = codes[-SINE_RECORD:]
+    return codes[-SINE_RECORD:]
+
+
+def quiet_sine(folder, parameters):
+    """The 64 conversions of adc_sine, model noise off: same input, clock, record and FFT; SNDR, SFDR and codes."""
+    record = quiet_record(folder, parameters, SINE_FREQUENCY, SINE_AMPLITUDE)
     return (*measure.sndr_sfdr(record, SINE_BIN), record)
 
 

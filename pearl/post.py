@@ -16,6 +16,7 @@ CODE_SETTLE = 5e-9          # clk_dig edge to a stable code at the logic outputs
 LSB_BAND = 4
 STEADY_CODES = 8           # adc_wake: codes at the end of the record taken as steady state
 SIGNAL_BIN = 29
+TONE_BIN = 13                  # adc_tone: 4.0625 MHz
 RECORD = 64
 OFF_TABLE = "build/tables/off_ff_hot.csv"
 TRANSFER_START = 8 * PERIOD   # mdac_transfer: the staircase starts after eight cycles
@@ -33,11 +34,11 @@ def codes_of(path):
     return measure.code_updates(signals, "dclk", CODE_BITS, CODE_SETTLE)
 
 
-def adc_sine(folder, vdd):
+def adc_sine(folder, vdd, signal_bin=SIGNAL_BIN):
     edges, codes = codes_of(os.path.join(folder, "sine.vcd"))
     if codes.size < RECORD:
         raise measure.MeasureError(f"only {codes.size} codes, {RECORD} needed")
-    sndr, sfdr = measure.sndr_sfdr(codes[-RECORD:], SIGNAL_BIN)
+    sndr, sfdr = measure.sndr_sfdr(codes[-RECORD:], signal_bin)
     power = measure.read_wrdata(os.path.join(folder, "power.txt"), ["ptotal"] + list(SUPPLY_SHARES))
     start = edges[-RECORD] - PERIOD
     watts = measure.average_over_cycles(power["time"], power["ptotal"], start, PERIOD, RECORD)
@@ -115,7 +116,7 @@ def mdac1_settle(folder, vdd, early, final, decisions):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pearl.post")
-    parser.add_argument("bench", choices=["adc_sine", "adc_wake", "adc_sleep", "mdac1_settle", "mdac1_step",
+    parser.add_argument("bench", choices=["adc_sine", "adc_tone", "adc_wake", "adc_sleep", "mdac1_settle", "mdac1_step",
                                           "mdac_transfer"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
@@ -124,6 +125,8 @@ def main(argv=None):
     try:
         if args.bench == "adc_sine":
             figures = adc_sine(args.dir, args.vdd)
+        elif args.bench == "adc_tone":
+            figures = adc_sine(args.dir, args.vdd, signal_bin=TONE_BIN)
         elif args.bench == "adc_wake":
             figures = adc_wake(args.dir, args.vdd, release=200e-9, input_volts=0.4)
         elif args.bench == "adc_sleep":
