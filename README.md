@@ -153,7 +153,8 @@ the crossed corners of `benches/crossed.toml`, and `make signoff` runs the whole
 The real-number model (`rtl/pearl_adc_model.sv`) takes its parameters from the block runs of the
 `model` bench at each corner. Records too long for CI run on it: `make linearity` (code-density DNL and
 INL from 2^20 conversions at each corner) and `make spectra` (SNDR and SFDR against input frequency and
-amplitude). `make logic-bench` runs the self-checking testbench of pearl_correct around the model and
+amplitude). `make agreement` runs the transistors at tt on adc_sine's tone and on a second one (4.06 MHz at
+-6 dBFS, `adc_tone`) and compares the model with them code by code. `make logic-bench` runs the self-checking testbench of pearl_correct around the model and
 the reset test, `make flow` runs the stock OpenROAD flow on pearl_correct, and `make plots` draws the
 datasheet's curves from the last sign-off run (`doc/datasheet.md`).
 
