@@ -279,6 +279,16 @@ The model has no tracking bandwidth and no timing difference between the sub-ADC
 its SNDR does not fall with input frequency except through the settling terms, and its 1.16 dB
 agreement with the transistors at tt is no proof that the timing terms are right.
 
+`make agreement` compares the model, noise off, with the transistors at tt code by code. The figures
+below were taken with `python3 -m pearl.agreement` on the adc_sine record and the model parameters of
+the CI run on 96e37d7, and on an `adc_tone` run (`signoff sim benches/design.toml adc_tone --corner tt`,
+extracted MDAC1) of the same circuit. The aims are 1 dB and 0.5 LSB rms.
+
+| Tone | Transistors | Model | Code by code, rms | Codes more than 1 LSB apart |
+|---|---|---|---|---|
+| 9.0625 MHz at -1 dBFS (adc_sine) | 54.12 dB | 55.28 dB (+1.16 dB, **missed**) | **0.87 LSB** (missed) | 2 of 64 |
+| 4.0625 MHz at -6 dBFS (adc_tone) | 50.32 dB | 49.71 dB (-0.61 dB) | 0.41 LSB | 0 of 64 |
+
 ![Model spectra at the three corners](spectrum_model.png)
 
 *Drawn by `make plots` (`pearl/plots.py`) from the CI run that commit 9f22090 recorded, with MDAC1 as schematic; not drawn again since.*

@@ -1813,6 +1813,14 @@ parameters from schematic block runs.
   model's 53.93 dB, 0.08 dB apart (model_agreement_db 0.075). The model's own figures at tt, ss_cold and
   ff_hot were 53.72, 53.79 and 53.58 dB with its noise (an estimate). No model parameter was set by hand.
 
+- **Second tone, code by code.** `make agreement` compares the model, noise off, with the transistors
+  at tt code by code. On the adc_sine record of the CI run on 96e37d7 the model gave 55.28 dB against
+  54.12 dB, 0.87 LSB rms apart with 2 of 64 codes more than 1 LSB apart. On adc_tone (4.0625 MHz at
+  -6 dBFS, extracted MDAC1, 1,549 s of analysis and 100,716 Newton iterations on one idle core) it gave
+  49.71 dB against 50.32 dB, 0.41 LSB rms apart with no code more than 1 LSB apart. The aims of 1 dB and
+  0.5 LSB rms are met at the second tone and missed at adc_sine's, where the timing terms that the
+  model still lacks matter most.
+
 ### Planted fault
 
 `tests/faults/mdac1_feedback_unit.patch` sizes both MDAC1 feedback capacitors 10.5 um by 10 um in place
