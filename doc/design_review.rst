@@ -329,9 +329,10 @@ part stands in ``signoff/pending``.
        schematic kT/C.
      - the agreement proves little
      - Open in part. The block decks are clocked by the phase generator from power-down, so no ideal
-       source lies between blocks. The timing terms, the extracted kT/C and agreement at a second tone
-       code by code are still to be built.
-     - Not built yet: its parts stand in ``signoff/pending``.
+       source lies between blocks. ``make agreement`` compares the model with the transistors code by
+       code: 0.41 LSB rms at 4.0625 MHz and -6 dBFS, 0.87 LSB rms on adc_sine's record (aim 0.5). The
+       timing terms and the extracted kT/C are still to be built.
+     - ``make agreement`` outside CI. The parts not built stand in ``signoff/pending``.
    * - V8
      - ``make test`` fails without PDK_ROOT and installs no Python package, .ci/run only checked for tools it
        could install, and one sign-off run cost about 244 core-minutes and 47.5 minutes.
