@@ -15,7 +15,7 @@ Xchn holdn returnn cap_cmim w=26u l=26u
 * time constants move together over the corners. A return to ground with the full supply on its gate
 * moved 15 % between tt and ss_cold, against 55 % for that switch. No current flows once the hold
 * switch is open, so the hold still reads vin against ground when lat rises.
-XMrp returnp vdda vcmi vssa sg13_lv_nmos w=20u l=0.13u  ; with the 24u switch, tracks the plates within 5 % at tt, ss_cold and ff_hot
+XMrp returnp vdda vcmi vssa sg13_lv_nmos w=20u l=0.13u  ; with the 24u switch, tracks the plates within 8 % (1.8, 7.9 and 1.4 % at tt, ss_cold and ff_hot)
 XMrn returnn vdda vcmi vssa sg13_lv_nmos w=20u l=0.13u
 
 * TURN-OFF CHARGE RETURN

@@ -166,15 +166,11 @@ PSP evaluation costs about 10 us, and 85 % of the time goes into device evaluati
 
 | Run | Step control | Newton iterations a conversion | CPU a conversion |
 |---|---|---|---|
-| first cut, adc_sine at tt | 0.1 ns limit | 1,942 | 32 to 35 s on an idle core |
-| adc_sine at tt, last CI run | 0.5 ns limit, breakpoints over the phase edges | 1,431 | 18.9 s, eight simulations on eight cores |
-| adc_sine at tt, conversions 11 to 34 alone | same | 1,399 | 17.0 s on an idle core |
-| adc_sine at tt, CI on e4e94f6, extracted MDAC1 | same | 1,394 | 46.3 s, ten simulations on eight cores |
+| adc_sine at tt, CI on 96e37d7, extracted MDAC1 | 0.5 ns limit, breakpoints over the phase edges | 1,408 | 28.9 s, eight simulations on eight cores |
+| adc_tone at tt, same circuit, extracted MDAC1 | same | 1,399 | 21.5 s, one simulation with little else on the machine |
 
-The CI figure is ngspice's own analysis time for 72 conversions and the operating point, and the idle
-figure is the difference between the same deck cut at 505 ns and at 1,705 ns, both run with nothing else
-on the machine. The cost of a conversion varies along the sine, so the two do not compare directly,
-but the 15 s a conversion of the plan is not met on an idle core. The whole-converter decks run at
+Both figures are ngspice's own analysis time for 72 conversions and the operating point, divided by 72.
+The 15 s a conversion of the plan is not met on an idle core. The whole-converter decks run at
 0.5 ns with breakpoints every 0.3 ns from 1.6 to 4.6 ns after each clock edge, because runs stopped with
 "Timestep too small" where the phase edges fell inside one step (see `doc/design_notes.md`).
 

@@ -563,7 +563,7 @@ schematic simulation unless a note says otherwise.
     gave 7 mV above and 21 mV below the rails, edges of 0.13 ns (0.12 ns before) and 480 uW into the
     bench loads (398 uW before). At ss_cold the phases go 13 mV above and 17 mV below the rails, the
     slowest edge is 0.45 ns (0.44 ns before), the gaps are 2.52 and 2.50 ns (2.57 and 2.55 ns before)
-    and the early phases still lead by 0.57 and 0.58 ns. The power-down current is unchanged.
+    and the early phases still come 0.57 and 0.58 ns ahead. The power-down current is unchanged.
     bootstrap_stress at ff_hot gave vgs_max_v 1.352 V with phases between -33 and +12 mV of the rails,
     and the hold-off margin rose to +0.27 ns. Kept.
   - A larger skew, a final NMOS of 50 um instead of 20 um, and slower first edges with the 50 um NMOS,
@@ -664,7 +664,7 @@ schematic simulation unless a note says otherwise.
 - **Latch edges against the release of their residues (review V2).** phase_timing now instances the
   whole converter (pearl_adc with a 40 mV DC input, the logic's pin loads on clk_dig and the decisions),
   so every phase line carries its own blocks and wire loads instead of an ideal 0.5 pF. For each latch
-  edge it prints the lead on the first switch edge that releases what the latch reads, worst over three
+  edge it prints how far it comes ahead of the first switch edge that releases what the latch reads, worst over three
   cycles. lat1 reads the sub-ADC1 hold, which tracks again in the next phi1e, and residue 2, which MDAC2
   releases when its next phi2 starts. lat2 reads residues 1 and 3, which MDAC1 and MDAC3 both release
   when the next phi1 starts. A release is taken where the first of the phase lines of that switch group
